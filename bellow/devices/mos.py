@@ -1,0 +1,230 @@
+"""sg13_lv_nmos and sg13_lv_pmos drawn from their layers."""
+
+import klayout.db as db
+
+from .. import tech
+from ..netlist import Instance, um
+from ..tech import rule_nm, snap_down, snap_up
+
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+GATE_SIDES = ("top", "both")
+
+
+class MosError(ValueError):
+    """Parameters that cannot make a legal device."""
+
+
+def _length_nm(name, value_um, least_um):
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise MosError(f"{name} must be a number in um, not {value_um!r}")
+    if value_um != value_um or value_um < least_um - 1e-9:
+        raise MosError(f"{name} = {value_um} um is below the least {least_um} um")
+    greatest_um = tech.MOS_MODEL_RANGE[name][1]
+    if value_um > greatest_um + 1e-9:
+        raise MosError(f"{name} = {value_um} um is above {greatest_um} um, where the kit's MOS model ends")
+    try:
+        return tech.nm(value_um)
+    except tech.TechError as error:
+        raise MosError(f"{name}: {error}") from error
+
+
+class Mos:
+    """One multi-finger transistor with its gate bus, source and drain buses and bulk tap.
+
+    Fingers stand side by side along x with shared diffusion. Sources and drains alternate, each
+    strapped in Metal1 and collected on a Metal2 bus. The gate is joined in GatPoly above the device
+    (and below too with gate="both") and contacted to Metal1. The tap is a row under the device:
+    substrate tie for NMOS, NWell tie inside the well for PMOS.
+    """
+
+    def __init__(self, device, w, l, nf=1, gate="top", tap=True, kit=tech.KIT):
+        tech.kit_root(kit)
+        if device not in DEVICES:
+            raise MosError(f"unknown device {device!r}; known: {', '.join(DEVICES)}")
+        if gate not in GATE_SIDES:
+            raise MosError(f"gate contacts go on {' or '.join(GATE_SIDES)}, not {gate!r}")
+        if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+            raise MosError(f"nf must be a whole number of fingers, 1 or more, not {nf!r}")
+        self.device, self.nf, self.gate, self.tap, self.kit = device, nf, gate, bool(tap), kit
+        self.w = _length_nm("w", w, max(tech.rule("Act.a"), tech.MOS_MODEL_RANGE["w"][0]))
+        self.l = _length_nm("l", l, max(tech.rule("Gat.a"), tech.MOS_MODEL_RANGE["l"][0]))
+        self.pmos = device == "sg13_lv_pmos"
+        self.shapes = {}
+        self.ports = {}
+        self._place()
+
+    @property
+    def name(self):
+        kind = "pmos" if self.pmos else "nmos"
+        return f"{kind}_w{self.w}_l{self.l}_nf{self.nf}_{self.gate}" + ("" if self.tap else "_notap")
+
+    @property
+    def gate_area_um2(self):
+        return self.nf * self.w * self.l / 1e6
+
+    def _add(self, key, box):
+        self.shapes.setdefault(key, []).append(box)
+        return box
+
+    def _place(self):
+        cont, cont_space = rule_nm("Cnt.a"), rule_nm("Cnt.b")
+        act_cont = rule_nm("Cnt.c")
+        poly_cont = rule_nm("Cnt.d")
+        m1_space, m1_cap = rule_nm("M1.b"), rule_nm("M1.c1")
+        via, via_m1, via_m1_cap = rule_nm("V1.a"), rule_nm("V1.c"), rule_nm("V1.c1")
+        m2_width, m2_space, m2_cap = rule_nm("M2.a"), rule_nm("M2.b"), rule_nm("M2.c1")
+        w, l, nf = self.w, self.l, self.nf
+
+        # Diffusion and contact columns
+        # Under 0.30 um the contacts need a wider pad, which must keep Gat.d from the gate, so the
+        # contact moves out to Cnt.c + Gat.d from the gate instead of Cnt.f.
+        least_pad = 2 * act_cont + cont
+        narrow = w < least_pad
+        cont_gate = max(rule_nm("Cnt.f"), act_cont + rule_nm("Gat.d")) if narrow else rule_nm("Cnt.f")
+        pad = max(w, least_pad)
+        pad_y0 = -snap_down((pad - w) // 2)
+        pad_y1 = pad_y0 + pad
+        pitch = cont + 2 * cont_gate + l
+        columns = [act_cont + index * pitch for index in range(nf + 1)]
+        gates = [column + cont + cont_gate for column in columns[:-1]]
+        x_end = columns[-1] + cont + act_cont
+        self._add("activ", db.Box(0, 0, x_end, w))
+        if narrow:
+            for column in columns:
+                self._add("activ", db.Box(column - act_cont, pad_y0, column + cont + act_cont, pad_y1))
+        count = max(1, (pad - 2 * act_cont + cont_space) // (cont + cont_space))
+        span = count * cont + (count - 1) * cont_space
+        first = pad_y0 + act_cont + snap_down((pad - 2 * act_cont - span) // 2)
+        rows = [first + index * (cont + cont_space) for index in range(count)]
+        for column in columns:
+            for row in rows:
+                self._add("cont", db.Box(column, row, column + cont, row + cont))
+
+        # Source and drain straps
+        strap = via + 2 * via_m1
+        strap_x = [column + cont // 2 - strap // 2 for column in columns]
+        # Straps run the full pad less Cnt.c - M1.c1, so that both buses fit wherever w allows
+        strap_bottom = min(rows[0] - m1_cap, pad_y0 + act_cont - m1_cap)
+        strap_top = max(rows[-1] + cont + m1_cap, pad_y1 - act_cont + m1_cap)
+        span_y = strap_top - strap_bottom
+        bus_edge = via_m1_cap - rule_nm("M2.c")
+        if span_y >= 2 * bus_edge + 2 * m2_width + m2_space:
+            source_bus = strap_bottom + bus_edge
+            drain_bus = strap_top - bus_edge - m2_width
+        elif self.gate == "both":
+            raise MosError(f"gate contacts on both sides need w of at least "
+                           f"{(2 * bus_edge + 2 * m2_width + m2_space + 2 * (act_cont - m1_cap)) / 1000:g} um per finger, "
+                           f"so that both buses fit over the diffusion")
+        else:
+            source_bus = strap_bottom + bus_edge if span_y >= 2 * bus_edge + m2_width else strap_top - bus_edge - m2_width
+            drain_bus = source_bus - m2_width - m2_space
+        via_inset = (m2_width - via) // 2
+        least_strap = snap_up(-(-round(tech.rule("M1.d") * 1e6) // strap))
+        for index, x in enumerate(strap_x):
+            bus = source_bus if index % 2 == 0 else drain_bus
+            bottom = min(strap_bottom, bus + via_inset - via_m1_cap, strap_top - least_strap)
+            self._add("metal1", db.Box(x, bottom, x + strap, strap_top))
+            self._add("via1", db.Box(x + via_m1, bus + via_inset, x + via_m1 + via, bus + via_inset + via))
+        bus_x0 = strap_x[0] + via_m1 - m2_cap
+        bus_x1 = strap_x[-1] + via_m1 + via + m2_cap
+        least_bus = snap_up(-(-round(tech.rule("M2.d") * 1e6) // m2_width))
+        if bus_x1 - bus_x0 < least_bus:
+            bus_x1 = bus_x0 + least_bus
+        self.ports["s"] = self._add("metal2", db.Box(bus_x0, source_bus, bus_x1, source_bus + m2_width))
+        self.ports["d"] = self._add("metal2", db.Box(bus_x0, drain_bus, bus_x1, drain_bus + m2_width))
+
+        # Gate buses
+        head = cont + 2 * poly_cont
+        gate_x0, gate_x1 = gates[0], gates[-1] + l
+        if gate_x1 - gate_x0 < head:
+            grow = snap_up((head - (gate_x1 - gate_x0) + 1) // 2)
+            gate_x0, gate_x1 = gate_x0 - grow, gate_x1 + grow
+        top = max(strap_top + m1_space, pad_y1 + rule_nm("Cnt.e") - poly_cont, pad_y1 + rule_nm("Gat.d"))
+        heads = [db.Box(gate_x0, top, gate_x1, top + head)]
+        finger_bottom = -rule_nm("Gat.c")
+        if self.gate == "both":
+            bottom = min(strap_bottom - m1_space, pad_y0 - rule_nm("Cnt.e") + poly_cont, pad_y0 - rule_nm("Gat.d"))
+            heads.append(db.Box(gate_x0, bottom - head, gate_x1, bottom))
+            finger_bottom = bottom - head
+        for x in gates:
+            self._add("gatpoly", db.Box(x, finger_bottom, x + l, top + head))
+        gate_count = max(1, (gate_x1 - gate_x0 - 2 * poly_cont + cont_space) // (cont + cont_space))
+        gate_span = gate_count * cont + (gate_count - 1) * cont_space
+        gate_first = gate_x0 + snap_down((gate_x1 - gate_x0 - gate_span) // 2)
+        for box in heads:
+            self._add("gatpoly", box)
+            for index in range(gate_count):
+                x = gate_first + index * (cont + cont_space)
+                self._add("cont", db.Box(x, box.bottom + poly_cont, x + cont, box.bottom + poly_cont + cont))
+        if self.gate == "both":
+            bar_x1 = strap_x[0] - m1_space
+            bar_x0 = bar_x1 - rule_nm("M1.a")
+            self.ports["g"] = self._add("metal1", db.Box(bar_x0, heads[0].bottom, gate_x1, heads[0].top))
+            self._add("metal1", db.Box(bar_x0, heads[1].bottom, gate_x1, heads[1].top))
+            self._add("metal1", db.Box(bar_x0, heads[1].bottom, bar_x1, heads[0].top))
+        else:
+            self.ports["g"] = self._add("metal1", heads[0])
+
+        # Implant and well around the device
+        device_box = db.Box(0, min(0, pad_y0), x_end, max(w, pad_y1))
+        if self.pmos:
+            gate_region = db.Box(gates[0], 0, gates[-1] + l, w)
+            psd = device_box.enlarged(rule_nm("pSD.c"), rule_nm("pSD.c")) + gate_region.enlarged(rule_nm("pSD.i"), rule_nm("pSD.i"))
+            self._add("psd", psd)
+        if self.tap:
+            self._place_tap(device_box)
+        if self.pmos:
+            well = device_box.enlarged(rule_nm("NW.c"), rule_nm("NW.c"))
+            if self.tap:
+                well += self.tap_activ.enlarged(rule_nm("NW.e"), rule_nm("NW.e"))
+            self._add("nwell", well)
+
+    def _place_tap(self, device_box):
+        cont, cont_space, act_cont = rule_nm("Cnt.a"), rule_nm("Cnt.b"), rule_nm("Cnt.c")
+        height = cont + 2 * act_cont
+        lowest_metal1 = min(box.bottom for box in self.shapes["metal1"])
+        lowest_poly = min(box.bottom for box in self.shapes["gatpoly"])
+        # The tap's Metal1 is as tall as its contacts, so only Metal1 and diffusion spacing bind
+        limits = [lowest_metal1 - rule_nm("M1.b") - act_cont - cont + height,
+                  device_box.bottom - rule_nm("Act.b"),
+                  lowest_poly - rule_nm("Gat.d")]
+        if self.pmos:
+            psd_bottom = min(box.bottom for box in self.shapes["psd"])
+            limits.append(psd_bottom - rule_nm("pSD.d1"))
+        else:
+            limits.append(device_box.bottom - rule_nm("pSD.d") - rule_nm("pSD.c1"))
+            limits.append(0 - rule_nm("pSD.j") - rule_nm("pSD.c1"))
+        tap_top = snap_down(min(limits))
+        x0 = min(box.left for key in ("metal1", "metal2") for box in self.shapes[key])
+        x1 = max(box.right for key in ("metal1", "metal2") for box in self.shapes[key])
+        activ = db.Box(x0, tap_top - height, x1, tap_top)
+        self.tap_activ = self._add("activ", activ)
+        count = max(1, (activ.width() - 2 * act_cont + cont_space) // (cont + cont_space))
+        span = count * cont + (count - 1) * cont_space
+        first = x0 + snap_down((activ.width() - span) // 2)
+        row = activ.bottom + act_cont
+        for index in range(count):
+            x = first + index * (cont + cont_space)
+            self._add("cont", db.Box(x, row, x + cont, row + cont))
+        self.ports["b"] = self._add("metal1", db.Box(x0, row, x1, row + cont))
+        if not self.pmos:
+            self._add("psd", activ.enlarged(rule_nm("pSD.c1"), rule_nm("pSD.c1")))
+
+    def bbox(self):
+        return sum((box for boxes in self.shapes.values() for box in boxes), db.Box())
+
+    def draw(self, layout):
+        """The device as a cell of layout, made once per size."""
+        existing = layout.cell(self.name)
+        if existing is not None:
+            return existing
+        cell = layout.create_cell(self.name)
+        for key, boxes in self.shapes.items():
+            index = layout.layer(*tech.layer(key))
+            for box in boxes:
+                cell.shapes(index).insert(box)
+        return cell
+
+    def instance(self, name, d, g, s, b):
+        """The device's line for the generated netlist."""
+        return Instance(name, [d, g, s, b], self.device, {"w": um(self.w * self.nf), "l": um(self.l), "ng": self.nf})

@@ -1,0 +1,44 @@
+"""Placing primitives in a top cell, with labelled ports."""
+
+import klayout.db as db
+
+from . import tech
+
+PIN_LAYERS = {"metal1": ("metal1_pin", "metal1_text"), "metal2": ("metal2_pin", "metal2_text")}
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU_UM
+    return layout
+
+
+def place(top, primitive, dx, dy):
+    """Place a primitive's cell at (dx, dy) nm and return its ports moved there."""
+    cell = primitive.draw(top.layout())
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
+    shift = db.Trans(dx, dy)
+    return {name: box.transformed(shift) for name, box in primitive.ports.items()}
+
+
+def metal_of(primitive, port):
+    box = primitive.ports[port]
+    for key, boxes in primitive.shapes.items():
+        if key in PIN_LAYERS and any(shape is box for shape in boxes):
+            return key
+    raise ValueError(f"port {port} of {primitive.name} lies on no metal")
+
+
+def label(top, metal, box, text):
+    """A pin shape and its text on the metal, in the top cell."""
+    layout = top.layout()
+    pin, text_layer = PIN_LAYERS[metal]
+    top.shapes(layout.layer(*tech.layer(pin))).insert(box)
+    top.shapes(layout.layer(*tech.layer(text_layer))).insert(db.Text(text, db.Trans(box.center().x, box.center().y)))
+
+
+def write_gds(layout, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    layout.write(str(path), options)

@@ -1,0 +1,94 @@
+"""Test cells: each primitive at several sizes, ports labelled, with its generated netlist."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import layout as placing
+from . import tech
+from .devices.mos import Mos
+from .netlist import Subckt, deck
+
+GAP_NM = 1000
+
+# (w per finger um, l um, nf, gate contacts)
+MOS_SIZES = [
+    (0.15, 0.13, 1, "top"),
+    (0.15, 10.0, 1, "top"),
+    (1.0, 0.5, 2, "top"),
+    (2.0, 0.13, 8, "both"),
+]
+
+# Sizes at the edges of each drawing case, for drc and lvs only
+MOS_SWEEP = [
+    (0.15, 0.13, 2, "top"),
+    (0.155, 0.135, 3, "top"),
+    (0.295, 0.13, 1, "top"),
+    (0.3, 0.13, 2, "top"),
+    (0.305, 0.2, 1, "top"),
+    (0.5, 0.13, 3, "top"),
+    (0.735, 0.13, 2, "top"),
+    (0.74, 0.13, 1, "both"),
+    (0.74, 0.13, 2, "both"),
+    (0.98, 1.0, 3, "both"),
+    (1.5, 0.13, 1, "top"),
+    (10.0, 0.13, 2, "top"),
+    (10.0, 10.0, 1, "both"),
+    (0.15, 0.2, 4, "top"),
+]
+
+
+def mos_cell(name, device, bulk, sizes=MOS_SIZES):
+    """A row of devices whose bulk taps are joined by one Metal1 rail."""
+    layout = placing.new_layout()
+    top = layout.create_cell(name)
+    subckt = Subckt(name, [f"{port}{index}" for index in range(1, len(sizes) + 1) for port in "dgs"] + [bulk])
+    x = 0
+    rail = db.Box()
+    for index, (w, l, nf, gate) in enumerate(sizes, start=1):
+        mos = Mos(device, w, l, nf=nf, gate=gate)
+        box = mos.bbox()
+        ports = placing.place(top, mos, x - box.left, -mos.ports["b"].bottom)
+        for port in "dgs":
+            placing.label(top, placing.metal_of(mos, port), ports[port], f"{port}{index}")
+        rail += ports["b"]
+        subckt.add(mos.instance(f"XM{index}", f"d{index}", f"g{index}", f"s{index}", bulk))
+        x += box.width() + GAP_NM
+    top.shapes(layout.layer(*tech.layer("metal1"))).insert(rail)
+    placing.label(top, "metal1", db.Box(rail.left, rail.bottom, rail.left + 1000, rail.top), bulk)
+    return layout, subckt
+
+
+CELLS = {
+    "tc_nmos": lambda: mos_cell("tc_nmos", "sg13_lv_nmos", "vss"),
+    "tc_pmos": lambda: mos_cell("tc_pmos", "sg13_lv_pmos", "vnw"),
+    "tc_nmos_sweep": lambda: mos_cell("tc_nmos_sweep", "sg13_lv_nmos", "vss", MOS_SWEEP),
+    "tc_pmos_sweep": lambda: mos_cell("tc_pmos_sweep", "sg13_lv_pmos", "vnw", MOS_SWEEP),
+}
+
+
+def build(name, folder):
+    layout, subckt = CELLS[name]()
+    placing.write_gds(layout, folder / "gds" / f"{name}.gds")
+    netlist = folder / "netlist" / f"{name}.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(deck(f"{name}, written by bellow.testcells", [subckt]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write test cell layouts and netlists")
+    parser.add_argument("--out", type=Path, default=Path("build"))
+    parser.add_argument("cells", nargs="*", default=sorted(CELLS))
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        parser.error(f"unknown test cells {unknown}; known: {sorted(CELLS)}")
+    for name in args.cells:
+        build(name, args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

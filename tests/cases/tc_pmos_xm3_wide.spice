@@ -1,0 +1,8 @@
+* tc_pmos with XM3 drawn 2.5 % wide
+
+.subckt tc_pmos d1 g1 s1 d2 g2 s2 d3 g3 s3 d4 g4 s4 vnw
+XM1 d1 g1 s1 vnw sg13_lv_pmos w=0.15u l=0.13u ng=1
+XM2 d2 g2 s2 vnw sg13_lv_pmos w=0.15u l=10u ng=1
+XM3 d3 g3 s3 vnw sg13_lv_pmos w=2.05u l=0.5u ng=2
+XM4 d4 g4 s4 vnw sg13_lv_pmos w=16u l=0.13u ng=8
+.ends tc_pmos

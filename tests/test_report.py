@@ -1,0 +1,53 @@
+import pytest
+
+from bellow import report
+from bellow.report import ReportError
+from bellow.testcells import MOS_SIZES
+
+
+def write_logs(folder, bench, lines):
+    for corner in report.CORNERS:
+        log = folder / "spec" / bench / corner / "run.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text("\n".join(lines) + "\n")
+
+
+def good_lines(ratio="1"):
+    count = len(MOS_SIZES)
+    return ["Circuit: * run at tt", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"] + \
+        [f"id_model_na = {10 * (index + 1)}" for index in range(count)] + [f"id_ratio = {ratio}"] * count
+
+
+def test_figures_keep_print_order():
+    assert report.figures("a = 1\nb = 2\na = 3e-2\n") == {"a": [1.0, 0.03], "b": [2.0]}
+
+
+def test_figures_refuse_garbled_value():
+    with pytest.raises(ReportError, match="id_ratio"):
+        report.figures("id_ratio = $&ratio1\n")
+
+
+def test_table_lists_every_size_and_corner(tmp_path):
+    for bench in report.MOS_BENCHES:
+        write_logs(tmp_path, bench, good_lines("0.99999"))
+    text = report.mos_table(tmp_path, "signoff/primitives.toml")
+    assert text.count("0.99999") == 2 * len(MOS_SIZES) * len(report.CORNERS)
+    assert "   * - 16/0.13, 8" in text
+
+
+def test_missing_log_fails(tmp_path):
+    write_logs(tmp_path, "nmos", good_lines())
+    with pytest.raises(ReportError, match="pmos bench did not run"):
+        report.mos_table(tmp_path, "config")
+
+
+def test_missing_value_fails(tmp_path):
+    for bench in report.MOS_BENCHES:
+        write_logs(tmp_path, bench, good_lines()[:-1])
+    with pytest.raises(ReportError, match="values of id_ratio"):
+        report.mos_table(tmp_path, "config")
+
+
+def test_cli_fails_without_run(tmp_path, capsys):
+    assert report.main(["--run", str(tmp_path), "--out", str(tmp_path / "out.rst")]) == 1
+    assert not (tmp_path / "out.rst").exists()

@@ -1,0 +1,35 @@
+# bellow-cells
+
+bellow-cells is a Python library of analog layout primitives for the 1.2 V devices of the IHP SG13G2 process. Every layout is drawn from the kit's layers by our own generators, which also write the netlist that the layout is held to. Nothing from the kit's PCell or cell libraries is placed. The library will be proven on a 2.45 GHz OOK wake-up receiver front end built only from these primitives.
+
+The first primitive is `Mos`, an `sg13_lv_nmos` or `sg13_lv_pmos` with any finger width, length and finger count, gate contacts on one or both sides, and its own bulk tap (NWell and NWell tie for the PMOS). It is described with its test cells and figures in `doc/primitives.rst`.
+
+## Setting up and running
+
+```
+make          # builds every layout and netlist into build/
+make test     # runs pytest, then signoff on every configuration in signoff/
+```
+
+`make` uses `python3` unless `PYTHON` names another interpreter. The Python packages are pinned in `pyproject.toml` (`pip install -e ".[test]"`). CI runs `.ci/run`, which installs them into a fresh environment, runs `make test` with an empty `HOME` and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command, which is installed on the design machines and is not part of this repository. It runs the kit's KLayout DRC deck, LVS (Magic extraction matched by netgen against our generated netlists), parasitic extraction and the specification benches on the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, and a design in that state is not signed off.
+
+We run no LVS of our own. The architecture asks for LVS through the kit's KLayout deck as well, and that is not done, because signoff's LVS is the project's sign-off (finding D8 in `doc/design_review.rst`).
+
+The specification's limits are copied unchanged from the locked specification into `signoff/*.limits.toml`, and `signoff run` compares them with the lock.
+
+## Kits and tools
+
+| item | version | use |
+|---|---|---|
+| IHP SG13G2 open PDK (`$PDK_ROOT/ihp-sg13g2`) | the installed release | layer properties, design rules, ngspice models |
+| KLayout, and its Python module `klayout` | 0.30.8, module 0.30.12 | drawing (klayout.db), DRC inside signoff |
+| ngspice | 45 | benches and tests |
+| Magic, netgen | 8.3.629, 1.5.321 | extraction and LVS inside signoff |
+| signoff | 1.6c | the project's sign-off |
+| Python, pytest | 3.11, 9.0.2 | generators and tests |
+
+The architecture names gdstk and numpy as well. Neither is installed yet, because no code imports them so far.
