@@ -103,7 +103,7 @@ class Mos:
         # Source and drain straps
         strap = via + 2 * via_m1
         strap_x = [column + cont // 2 - strap // 2 for column in columns]
-        # Straps run the full pad less Cnt.c - M1.c1, so that both buses fit wherever w allows
+        # Straps reach to Cnt.c - M1.c1 from the pad edges, so both buses fit over fingers of 0.74 um
         strap_bottom = min(rows[0] - m1_cap, pad_y0 + act_cont - m1_cap)
         strap_top = max(rows[-1] + cont + m1_cap, pad_y1 - act_cont + m1_cap)
         span_y = strap_top - strap_bottom
@@ -133,7 +133,7 @@ class Mos:
         self.ports["s"] = self._add("metal2", db.Box(bus_x0, source_bus, bus_x1, source_bus + m2_width))
         self.ports["d"] = self._add("metal2", db.Box(bus_x0, drain_bus, bus_x1, drain_bus + m2_width))
 
-        # Gate buses
+        # Gate heads
         head = cont + 2 * poly_cont
         gate_x0, gate_x1 = gates[0], gates[-1] + l
         if gate_x1 - gate_x0 < head:
