@@ -16,8 +16,8 @@ def new_layout():
 def place(top, primitive, dx, dy):
     """Place a primitive's cell at (dx, dy) nm and return its ports moved there."""
     cell = primitive.draw(top.layout())
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
     shift = db.Trans(dx, dy)
+    top.insert(db.CellInstArray(cell.cell_index(), shift))
     return {name: box.transformed(shift) for name, box in primitive.ports.items()}
 
 

@@ -5,7 +5,7 @@ import pytest
 
 from bellow import tech
 from bellow.devices.mos import Mos, MosError
-from bellow.testcells import MOS_SIZES
+from bellow.testcells import MOS_SIZES, MOS_SWEEP
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -75,7 +75,7 @@ def test_both_gates_accept_least_width():
 
 
 # Geometry
-SIZES = [(device, *size) for device in DEVICES for size in MOS_SIZES]
+SIZES = [(device, *size) for device in DEVICES for size in MOS_SIZES + MOS_SWEEP]
 
 
 @pytest.fixture(params=SIZES, ids=lambda size: "-".join(map(str, size)))
