@@ -21,6 +21,7 @@ RULES = {
     "Gat.e": 0.09,   # GatPoly area, um2
     "Cnt.a": 0.16,   # Cont size, exact
     "Cnt.b": 0.18,   # Cont space
+    "Cnt.b1": 0.20,  # Cont space in arrays of more than 4 by 4, one direction
     "Cnt.c": 0.07,   # Activ enclosure of Cont
     "Cnt.d": 0.07,   # GatPoly enclosure of Cont
     "Cnt.e": 0.14,   # Cont on GatPoly to Activ

@@ -9,6 +9,7 @@ import klayout.db as db
 from . import layout as placing
 from . import tech
 from .devices.mos import Mos
+from .devices.tap import Tap
 from .netlist import Subckt, deck
 
 GAP_NM = 1000
@@ -39,9 +40,13 @@ MOS_SWEEP = [
     (0.15, 0.2, 4, "top"),
 ]
 
+# Lone taps at the edges of the contact array and pSD area cases, in the sweep cells (w, h um)
+TAP_SWEEP = [(0.3, 0.41), (0.41, 0.3), (1.0, 0.3), (1.7, 1.7), (1.74, 1.74), (4.0, 0.62)]
+TAP_DROP_NM = 2000
 
-def mos_cell(name, device, bulk, sizes=MOS_SIZES):
-    """A row of devices whose bulk taps are joined by one Metal1 rail."""
+
+def mos_cell(name, device, bulk, sizes=MOS_SIZES, taps=()):
+    """A row of devices whose bulk taps are joined by one Metal1 rail, and lone taps hung under it."""
     layout = placing.new_layout()
     top = layout.create_cell(name)
     subckt = Subckt(name, [f"{port}{index}" for index in range(1, len(sizes) + 1) for port in "dgs"] + [bulk])
@@ -56,7 +61,15 @@ def mos_cell(name, device, bulk, sizes=MOS_SIZES):
         rail += ports["b"]
         subckt.add(mos.instance(f"XM{index}", f"d{index}", f"g{index}", f"s{index}", bulk))
         x += box.width() + GAP_NM
-    top.shapes(layout.layer(*tech.layer("metal1"))).insert(rail)
+    metal1 = layout.layer(*tech.layer("metal1"))
+    x = rail.left
+    for w, h in taps:
+        tap = Tap("well" if device == "sg13_lv_pmos" else "substrate", w, h)
+        box = tap.bbox()
+        port = placing.place(top, tap, x - box.left, rail.bottom - TAP_DROP_NM - tap.ports["tap"].top)["tap"]
+        top.shapes(metal1).insert(db.Box(port.left, port.bottom, port.left + tech.rule_nm("M1.a"), rail.bottom))
+        x += box.width() + GAP_NM
+    top.shapes(metal1).insert(rail)
     placing.label(top, "metal1", db.Box(rail.left, rail.bottom, rail.left + 1000, rail.top), bulk)
     return layout, subckt
 
@@ -64,8 +77,8 @@ def mos_cell(name, device, bulk, sizes=MOS_SIZES):
 CELLS = {
     "tc_nmos": lambda: mos_cell("tc_nmos", "sg13_lv_nmos", "vss"),
     "tc_pmos": lambda: mos_cell("tc_pmos", "sg13_lv_pmos", "vnw"),
-    "tc_nmos_sweep": lambda: mos_cell("tc_nmos_sweep", "sg13_lv_nmos", "vss", MOS_SWEEP),
-    "tc_pmos_sweep": lambda: mos_cell("tc_pmos_sweep", "sg13_lv_pmos", "vnw", MOS_SWEEP),
+    "tc_nmos_sweep": lambda: mos_cell("tc_nmos_sweep", "sg13_lv_nmos", "vss", MOS_SWEEP, TAP_SWEEP),
+    "tc_pmos_sweep": lambda: mos_cell("tc_pmos_sweep", "sg13_lv_pmos", "vnw", MOS_SWEEP, TAP_SWEEP),
 }
 
 

@@ -83,6 +83,40 @@ that Via1 fits with its enclosure. The straps, buses and heads are stretched whe
 the minimum areas M1.d and M2.d. The PMOS pSD reaches 0.30 um past the channel (pSD.i), and the
 NMOS tap keeps its pSD 0.30 um from the channel (pSD.j).
 
+Tap
+---
+
+``Tap`` draws a substrate or NWell tie as a rectangle of Activ of w by h um, filled with contacts
+and covered by one Metal1 plate, which is its port ``tap``. A substrate tap sits in pSD that
+encloses the Activ by pSD.c1. A well tap is n+ Activ inside an NWell of its own that encloses it by
+NW.e, and a caller that places it inside a larger well simply draws that well too. ``Mos`` draws
+its bulk tap with this primitive, and the guard ring of the structures will be built from it.
+
+The contacts stand on the least pitch that Cnt.a and Cnt.b allow, centred in the Activ with at
+least Cnt.c to its edge. An array of more than four rows and four columns needs Cnt.b1 (0.20 um)
+between its rows, and where that costs the fifth row, four rows at Cnt.b are kept instead. The
+Metal1 plate covers the contact rows across the full Activ width and grows to the whole Activ box
+when that is needed for M1.d. A small substrate tap has too little pSD for pSD.k (0.25 um2), so its
+pSD is stretched along x until the area holds.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - allowed
+   * - ``kind``
+     - ``substrate`` or ``well``
+     -
+   * - ``w``, ``h``
+     - Activ size, um
+     - 0.30 or more each, on the 5 nm grid, area at least 0.122 um2 (Act.d)
+   * - ``kit``
+     - process kit
+     - ``ihp-sg13g2`` only
+
+Anything else is refused with a ``TapError`` that names the parameter.
+
 Test cells
 ----------
 
@@ -125,7 +159,11 @@ Device 2 is the narrow, long kind that the front end uses as a controlled resist
 ``tc_nmos_sweep`` and ``tc_pmos_sweep`` hold 14 more sizes each, chosen at the edges of every
 drawing case: fingers just under, at and just over the 0.30 um pad width, 0.735 and 0.74 um around
 the least width for gate contacts on both sides, 10 um in width and length, and one to four
-fingers. signoff runs drc, lvs and pex on them, and no bench uses them.
+fingers. Below the bulk rail hang six lone taps (substrate taps in ``tc_nmos_sweep``, well taps in
+``tc_pmos_sweep``) at the edges of the tap cases: the least Activ area in both orientations, a
+single contact row, the 1.7 um square that drops to four contact rows, the 1.74 um square that
+keeps five rows at Cnt.b1, and a long bar. signoff runs drc, lvs and pex on both cells, and no
+bench uses them.
 
 .. image:: img/tc_nmos.png
    :alt: tc_nmos layout

@@ -5,6 +5,8 @@ import klayout.db as db
 from .. import tech
 from ..netlist import Instance, um
 from ..tech import rule_nm, snap_down, snap_up
+from .primitive import Primitive
+from .tap import Tap
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 GATE_SIDES = ("top", "both")
@@ -28,7 +30,7 @@ def _length_nm(name, value_um, least_um):
         raise MosError(f"{name}: {error}") from error
 
 
-class Mos:
+class Mos(Primitive):
     """One multi-finger transistor with its gate bus, source and drain buses and bulk tap.
 
     Fingers stand side by side along x with shared diffusion. Sources and drains alternate, each
@@ -49,8 +51,7 @@ class Mos:
         self.w = _length_nm("w", w, max(tech.rule("Act.a"), tech.MOS_MODEL_RANGE["w"][0]))
         self.l = _length_nm("l", l, max(tech.rule("Gat.a"), tech.MOS_MODEL_RANGE["l"][0]))
         self.pmos = device == "sg13_lv_pmos"
-        self.shapes = {}
-        self.ports = {}
+        super().__init__()
         self._place()
 
     @property
@@ -61,10 +62,6 @@ class Mos:
     @property
     def gate_area_um2(self):
         return self.nf * self.w * self.l / 1e6
-
-    def _add(self, key, box):
-        self.shapes.setdefault(key, []).append(box)
-        return box
 
     def _place(self):
         cont, cont_space = rule_nm("Cnt.a"), rule_nm("Cnt.b")
@@ -176,11 +173,11 @@ class Mos:
         if self.pmos:
             well = device_box.enlarged(rule_nm("NW.c"), rule_nm("NW.c"))
             if self.tap:
-                well += self.tap_activ.enlarged(rule_nm("NW.e"), rule_nm("NW.e"))
+                well += self.tap_well
             self._add("nwell", well)
 
     def _place_tap(self, device_box):
-        cont, cont_space, act_cont = rule_nm("Cnt.a"), rule_nm("Cnt.b"), rule_nm("Cnt.c")
+        cont, act_cont = rule_nm("Cnt.a"), rule_nm("Cnt.c")
         height = cont + 2 * act_cont
         lowest_metal1 = min(box.bottom for box in self.shapes["metal1"])
         lowest_poly = min(box.bottom for box in self.shapes["gatpoly"])
@@ -197,33 +194,16 @@ class Mos:
         tap_top = snap_down(min(limits))
         x0 = min(box.left for key in ("metal1", "metal2") for box in self.shapes[key])
         x1 = max(box.right for key in ("metal1", "metal2") for box in self.shapes[key])
-        activ = db.Box(x0, tap_top - height, x1, tap_top)
-        self.tap_activ = self._add("activ", activ)
-        count = max(1, (activ.width() - 2 * act_cont + cont_space) // (cont + cont_space))
-        span = count * cont + (count - 1) * cont_space
-        first = x0 + snap_down((activ.width() - span) // 2)
-        row = activ.bottom + act_cont
-        for index in range(count):
-            x = first + index * (cont + cont_space)
-            self._add("cont", db.Box(x, row, x + cont, row + cont))
-        self.ports["b"] = self._add("metal1", db.Box(x0, row, x1, row + cont))
-        if not self.pmos:
-            self._add("psd", activ.enlarged(rule_nm("pSD.c1"), rule_nm("pSD.c1")))
-
-    def bbox(self):
-        return sum((box for boxes in self.shapes.values() for box in boxes), db.Box())
-
-    def draw(self, layout):
-        """The device as a cell of layout, made once per size."""
-        existing = layout.cell(self.name)
-        if existing is not None:
-            return existing
-        cell = layout.create_cell(self.name)
-        for key, boxes in self.shapes.items():
-            index = layout.layer(*tech.layer(key))
+        tap = Tap("well" if self.pmos else "substrate", (x1 - x0) / 1000, height / 1000, kit=self.kit)
+        shift = db.Trans(x0, tap_top - height)
+        for key, boxes in tap.shapes.items():
             for box in boxes:
-                cell.shapes(index).insert(box)
-        return cell
+                if key == "nwell":
+                    self.tap_well = box.transformed(shift)
+                    continue
+                moved = self._add(key, box.transformed(shift))
+                if box is tap.ports["tap"]:
+                    self.ports["b"] = moved
 
     def instance(self, name, d, g, s, b):
         """The device's line for the generated netlist."""
