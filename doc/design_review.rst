@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far only the MOS device primitive and its test cells ``tc_nmos`` and ``tc_pmos`` are built, and they close none of the front-end items.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far only the MOS device primitive and its test cells ``tc_nmos`` and ``tc_pmos`` are built, and they close none of the front-end items.
 
 Serious cases
 -------------
@@ -67,14 +67,38 @@ Serious cases
    * - R1
      - Rth rectifies the ``bb2`` swing, so ``vth`` settles near the off level. Held for the plan, with ``vth`` 37.8 mV (gate on a fixed reference) and 43.0 mV (gate on ``vth``) below the midpoint at +/-64 mV against 46.3 mV by hand (``rth_rectify_tt.sp``, tt).
      - serious
-     - Rth is a PMOS element whose gate and n-well follow half the ``bb2`` swing, biased from a PMOS replica. With ideal followers its offset stays below 0.2 mV at +/-16 to +/-128 mV (``rth_rectify_tt.sp`` at tt, ``rth_fix_ff_hot.sp`` and ``rth_fix_ss_cold.sp``). Sizing must hold the large-signal mean of ``vth`` within 1 mV of the midpoint at every corner.
+     - Rth is a PMOS element whose gate and n-well follow half the ``bb2`` swing, biased from a PMOS replica. With ideal followers its offset stays below 0.2 mV at +/-16 to +/-128 mV (``rth_rectify_tt.sp`` at tt, ``rth_fix_ff_hot.sp`` and ``rth_fix_ss_cold.sp``). Real drive is one follower on the source and n-well of a diode-connected PMOS replica whose gate is the element's gate (S4), or a Gm-C filter with an odd transconductor. Sizing must hold the settled mean of ``vth`` within 5% of the half swing of the midpoint at +/-16, +/-64 and +/-128 mV at every corner.
      - a sizing test of the large-signal mean and time constant at three amplitudes and three corners, ``decode`` worst chip margin
      - open
    * - R2
      - A 3 Hz ``vref`` feed cannot start in 50 us or carry the OTA gate current. Held for the plan, with the node 209 mV short of ``vref`` at 50 us (``vref_feed_tt.sp``, tt) and 519 mV above it in DC at ff_hot (``vref_feed_ff_hot.sp``).
      - serious
-     - Complementary feeds of at most 1 GOhm (shift 24 mV at ff_hot) and a bypass switch on the ``vref`` feeds, Rg and Rf that opens about 20 us after power-up (within 0.3 mV at 50 us at three corners, same decks).
+     - Complementary feeds of at most 1 GOhm (shift 24 mV at ff_hot) and a bypass switch on the ``vref`` feeds, Rg and Rf that opens about 20 us after power-up (within 0.3 mV at 50 us at three corners, same decks). The switches are fed from settle buffers and released in sequence (S2, S5).
      - ``op`` DC levels at three corners, ``startup``
+     - open
+   * - S1
+     - Rth has no bypass, so ``vth`` starts at 0 V and climbs at about 1 mV/us through the element's replica-limited current. It needs 280 to 410 us to reach even the off level, and ``dout`` stays high meanwhile.
+     - serious
+     - A bypass switch from ``bb2`` to ``vth``, released last.
+     - ``startup`` (``t_valid_us``, release times, worst chip margin of the first frame)
+     - open
+   * - S2
+     - The ``vref`` and ``vbd`` replicas (50 nA) cannot charge the 2 to 3 pF that the closed bypasses hold. A two-diode stack came within 1 mV only at 29 us (tt) and 52 us (ss_cold), which leaves the feed node 101 mV short at 50 us.
+     - serious
+     - Settle buffers (small OTA followers of ``vref`` and ``vbd``) drive the bypasses while they are closed and are switched off after release.
+     - the sizing transient of the release sequence at three corners, ``startup``
+     - open
+   * - S3
+     - A row holding every bypassed node within 1 mV of its DC level at 50 us cannot pass, because the DC level includes the gate-current shift (3 to 23 mV) and the node relaxes to it over about 2 ms.
+     - serious
+     - The row is replaced by the worst chip margin of the first frame after power-up (above 0.5), since ``vth`` follows the slow drift and only the decision matters.
+     - ``startup``
+     - open
+   * - S4
+     - Separate gate and well followers for the Rth element leave ``vth`` 3.4 mV high at +/-64 mV and 10 mV at +/-128 mV (follower gain 0.88), and their lag on the gate and well capacitance adds 3 to 22 mV more.
+     - serious
+     - One follower drives the source and n-well of a diode-connected PMOS replica whose gate is the element's gate, sized from its lag at the real edges, or a Gm-C filter with an odd transconductor. The limit is stated against the swing (within 5% of the half swing).
+     - the sizing test of the large-signal mean at three amplitudes and three corners, ``decode`` worst chip margin
      - open
 
 Minor cases
@@ -129,5 +153,15 @@ Minor cases
      - ``Mos`` refuses a length or finger width outside that range. Long controlled resistors are series strings of elements of 10 um or less.
      - ``tests/test_mos.py`` range cases, the controlled-resistor sizing of the front end
      - fixed in ``Mos``, open for the front end
+   * - S5
+     - The charge-injection step was taken on a 2.1 pF node. A minimum switch across the 100 fF Cf steps ``bb1`` by 1.0 mV, and a switch on the detector gate steps it by 0.23 mV, about 18 mV at ``bb2`` through the chain.
+     - The switches open in sequence (gate and feeds, then Rf1, then Rf2, then Rth), so each step is stored while the next stage is still a follower.
+     - ``startup``
+     - open
+   * - S6
+     - Two ``MosString`` elements with their gates on two nets share a node that is no supply, so the layout check would take them for a pair.
+     - A node that touches exactly two device terminals and nothing else is the inside of a string, not a shared source.
+     - a layout-check case with such a string, the clean ``wur_fe`` case
+     - open
 
 The probes behind R1 and R2 are described in the controlled-resistor probes document, with what they did not cover.

@@ -194,6 +194,8 @@ Rule for the front end
 
 Rth must be a PMOS element whose gate and n-well follow half the ``bb2`` swing (or the mean of ``bb2`` and ``vth``), biased from a PMOS replica. The sizing must check the settled mean of ``vth`` with a large-signal Manchester input at +/-16, +/-64 and +/-128 mV at every corner, and hold it within 1 mV of the midpoint, together with the time constant of 10 to 40 us.
 
+The review of this rule (S4 in the design review) showed that separate followers cannot hold 1 mV. The rule now asks for one follower on the source and n-well of a diode-connected PMOS replica, and states the limit as 5% of the half swing.
+
 ``vref`` feeds, start-up and gate current
 -----------------------------------------
 
@@ -275,7 +277,7 @@ No feed size settles in time alone. Even 1 GOhm with 2.1 pF leaves 125 to 169 mV
 Rule for the front end
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Every ``vref`` feed must be a complementary controlled resistor (NMOS and PMOS elements in parallel) of at most 1 GOhm at tt, sized so that the ff_hot gate current of the device it biases shifts its node by no more than 25 mV, which the ``op`` bench prints at every corner. The ``vref`` feeds, Rg and Rf must each have a bypass switch that is closed at power-up and opened about 20 us later, and the ``startup`` bench must show the nodes within 1 mV of their DC level at 50 us. The few-hertz ``vref`` filter is given up. With 1 GOhm and 2.1 pF the corner is about 76 Hz.
+Every ``vref`` feed must be a complementary controlled resistor (NMOS and PMOS elements in parallel) of at most 1 GOhm at tt, sized so that the ff_hot gate current of the device it biases shifts its node by no more than 25 mV, which the ``op`` bench prints at every corner. The ``vref`` feeds, Rg and Rf must each have a bypass switch that is closed at power-up and opened about 20 us later, and the ``startup`` bench must show the nodes within 1 mV of their DC level at 50 us. The review of this rule (S2, S3 and S5 in the design review) replaced that last figure by the worst chip margin of the first frame, because the DC level itself drifts for milliseconds, and added settle buffers and a release sequence. The few-hertz ``vref`` filter is given up. With 1 GOhm and 2.1 pF the corner is about 76 Hz.
 
 Not run
 -------
