@@ -24,6 +24,7 @@ signoff: all
 # Views and figure tables for doc/, after a whole signoff run
 doc: all
 	$(PYTHON) -m bellow.views tc_nmos tc_pmos
+	$(PYTHON) -m bellow.views --size 900x1000 tc_rppd
 	$(PYTHON) -m bellow.report
 
 clean:

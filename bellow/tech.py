@@ -53,6 +53,20 @@ RULES = {
     "NW.d": 0.31,    # NWell space to external N+Activ
     "NW.e": 0.24,    # NWell enclosure of NWell tie
     "NW.f": 0.24,    # NWell space to substrate tie
+    "Sal.a": 0.42,   # SalBlock width
+    "Sal.b": 0.42,   # SalBlock space or notch
+    "Sal.c": 0.20,   # SalBlock extension over Activ or GatPoly
+    "Sal.d": 0.20,   # SalBlock space to unrelated Activ or GatPoly
+    "Sal.e": 0.20,   # SalBlock space to Cont
+    "EXTB.a": 0.31,  # EXTBlock width
+    "EXTB.b": 0.31,  # EXTBlock space or notch
+    "EXTB.c": 0.31,  # EXTBlock space to pSD
+    "pSD.n": 0.18,   # pSD enclosure of p-type poly resistors
+    "Rppd.a": 0.50,  # rppd GatPoly width
+    "Rppd.b": 0.18,  # rppd pSD enclosure of GatPoly
+    "Rppd.c": 0.20,  # rppd SalBlock space to Cont, exact
+    "Rppd.d": 0.18,  # rppd EXTBlock enclosure of GatPoly
+    "Rppd.e": 0.50,  # rppd SalBlock length
     "LU.a": 20.0,    # P+Activ in NWell to an NWell tie, max
     "LU.b": 20.0,    # N+Activ in PWell to a substrate tie, max
 }
@@ -60,12 +74,18 @@ RULES = {
 # Valid range of the 1.2 V MOS model, from the header of the kit's model parameters, um per finger
 MOS_MODEL_RANGE = {"w": (0.15, 10.0), "l": (0.13, 10.0)}
 
+# Least rppd from the layout rules, largest from the kit's rppd device parameters (rppd_maxW, rppd_maxL),
+# um; the rppd model card states no range
+RPPD_RANGE = {"w": (RULES["Rppd.a"], 1000.0), "l": (RULES["Rppd.e"], 1000.0)}
+
 # Layers that the generators draw, by their names in the kit's layer properties
 LAYER_NAMES = {
     "activ": "Activ.drawing",
     "gatpoly": "GatPoly.drawing",
     "cont": "Cont.drawing",
     "psd": "pSD.drawing",
+    "salblock": "SalBlock.drawing",
+    "extblock": "EXTBlock.drawing",
     "nwell": "NWell.drawing",
     "metal1": "Metal1.drawing",
     "metal1_pin": "Metal1.pin",

@@ -9,6 +9,7 @@ import klayout.db as db
 from . import layout as placing
 from . import tech
 from .devices.mos import Mos
+from .devices.rppd import Rppd
 from .devices.tap import Tap
 from .netlist import Subckt, deck
 
@@ -74,11 +75,57 @@ def mos_cell(name, device, bulk, sizes=MOS_SIZES, taps=()):
     return layout, subckt
 
 
+# (w um, l um, segments): short, long, and two folded in Metal1, an even and an odd count
+RPPD_SIZES = [
+    (0.5, 0.5, 1),
+    (0.5, 20.0, 1),
+    (0.5, 10.0, 4),
+    (1.0, 4.0, 3),
+]
+
+# Widths around one and two head contacts and off the 10 nm grid, for drc and lvs only
+RPPD_SWEEP = [
+    (0.505, 0.5, 2),
+    (0.635, 0.505, 2),
+    (0.64, 1.0, 5),
+    (2.0, 0.5, 6),
+    (10.0, 2.0, 2),
+]
+
+
+def rppd_cell(name, sizes=RPPD_SIZES):
+    """A row of resistors, bodies level, and one substrate tap under them as vss."""
+    layout = placing.new_layout()
+    top = layout.create_cell(name)
+    subckt = Subckt(name, [f"{port}{index}" for index in range(1, len(sizes) + 1) for port in "ab"] + ["vss"])
+    x = 0
+    lowest = 0
+    for index, (w, l, segments) in enumerate(sizes, start=1):
+        resistor = Rppd(w, l, segments)
+        box = resistor.bbox()
+        ports = placing.place(top, resistor, x - box.left, 0)
+        for port in "ab":
+            placing.label(top, "metal1", ports[port], f"{port}{index}")
+        for instance in resistor.instances(f"XR{index}", f"a{index}", f"b{index}", "vss"):
+            subckt.add(instance)
+        x += box.width() + GAP_NM
+        lowest = min(lowest, box.bottom)
+
+    # The tap keeps GAP_NM from every EXTBlock, which EXTB.c wants 0.31 um from its pSD
+    tap = Tap("substrate", 2.0, 0.3)
+    box = tap.bbox()
+    port = placing.place(top, tap, -box.left, lowest - GAP_NM - box.top)["tap"]
+    placing.label(top, "metal1", port, "vss")
+    return layout, subckt
+
+
 CELLS = {
     "tc_nmos": lambda: mos_cell("tc_nmos", "sg13_lv_nmos", "vss"),
     "tc_pmos": lambda: mos_cell("tc_pmos", "sg13_lv_pmos", "vnw"),
     "tc_nmos_sweep": lambda: mos_cell("tc_nmos_sweep", "sg13_lv_nmos", "vss", MOS_SWEEP, TAP_SWEEP),
     "tc_pmos_sweep": lambda: mos_cell("tc_pmos_sweep", "sg13_lv_pmos", "vnw", MOS_SWEEP, TAP_SWEEP),
+    "tc_rppd": lambda: rppd_cell("tc_rppd"),
+    "tc_rppd_sweep": lambda: rppd_cell("tc_rppd_sweep", RPPD_SWEEP),
 }
 
 

@@ -23,13 +23,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="render test cell layouts to PNG")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"))
     parser.add_argument("--out", type=Path, default=Path("doc/img"))
+    parser.add_argument("--size", default="1400x500", help="image width x height in pixels")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
+    try:
+        width, height = (int(part) for part in args.size.split("x"))
+    except ValueError:
+        parser.error(f"--size {args.size!r} is not WIDTHxHEIGHT")
     for name in args.cells:
         gds = args.gds / f"{name}.gds"
         if not gds.is_file():
             parser.error(f"{gds} does not exist; run make first")
-        render(gds, args.out / f"{name}.png")
+        render(gds, args.out / f"{name}.png", width, height)
     return 0
 
 

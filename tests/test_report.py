@@ -2,7 +2,7 @@ import pytest
 
 from bellow import report
 from bellow.report import ReportError
-from bellow.testcells import MOS_SIZES
+from bellow.testcells import MOS_SIZES, RPPD_SIZES
 
 
 def write_logs(folder, bench, lines):
@@ -49,5 +49,43 @@ def test_missing_value_fails(tmp_path):
 
 
 def test_cli_fails_without_run(tmp_path, capsys):
-    assert report.main(["--run", str(tmp_path), "--out", str(tmp_path / "out.rst")]) == 1
-    assert not (tmp_path / "out.rst").exists()
+    assert report.main(["--run", str(tmp_path), "--doc", str(tmp_path)]) == 1
+    assert not list(tmp_path.glob("*.rst"))
+
+
+def rppd_lines(ratio="1"):
+    count = len(RPPD_SIZES)
+    return ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"] + \
+        [f"r_model_ohm = {1000 * (index + 1)}" for index in range(count)] + [f"r_ratio = {ratio}"] * count
+
+
+def test_rppd_table_lists_every_size_and_corner(tmp_path):
+    write_logs(tmp_path, "rppd", rppd_lines("1.0001"))
+    text = report.rppd_table(tmp_path, "signoff/primitives.toml")
+    assert text.count("1.00010") == len(RPPD_SIZES) * len(report.CORNERS)
+    assert "   * - 0.5/10, 4" in text
+    assert "     - 4000, 1.00010" in text
+
+
+def test_rppd_truncated_log_fails(tmp_path):
+    write_logs(tmp_path, "rppd", rppd_lines()[:-1])
+    with pytest.raises(ReportError, match="values of r_ratio"):
+        report.rppd_table(tmp_path, "config")
+
+
+def test_rppd_empty_figure_fails(tmp_path):
+    write_logs(tmp_path, "rppd", rppd_lines()[:-1] + ["r_ratio = "])
+    with pytest.raises(ReportError, match="r_ratio"):
+        report.rppd_table(tmp_path, "config")
+
+
+def test_cli_writes_only_after_every_table(tmp_path):
+    write_logs(tmp_path, "rppd", rppd_lines())
+    assert report.main(["--run", str(tmp_path), "--doc", str(tmp_path)]) == 1
+    assert report.main(["--run", str(tmp_path), "--doc", str(tmp_path), "rppd"]) == 0
+    assert [path.name for path in tmp_path.glob("*.rst")] == ["rppd_figures.rst"]
+
+
+def test_cli_refuses_unknown_table(tmp_path):
+    with pytest.raises(SystemExit):
+        report.main(["--run", str(tmp_path), "--doc", str(tmp_path), "cmos"])

@@ -1,0 +1,136 @@
+"""rppd poly resistor drawn as straight segments joined in Metal1."""
+
+import math
+
+import klayout.db as db
+
+from .. import tech
+from ..netlist import Instance, um
+from ..tech import rule_nm, snap_down
+from .primitive import Primitive
+
+DEVICE = "rppd"
+
+# Typical sheet and head resistance from the kit's rppd model card (rsh_rppd, rzspec)
+SHEET_OHM = 260.0
+HEAD_OHM_UM = 35.0
+
+
+class RppdError(ValueError):
+    """Parameters that cannot make a legal rppd."""
+
+
+def _length_nm(name, value_um):
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise RppdError(f"{name} must be a number in um, not {value_um!r}")
+    if not math.isfinite(value_um):
+        raise RppdError(f"{name} = {value_um} um is no finite length")
+    least_um, greatest_um = tech.RPPD_RANGE[name]
+    if value_um < least_um - 1e-9:
+        raise RppdError(f"{name} = {value_um} um is below the least {least_um} um")
+    if value_um > greatest_um + 1e-9:
+        raise RppdError(f"{name} = {value_um} um is above {greatest_um} um, the kit's largest rppd")
+    try:
+        return tech.nm(value_um)
+    except tech.TechError as error:
+        raise RppdError(f"{name}: {error}") from error
+
+
+class Rppd(Primitive):
+    """An rppd of one or more straight segments in series.
+
+    Each segment is a GatPoly strip of width w with a contact head at both ends. Its body, the
+    part under SalBlock, is exactly l long, so that the extractor sees a straight w by l device.
+    Segments stand side by side at the least GatPoly space and are joined head to head in Metal1,
+    alternately at the top and the bottom. One SalBlock covers every body, and one pSD and one
+    EXTBlock cover the whole resistor.
+    """
+
+    def __init__(self, w, l, segments=1, kit=tech.KIT):
+        try:
+            tech.kit_root(kit)
+        except tech.TechError as error:
+            raise RppdError(f"kit: {error}") from error
+        if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
+            raise RppdError(f"segments must be a whole number, 1 or more, not {segments!r}")
+        self.kit = kit
+        self.segments = segments
+        self.w = _length_nm("w", w)
+        self.l = _length_nm("l", l)
+        super().__init__()
+        self._place()
+
+    @property
+    def name(self):
+        return f"rppd_w{self.w}_l{self.l}_s{self.segments}"
+
+    @property
+    def body_area_um2(self):
+        return self.segments * self.w * self.l / 1e6
+
+    @property
+    def nominal_ohm(self):
+        """Typical resistance by hand: sheet times squares plus two heads per segment."""
+        w_um, l_um = self.w / 1000, self.l / 1000
+        return self.segments * (SHEET_OHM * l_um / w_um + 2 * HEAD_OHM_UM / w_um)
+
+    def _place(self):
+        cont, cont_space = rule_nm("Cnt.a"), rule_nm("Cnt.b")
+        poly_cont = rule_nm("Cnt.d")
+        sal_cont = rule_nm("Rppd.c")
+        m1_cap = rule_nm("M1.c1")
+        w, l, count = self.w, self.l, self.segments
+
+        # Segment pitch
+        # One SalBlock spans all bodies, so Sal.b and Sal.d do not apply between strips and the
+        # poly space Gat.b binds. Head metal stops M1.c1 outside the contacts, inside the poly.
+        inset = poly_cont - m1_cap
+        gap = max(rule_nm("Gat.b"), rule_nm("M1.b") - 2 * inset, cont_space - 2 * poly_cont)
+        self.pitch = w + gap
+        lefts = [index * self.pitch for index in range(count)]
+
+        # Strips with their heads
+        head = sal_cont + cont + poly_cont
+        for x in lefts:
+            self._add("gatpoly", db.Box(x, -head, x + w, l + head))
+
+        # Contact rows, Rppd.c from the body, which is a maximum as well as a minimum
+        columns = max(1, (w - 2 * poly_cont + cont_space) // (cont + cont_space))
+        span = columns * cont + (columns - 1) * cont_space
+        offset = snap_down((w - span) // 2)
+        rows = {"bottom": -sal_cont - cont, "top": l + sal_cont}
+        for x in lefts:
+            for y in rows.values():
+                for column in range(columns):
+                    left = x + offset + column * (cont + cont_space)
+                    self._add("cont", db.Box(left, y, left + cont, y + cont))
+
+        # Head metal and joins
+        def metal(first, last, end):
+            y = rows[end]
+            return self._add("metal1", db.Box(lefts[first] + inset, y - m1_cap, lefts[last] + w - inset, y + cont + m1_cap))
+
+        self.ports["a"] = metal(0, 0, "bottom")
+        for index in range(count - 1):
+            metal(index, index + 1, "top" if index % 2 == 0 else "bottom")
+        self.ports["b"] = metal(count - 1, count - 1, "top" if count % 2 else "bottom")
+
+        # Blocks and implant
+        sal_over = rule_nm("Sal.c")
+        right = lefts[-1] + w
+        self._add("salblock", db.Box(-sal_over, 0, right + sal_over, l))
+        # pSD and EXTBlock reach over the SalBlock overhang at the sides too
+        margin_x = max(rule_nm("Rppd.b"), rule_nm("Rppd.d"), sal_over)
+        margin_y = max(rule_nm("Rppd.b"), rule_nm("Rppd.d"))
+        cover = db.Box(-margin_x, -head - margin_y, right + margin_x, l + head + margin_y)
+        self._add("psd", cover)
+        self._add("extblock", db.Box(cover))
+
+    def instances(self, name, a, b, bulk):
+        """One kit rppd line per segment, in series from a to b; inner nets are named after name."""
+        params = {"w": um(self.w), "l": um(self.l)}
+        if self.segments == 1:
+            return [Instance(name, [a, b, bulk], DEVICE, params)]
+        nets = [a] + [f"{name}_n{index}" for index in range(1, self.segments)] + [b]
+        return [Instance(f"{name}_{index + 1}", [nets[index], nets[index + 1], bulk], DEVICE, params)
+                for index in range(self.segments)]
