@@ -23,7 +23,7 @@ signoff: all
 
 # Views and figure tables for doc/, after a whole signoff run
 doc: all
-	$(PYTHON) -m bellow.views tc_nmos tc_pmos
+	$(PYTHON) -m bellow.views tc_nmos tc_pmos tc_cmim
 	$(PYTHON) -m bellow.report
 
 clean:

@@ -39,6 +39,18 @@ RULES = {
     "M2.c": 0.005,   # Metal2 enclosure of Via1
     "M2.c1": 0.05,   # Metal2 end-cap enclosure of Via1
     "M2.d": 0.144,   # Metal2 area, um2
+    "TV1.a": 0.42,   # TopVia1 size, exact (Vmim on MIM)
+    "TV1.b": 0.42,   # TopVia1 space
+    "TV1.d": 0.42,   # TopMetal1 enclosure of TopVia1
+    "TM1.a": 1.64,   # TopMetal1 width
+    "TM1.b": 1.64,   # TopMetal1 space or notch
+    "MIM.a": 1.14,   # MIM width
+    "MIM.b": 0.60,   # MIM space
+    "MIM.c": 0.60,   # Metal5 enclosure of MIM
+    "MIM.d": 0.36,   # MIM enclosure of TopVia1 (Vmim)
+    "MIM.e": 0.60,   # TopMetal1 space to MIM
+    "MIM.f": 1.30,   # MIM area per device, least, um2
+    "MIM.g": 5625.0, # MIM area per device, greatest, um2
     "pSD.a": 0.31,   # pSD width
     "pSD.c": 0.18,   # pSD enclosure of P+Activ in NWell
     "pSD.c1": 0.03,  # pSD enclosure of P+Activ in PWell
@@ -73,6 +85,14 @@ LAYER_NAMES = {
     "metal2": "Metal2.drawing",
     "metal2_pin": "Metal2.pin",
     "metal2_text": "Metal2.text",
+    "metal5": "Metal5.drawing",
+    "metal5_pin": "Metal5.pin",
+    "metal5_text": "Metal5.text",
+    "mim": "MIM.drawing",
+    "vmim": "Vmim.drawing",
+    "topmetal1": "TopMetal1.drawing",
+    "topmetal1_pin": "TopMetal1.pin",
+    "topmetal1_text": "TopMetal1.text",
 }
 
 

@@ -8,6 +8,7 @@ import klayout.db as db
 
 from . import layout as placing
 from . import tech
+from .devices.cmim import Cmim
 from .devices.mos import Mos
 from .netlist import Subckt, deck
 
@@ -39,6 +40,15 @@ MOS_SWEEP = [
     (0.15, 0.2, 4, "top"),
 ]
 
+# (w um, l um): least area, square, long
+CMIM_SIZES = [
+    (1.14, 1.145),
+    (10.0, 10.0),
+    (2.0, 20.0),
+]
+# Wider than Magic's coupling halo of 8 um, so that no capacitance between two capacitors is extracted
+CMIM_GAP_NM = 10000
+
 
 def mos_cell(name, device, bulk, sizes=MOS_SIZES):
     """A row of devices whose bulk taps are joined by one Metal1 rail."""
@@ -61,11 +71,32 @@ def mos_cell(name, device, bulk, sizes=MOS_SIZES):
     return layout, subckt
 
 
+def cmim_cell(name, sizes=CMIM_SIZES):
+    """A row of capacitors on their own nets, bottom plates level."""
+    layout = placing.new_layout()
+    top = layout.create_cell(name)
+    subckt = Subckt(name, [f"{port}{index}" for index in range(1, len(sizes) + 1) for port in ("top", "bottom")])
+    x = 0
+    for index, (w, l) in enumerate(sizes, start=1):
+        cap = Cmim(w, l)
+        box = cap.bbox()
+        ports = placing.place(top, cap, x - box.left, -box.bottom)
+        placing.label(top, "topmetal1", ports["top"], f"top{index}")
+        # The bottom label sits on the Metal5 ring left of the MIM, where no MIM lies over it
+        plate = ports["bottom"]
+        ring = db.Box(plate.left, plate.bottom, plate.left + tech.rule_nm("MIM.c"), plate.top)
+        placing.label(top, "metal5", ring, f"bottom{index}")
+        subckt.add(cap.instance(f"XC{index}", f"top{index}", f"bottom{index}"))
+        x += box.width() + CMIM_GAP_NM
+    return layout, subckt
+
+
 CELLS = {
     "tc_nmos": lambda: mos_cell("tc_nmos", "sg13_lv_nmos", "vss"),
     "tc_pmos": lambda: mos_cell("tc_pmos", "sg13_lv_pmos", "vnw"),
     "tc_nmos_sweep": lambda: mos_cell("tc_nmos_sweep", "sg13_lv_nmos", "vss", MOS_SWEEP),
     "tc_pmos_sweep": lambda: mos_cell("tc_pmos_sweep", "sg13_lv_pmos", "vnw", MOS_SWEEP),
+    "tc_cmim": lambda: cmim_cell("tc_cmim"),
 }
 
 

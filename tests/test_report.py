@@ -2,7 +2,7 @@ import pytest
 
 from bellow import report
 from bellow.report import ReportError
-from bellow.testcells import MOS_SIZES
+from bellow.testcells import CMIM_SIZES, MOS_SIZES
 
 
 def write_logs(folder, bench, lines):
@@ -51,3 +51,44 @@ def test_missing_value_fails(tmp_path):
 def test_cli_fails_without_run(tmp_path, capsys):
     assert report.main(["--run", str(tmp_path), "--out", str(tmp_path / "out.rst")]) == 1
     assert not (tmp_path / "out.rst").exists()
+
+
+# cmim bench logs
+def cmim_lines(ratio="1.01"):
+    count = len(CMIM_SIZES)
+    return ["Circuit: * run at tt"] + [f"c_model_ff = {2 * (index + 1)}" for index in range(count)] + \
+        [f"c_ratio = {ratio}"] * count
+
+
+def test_cmim_table_lists_every_size_and_corner(tmp_path):
+    write_logs(tmp_path, "cmim", cmim_lines("1.0374"))
+    text = report.cmim_table(tmp_path, "signoff/primitives.toml")
+    assert text.count("1.0374") == len(CMIM_SIZES) * len(report.CORNERS)
+    assert "   * - 1.14 x 1.145" in text
+    assert "   * - 2 x 20" in text
+
+
+def test_cmim_missing_log_fails(tmp_path):
+    with pytest.raises(ReportError, match="cmim bench did not run"):
+        report.cmim_table(tmp_path, "config")
+
+
+@pytest.mark.parametrize("lines", [
+    cmim_lines()[:-1],
+    cmim_lines()[:5],
+    cmim_lines()[:2],
+    cmim_lines() + ["c_ratio = 1"],
+    cmim_lines()[:-1] + ["c_ratio = $&ratio3"],
+    cmim_lines()[:-1] + ["c_ratio = nan"],
+    cmim_lines()[:-1] + ["c_ratio = inf"],
+])
+def test_cmim_garbled_or_truncated_log_fails(tmp_path, lines):
+    write_logs(tmp_path, "cmim", lines)
+    with pytest.raises(ReportError, match=r"c_(ratio|model_ff)"):
+        report.cmim_table(tmp_path, "config")
+
+
+def test_bench_figures_count_each_name():
+    assert report.bench_figures("a = 1\nb = 2\na = 3\n", {"a": 2, "b": 1}) == {"a": [1.0, 3.0], "b": [2.0]}
+    with pytest.raises(ReportError, match="1 values of b, not 2"):
+        report.bench_figures("a = 1\nb = 2\na = 3\n", {"a": 2, "b": 2})

@@ -9,6 +9,11 @@ from conftest import CASES, KIT
 
 @pytest.mark.parametrize("name, expected", [
     ("Activ.drawing", (1, 0)),
+    ("Metal5.drawing", (67, 0)),
+    ("MIM.drawing", (36, 0)),
+    ("Vmim.drawing", (129, 0)),
+    ("TopMetal1.drawing", (126, 0)),
+    ("TopMetal1.pin", (126, 2)),
     ("GatPoly.drawing", (5, 0)),
     ("Metal1.pin", (8, 2)),
     ("Metal1.text", (8, 25)),
@@ -57,6 +62,8 @@ def kit_rule_name(name):
         return "Act_a"
     if name.startswith("M2."):
         return "Mn_" + name[3:]
+    if name.startswith("MIM."):
+        return "Mim_" + name[4:]
     return name.replace(".", "_")
 
 

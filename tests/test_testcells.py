@@ -1,6 +1,7 @@
 import klayout.db as db
 import pytest
 
+from bellow import layout as placing
 from bellow import tech, testcells
 
 
@@ -35,7 +36,7 @@ def test_every_port_labelled_on_its_pin(name, built):
     assert top.name == name
 
     labels = []
-    for metal in ("metal1", "metal2"):
+    for metal in placing.PIN_LAYERS:
         pins = layer_region(layout, top, f"{metal}_pin")
         drawn = layer_region(layout, top, metal, recursive=True)
         assert (pins - drawn).is_empty()

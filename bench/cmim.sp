@@ -1,0 +1,52 @@
+* cmim: capacitance of the extracted tc_cmim capacitors with their wiring over the kit model
+
+* Every top plate (TopMetal1, PLUS) is driven by its own 1 V AC source at a DC level of vdd, and
+* every bottom plate (Metal5, MINUS) is held at 0 V by its own source, as is the substrate. The current of each top
+* source therefore carries the MIM itself and every capacitance of the top plate and its TopMetal1
+* to the bottom plate and to the substrate. The bottom plate's own capacitance to the substrate
+* is shorted and does not count. All top plates move together, so a capacitance between two top
+* plates would not count either. The test cell keeps its capacitors 10 um apart, beyond the reach
+* of Magic's coupling extraction, so that none is extracted.
+
+* drawn capacitors
+Xdut t1 b1 t2 b2 t3 b3 tc_cmim
+Vt1 t1 0 dc {vdd} ac 1
+Vt2 t2 0 dc {vdd} ac 1
+Vt3 t3 0 dc {vdd} ac 1
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+
+* kit model at the same sizes
+XR1 r1 0 cap_cmim w=1.14u l=1.145u
+XR2 r2 0 cap_cmim w=10u l=10u
+XR3 r3 0 cap_cmim w=2u l=20u
+Vr1 r1 0 dc {vdd} ac 1
+Vr2 r2 0 dc {vdd} ac 1
+Vr3 r3 0 dc {vdd} ac 1
+
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let omega = 2 * pi * 1e6
+let drawn1 = -imag(i(vt1)) / omega
+let drawn2 = -imag(i(vt2)) / omega
+let drawn3 = -imag(i(vt3)) / omega
+let model1 = -imag(i(vr1)) / omega
+let model2 = -imag(i(vr2)) / omega
+let model3 = -imag(i(vr3)) / omega
+let ratio1 = drawn1 / model1
+let ratio2 = drawn2 / model2
+let ratio3 = drawn3 / model3
+let femto1 = model1 * 1e15
+let femto2 = model2 * 1e15
+let femto3 = model3 * 1e15
+echo "c_model_ff = $&femto1"
+echo "c_model_ff = $&femto2"
+echo "c_model_ff = $&femto3"
+echo "c_ratio = $&ratio1"
+echo "c_ratio = $&ratio2"
+echo "c_ratio = $&ratio3"
+.endc
+
+.end
