@@ -7,6 +7,7 @@ import klayout.db as db
 from .. import tech
 from ..netlist import Instance, um
 from ..tech import rule_nm, snap_down
+from .primitive import Primitive
 
 DEVICE = "cap_cmim"
 
@@ -40,7 +41,7 @@ def _via_row(length):
     return [first + index * (size + space) for index in range(count)]
 
 
-class Cmim:
+class Cmim(Primitive):
     """One MIM capacitor, top plate on TopMetal1 through a Vmim array, bottom plate on Metal5.
 
     The MIM is w wide along x and l long along y, with its lower left corner at (0, 0).
@@ -59,8 +60,7 @@ class Cmim:
             raise CmimError(f"w x l = {area:g} um2 is below the least MIM area of {tech.rule('MIM.f')} um2 (MIM.f)")
         if area > tech.rule("MIM.g") + 1e-9:
             raise CmimError(f"w x l = {area:g} um2 is above the greatest MIM area of {tech.rule('MIM.g')} um2 (MIM.g)")
-        self.shapes = {}
-        self.ports = {}
+        super().__init__()
         self._place()
 
     @property
@@ -70,10 +70,6 @@ class Cmim:
     @property
     def area_um2(self):
         return self.w * self.l / 1e6
-
-    def _add(self, key, box):
-        self.shapes.setdefault(key, []).append(box)
-        return box
 
     def _place(self):
         via = rule_nm("TV1.a")
@@ -98,21 +94,6 @@ class Cmim:
         top = db.Box(top.left - snap_down(grow_x // 2), top.bottom - snap_down(grow_y // 2),
                      top.right + grow_x - snap_down(grow_x // 2), top.top + grow_y - snap_down(grow_y // 2))
         self.ports["top"] = self._add("topmetal1", top)
-
-    def bbox(self):
-        return sum((box for boxes in self.shapes.values() for box in boxes), db.Box())
-
-    def draw(self, layout):
-        """The capacitor as a cell of layout, made once per size."""
-        existing = layout.cell(self.name)
-        if existing is not None:
-            return existing
-        cell = layout.create_cell(self.name)
-        for key, boxes in self.shapes.items():
-            index = layout.layer(*tech.layer(key))
-            for box in boxes:
-                cell.shapes(index).insert(box)
-        return cell
 
     def instance(self, name, plus, minus):
         """The capacitor's line for the generated netlist, top plate (PLUS) first."""
