@@ -1,12 +1,12 @@
 * cmim: capacitance of the extracted tc_cmim capacitors with their wiring over the kit model
 
 * Every top plate (TopMetal1, PLUS) is driven by its own 1 V AC source at a DC level of vdd, and
-* every bottom plate (Metal5, MINUS) is held at 0 V by its own source, as is the substrate. The current of each top
-* source therefore carries the MIM itself and every capacitance of the top plate and its TopMetal1
-* to the bottom plate and to the substrate. The bottom plate's own capacitance to the substrate
-* is shorted and does not count. All top plates move together, so a capacitance between two top
-* plates would not count either. The test cell keeps its capacitors 10 um apart, beyond the reach
-* of Magic's coupling extraction, so that none is extracted.
+* every bottom plate (Metal5, MINUS) is held at 0 V by its own source. Magic's extraction ties the
+* substrate to ground. The current of each top source therefore carries the MIM and every
+* capacitance of the top plate and its TopMetal1 to the bottom plate and to the substrate, while
+* the bottom plate's own capacitance to the substrate is shorted and does not count. All top
+* plates move together, so a capacitance between two of them would not count either, and the test
+* cell keeps its capacitors 10 um apart, beyond Magic's coupling halo, so that none is extracted.
 
 * drawn capacitors
 Xdut t1 b1 t2 b2 t3 b3 tc_cmim

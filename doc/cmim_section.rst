@@ -59,7 +59,10 @@ names the parameter.
 
 The netlist line puts the top plate first, as the kit model and signoff's LVS expect, for example
 ``XC1 top bottom cap_cmim w=2u l=20u``. Magic extracts w along x and l along y, the same way round,
-which the long capacitor in the test cell shows.
+as the extracted netlist of the long capacitor in the test cell shows. Note that signoff's LVS
+compares a ``cap_cmim`` by its area alone. A scratch run passed with w and l of the long capacitor
+swapped in the schematic, and with 4 x 10 um in place of 2 x 20 um, so LVS cannot tell a drawn
+shape from another of the same area. ``tests/test_cmim.py`` holds the MIM to exactly w by l.
 
 The kit's KLayout deck does not check Vmim at all, apart from MIM.h, which asks for at least one
 via over every MIM. A Vmim of the wrong size, too close to its neighbour, to the MIM edge or to
