@@ -8,6 +8,7 @@ import klayout.db as db
 
 from . import layout as placing
 from . import tech
+from .devices.cmim import Cmim
 from .devices.mos import Mos
 from .devices.rppd import Rppd
 from .devices.tap import Tap
@@ -44,6 +45,15 @@ MOS_SWEEP = [
 # Lone taps at the edges of the contact array and pSD area cases, in the sweep cells (w, h um)
 TAP_SWEEP = [(0.3, 0.41), (0.41, 0.3), (1.0, 0.3), (1.7, 1.7), (1.74, 1.74), (4.0, 0.62)]
 TAP_DROP_NM = 2000
+
+# (w um, l um): least area, square, long
+CMIM_SIZES = [
+    (1.14, 1.145),
+    (10.0, 10.0),
+    (2.0, 20.0),
+]
+# Wider than Magic's coupling halo of 8 um, so that no capacitance between two capacitors is extracted
+CMIM_GAP_NM = 10000
 
 
 def mos_cell(name, device, bulk, sizes=MOS_SIZES, taps=()):
@@ -119,6 +129,26 @@ def rppd_cell(name, sizes=RPPD_SIZES):
     return layout, subckt
 
 
+def cmim_cell(name, sizes=CMIM_SIZES):
+    """A row of capacitors on their own nets, bottom plates level."""
+    layout = placing.new_layout()
+    top = layout.create_cell(name)
+    subckt = Subckt(name, [f"{port}{index}" for index in range(1, len(sizes) + 1) for port in ("top", "bottom")])
+    x = 0
+    for index, (w, l) in enumerate(sizes, start=1):
+        cap = Cmim(w, l)
+        box = cap.bbox()
+        ports = placing.place(top, cap, x - box.left, -box.bottom)
+        placing.label(top, "topmetal1", ports["top"], f"top{index}")
+        # The bottom label sits on the Metal5 ring left of the MIM, where no MIM lies over it
+        plate = ports["bottom"]
+        ring = db.Box(plate.left, plate.bottom, plate.left + tech.rule_nm("MIM.c"), plate.top)
+        placing.label(top, "metal5", ring, f"bottom{index}")
+        subckt.add(cap.instance(f"XC{index}", f"top{index}", f"bottom{index}"))
+        x += box.width() + CMIM_GAP_NM
+    return layout, subckt
+
+
 CELLS = {
     "tc_nmos": lambda: mos_cell("tc_nmos", "sg13_lv_nmos", "vss"),
     "tc_pmos": lambda: mos_cell("tc_pmos", "sg13_lv_pmos", "vnw"),
@@ -126,6 +156,7 @@ CELLS = {
     "tc_pmos_sweep": lambda: mos_cell("tc_pmos_sweep", "sg13_lv_pmos", "vnw", MOS_SWEEP, TAP_SWEEP),
     "tc_rppd": lambda: rppd_cell("tc_rppd"),
     "tc_rppd_sweep": lambda: rppd_cell("tc_rppd_sweep", RPPD_SWEEP),
+    "tc_cmim": lambda: cmim_cell("tc_cmim"),
 }
 
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far only the MOS device primitive and its test cells ``tc_nmos`` and ``tc_pmos`` are built, and they close none of the front-end items.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``) and their test cells are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices.
 
 Serious cases
 -------------
@@ -163,5 +163,25 @@ Minor cases
      - A node that touches exactly two device terminals and nothing else is the inside of a string, not a shared source.
      - a layout-check case with such a string, the clean ``wur_fe`` case
      - open
+   * - P2
+     - The least MIM (1.14 by 1.145 um) reads 1.16 to 1.19 of the kit model with its wiring, against the 1.05 of ``cmim_value``. TM1.a forces a 1.64 um TopMetal1 square over it, whose overhang on the Metal5 ring and whose edges add 0.38 fF to 2.14 fF.
+     - None found. No TopMetal1 that the rules allow has less area or edge, and the plate-to-plate part alone is 6.5% at tt. The size stays in ``tc_cmim`` and the row stays on the pending list. The front end uses MIM capacitors of 100 fF and more, where the wiring adds 1 to 4%.
+     - ``cmim_value`` on ``tc_cmim`` at three corners
+     - open, listed
+   * - P3
+     - With wire resistance extracted (``parasitics = "rc"``), the 0.5/0.5 um rppd reads 1.025 to 1.036, because Magic adds 15 Ohm for each single-contact head while the model's post-layout mode takes only 9 Ohm out of its own head term.
+     - None in the primitive. Every test cell is extracted with capacitance only, as configured, and the document says that a short resistor whose value matters to a few percent should be wider.
+     - one uncommitted run of ``signoff run`` with ``"rc"`` on ``tc_rppd``
+     - open, named
+   * - P4
+     - signoff's LVS compares a ``cap_cmim`` by its area alone, so a schematic with w and l swapped, or with 4 by 10 um in place of 2 by 20 um, passes.
+     - Own geometry tests hold the drawn MIM to exactly w by l of the netlist line.
+     - ``tests/test_cmim.py``
+     - stands in
+   * - P5
+     - The kit's KLayout DRC deck checks no Vmim size, spacing or enclosure, only that every MIM has one via.
+     - Own geometry tests hold every drawn capacitor to TV1.a, TV1.b, MIM.d and TV1.d.
+     - ``tests/test_cmim.py``
+     - stands in
 
 The probes behind R1 and R2 are described in the controlled-resistor probes document, with what they did not cover.

@@ -83,42 +83,8 @@ that Via1 fits with its enclosure. The straps, buses and heads are stretched whe
 the minimum areas M1.d and M2.d. The PMOS pSD reaches 0.30 um past the channel (pSD.i), and the
 NMOS tap keeps its pSD 0.30 um from the channel (pSD.j).
 
-Tap
----
-
-``Tap`` draws a substrate or NWell tie as a rectangle of Activ of w by h um, filled with contacts
-and covered by one Metal1 plate, which is its port ``tap``. A substrate tap sits in pSD that
-encloses the Activ by pSD.c1. A well tap is n+ Activ inside an NWell of its own that encloses it by
-NW.e, and a caller that places it inside a larger well simply draws that well too. ``Mos`` draws
-its bulk tap with this primitive, and the guard ring of the structures will be built from it.
-
-The contacts stand on the least pitch that Cnt.a and Cnt.b allow, centred in the Activ with at
-least Cnt.c to its edge. An array of more than four rows and four columns needs Cnt.b1 (0.20 um)
-between its rows, and where that costs the fifth row, four rows at Cnt.b are kept instead. The
-Metal1 plate covers the contact rows across the full Activ width and grows to the whole Activ box
-when that is needed for M1.d. A small substrate tap has too little pSD for pSD.k (0.25 um2), so its
-pSD is stretched along x until the area holds.
-
-.. list-table:: Parameters
-   :header-rows: 1
-
-   * - parameter
-     - meaning
-     - allowed
-   * - ``kind``
-     - ``substrate`` or ``well``
-     -
-   * - ``w``, ``h``
-     - Activ size, um
-     - 0.30 or more each, on the 5 nm grid, area at least 0.122 um2 (Act.d)
-   * - ``kit``
-     - process kit
-     - ``ihp-sg13g2`` only
-
-Anything else is refused with a ``TapError`` that names the parameter.
-
 Test cells
-----------
+~~~~~~~~~~
 
 ``tc_nmos`` and ``tc_pmos`` each hold four devices in a row, with their bulk taps joined by one
 Metal1 rail. Ports ``d1``, ``g1``, ``s1`` and so on are labelled on their metal in the top cell. The
@@ -174,7 +140,7 @@ bench uses them.
 The views are written by ``make doc``, which also writes the bench tables below from the last signoff run.
 
 Verification
-------------
+~~~~~~~~~~~~
 
 signoff checks both test cells with the kit's KLayout DRC deck, runs LVS by extracting the layout
 with Magic and matching it with netgen against the generated netlist, and extracts the parasitic
@@ -210,3 +176,375 @@ These figures were printed by ``signoff run signoff/primitives.toml`` (signoff 1
 of the commit that added this page. The bench figures below come from the same run.
 
 .. include:: mos_figures.rst
+
+Tap
+---
+
+``Tap`` draws a substrate or NWell tie as a rectangle of Activ of w by h um, filled with contacts
+and covered by one Metal1 plate, which is its port ``tap``. A substrate tap sits in pSD that
+encloses the Activ by pSD.c1. A well tap is n+ Activ inside an NWell of its own that encloses it by
+NW.e, and a caller that places it inside a larger well simply draws that well too. ``Mos`` draws
+its bulk tap with this primitive, and the guard ring of the structures will be built from it.
+
+The contacts stand on the least pitch that Cnt.a and Cnt.b allow, centred in the Activ with at
+least Cnt.c to its edge. An array of more than four rows and four columns needs Cnt.b1 (0.20 um)
+between its rows, and where that costs the fifth row, four rows at Cnt.b are kept instead. The
+Metal1 plate covers the contact rows across the full Activ width and grows to the whole Activ box
+when that is needed for M1.d. A small substrate tap has too little pSD for pSD.k (0.25 um2), so its
+pSD is stretched along x until the area holds.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - allowed
+   * - ``kind``
+     - ``substrate`` or ``well``
+     -
+   * - ``w``, ``h``
+     - Activ size, um
+     - 0.30 or more each, on the 5 nm grid, area at least 0.122 um2 (Act.d)
+   * - ``kit``
+     - process kit
+     - ``ihp-sg13g2`` only
+
+Anything else is refused with a ``TapError`` that names the parameter.
+
+Poly resistor
+-------------
+
+``Rppd`` draws a kit ``rppd`` (unsalicided p+ poly) as one or more straight segments in series.
+Each segment is a GatPoly strip w wide with a contact head at both ends, and each is one kit
+device in the netlist. The segments stand side by side and are joined head to head in Metal1,
+first at the top, then at the bottom, and so on, so the current never turns inside the poly. No
+bend enters the extracted length, and the drawn resistor is the plain sum of its segments.
+
+Magic recognises the resistor body as GatPoly under EXTBlock, SalBlock and pSD, without nSD, and
+takes the poly outside that region as the terminals. The generator therefore draws SalBlock over
+the body alone, from y = 0 to y = l, and the head poly beyond it stays salicided. One SalBlock
+covers the bodies of all segments, and one pSD and one EXTBlock box covers the whole resistor. The
+bulk is the substrate under the resistor, which the caller names in the netlist and ties with a
+substrate tap of its own.
+
+Each head is 0.43 um long. Its contacts sit 0.20 um from the body (Rppd.c, which is both a
+minimum and a maximum), the poly reaches Cnt.d (0.07 um) past them, and as many contacts as fit
+across w are placed on the Cnt.a and Cnt.b pitch. A 0.5 um strip holds one contact, and from
+0.64 um on it holds two. The head metal ends M1.c1 (0.05 um) past the contacts on every side.
+pSD and EXTBlock reach 0.20 um past the outer strips, which covers the SalBlock (Sal.c), and
+0.18 um past the head ends (Rppd.b, Rppd.d). A resistor of n segments is therefore
+n w + 0.18 (n - 1) + 0.40 um wide and l + 1.22 um tall.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - allowed
+   * - ``w``
+     - width of every segment, um
+     - 0.50 (Rppd.a) to 1000, on the 5 nm grid
+   * - ``l``
+     - body length of every segment between its heads, um
+     - 0.50 (Rppd.e) to 1000, on the 5 nm grid
+   * - ``segments``
+     - number of segments in series
+     - whole number, 1 or more
+   * - ``kit``
+     - process kit
+     - ``ihp-sg13g2`` only
+
+The lower bounds are layout rules. The model card states no valid range, so the upper bound is
+the largest rppd in the kit's device parameters. Anything else, including NaN, infinite values,
+booleans and strings, is refused with an ``RppdError`` that names the parameter.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - shape
+   * - ``a``
+     - Metal1
+     - bottom head of the first segment
+   * - ``b``
+     - Metal1
+     - free head of the last segment, at the top for an odd count and at the bottom for an even one
+
+``instances(name, a, b, bulk)`` gives the netlist lines. A single segment keeps the name, and
+segment k of several is ``<name>_k`` with inner nets ``<name>_n1``, ``<name>_n2`` and so on. For
+example ``Rppd(1.0, 4.0, 3).instances("XRB", "top", "bottom", "vss")`` gives
+``XRB_1 top XRB_n1 vss rppd w=1u l=4u`` and two more lines down to ``bottom``.
+
+Pitch
+~~~~~
+
+The segment pitch is w + 0.18 um, set by the GatPoly space Gat.b, which is also the least poly
+space of the kit's own rppd device. The shared SalBlock is what makes this possible. With one
+SalBlock per segment, each would have to reach 0.20 um past its strip (Sal.c) and keep 0.42 um
+from the next (Sal.b), so the strips would stand 0.82 um apart. Inside one SalBlock only the poly
+space applies. The head metal of two neighbours that are not joined stands 0.22 um apart, which
+clears M1.b (0.18 um), and their contacts stand at least 0.32 um apart.
+
+Resistance
+~~~~~~~~~~
+
+By hand, a segment is 260 Ohm per square (``rsh_rppd`` at typical) times l/w, plus 35 Ohm um / w
+for each of its two heads (``rzspec``). ``Rppd.nominal_ohm`` returns this sum. The model card
+widens the body by 6 nm in the subcircuit and again by 6 nm in the model, so the simulated value
+is 260 l / (w + 0.012) + 70 / w Ohm, and the hand value of a 0.5 um wide resistor reads up to
+2.4% high. Every extra segment adds two heads, which is the price of straight bodies.
+
+The probe ``sizing/probes/rppd_tt.sp`` ran the kit model alone at tt, 27 C, with 0.1 V across
+every resistor.
+
+.. list-table:: Kit model at tt, from rppd_tt.sp
+   :header-rows: 1
+
+   * - case
+     - model (Ohm)
+     - model over hand value
+     - share of the two heads
+   * - 0.5/0.5 um
+     - 393.9
+     - 0.985
+     - 0.355
+   * - 0.5/50 um
+     - 25531
+     - 0.977
+     - 0.005
+   * - 1/4 um
+     - 1097.7
+     - 0.989
+     -
+   * - 2/2 um
+     - 293.5
+     - 0.995
+     -
+   * - 5/0.5 um
+     - 39.94
+     - 0.998
+     - 0.351
+
+Four 0.5/10 um segments in series gave 20873 Ohm against 20453 Ohm for one 0.5/40 um body, 2.1%
+more for the six extra heads. The model's own bend term (b = 1, ps = 0.18 um) made the same
+40 um 1.8% longer than straight. Raising the voltage from 0.1 to 1.2 V moved the 0.5/50 um
+resistor by 2.4 ppm, so the bias of the bench does not matter.
+
+Test cells
+~~~~~~~~~~
+
+``tc_rppd`` holds four resistors in a row, their bodies level: a short 0.5/0.5 um, a long
+0.5/20 um, four 0.5/10 um segments and three 1/4 um segments. Ports ``a1``, ``b1`` and so on
+are labelled on the head metal. One substrate tap (the ``Tap`` primitive, 2 by 0.3 um) sits 1 um
+below the lowest EXTBlock and is labelled ``vss``. It is the only substrate net, and every
+resistor's bulk is ``vss`` in the generated netlist. The gap keeps the tap's pSD well clear of
+EXTB.c (0.31 um).
+
+``tc_rppd_sweep`` holds five more resistors for drc, lvs and pex only: 0.505 um (off the 10 nm
+grid), 0.635 and 0.64 um (around two head contacts), 2 um and 10 um wide, with two to six
+segments.
+
+.. image:: img/tc_rppd.png
+   :alt: tc_rppd layout
+
+The view is written by ``make doc``.
+
+Bench
+~~~~~
+
+``bench/rppd.sp`` holds the extracted ``tc_rppd`` and, beside it, the kit model at the same w, l
+and segment count, with the segments in series. An operating point puts vdd/2 across every
+resistor with the bulk on ground. The deck prints ``r_model_ohm``, the model's resistance, and
+``r_ratio``, the drawn resistance over the model's, once per resistor. The row ``rppd_value``
+holds every ratio between 0.98 and 1.02 at tt, ss_cold and ff_hot. An open resistor would make
+the ratio a division by zero and leave an empty figure, so the deck stops with exit code 1 and
+names the resistor instead.
+
+The ratio comes out at 1.00000 for every resistor at every corner, because Magic extracts each
+segment with the drawn w and l and the extracted netlist carries wire capacitance only. The row
+therefore proves the drawn size. The tests run the bench at tt on a netlist with the long resistor
+3% longer (ratio 1.030) and the three-segment resistor 3% shorter (0.972), and both leave the row.
+They also hold ``r_model_ohm`` within 3% of the hand value above, which a factor of two or a
+swapped w and l would miss.
+
+With ``parasitics = "rc"`` the short 0.5/0.5 um resistor reads 1.030 at tt, 1.025 at ss_cold and
+1.036 at ff_hot, outside the row, and the other three stay below 1.003. Magic then adds 15 Ohm for
+the single contact of each head and marks the device ``postsim=1``, which takes only
+4.5 Ohm um / w (9 Ohm at 0.5 um) out of the model's head term. The configuration keeps the default
+``"c"`` extraction for ``tc_rppd``, as for every other test cell. A short resistor whose value
+matters to a few percent should be made wider, or the head terms should be checked with ``"rc"``
+extraction in its own cell.
+
+.. include:: rppd_figures.rst
+
+The figures in the table and the area of 259.67 um2 and wiring capacitance of 12.89 fF of
+``tc_rppd`` were printed by ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the commit
+that added this section. The ``"rc"`` figures come from one run of the same configuration with
+that key added to ``tc_rppd``, which is not committed.
+
+MIM capacitor
+-------------
+
+``Cmim`` draws one ``cap_cmim``. The MIM is w wide along x and l long along y, with its lower left
+corner at the origin, and it sits on a Metal5 bottom plate that encloses it by exactly 0.6 um
+(MIM.c). The top plate is reached from TopMetal1 through an array of Vmim, which the SG13G2 layout
+rules (section 6.11) allow in place of TopVia1 within the MIM. Nothing else is drawn. The ports are
+the plates themselves, so there are no leads, and the bounding box is the Metal5 plate.
+
+The via array fills the MIM. Each Vmim is a 0.42 um square (TV1.a) on a 0.84 um pitch (TV1.b), and
+the array is centred on the MIM with as many vias as keep 0.42 um (TV1.d) from the MIM edge. The
+TopMetal1 plate covers the array with exactly that enclosure, so it stays over the MIM, where it
+adds no capacitance of its own to the bottom plate. A MIM narrower than 1.26 um holds a single via
+that keeps only the 0.36 um of MIM.d, and a TopMetal1 plate narrower than 1.64 um (TM1.a) is grown
+to 1.64 um about the array. TopMetal1 reaches past the MIM only where the MIM itself is narrower
+than 1.64 um, by 0.25 um on each side of the least capacitor. For example, a 10 x 10 um capacitor holds 11 x 11 vias under a
+TopMetal1 plate of 9.66 um, and the least one, 1.14 x 1.145 um, holds one via under a 1.64 um
+square.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - allowed
+   * - ``w``
+     - MIM width along x, um
+     - 1.14 or more (MIM.a), on the 5 nm grid
+   * - ``l``
+     - MIM length along y, um
+     - 1.14 or more (MIM.a), on the 5 nm grid
+   * - ``w`` x ``l``
+     - MIM area, um2
+     - 1.3 (MIM.f) to 5625 (MIM.g)
+   * - ``kit``
+     - process kit
+     - ``ihp-sg13g2`` only
+
+The kit's model card states no valid range for ``cap_cmim``, so MIM.g is the only upper bound. A
+square capacitor of 1.14 um is refused because its area of 1.2996 um2 is below MIM.f, and the
+least capacitor is therefore 1.14 x 1.145 um. Anything else is refused with a ``CmimError`` that
+names the parameter.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - shape
+     - model pin
+   * - ``top``
+     - TopMetal1
+     - top plate over the Vmim array
+     - PLUS
+   * - ``bottom``
+     - Metal5
+     - bottom plate
+     - MINUS
+
+The netlist line puts the top plate first, as the kit model and signoff's LVS expect, for example
+``XC1 top bottom cap_cmim w=2u l=20u``. Magic extracts w along x and l along y, the same way round,
+as the extracted netlist of the long capacitor in the test cell shows. Note that signoff's LVS
+compares a ``cap_cmim`` by its area alone. A scratch run passed with w and l of the long capacitor
+swapped in the schematic, and with 4 x 10 um in place of 2 x 20 um, so LVS cannot tell a drawn
+shape from another of the same area. ``tests/test_cmim.py`` holds the MIM to exactly w by l.
+
+The kit's KLayout deck does not check Vmim at all, apart from MIM.h, which asks for at least one
+via over every MIM. A Vmim of the wrong size, too close to its neighbour, to the MIM edge or to
+the TopMetal1 edge passes the deck, as a scratch layout with each of these faults showed. The tests in
+``tests/test_cmim.py`` therefore hold every drawn size to TV1.a, TV1.b, MIM.d and TV1.d, and
+check that the plates are no larger than these rules make them.
+
+Test cell
+~~~~~~~~~
+
+``tc_cmim`` holds three capacitors in a row, 10 um apart so that Magic extracts no coupling
+between them. Ports ``top1`` and ``bottom1`` and so on are labelled in the top cell, the top plate
+at its centre and the bottom plate on the Metal5 ring left of the MIM, where no MIM lies over it.
+The cell has no substrate tap. Magic's extraction ties the substrate to ground, which is where the
+bench needs it.
+
+.. list-table:: Capacitors in tc_cmim
+   :header-rows: 1
+
+   * - capacitor
+     - w x l (um)
+     - Vmim
+     - kit model at tt (fF)
+   * - 1, least
+     - 1.14 x 1.145
+     - 1
+     - 2.141
+   * - 2, square
+     - 10 x 10
+     - 121
+     - 151.6
+   * - 3, long
+     - 2 x 20
+     - 23
+     - 61.76
+
+Bench
+~~~~~
+
+The bench ``cmim`` (``bench/cmim.sp``) drives every top plate of the extracted ``tc_cmim`` with
+its own 1 V AC source at a DC level of vdd, and holds every bottom plate at 0 V. The substrate is
+at ground as well. Beside the test cell, a kit model of each size is driven in the same way. One AC
+run at 1 MHz gives each capacitance as the imaginary part of its source current over 2 pi f. The
+bench prints ``c_model_ff``, the kit model's capacitance, and ``c_ratio``, the drawn capacitor's
+over the model's, once per capacitor.
+
+The ratio therefore includes the MIM and every capacitance of the top plate and its TopMetal1, to
+the bottom plate and to the substrate. The bottom plate's own capacitance to the substrate is
+shorted and does not count. All top plates move together, so a capacitance between two of them
+would not count either, which is why the capacitors stand apart. We drive the top plate because
+it is the one users put on the sensitive node, and because its parasitic capacitance is the
+smaller one. The row ``cmim_value`` holds every ratio between 0.98 and 1.05 at tt, ss_cold and
+ff_hot.
+
+The kit model is an area term of 1.5 fF/um2 (scaled by 0.9 at bcs and 1.1 at wcs) and a perimeter
+term of 0.04 fF/um. The probe ``sizing/probes/cmim_model_tt.sp`` ran it alone at tt for five
+sizes, and every value equals the hand figure 1.5 w l + 0.08 (w + l) in fF. The perimeter is 8.5%
+of the least capacitor (2.141 fF) and 2.1% of a 5 um square. A test runs the bench on the
+generated netlist at tt, where every ratio is 1, and compares ``c_model_ff`` with the same hand
+figure within 2%. Other tests run it on netlists in ``tests/cases/`` with a capacitor too large,
+too small or missing, and with known wiring capacitances, which count or do not count as stated
+above.
+
+Results
+~~~~~~~
+
+The square and the long capacitor meet the row at every corner, and the least one misses it at
+every corner by 16 to 19%.
+
+.. include:: cmim_figures.rst
+
+The least capacitor cannot meet 1.05 with any top plate that the rules allow. Magic's extraction
+gives its top plate 0.139 fF to the bottom plate and 0.239 fF to the substrate, which is 0.378 fF
+against a 5% budget of 0.107 fF at tt and 0.097 fF at ff_hot. By hand, (2.141 + 0.139 + 0.239) /
+2.141 = 1.1767, the bench's figure at tt. Both parts come from the 1.64 um TopMetal1 square that
+TM1.a forces over a MIM of 1.14 um. Its 1.38 um2 outside the MIM lie over the Metal5 ring, which
+at Magic's 42.7 aF/um2 gives 0.059 fF, and its edges give the rest of the 0.139 fF. Its 6.56 um
+of edge at Magic's 37.4 aF/um to the substrate gives 0.245 fF by hand, close to the 0.239 fF
+extracted. That substrate term alone is more than twice the budget, and no TopMetal1 plate can
+have less edge.
+
+Note that Magic's substrate term is likely pessimistic. It hardly falls where grounded Metal5
+lies under and around the TopMetal1 edge. On a scratch layout, a 1.64 um TopMetal1 square over
+one via in the middle of the 10 x 10 um capacitor, 4.8 um inside the Metal5 edge on every side,
+still got 0.237 fF to the substrate. Even without the substrate term, the 0.139 fF between the
+plates is 6.5% of the least capacitor at tt and 7.2% at ff_hot, so the row would still be missed.
+
+The same scratch extraction, with the model figures added by hand rather than simulated, shows
+where the row starts to hold. At ff_hot a 2 um square reads about 1.062, 2.5 and 3 um squares
+about 1.051 and 1.052, and a 3.5 um square about 1.036. Among 10 um long capacitors, a width of
+1.64 um reads about 1.054 and 2 um about 1.044. The 3 um square reads higher than the 2.5 um one
+because its array of three vias a side widens TopMetal1 to 2.94 um. These figures were not run
+through the bench.
+
+The figures above were printed by ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the
+layouts of the commit that added this section. ``cmim_figures.rst`` and the view below are
+written by ``make doc`` from the same run.
+
+.. image:: img/tc_cmim.png
+   :alt: tc_cmim layout

@@ -1,6 +1,8 @@
 """Shared fixtures for the bellow tests."""
 
 import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -18,3 +20,17 @@ def built(tmp_path_factory):
     for name in testcells.CELLS:
         testcells.build(name, folder)
     return folder
+
+
+def run_bench(bench, library, section, dut, folder):
+    """A bench deck at tt on a netlist of ours in place of the extracted one: (exit code, stdout)."""
+    # The deck's own title line must stay first, because ngspice skips the first line.
+    title, body = (ROOT / "bench" / f"{bench}.sp").read_text().split("\n", 1)
+    assert "set num_threads=1" in body
+    models = KIT / "libs.tech/ngspice/models" / library
+    prefix = f".lib {models} {section}\n.param vdd=1.2\n.temp 27\n.include {dut}\n"
+    (folder / "deck.sp").write_text(f"{title}\n{prefix}{body}")
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=30,
+                            env={**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent)})
+    return result.returncode, result.stdout

@@ -1,13 +1,9 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import CASES, KIT, ROOT
+from conftest import CASES, ROOT, run_bench
 
-MODELS = KIT / "libs.tech/ngspice/models/cornerMOSlv.lib"
 SIZE = re.compile(r"\bw=(\S+)\s+l=(\S+)\s+ng=(\d+)")
 RATIO = re.compile(r"^id_ratio = (\S+)$")
 LOW, HIGH = 0.98, 1.02
@@ -31,15 +27,7 @@ def ratios(output):
 
 
 def run(device, dut, folder):
-    # The deck's own title line must stay first, because ngspice skips the first line.
-    title, body = (ROOT / "bench" / f"{device}.sp").read_text().split("\n", 1)
-    assert "set num_threads=1" in body
-    prefix = f".lib {MODELS} mos_tt\n.param vdd=1.2\n.temp 27\n.include {dut}\n"
-    (folder / "deck.sp").write_text(f"{title}\n{prefix}{body}")
-    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=30,
-                            env={**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent)})
-    return result.returncode, result.stdout
+    return run_bench(device, "cornerMOSlv.lib", "mos_tt", dut, folder)
 
 
 # Reference sizes

@@ -1,15 +1,12 @@
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
 from bellow.devices import rppd
 from bellow.devices.rppd import Rppd
-from bellow.report import RPPD_FIGURES, ReportError, bench_values
+from bellow.report import ReportError, bench_values
 from bellow.testcells import RPPD_SIZES
-from conftest import CASES, KIT, ROOT
+from conftest import CASES, KIT, ROOT, run_bench
 
 MODELS = KIT / "libs.tech/ngspice/models"
 LOW, HIGH = 0.98, 1.02
@@ -18,19 +15,11 @@ SIZE = re.compile(r"^(X\w+) .* rppd w=(\S+) l=(\S+)$")
 
 
 def values(output):
-    return bench_values(output, RPPD_FIGURES, COUNT)
+    return bench_values(output, ("r_model_ohm", "r_ratio"), COUNT)
 
 
 def run(dut, folder):
-    # The deck's title line stays first, because ngspice skips the first line.
-    title, body = (ROOT / "bench" / "rppd.sp").read_text().split("\n", 1)
-    assert "set num_threads=1" in body
-    prefix = f".lib {MODELS / 'cornerRES.lib'} res_typ\n.param vdd=1.2\n.temp 27\n.include {dut}\n"
-    (folder / "deck.sp").write_text(f"{title}\n{prefix}{body}")
-    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=30,
-                            env={**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent)})
-    return result.returncode, result.stdout
+    return run_bench("rppd", "cornerRES.lib", "res_typ", dut, folder)
 
 
 def sizes(path, prefix):

@@ -2,7 +2,16 @@
 
 bellow-cells is a Python library of analog layout primitives for the 1.2 V devices of the IHP SG13G2 process. Every layout is drawn from the kit's layers by our own generators, which also write the netlist that the layout is held to. Nothing from the kit's PCell or cell libraries is placed. The library will be proven on a 2.45 GHz OOK wake-up receiver front end built only from these primitives.
 
-The first primitive is `Mos`, an `sg13_lv_nmos` or `sg13_lv_pmos` with any finger width, length and finger count, gate contacts on one or both sides, and its own bulk tap (NWell and NWell tie for the PMOS). It is described with its test cells and figures in `doc/primitives.rst`.
+The device primitives are built so far:
+
+| primitive | kit device | parameters |
+|---|---|---|
+| `Mos` | `sg13_lv_nmos`, `sg13_lv_pmos` | finger width, length, finger count, gate contacts on one or both sides, own bulk tap (NWell and NWell tie for the PMOS) |
+| `Tap` | substrate or NWell tie | Activ box |
+| `Rppd` | `rppd` | segment width and length, number of straight segments joined in Metal1 |
+| `Cmim` | `cap_cmim` | MIM width and length, bottom plate on Metal5, top plate on TopMetal1 |
+
+They are described with their test cells and figures in `doc/primitives.rst`. The least capacitor that `Cmim` draws (1.14 by 1.145 um) does not meet the specification's 5% limit on capacitance with its wiring, because the least TopMetal1 width adds 16 to 19%, so that row stays on the pending list.
 
 ## Setting up and running
 
