@@ -1,33 +1,17 @@
 """cap_cmim drawn from its layers."""
 
-import math
-
 import klayout.db as db
 
 from .. import tech
 from ..netlist import Instance, um
 from ..tech import rule_nm, snap_down
-from .primitive import Primitive
+from .primitive import Primitive, length_nm
 
 DEVICE = "cap_cmim"
 
 
 class CmimError(ValueError):
     """Parameters that cannot make a legal capacitor."""
-
-
-def _length_nm(name, value_um):
-    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
-        raise CmimError(f"{name} must be a number in um, not {value_um!r}")
-    least_um = tech.rule("MIM.a")
-    if math.isnan(value_um) or value_um < least_um - 1e-9:
-        raise CmimError(f"{name} = {value_um} um is below the least MIM width of {least_um} um (MIM.a)")
-    if math.isinf(value_um):
-        raise CmimError(f"{name} = {value_um} um is no finite length")
-    try:
-        return tech.nm(value_um)
-    except tech.TechError as error:
-        raise CmimError(f"{name}: {error}") from error
 
 
 def _via_row(length):
@@ -53,8 +37,9 @@ class Cmim(Primitive):
         except tech.TechError as error:
             raise CmimError(f"kit: {error}") from error
         self.kit = kit
-        self.w = _length_nm("w", w)
-        self.l = _length_nm("l", l)
+        least, reason = tech.rule("MIM.a"), " MIM width (MIM.a)"
+        self.w = length_nm(CmimError, "w", w, least, least_reason=reason)
+        self.l = length_nm(CmimError, "l", l, least, least_reason=reason)
         area = self.w * self.l / 1e6
         if area < tech.rule("MIM.f") - 1e-9:
             raise CmimError(f"w x l = {area:g} um2 is below the least MIM area of {tech.rule('MIM.f')} um2 (MIM.f)")

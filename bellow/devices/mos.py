@@ -5,7 +5,7 @@ import klayout.db as db
 from .. import tech
 from ..netlist import Instance, um
 from ..tech import rule_nm, snap_down, snap_up
-from .primitive import Primitive
+from .primitive import Primitive, length_nm
 from .tap import Tap
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -14,20 +14,6 @@ GATE_SIDES = ("top", "both")
 
 class MosError(ValueError):
     """Parameters that cannot make a legal device."""
-
-
-def _length_nm(name, value_um, least_um):
-    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
-        raise MosError(f"{name} must be a number in um, not {value_um!r}")
-    if value_um != value_um or value_um < least_um - 1e-9:
-        raise MosError(f"{name} = {value_um} um is below the least {least_um} um")
-    greatest_um = tech.MOS_MODEL_RANGE[name][1]
-    if value_um > greatest_um + 1e-9:
-        raise MosError(f"{name} = {value_um} um is above {greatest_um} um, where the kit's MOS model ends")
-    try:
-        return tech.nm(value_um)
-    except tech.TechError as error:
-        raise MosError(f"{name}: {error}") from error
 
 
 class Mos(Primitive):
@@ -48,8 +34,11 @@ class Mos(Primitive):
         if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
             raise MosError(f"nf must be a whole number of fingers, 1 or more, not {nf!r}")
         self.device, self.nf, self.gate, self.tap, self.kit = device, nf, gate, bool(tap), kit
-        self.w = _length_nm("w", w, max(tech.rule("Act.a"), tech.MOS_MODEL_RANGE["w"][0]))
-        self.l = _length_nm("l", l, max(tech.rule("Gat.a"), tech.MOS_MODEL_RANGE["l"][0]))
+        model_end = ", where the kit's MOS model ends"
+        self.w = length_nm(MosError, "w", w, max(tech.rule("Act.a"), tech.MOS_MODEL_RANGE["w"][0]),
+                           tech.MOS_MODEL_RANGE["w"][1], greatest_reason=model_end)
+        self.l = length_nm(MosError, "l", l, max(tech.rule("Gat.a"), tech.MOS_MODEL_RANGE["l"][0]),
+                           tech.MOS_MODEL_RANGE["l"][1], greatest_reason=model_end)
         self.pmos = device == "sg13_lv_pmos"
         super().__init__()
         self._place()

@@ -1,8 +1,26 @@
 """Common part of the drawn primitives."""
 
+import math
+
 import klayout.db as db
 
 from .. import tech
+
+
+def length_nm(error, name, value_um, least_um, greatest_um=math.inf, least_reason="", greatest_reason=""):
+    """A length parameter in um as integer nm on the grid, or error naming the parameter."""
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise error(f"{name} must be a number in um, not {value_um!r}")
+    if not math.isfinite(value_um):
+        raise error(f"{name} = {value_um} um is no finite length")
+    if value_um < least_um - 1e-9:
+        raise error(f"{name} = {value_um} um is below the least {least_um:g} um{least_reason}")
+    if value_um > greatest_um + 1e-9:
+        raise error(f"{name} = {value_um} um is above {greatest_um:g} um{greatest_reason}")
+    try:
+        return tech.nm(value_um)
+    except tech.TechError as failure:
+        raise error(f"{name}: {failure}") from failure
 
 
 class Primitive:

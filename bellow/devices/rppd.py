@@ -1,13 +1,11 @@
 """rppd poly resistor drawn as straight segments joined in Metal1."""
 
-import math
-
 import klayout.db as db
 
 from .. import tech
 from ..netlist import Instance, um
 from ..tech import rule_nm, snap_down
-from .primitive import Primitive
+from .primitive import Primitive, length_nm
 
 DEVICE = "rppd"
 
@@ -18,22 +16,6 @@ HEAD_OHM_UM = 35.0
 
 class RppdError(ValueError):
     """Parameters that cannot make a legal rppd."""
-
-
-def _length_nm(name, value_um):
-    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
-        raise RppdError(f"{name} must be a number in um, not {value_um!r}")
-    if not math.isfinite(value_um):
-        raise RppdError(f"{name} = {value_um} um is no finite length")
-    least_um, greatest_um = tech.RPPD_RANGE[name]
-    if value_um < least_um - 1e-9:
-        raise RppdError(f"{name} = {value_um} um is below the least {least_um} um")
-    if value_um > greatest_um + 1e-9:
-        raise RppdError(f"{name} = {value_um} um is above {greatest_um} um, the kit's largest rppd")
-    try:
-        return tech.nm(value_um)
-    except tech.TechError as error:
-        raise RppdError(f"{name}: {error}") from error
 
 
 class Rppd(Primitive):
@@ -55,8 +37,8 @@ class Rppd(Primitive):
             raise RppdError(f"segments must be a whole number, 1 or more, not {segments!r}")
         self.kit = kit
         self.segments = segments
-        self.w = _length_nm("w", w)
-        self.l = _length_nm("l", l)
+        self.w = length_nm(RppdError, "w", w, *tech.RPPD_RANGE["w"], greatest_reason=", the kit's largest rppd")
+        self.l = length_nm(RppdError, "l", l, *tech.RPPD_RANGE["l"], greatest_reason=", the kit's largest rppd")
         super().__init__()
         self._place()
 

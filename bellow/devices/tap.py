@@ -1,31 +1,16 @@
 """Substrate and NWell ties."""
 
-import math
-
 import klayout.db as db
 
 from .. import tech
 from ..tech import rule_nm, snap_down, snap_up
-from .primitive import Primitive
+from .primitive import Primitive, length_nm
 
 KINDS = ("substrate", "well")
 
 
 class TapError(ValueError):
     """A tap box that the rules cannot hold."""
-
-
-def _size_nm(name, value_um, least_um):
-    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)) or value_um != value_um:
-        raise TapError(f"{name} must be a number in um, not {value_um!r}")
-    if math.isinf(value_um):
-        raise TapError(f"{name} = {value_um} um is no finite size")
-    if value_um < least_um - 1e-9:
-        raise TapError(f"{name} = {value_um} um is below the least {least_um:g} um, one contact with its Cnt.c enclosure")
-    try:
-        return tech.nm(value_um)
-    except tech.TechError as error:
-        raise TapError(f"{name}: {error}") from error
 
 
 def contact_grid(length, space, most=None):
@@ -51,8 +36,9 @@ class Tap(Primitive):
             raise TapError(f"unknown tap kind {kind!r}; known: {', '.join(KINDS)}")
         least = tech.rule("Cnt.a") + 2 * tech.rule("Cnt.c")
         self.kind, self.kit = kind, kit
-        self.w = _size_nm("w", w, least)
-        self.h = _size_nm("h", h, least)
+        reason = ", one contact with its Cnt.c enclosure"
+        self.w = length_nm(TapError, "w", w, least, least_reason=reason)
+        self.h = length_nm(TapError, "h", h, least, least_reason=reason)
         if self.w * self.h < round(tech.rule("Act.d") * 1e6):
             raise TapError(f"w x h = {self.w * self.h / 1e6:g} um2 is below the least Activ area of "
                            f"{tech.rule('Act.d')} um2 (Act.d)")
