@@ -165,7 +165,7 @@ Minor cases
      - open
    * - P2
      - The least MIM (1.14 by 1.145 um) reads 1.16 to 1.19 of the kit model with its wiring, against the 1.05 of ``cmim_value``. TM1.a forces a 1.64 um TopMetal1 square over it, whose overhang on the Metal5 ring and whose edges add 0.38 fF to 2.14 fF.
-     - None found. No TopMetal1 that the rules allow has less area or edge, and the plate-to-plate part alone is 6.5% at tt. The size stays in ``tc_cmim`` and the row stays on the pending list. The front end uses MIM capacitors of 100 fF and more, where the wiring adds 1 to 4%.
+     - None found. No TopMetal1 that the rules allow has less area or edge, and the plate-to-plate part alone is 6.5% at tt. Three other drawings were run (off centre, wide Metal5, turned by 45 degrees), the best at 1.18 at ff_hot (``sizing/probes/cmim_least/``). The size stays in ``tc_cmim`` and the row stays on the pending list. The front end uses MIM capacitors of 100 fF and more, where the wiring adds 1 to 4%.
      - ``cmim_value`` on ``tc_cmim`` at three corners
      - open, listed
    * - P3

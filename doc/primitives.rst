@@ -529,11 +529,22 @@ of edge at Magic's 37.4 aF/um to the substrate gives 0.245 fF by hand, close to 
 extracted. That substrate term alone is more than twice the budget, and no TopMetal1 plate can
 have less edge.
 
-Note that Magic's substrate term is likely pessimistic. It hardly falls where grounded Metal5
-lies under and around the TopMetal1 edge. On a scratch layout, a 1.64 um TopMetal1 square over
-one via in the middle of the 10 x 10 um capacitor, 4.8 um inside the Metal5 edge on every side,
-still got 0.237 fF to the substrate. Even without the substrate term, the 0.139 fF between the
-plates is 6.5% of the least capacitor at tt and 7.2% at ff_hot, so the row would still be missed.
+Shielding the edge does not help. Over the MIM of the 10 x 10 um capacitor, 4.8 um inside the
+Metal5 edge, a 1.64 um TopMetal1 square over one via still got 0.237 fF to the substrate on a
+scratch layout. Bare Metal5 reaching 8 um beyond the edge of the least capacitor's square takes
+its substrate term from 0.239 to 0.131 fF, but adds 0.312 fF between the plates, because Magic
+gives the edge more capacitance to Metal5 beneath it than it takes from the substrate. Even
+without any substrate term, the 0.139 fF between the plates is 6.5% of the least capacitor at tt
+and 7.2% at ff_hot.
+
+Three other drawings of the least capacitor were run through drc, lvs and this bench, and all
+passed drc and lvs: the square off centre (1.1936 at ff_hot), Metal5 reaching 8 um beyond the
+square (1.2990) and the square turned by 45 degrees about its via (1.1817, the best). A plate
+with cut corners would read 1.1446, but the kit's deck refuses it under TM1.a, and no plate that
+the deck accepts has less edge than the square. The drawings, the scratch configuration and their
+figures are in ``sizing/probes/cmim_least/``. The product keeps the square, because the diamond
+gains only 1% and part of that comes from the lower capacitance that Magic gives a 45 degree edge.
+The row stays on the pending list with this reason.
 
 The same scratch extraction, with the model figures added by hand rather than simulated, shows
 where the row starts to hold. At ff_hot a 2 um square reads about 1.062, 2.5 and 3 um squares
