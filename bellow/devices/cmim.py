@@ -5,7 +5,7 @@ import klayout.db as db
 from .. import tech
 from ..netlist import Instance, um
 from ..tech import rule_nm, snap_down
-from .primitive import Primitive, length_nm
+from .primitive import Primitive, centred_row, length_nm
 
 DEVICE = "cap_cmim"
 
@@ -19,9 +19,7 @@ def _via_row(length):
     size, space = rule_nm("TV1.a"), rule_nm("TV1.b")
     # The row keeps TV1.d from the MIM edge, so that TopMetal1 stays over the MIM. A MIM under
     # 1.26 um cannot, and its one via keeps only MIM.d, which the least width of 1.14 um allows.
-    count = max(1, (length - 2 * rule_nm("TV1.d") + space) // (size + space))
-    span = count * (size + space) - space
-    first = snap_down((length - span) // 2)
+    count, first = centred_row(length, size, space, rule_nm("TV1.d"))
     return [first + index * (size + space) for index in range(count)]
 
 

@@ -5,7 +5,7 @@ import klayout.db as db
 from .. import tech
 from ..netlist import Instance, um
 from ..tech import rule_nm, snap_down, snap_up
-from .primitive import Primitive, length_nm
+from .primitive import Primitive, centred_row, length_nm
 from .tap import Tap
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -78,9 +78,8 @@ class Mos(Primitive):
         if narrow:
             for column in columns:
                 self._add("activ", db.Box(column - act_cont, pad_y0, column + cont + act_cont, pad_y1))
-        count = max(1, (pad - 2 * act_cont + cont_space) // (cont + cont_space))
-        span = count * cont + (count - 1) * cont_space
-        first = pad_y0 + act_cont + snap_down((pad - 2 * act_cont - span) // 2)
+        count, first = centred_row(pad, cont, cont_space, act_cont)
+        first += pad_y0
         rows = [first + index * (cont + cont_space) for index in range(count)]
         for column in columns:
             for row in rows:
@@ -134,9 +133,8 @@ class Mos(Primitive):
             finger_bottom = bottom - head
         for x in gates:
             self._add("gatpoly", db.Box(x, finger_bottom, x + l, top + head))
-        gate_count = max(1, (gate_x1 - gate_x0 - 2 * poly_cont + cont_space) // (cont + cont_space))
-        gate_span = gate_count * cont + (gate_count - 1) * cont_space
-        gate_first = gate_x0 + snap_down((gate_x1 - gate_x0 - gate_span) // 2)
+        gate_count, gate_first = centred_row(gate_x1 - gate_x0, cont, cont_space, poly_cont)
+        gate_first += gate_x0
         for box in heads:
             self._add("gatpoly", box)
             for index in range(gate_count):

@@ -23,6 +23,15 @@ def length_nm(error, name, value_um, least_um, greatest_um=math.inf, least_reaso
         raise error(f"{name}: {failure}") from failure
 
 
+def centred_row(length, size, space, margin, most=None):
+    """Count and first offset of equal cuts on a pitch, centred along a length with margin at both ends, in nm."""
+    count = max(1, (length - 2 * margin + space) // (size + space))
+    if most is not None:
+        count = min(count, most)
+    span = count * size + (count - 1) * space
+    return count, tech.snap_down((length - span) // 2)
+
+
 class Primitive:
     """Boxes by layer key in nm, ports that are some of those boxes, and one cell per size."""
 

@@ -4,8 +4,8 @@ import klayout.db as db
 
 from .. import tech
 from ..netlist import Instance, um
-from ..tech import rule_nm, snap_down
-from .primitive import Primitive, length_nm
+from ..tech import rule_nm
+from .primitive import Primitive, centred_row, length_nm
 
 DEVICE = "rppd"
 
@@ -77,9 +77,7 @@ class Rppd(Primitive):
             self._add("gatpoly", db.Box(x, -head, x + w, l + head))
 
         # Contact rows, Rppd.c from the body, which is a maximum as well as a minimum
-        columns = max(1, (w - 2 * poly_cont + cont_space) // (cont + cont_space))
-        span = columns * cont + (columns - 1) * cont_space
-        offset = snap_down((w - span) // 2)
+        columns, offset = centred_row(w, cont, cont_space, poly_cont)
         rows = {"bottom": -sal_cont - cont, "top": l + sal_cont}
         for x in lefts:
             for y in rows.values():

@@ -3,8 +3,8 @@
 import klayout.db as db
 
 from .. import tech
-from ..tech import rule_nm, snap_down, snap_up
-from .primitive import Primitive, length_nm
+from ..tech import rule_nm, snap_up
+from .primitive import Primitive, centred_row, length_nm
 
 KINDS = ("substrate", "well")
 
@@ -15,12 +15,7 @@ class TapError(ValueError):
 
 def contact_grid(length, space, most=None):
     """Count and first offset of contacts along a diffusion length, all in nm."""
-    cont, act_cont = rule_nm("Cnt.a"), rule_nm("Cnt.c")
-    count = max(1, (length - 2 * act_cont + space) // (cont + space))
-    if most is not None:
-        count = min(count, most)
-    span = count * cont + (count - 1) * space
-    return count, snap_down((length - span) // 2)
+    return centred_row(length, rule_nm("Cnt.a"), space, rule_nm("Cnt.c"), most)
 
 
 class Tap(Primitive):
