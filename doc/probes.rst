@@ -1,5 +1,5 @@
-Controlled-resistor probes
-==========================
+Probes
+======
 
 The front end relies on controlled MOS resistors in two places where their large-signal behaviour matters more than their small-signal value. Rth sets the slicer threshold ``vth`` from ``bb2``, and the ``vref`` feeds hold the non-inverting OTA inputs. The second review of the plan raised one case for each (R1 and R2 in the design review). We ran the shortest simulation that shows each case on the kit models (ngspice 45, IHP SG13G2 ``cornerMOSlv.lib``), one circuit block at a time, with ideal sources around it. The decks are in ``sizing/probes/`` and print every figure as ``name = value``. They need the kit's ``.spiceinit`` in the run folder and ``PDK=ihp-sg13g2``.
 
@@ -289,3 +289,201 @@ The following were not run, and none of the figures above cover them:
 * the Rg with Cc start-up and the Rf feedback resistors, which the review names with the same hazard
 * the bypass switch timing logic, and the effect of the switch and feeds on noise
 * any corner other than tt, ff_hot and ss_cold, and the ss_cold replica scale of 0.70, which is an estimate
+
+Mirror units in weak inversion
+------------------------------
+
+Circuit
+~~~~~~~
+
+The decks ``mirror_tt.sp``, ``mirror_ss_cold.sp`` and ``mirror_ff_hot.sp`` run the stand-in of
+``tc_mirror`` (``sizing/probes/standin/tc_mirror.spice``) on the kit model at each corner. It holds
+a 1:4 NMOS mirror and a 1:4 PMOS mirror built from equal 2/2 um units (two 1 um fingers), with the
+reference diode-connected and one shorted dummy at each row end. Each output drain is held at its
+reference drain by a unity VCVS, as in the ``mirror`` bench, and the reference current is 1, 10
+and 100 nA. Three more copies sit in the same deck:
+
+* one unit of each kind with 0.4 V across it, whose gate is swept to find gm/Id. We take n from the
+  peak of gm/Id (the weak-inversion plateau), so gm n UT/Id reads 1 in weak inversion and falls
+  towards moderate inversion.
+* the same mirrors with the bulk and the gates of the output units on their own sensed sources,
+  so the drain junction current and the gate current can be read apart from the channel current.
+* the same mirrors with both outputs held at vdd/2 instead of at the reference drain.
+
+Results
+~~~~~~~
+
+Figures at 10 nA per reference unit (W/L = 1). The ratio error is abs(Iout/4Iref - 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12
+
+   * - corner
+     - n, NMOS
+     - gm n UT/Id, NMOS
+     - reference gate, NMOS (V)
+     - n, PMOS
+     - gm n UT/Id, PMOS
+     - reference gate, PMOS (V)
+   * - tt
+     - 1.22
+     - 0.994
+     - 0.117
+     - 1.21
+     - 0.970
+     - 0.263
+   * - ss_cold
+     - 1.22
+     - 0.990
+     - 0.233
+     - 1.19
+     - 0.956
+     - 0.368
+   * - ff_hot
+     - 1.23
+     - 0.996
+     - 0.027
+     - 1.24
+     - 0.983
+     - 0.152
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14
+
+   * - corner
+     - ratio error, NMOS (%)
+     - ratio error, PMOS (%)
+     - ratio at vdd/2, NMOS
+     - ratio at vdd/2, PMOS
+   * - tt
+     - 0.0006
+     - 0.013
+     - 1.49
+     - 1.006
+   * - ss_cold
+     - 0.0003
+     - 0.0039
+     - 1.31
+     - 1.004
+   * - ff_hot
+     - 0.0016
+     - 0.039
+     - 2.69
+     - 1.014
+
+At 100 nA gm n UT/Id falls to 0.89 to 0.91 for the NMOS unit and 0.71 to 0.80 for the PMOS unit,
+so 10 nA is the reference current of the ``mirror`` bench. At ff_hot and 10 nA the drain junction
+current of an output unit is 5.3e-7 of its drain current for the NMOS and 2.0e-4 for the PMOS, and
+its gate current is 3.1e-6 and 7.8e-5. At 1 nA the PMOS shares grow to 9.9e-4 and 3.3e-4.
+
+What the numbers say
+~~~~~~~~~~~~~~~~~~~~
+
+With equal drain voltages the ratio error on the kit model is the gate current of the five gates
+that the reference feeds. By hand, 5 x 7.8e-5 = 0.039% for the PMOS mirror at ff_hot, which is the
+figure printed, and 5 x 2.6e-5 = 0.013% at tt. The drain junction current does not enter, because
+every unit has the same drain and the share scales with the unit count. In a drawn mirror it
+enters only as far as the drain areas of reference and output units differ, and a whole unit of
+difference at ff_hot costs 0.02% for the PMOS. Both errors are far below the 1% of ``mirror_ratio``.
+
+Equal drains hide a larger effect. The NMOS unit's current depends strongly on its drain voltage
+in weak inversion, so an NMOS output at vdd/2 carries 1.3 to 2.7 times its share, while the PMOS
+mirror stays within 1.4%. At ff_hot the NMOS reference gate sits at 27 mV, about 0.9 U_T, where
+the reference diode is not even saturated, and at 1 nA the NMOS ratio at vdd/2 reaches 14. A
+weak-inversion NMOS mirror in the front end must therefore hold its output drain near the
+reference drain (a cascode or a matched load), or be longer than 2 um, and the sizing must show
+its ratio at the real drain voltage at every corner. ``mirror_ratio`` does not test this, because
+the specification states it at equal drain voltages.
+
+Pair mismatch
+-------------
+
+How signoff applies mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The scratch configuration ``sizing/probes/standin/standin.toml`` lists the stand-ins of
+``tc_mirror`` and ``tc_diff_pair`` with no layout, the ``mirror`` and ``diff_pair`` benches, and the
+row ``diff_pair_offset``. Its run folders show what signoff does for ``samples = N`` on
+ihp-sg13g2. Sample k is one ngspice run of the deck with the kit's ``mos_tt_mismatch`` library
+section (and the matching mismatch sections of the other device libraries) in place of
+``mos_tt``, and with ``.option seed=k``. Nothing else changes, and no global process variation is
+drawn. The mismatch section draws, for every instance of ``sg13_lv_nmos``, four independent
+Gaussian values:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - one sigma, NMOS
+     - one sigma, PMOS
+     - scales with
+   * - delvto
+     - 3.9 mV
+     - 2.2 mV
+     - 1/sqrt(m w l), w and l in um, w the instance's whole width
+   * - factuo
+     - 0.005
+     - 0.0033
+     - 1/sqrt(m w l)
+   * - w
+     - 4 nm
+     - 4 nm
+     - fixed
+   * - l
+     - 2 nm
+     - 2 nm
+     - fixed
+
+Each instance draws its own values, so the sigma of a device depends on how the netlist splits
+it. ``signoff extract`` on ``tc_nmos`` writes one instance for each finger (``XM3``, two 1/0.5 um
+fingers, becomes ``X0`` and ``X11``, each ``w=1u``), and the extracted netlist is what the row
+simulates. For delvto and factuo the split does not matter, because n fingers of area a/n average
+to the same sigma as one device of area a. For w and l it does. Split fingers make the width term
+sqrt(n) larger and the length term sqrt(n) smaller than one instance of n fingers would.
+
+Pair 1 and its terms
+~~~~~~~~~~~~~~~~~~~~
+
+Pair 1 has eight 2/1 um fingers a side once extracted. The deck ``pair_terms_tt.sp`` runs it in the
+``diff_pair`` bench's circuit with every A finger moved by one parameter at a time, the kit's PSP
+card under our own instance line so that delvto and factuo can be set. The offset moves by
+1.000 mV for 1 mV of delvto, -0.322 mV for 1% of factuo (n U_T = 32.4 mV, n = 1.25), -0.428 mV for
+1% of width and -0.022 mV for 1% of length. The last two differ from the -0.322 mV that W/L alone
+would give, because the model's threshold moves with width and length as well. With the kit's
+sigmas, sqrt(8) fingers a side and sqrt(2) for the two sides, the terms are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - sigma of the offset (mV)
+   * - delvto
+     - 1.379
+   * - factuo
+     - 0.057
+   * - w
+     - 0.043
+   * - l
+     - 0.002
+   * - all four
+     - 1.381
+
+Runs
+~~~~
+
+``signoff sim sizing/probes/standin/standin.toml diff_pair --schematic`` (signoff 1.6c) ran the
+row's 40 samples on the stand-in and gave a sigma of 1.426 mV (offsets from -2.81 to 2.23 mV).
+The same command with ``--samples 300`` gave 1.409 mV, with a mean of 0.012 mV. The stand-in
+writes one instance per unit (``w=4u ng=2``), not per finger, which changes only the small w and l
+terms. With 40 samples the sigma itself is known only to about 11% (one sigma), so a cell that
+matches the kit exactly reads above 1.38 mV almost half the time, and the fixed seeds make the
+figure the same in every run.
+
+Not run
+~~~~~~~
+
+* mismatch of the mirrors, whose row is systematic
+* the pair at any corner other than tt, and pair 2
+* the mirror ratio with unequal drain voltages on the drawn cell (only the stand-in above)

@@ -3,6 +3,7 @@ Mirror units and 1:4 mirrors on the kit model at ss_cold, ss -40 C: inversion le
 * n is taken from the peak of gm/Id on one unit (the weak-inversion plateau), so gm*n*UT/Id is 1 there.
 * The leakage copies repeat the NMOS and PMOS mirrors with the bulk and the gates of the output units on
 * sensed sources, so their drain junction and gate currents can be read apart from the channel current.
+* A third pair of mirrors holds its outputs at vdd/2 instead, to show what equal drains hide.
 
 .lib cornerMOSlv.lib mos_ss
 .temp -40
@@ -19,6 +20,13 @@ Eout1 hold1 0 dref1 0 1
 Vout1 hold1 dout1 0
 Eout2 hold2 0 dref2 0 1
 Vout2 hold2 dout2 0
+
+* copies with the outputs at vdd/2
+Xhalf href1 hout1 0 href2 hout2 vdd tc_mirror
+Ihref1 0 href1 {iref}
+Ihref2 href2 0 {iref}
+Vhout1 hout1 0 {vdd/2}
+Vhout2 hout2 0 {vdd/2}
 
 * leakage copies: output units with bulk and gates on their own sensed sources
 XLN1 lref1 lref1 0 0 sg13_lv_nmos w=2u l=2u ng=2
@@ -96,6 +104,8 @@ foreach current 1n 10n 100n
   let bulk2 = abs(i(Vlbulk2)) / abs(i(Vlout2))
   let gate1 = abs(i(Vlgate1)) / abs(i(Vlout1))
   let gate2 = abs(i(Vlgate2)) / abs(i(Vlout2))
+  let half1 = -i(Vhout1) / 4 / $current
+  let half2 = i(Vhout2) / 4 / $current
   echo "iref = $current"
   echo "ratio_error_pct_nmos = $&error1"
   echo "ratio_error_pct_pmos = $&error2"
@@ -105,6 +115,8 @@ foreach current 1n 10n 100n
   echo "bulk_share_pmos = $&bulk2"
   echo "gate_share_nmos = $&gate1"
   echo "gate_share_pmos = $&gate2"
+  echo "ratio_at_half_vdd_nmos = $&half1"
+  echo "ratio_at_half_vdd_pmos = $&half2"
 end
 .endc
 
