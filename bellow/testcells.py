@@ -13,6 +13,7 @@ from .devices.mos import Mos
 from .devices.rppd import Rppd
 from .devices.tap import Tap
 from .netlist import Subckt, deck
+from .structures.matched import DiffPair, Mirror, Ringed
 
 GAP_NM = 1000
 
@@ -149,6 +150,58 @@ def cmim_cell(name, sizes=CMIM_SIZES):
     return layout, subckt
 
 
+def structure_cell(name, ports, parts):
+    """Structures side by side, each port labelled on its metal under the net that `parts` gives it."""
+    layout = placing.new_layout()
+    top = layout.create_cell(name)
+    subckt = Subckt(name, ports)
+    x = 0
+    for index, (structure, nets) in enumerate(parts, start=1):
+        box = structure.bbox()
+        placed = placing.place(top, structure, x - box.left, -box.bottom)
+        for port, net in nets.items():
+            if port in placed:
+                placing.label(top, placing.metal_of(structure, port), placed[port], net)
+        for instance in structure.instances(f"X{index}", nets):
+            subckt.add(instance)
+        x += box.width() + GAP_NM
+    return layout, subckt
+
+
+def letter_nets(letters):
+    return {letter: {"d": f"d{letter.lower()}", "g": f"g{letter.lower()}"} for letter in letters}
+
+
+def own_nets(structure, index, bulk):
+    return {**{net: f"{net}{index}" for net in structure.array.ports}, "b": bulk}
+
+
+def mos_array_cell(name):
+    """Two arrays in their rings: four NMOS devices over two rows, and one PMOS row of 4-finger units."""
+    arrays = [(Ringed("sg13_lv_nmos", 1.0, 0.5, ["ABCD", "DCBA"], letter_nets("ABCD"), 2, tech.KIT), "vss"),
+              (Ringed("sg13_lv_pmos", 0.5, 0.13, ["AB"], letter_nets("AB"), 4, tech.KIT), "vnw")]
+    parts = [(array, own_nets(array, index, bulk)) for index, (array, bulk) in enumerate(arrays, start=1)]
+    ports = [net for _, nets in parts for net in nets.values()]
+    return structure_cell(name, ports, parts)
+
+
+def diff_pair_cell(name):
+    """An NMOS pair of 4 units a side in two rows, and a PMOS pair of 2 units a side in one row."""
+    pairs = [(DiffPair("sg13_lv_nmos", 2.0, 1.0, 4, rows=2), "vss"), (DiffPair("sg13_lv_pmos", 1.0, 0.5, 2), "vnw")]
+    parts = [(pair, own_nets(pair, index, bulk)) for index, (pair, bulk) in enumerate(pairs, start=1)]
+    ports = [nets[port] for _, nets in parts for port in ("da", "db", "ga", "gb", "s", "b")]
+    return structure_cell(name, ports, parts)
+
+
+def mirror_cell(name):
+    """NMOS and PMOS mirrors of ratio 1:4, sources on their rings (vss and vdd)."""
+    mirrors = [(Mirror("sg13_lv_nmos", 1.0, 2.0, 4), "vss"), (Mirror("sg13_lv_pmos", 1.0, 2.0, 4), "vdd")]
+    parts = [(mirror, {**own_nets(mirror, index, bulk), "s": bulk})
+             for index, (mirror, bulk) in enumerate(mirrors, start=1)]
+    ports = [nets[port] for _, nets in parts for port in ("dref", "dout", "b")]
+    return structure_cell(name, ports, parts)
+
+
 CELLS = {
     "tc_nmos": lambda: mos_cell("tc_nmos", "sg13_lv_nmos", "vss"),
     "tc_pmos": lambda: mos_cell("tc_pmos", "sg13_lv_pmos", "vnw"),
@@ -157,6 +210,9 @@ CELLS = {
     "tc_rppd": lambda: rppd_cell("tc_rppd"),
     "tc_rppd_sweep": lambda: rppd_cell("tc_rppd_sweep", RPPD_SWEEP),
     "tc_cmim": lambda: cmim_cell("tc_cmim"),
+    "tc_mos_array": lambda: mos_array_cell("tc_mos_array"),
+    "tc_diff_pair": lambda: diff_pair_cell("tc_diff_pair"),
+    "tc_mirror": lambda: mirror_cell("tc_mirror"),
 }
 
 
