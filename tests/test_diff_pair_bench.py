@@ -126,8 +126,19 @@ def test_garbled_kit_value_refused():
         mismatch_parameters(".param sg13g2_lv_nmos_delvto_mm = 3.9m\n", "lv_nmos")
 
 
-def test_fingers_of_specified_pair():
+def devices(path):
+    """Every device line without its instance name, so that order and naming do not count."""
+    lines = [line.split()[1:] for line in path.read_text().splitlines() if line.startswith("X")]
+    return sorted(" ".join(line) for line in lines)
+
+
+def test_case_has_devices_of_generated_cell(built):
+    assert devices(CASES / "tc_diff_pair.spice") == devices(built / "netlist" / "tc_diff_pair.spice")
+
+
+def test_fingers_of_specified_pair(built):
     assert pair_fingers((CASES / "tc_diff_pair.spice").read_text()) == (8, 2.0, 1.0)
+    assert pair_fingers((built / "netlist" / "tc_diff_pair.spice").read_text()) == (8, 2.0, 1.0)
 
 
 @pytest.mark.parametrize("name", ["tc_diff_pair_a_to_b", "tc_diff_pair_b_to_a", "tc_diff_pair_no_side_a",
@@ -188,6 +199,12 @@ def test_specified_pair_reads_zero(tmp_path):
     found = run_case("tc_diff_pair", tmp_path)
     assert found["vos_mv"] == pytest.approx([0], abs=1e-3)
     assert found["itail_na"] == [1000]
+
+
+def test_generated_pair_reads_zero(built, tmp_path):
+    code, output = run(built / "netlist" / "tc_diff_pair.spice", tmp_path)
+    assert code == 0, output
+    assert values(output)["vos_mv"] == pytest.approx([0], abs=1e-3)
 
 
 @pytest.mark.parametrize("name, sign", [("tc_diff_pair_a_to_b", 1), ("tc_diff_pair_b_to_a", -1)])

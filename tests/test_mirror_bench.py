@@ -19,6 +19,12 @@ def run(dut, folder):
     return run_bench("mirror", "cornerMOSlv.lib", "mos_tt", dut, folder)
 
 
+def devices(path):
+    """Every device line without its instance name, so that order and naming do not count."""
+    lines = [line.split()[1:] for line in path.read_text().splitlines() if line.startswith("X")]
+    return sorted(" ".join(line) for line in lines)
+
+
 def run_case(name, folder):
     code, output = run(CASES / f"{name}.spice", folder)
     assert code == 0, output
@@ -32,6 +38,11 @@ def test_row_and_bench_are_configured():
     assert row["figure"] == "mirror.ratio_error_pct" and row["max"] == LIMIT_PCT
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     assert {"name": "mirror", "deck": "bench/mirror.sp"} in config["bench"]
+
+
+# The cases against the generated cell
+def test_case_has_devices_of_generated_cell(built):
+    assert devices(CASES / "tc_mirror.spice") == devices(built / "netlist" / "tc_mirror.spice")
 
 
 # Output parsing
@@ -66,6 +77,12 @@ def test_specified_cell_reads_near_zero(tmp_path):
     found = run_case("tc_mirror", tmp_path)
     assert found["ratio_error_pct"] == pytest.approx([0, 0], abs=0.05)
     assert found["iref_na"] == [10, 10]
+
+
+def test_generated_cell_reads_near_zero(built, tmp_path):
+    code, output = run(built / "netlist" / "tc_mirror.spice", tmp_path)
+    assert code == 0, output
+    assert values(output)["ratio_error_pct"] == pytest.approx([0, 0], abs=0.05)
 
 
 @pytest.mark.parametrize("name, nmos_units, pmos_units", [
