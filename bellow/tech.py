@@ -14,6 +14,7 @@ RULES = {
     "Act.b": 0.21,   # Activ space or notch
     "Act.c": 0.23,   # Activ drain/source extension past GatPoly
     "Act.d": 0.122,  # Activ area, um2
+    "Act.e": 0.15,   # Activ enclosed area, um2
     "Gat.a": 0.13,   # GatPoly width, 1.2 V gate length
     "Gat.b": 0.18,   # GatPoly space or notch
     "Gat.c": 0.18,   # GatPoly end cap past Activ
@@ -31,6 +32,10 @@ RULES = {
     "M1.c": 0.0,     # Metal1 enclosure of Cont
     "M1.c1": 0.05,   # Metal1 end-cap enclosure of Cont
     "M1.d": 0.09,    # Metal1 area, um2
+    "M1.e": 0.22,    # Metal1 space where one line is wider than M1.e_w, run over 1 um
+    "M1.e_w": 0.30,  # Metal1 width above which M1.e holds
+    "M1.f": 0.60,    # Metal1 space where one line is wider than M1.f_w, run over 10 um
+    "M1.f_w": 10.0,  # Metal1 width above which M1.f holds
     "V1.a": 0.19,    # Via1 size, exact
     "V1.b": 0.22,    # Via1 space
     "V1.c": 0.01,    # Metal1 enclosure of Via1
@@ -53,6 +58,7 @@ RULES = {
     "MIM.f": 1.30,   # MIM area per device, least, um2
     "MIM.g": 5625.0, # MIM area per device, greatest, um2
     "pSD.a": 0.31,   # pSD width
+    "pSD.b": 0.31,   # pSD space or notch
     "pSD.c": 0.18,   # pSD enclosure of P+Activ in NWell
     "pSD.c1": 0.03,  # pSD enclosure of P+Activ in PWell
     "pSD.d": 0.18,   # pSD space to unrelated N+Activ in PWell
@@ -60,6 +66,7 @@ RULES = {
     "pSD.i": 0.30,   # pSD enclosure of PFET gate
     "pSD.j": 0.30,   # pSD space to NFET gate
     "pSD.k": 0.25,   # pSD area, um2
+    "pSD.l": 0.25,   # pSD enclosed area, um2
     "NW.a": 0.62,    # NWell width
     "NW.c": 0.31,    # NWell enclosure of P+Activ
     "NW.d": 0.31,    # NWell space to external N+Activ
@@ -81,6 +88,7 @@ RULES = {
     "Rppd.e": 0.50,  # rppd SalBlock length
     "LU.a": 20.0,    # P+Activ in NWell to an NWell tie, max
     "LU.b": 20.0,    # N+Activ in PWell to a substrate tie, max
+    "LU.d": 6.0,     # NWell tie Activ extension beyond Cont, max (LU.d1, the substrate tie's, is the same)
 }
 
 # Valid range of the 1.2 V MOS model, from the header of the kit's model parameters, um per finger

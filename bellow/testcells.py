@@ -13,6 +13,7 @@ from .devices.mos import Mos
 from .devices.rppd import Rppd
 from .devices.tap import Tap
 from .netlist import Subckt, deck
+from .structures.guard_ring import GuardRing
 
 GAP_NM = 1000
 
@@ -149,6 +150,47 @@ def cmim_cell(name, sizes=CMIM_SIZES):
     return layout, subckt
 
 
+# (device, w per finger um, l um, nf, gate contacts): a small and a wide NMOS, then a PMOS
+RING_SIZES = [
+    ("sg13_lv_nmos", 0.3, 0.13, 1, "top"),
+    ("sg13_lv_nmos", 2.0, 0.13, 8, "both"),
+    ("sg13_lv_pmos", 1.0, 0.5, 2, "top"),
+]
+
+
+def ring_cell(name, sizes=RING_SIZES):
+    """Devices without taps, each in its own guard ring, substrate rings joined in Metal1 as vss."""
+    layout = placing.new_layout()
+    top = layout.create_cell(name)
+    subckt = Subckt(name, [f"{port}{index}" for index in range(1, len(sizes) + 1) for port in "dgs"] + ["vss", "vnw"])
+    metal1 = layout.layer(*tech.layer("metal1"))
+    x = 0
+    substrate_rings = []
+    for index, (device, w, l, nf, gate) in enumerate(sizes, start=1):
+        mos = Mos(device, w, l, nf=nf, gate=gate, tap=False)
+        kind = "well" if mos.pmos else "substrate"
+        ring = GuardRing.around(kind, mos.shapes)
+        box = ring.bbox()
+        dx, dy = x - box.left, -box.bottom
+        ports = placing.place(top, mos, dx, dy)
+        for port in "dgs":
+            placing.label(top, placing.metal_of(mos, port), ports[port], f"{port}{index}")
+        ring_port = placing.place(top, ring, dx, dy)["ring"]
+        bulk = "vnw" if mos.pmos else "vss"
+        if mos.pmos:
+            placing.label(top, "metal1", ring_port, bulk)
+        else:
+            substrate_rings.append(ring_port)
+        subckt.add(mos.instance(f"XM{index}", f"d{index}", f"g{index}", f"s{index}", bulk))
+        x += box.width() + GAP_NM
+
+    # The substrate rings share one label, so a Metal1 bar joins their bottom sides
+    for left, right in zip(substrate_rings, substrate_rings[1:]):
+        top.shapes(metal1).insert(db.Box(left.right, left.bottom, right.left, left.top))
+    placing.label(top, "metal1", substrate_rings[0], "vss")
+    return layout, subckt
+
+
 CELLS = {
     "tc_nmos": lambda: mos_cell("tc_nmos", "sg13_lv_nmos", "vss"),
     "tc_pmos": lambda: mos_cell("tc_pmos", "sg13_lv_pmos", "vnw"),
@@ -157,6 +199,7 @@ CELLS = {
     "tc_rppd": lambda: rppd_cell("tc_rppd"),
     "tc_rppd_sweep": lambda: rppd_cell("tc_rppd_sweep", RPPD_SWEEP),
     "tc_cmim": lambda: cmim_cell("tc_cmim"),
+    "tc_guard_ring": lambda: ring_cell("tc_guard_ring"),
 }
 
 

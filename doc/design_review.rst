@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``) and their test cells are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the ``GuardRing`` structure and their test cells are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, and P6 while building the guard ring.
 
 Serious cases
 -------------
@@ -182,6 +182,11 @@ Minor cases
      - The kit's KLayout DRC deck checks no Vmim size, spacing or enclosure, only that every MIM has one via.
      - Own geometry tests hold every drawn capacitor to TV1.a, TV1.b, MIM.d and TV1.d.
      - ``tests/test_cmim.py``
+     - stands in
+   * - P6
+     - A guard ring is the only tie of what it encloses, so diffusion more than 20 um from it breaks LU.b (N+ Activ in a substrate ring) or LU.a (P+ Activ in a well ring). A block more than about 40 um across in both directions cannot be ringed alone.
+     - ``GuardRing.around`` refuses such shapes, naming the rule. A larger array needs ties inside it or several rings.
+     - ``tests/test_guard_ring.py`` latch-up cases (a 39.58 um square of diffusion passes, 39.59 um is refused)
      - stands in
 
 The probes behind R1 and R2 are described in the controlled-resistor probes document, with what they did not cover.

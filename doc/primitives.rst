@@ -184,7 +184,7 @@ Tap
 and covered by one Metal1 plate, which is its port ``tap``. A substrate tap sits in pSD that
 encloses the Activ by pSD.c1. A well tap is n+ Activ inside an NWell of its own that encloses it by
 NW.e, and a caller that places it inside a larger well simply draws that well too. ``Mos`` draws
-its bulk tap with this primitive, and the guard ring of the structures will be built from it.
+its bulk tap with this primitive. The guard ring below draws its own closed ring instead.
 
 The contacts stand on the least pitch that Cnt.a and Cnt.b allow, centred in the Activ with at
 least Cnt.c to its edge. An array of more than four rows and four columns needs Cnt.b1 (0.20 um)
@@ -210,6 +210,241 @@ pSD is stretched along x until the area holds.
      - ``ihp-sg13g2`` only
 
 Anything else is refused with a ``TapError`` that names the parameter.
+
+Guard ring
+----------
+
+``GuardRing`` is the first structure, in ``bellow/structures/guard_ring.py``. It draws a closed
+ring of tie diffusion around whatever it is given and is the only bulk contact of what it
+encloses, so the structures place their devices with ``tap=False`` and draw no other tap inside.
+A substrate ring is p+ Activ in a pSD ring that encloses it by pSD.c1 (0.03 um) on both edges,
+and it ties the substrate. A well ring is n+ Activ inside one NWell that covers the ring and
+everything inside it, reaching NW.e (0.24 um) past the ring's outer edge, and it ties the well of
+the PMOS devices inside.
+
+The ring is given by its inner Activ edge, a ``klayout.db.Box`` in nm, and by the width of each
+side. The bottom and top sides run the full outer width and the left and right sides the full
+outer height, so the sides overlap at the corners and Activ, Metal1 and pSD each merge into one
+closed ring. Metal1 covers the whole Activ. Every side holds one row of contacts on the least
+pitch (Cnt.a + Cnt.b, 0.34 um), centred on the side and across its width. The bottom and top rows
+run through the corners, and the left and right columns start Cnt.b clear of them. A wider ring
+still has one row, and the width only adds Activ and Metal1. The upper limit of 12.16 um keeps
+every part of the Activ within 6 um of its contacts (LU.d, and LU.d1 for the substrate tie).
+
+For example, ``GuardRing("substrate", db.Box(0, 0, 560, 560))`` is the least substrate ring. Its
+bottom and top rows hold three contacts each, and each column one more.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - allowed
+   * - ``kind``
+     - ``substrate`` or ``well``
+     -
+   * - ``inner``
+     - inner edge of the Activ, ``klayout.db.Box`` in nm
+     - on the 5 nm grid, at least the least inner box below
+   * - ``width``
+     - Activ width of each side, um
+     - 0.30 (Cnt.a + 2 Cnt.c) to 12.16, on the 5 nm grid
+   * - ``kit``
+     - process kit
+     - ``ihp-sg13g2`` only
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - shape
+   * - ``ring``
+     - Metal1
+     - bottom side of the ring
+
+The inner box must leave room for the ring's own rules. Across the hole the Activ needs Act.b and
+the Metal1 needs M1.b (M1.e once the ring is wider than 0.3 um), and the hole must hold Act.e
+(0.15 um2). A substrate ring's pSD reaches pSD.c1 into the hole, and that pSD hole needs pSD.b
+(0.31 um) across and pSD.l (0.25 um2). A square inner box must therefore be at least 0.56 um
+for a substrate ring and 0.39 um for a well ring. Anything else is refused with a
+``GuardRingError`` that names the parameter.
+
+Around a set of shapes
+~~~~~~~~~~~~~~~~~~~~~~
+
+``GuardRing.around(kind, shapes, width)`` takes the shapes to enclose as ``{layer key: [box]}`` in
+nm, for example a ``Mos`` primitive's ``shapes`` or the shapes of several devices placed together.
+It grows the bounding box of each layer by the distance in the table below, takes the box that
+holds them all, snaps it outward to the grid and grows it to the least inner box if needed. A
+side of the ring therefore touches the nearest distance that some rule allows and no more.
+
+.. list-table:: Distances from the enclosed shapes to the inner Activ edge
+   :header-rows: 1
+
+   * - enclosed shapes
+     - rule
+     - distance (um)
+     - ring
+   * - Activ
+     - Act.b
+     - 0.21
+     - both
+   * - GatPoly
+     - Gat.d
+     - 0.07
+     - both
+   * - Metal1
+     - M1.b, or M1.e and M1.f where either line is wider than 0.3 or 10 um
+     - 0.18, 0.22 or 0.60
+     - both
+   * - Cont
+     - Cnt.b, less the inset of the ring's contacts from the inner edge
+     - 0.11 at a width of 0.3 um
+     - both
+   * - Cont on GatPoly
+     - Cnt.e
+     - 0.14
+     - both
+   * - SalBlock
+     - Sal.d
+     - 0.20
+     - both
+   * - NMOS gate (GatPoly over Activ outside pSD)
+     - pSD.j + pSD.c1
+     - 0.33
+     - substrate
+   * - N+ Activ (Activ outside pSD)
+     - pSD.d + pSD.c1
+     - 0.21
+     - substrate
+   * - pSD
+     - pSD.b + pSD.c1
+     - 0.34
+     - substrate
+   * - EXTBlock
+     - EXTB.c + pSD.c1
+     - 0.34
+     - substrate
+   * - NWell
+     - NW.f
+     - 0.24
+     - substrate
+   * - pSD
+     - pSD.d1
+     - 0.03
+     - well
+
+We keep M1.e and M1.f whatever the parallel run, although the rules ask for them only over runs
+of 1 and 10 um. Metal2 and the layers above are left out, so buses may cross the ring on Metal2.
+Cnt.f, Cnt.g1, Cnt.g2, NW.c and NW.e hold by construction once the distances above do, because
+the ring's contacts sit at least Cnt.c inside its Activ and a well ring's NWell covers its hole.
+
+``around`` refuses a well ring around an NMOS gate, which its NWell would cover. It also refuses
+diffusion that lies more than 20 um from the ring (LU.b for N+ Activ in a substrate ring, LU.a
+for P+ Activ in a well ring), because the ring is the only tie. A block more than about 40 um
+across in both directions cannot be ringed this way (case P6 in the design review).
+
+Test cell
+~~~~~~~~~
+
+``tc_guard_ring`` holds three devices drawn with ``tap=False``, each in the ring that ``around``
+gives with the default width of 0.3 um. Ports ``d1``, ``g1``, ``s1`` and so on are labelled on
+each device's metal. The two substrate rings are joined by a Metal1 bar along their bottom sides
+and labelled ``vss`` once, because every substrate tie is one net. The well ring is labelled
+``vnw``.
+
+.. list-table:: Devices in tc_guard_ring
+   :header-rows: 1
+
+   * - device
+     - ring
+     - w per finger (um)
+     - l (um)
+     - fingers
+     - gate contacts
+     - rules that set the ring (left, bottom, right, top)
+   * - 1
+     - substrate
+     - 0.3
+     - 0.13
+     - 1
+     - top
+     - Act.b and pSD.d, M1.b, Act.b and pSD.d, M1.b
+   * - 2
+     - substrate
+     - 2.0
+     - 0.13
+     - 8
+     - both
+     - M1.b, M1.b, Act.b and pSD.d, M1.b
+   * - 3
+     - well
+     - 1.0
+     - 0.5
+     - 2
+     - top
+     - Act.b and pSD.d1, pSD.d1, Act.b and pSD.d1, M1.b
+
+.. image:: img/tc_guard_ring.png
+   :alt: tc_guard_ring layout
+
+The view is written by ``make doc``.
+
+Verification
+~~~~~~~~~~~~
+
+``signoff run signoff/primitives.toml`` (signoff 1.6c) passes drc, lvs and pex on
+``tc_guard_ring``, with 3 devices and 11 ports matched, a bounding box of 51.91 um2 and 11.41 fF
+of wiring capacitance, on the commit that added this section. There is no bench, because the ring
+has no kit model to be held to.
+
+``tests/test_guard_ring.py`` checks that Activ and Metal1 each merge into one polygon with one
+hole, the contacts, the refusals just past each limit and the inner boxes of small cases worked
+out by hand. It also moves each side of the ring that ``around`` gives around nine devices 5 nm
+inwards and measures from the drawn shapes that a rule of the table above is then broken. The same
+move was run once through signoff's drc on the three devices of the test cell, in a scratch
+configuration that is not committed. The kit's deck flagged every side, with the rules named in
+the table of the test cell (M1.b, Act.b, pSD.d and pSD.d1), and the unmoved rings passed.
+
+Bulk current
+~~~~~~~~~~~~
+
+A ring is a wire to the bulk, so its only electrical risk is the bulk current of the devices it
+ties, which raises the local body through the substrate or well. The probe
+``sizing/probes/guard_ring_bulk_tt.sp`` runs the kit models of the three test cell devices alone
+at tt, 27 C.
+
+.. list-table:: Kit models at tt, 27 C
+   :header-rows: 1
+
+   * - device
+     - bulk current, vgs = vds = 1.2 V (pA)
+     - bulk current, vgs = 0, vds = 1.2 V (pA)
+     - drain current drop for 1 mV of reverse bulk bias at vgs = 0.35 V (%)
+     - gmb/gm
+   * - NMOS 0.3/0.13 um
+     - 134
+     - 0.0015
+     - 0.37
+     - 0.14
+   * - NMOS 8 x 2/0.13 um
+     - 7206
+     - 0.073
+     - 0.31
+     - 0.12
+   * - PMOS 2 x 1/0.5 um
+     - 0.047
+     - 0.32
+     - 0.47
+     - 0.18
+
+By hand the drop is gmb/I = (gmb/gm) / (n U_T). With gmb/gm = 0.10 and n = 1.25, the values that
+the architecture gives for the weak-inversion NMOS, that is 0.31% per mV, against 0.31 to 0.37%
+simulated for the NMOS. Even the wide NMOS fully on drives only 7.2 nA into its ring. To move its
+drain current by 0.1% the body must rise by about 0.3 mV, which needs some 40 kOhm between the
+device and its ring. That resistance is an estimate and was not extracted, but a ring within a
+few micrometres of the channel should lie far below it.
 
 Poly resistor
 -------------

@@ -2,7 +2,7 @@
 
 bellow-cells is a Python library of analog layout primitives for the 1.2 V devices of the IHP SG13G2 process. Every layout is drawn from the kit's layers by our own generators, which also write the netlist that the layout is held to. Nothing from the kit's PCell or cell libraries is placed. The library will be proven on a 2.45 GHz OOK wake-up receiver front end built only from these primitives.
 
-The device primitives are built so far:
+The device primitives and the first structure are built so far:
 
 | primitive | kit device | parameters |
 |---|---|---|
@@ -10,6 +10,7 @@ The device primitives are built so far:
 | `Tap` | substrate or NWell tie | Activ box |
 | `Rppd` | `rppd` | segment width and length, number of straight segments joined in Metal1 |
 | `Cmim` | `cap_cmim` | MIM width and length, bottom plate on Metal5, top plate on TopMetal1 |
+| `GuardRing` | closed substrate or NWell tie ring, a structure | kind, inner Activ edge or the shapes to enclose, width of each side |
 
 They are described with their test cells and figures in `doc/primitives.rst`. The least capacitor that `Cmim` draws (1.14 by 1.145 um) does not meet the specification's 5% limit on capacitance with its wiring, because the least TopMetal1 width adds 16 to 19%, so that row stays on the pending list.
 
