@@ -41,7 +41,7 @@ def test_ratio_by_unit_count_only():
     units = [line for line in lines if "DUM" not in line]
     assert len([line for line in units if line.split()[1] == "o"]) == 4
     assert len([line for line in units if line.split()[1] == "r"]) == 1
-    assert {line.split(" ", 5)[5] for line in units} == {"w=2u l=2u ng=2"}
+    assert {line.split(" ", 5)[5] for line in units} == {"sg13_lv_pmos w=2u l=2u ng=2"}
     assert all(line.split()[3:5] == ["vdd", "vdd"] for line in lines)
 
 
