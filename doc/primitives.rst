@@ -446,6 +446,151 @@ drain current by 0.1% the body must rise by about 0.3 mV, which needs some 40 kO
 device and its ring. That resistance is an estimate and was not extracted, but a ring within a
 few micrometres of the channel should lie far below it.
 
+MOS array
+---------
+
+``MosArray`` (``bellow/structures/mos_array.py``) lays out equal units of one device type along
+rows. A unit is an even number of gate fingers (2 by default) that runs source, drain, source, so
+neighbouring units share their source diffusion and every device of an array has one source net.
+Each row is one Activ strip that starts and ends with a dummy gate. The dummy's gate and its outer
+diffusion are tied to the source, so it is a shorted device that LVS drops, and every unit sees the
+same neighbour on both sides.
+
+The order of the units is given as one string of capital letters per row, one letter per unit,
+and each letter is mapped to its drain and gate nets. For example ``MosArray("sg13_lv_nmos", 2.0,
+1.0, ["ABBA", "BAAB"], {"A": {"d": "da", "g": "ga"}, "B": {"d": "db", "g": "gb"}})`` is the array
+of the NMOS pair in ``tc_diff_pair``. Two fingers of a unit are joined by a contacted GatPoly head
+above the row. Under each row run the Metal2 buses of its drain nets and then the source bus, and
+over it the gate buses, each reached from its straps or heads through one Via1. A net with more
+than one bus (a net used in two rows, or the drain and gate of a diode) is joined by a vertical
+Metal1 strap to the left of the array. A PMOS array carries its pSD (pSD.c along the row, pSD.i
+across it) and one NWell (NW.c), but no tap, because the guard ring around it is its bulk contact.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - allowed
+   * - ``device``
+     - kit device
+     - ``sg13_lv_nmos``, ``sg13_lv_pmos``
+   * - ``w``, ``l``
+     - width and length of one finger, um
+     - w 0.30 (one contact with its Cnt.c) to 10, l 0.13 to 10, on the 5 nm grid
+   * - ``rows``
+     - unit order, one string per row
+     - capital letters, every letter in ``nets``
+   * - ``nets``
+     - drain and gate net of each letter
+     - plain SPICE names, no drain on the source
+   * - ``source``
+     - source net of every unit and dummy
+     - default ``s``
+   * - ``fingers``
+     - gate fingers per unit
+     - even, 2 or more
+
+Its ports are the Metal2 buses of the first row, named by their nets. ``instances(prefix, bulk)``
+writes one netlist line per unit (``w`` is the unit's total width, ``ng`` its fingers) and one
+shorted device per dummy, and ``centroids()`` gives the centre of gate area of each letter from the
+drawn gate boxes. The array takes one source net because of the shared diffusion, so devices with
+different sources go into separate arrays (case M1 in the design review).
+
+Common-centroid pair
+--------------------
+
+``DiffPair(device, w, l, m, rows=1)`` is devices A and B of ``m`` units each in a ``MosArray``,
+inside the guard ring that ``GuardRing.around`` gives (substrate for NMOS, well for PMOS). Each
+row holds ``m/rows`` units of each device in the order ABBA, ABBAABBA and so on, and every other
+row is swapped (BAAB), so the centroids of A and B coincide in x and in y. A count that cannot
+give a common centroid, such as an odd count per row in a single row, is refused.
+
+Current mirror
+--------------
+
+``Mirror(device, w, l, n)`` is a diode-connected reference unit R and ``n`` output units O in one
+row with R in the middle (OOROO for 1:4), inside its guard ring. The ratio is set by the unit count
+only, and every unit has the same w, l and fingers. The reference drain bus is joined to the gate
+bus by the array's Metal1 strap, and the source bus is tied to the ring through a Via1 on each of
+its vertical sides, because a mirror's source is the rail its bulk sits on. With an odd ``n`` the
+reference stands half a unit off the centre of the outputs.
+
+.. list-table:: Ports of the pair and the mirror
+   :header-rows: 1
+
+   * - structure
+     - port
+     - layer
+   * - ``DiffPair``
+     - ``da``, ``db``, ``s`` under the first row, ``ga``, ``gb`` over it
+     - Metal2
+   * - ``Mirror``
+     - ``dref``, ``dout``, ``s`` under the row
+     - Metal2
+   * - both
+     - ``b``, the ring's bottom side
+     - Metal1
+
+Test cells
+~~~~~~~~~~
+
+Every structure sits in its own ring, and its ports are labelled with the structure's index
+(``da1``, ``ga2`` and so on).
+
+.. list-table:: Structure test cells
+   :header-rows: 1
+
+   * - cell
+     - contents
+     - unit (fingers x w/l, um)
+     - bulk
+   * - ``tc_mos_array``
+     - NMOS devices A to D in rows ABCD and DCBA
+     - 2 x 1/0.5
+     - ``vss``
+   * -
+     - PMOS devices A and B in one row AB
+     - 4 x 0.5/0.13
+     - ``vnw``
+   * - ``tc_diff_pair``
+     - NMOS pair, 4 units a side, rows ABBA and BAAB
+     - 2 x 2/1
+     - ``vss``
+   * -
+     - PMOS pair, 2 units a side, one row ABBA
+     - 2 x 1/0.5
+     - ``vnw``
+   * - ``tc_mirror``
+     - NMOS mirror 1:4, sources on ``vss``
+     - 2 x 1/2
+     - ``vss``
+   * -
+     - PMOS mirror 1:4, sources on ``vdd``
+     - 2 x 1/2
+     - ``vdd``
+
+.. image:: img/tc_mos_array.png
+   :alt: tc_mos_array layout
+
+.. image:: img/tc_diff_pair.png
+   :alt: tc_diff_pair layout
+
+.. image:: img/tc_mirror.png
+   :alt: tc_mirror layout
+
+The views are written by ``make doc``. All three cells pass drc, lvs and pex in ``signoff run
+signoff/primitives.toml``. The kit's models have no layout-dependent effects, so no bench can see
+a centroid (case D11 in the design review). ``tests/test_matched.py`` therefore extracts the gate
+nets of ``tc_diff_pair`` from its GDS with ``klayout.db``, finds every gate by the labelled net its
+poly reaches, and checks that the gate-area centroids of A and B agree within 1 nm for both pairs.
+The same test shows that moving one gate by 1 um breaks the agreement.
+
+The fault ``guard_ring_spacing`` (``tests/faults/guard_ring_spacing.patch``) draws the rings of
+both pairs 50 nm closer to their arrays than ``around`` allows, and signoff's drc must fail on
+``tc_diff_pair``. In the signoff run on the commit that added it, drc caught it on ``tc_diff_pair``
+with pSD.d.
+
 Poly resistor
 -------------
 
