@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the ``GuardRing`` structure and their test cells are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, and P6 while building the guard ring.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair`` and ``Mirror`` and their test cells are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, and M1 to M4 while building the matched structures.
 
 Serious cases
 -------------
@@ -188,5 +188,25 @@ Minor cases
      - ``GuardRing.around`` refuses such shapes, naming the rule. A larger array needs ties inside it or several rings.
      - ``tests/test_guard_ring.py`` latch-up cases (a 39.58 um square of diffusion passes, 39.59 um is refused)
      - stands in
+   * - M1
+     - Units of a ``MosArray`` share their source diffusion, so every device of one array has the same source net. A pair and its tail, or two mirrors on different rails, cannot share a row.
+     - None needed. ``MosArray`` refuses a drain on the source net, and devices with other sources go into separate arrays, each with its own ring.
+     - ``tests/test_mos_array.py`` refusals
+     - closed
+   * - M2
+     - A dummy's gate sits on the array's source, so in a pair the dummy gates add gate capacitance on the tail node (in ``tc_diff_pair`` four dummy fingers of 2/1 um, at most about 100 fF, an estimate from an oxide capacitance near 13 fF/um2, not extracted). The mirror's dummies sit on its rail, where it does not matter.
+     - None. The tail is a common-mode node, and the front end works at baseband, where the extra capacitance changes nothing. A pair that needs a light tail can tie its dummies to the bulk in a later version.
+     - not covered
+     - open, named
+   * - M3
+     - A ``Mirror`` with an odd n cannot place its reference at the centre of its outputs, so it stands half a unit off.
+     - None. The kit models have no gradient (D11), and an even n gives a common centroid. The primitives page says so.
+     - ``tests/test_matched.py`` orders
+     - open, named
+   * - M4
+     - A ``Mirror`` is one row, so a large ratio or a long unit gives a long, narrow layout (the 1:4 mirrors of ``tc_mirror`` are 29 um long and 4 um high inside their rings).
+     - None yet. A mirror of more rows needs a unit order that keeps the reference in the middle, which comes with the area overhead report.
+     - the area figures of ``signoff run`` (``tc_mirror.area_um2``)
+     - open
 
 The probes behind R1 and R2 are described in the controlled-resistor probes document, with what they did not cover.
