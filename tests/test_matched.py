@@ -114,3 +114,28 @@ def test_centroid_check_sees_a_moved_gate(built):
     moved = list(a)
     moved[0] = moved[0].moved(-1000, 0)
     assert abs(centroid(moved)[0] - centroid(b)[0]) > 1
+
+
+# Netlists of the test cells
+def subckt(built, name):
+    lines = (built / "netlist" / f"{name}.spice").read_text().splitlines()
+    header = next(line for line in lines if line.startswith(".subckt"))
+    return header.split()[2:], [line for line in lines if line.startswith("X")]
+
+
+@pytest.mark.parametrize("name, ports, expected", [
+    ("tc_diff_pair", "da1 db1 ga1 gb1 s1 vss da2 db2 ga2 gb2 s2 vnw",
+     {"da1 ga1 s1 vss": 4, "db1 gb1 s1 vss": 4, "da2 ga2 s2 vnw": 2, "db2 gb2 s2 vnw": 2,
+      "s1 s1 s1 vss": 4, "s2 s2 s2 vnw": 2}),
+    ("tc_mirror", "dref1 dout1 vss dref2 dout2 vdd",
+     {"dout1 dref1 vss vss": 4, "dref1 dref1 vss vss": 1, "dout2 dref2 vdd vdd": 4, "dref2 dref2 vdd vdd": 1,
+      "vss vss vss vss": 2, "vdd vdd vdd vdd": 2}),
+])
+def test_structure_netlist(built, name, ports, expected):
+    found_ports, lines = subckt(built, name)
+    assert found_ports == ports.split()
+    counts = {}
+    for line in lines:
+        key = " ".join(line.split()[1:5])
+        counts[key] = counts.get(key, 0) + 1
+    assert counts == expected
