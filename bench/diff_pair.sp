@@ -1,15 +1,15 @@
 * diff_pair: input offset of pair 1 of the extracted tc_diff_pair, equal drain voltages
 
-* A 1 uA tail keeps each 16/1 um side in weak inversion. The gates sit at vcm plus and minus half
+* A 1 uA tail gives each 16/1 um side an Id/gm of 32.4 mV at tt, near weak inversion. The gates sit at vcm plus and minus half
 * of vid, both drains are held at vdd/2, and vos is the vid at which the drain currents are equal,
 * found on a 0.1 mV sweep. It is signed: positive when side A needs the higher gate.
 *
 * Under samples = 40 the kit draws delvto, factuo, w and l of every extracted instance, which is
-* one per finger, so each side is eight independent 2/1 um gates. The row's max is the sigma that
-* this predicts, sqrt(2) times 3.9 mV / sqrt(16 um2) for delvto, or 1.38 mV. The factuo, w and l
-* terms act on the current and are referred to the gate through n UT (32 mV); together they add
-* 0.06, 0.035 and 0.035 mV in quadrature, which moves the sigma by 0.1%. tests/test_diff_pair_bench.py
-* holds the row to this sum.
+* one per finger, so each side is eight independent 2/1 um fingers. The row's max of 1.38 mV is
+* delvto, sqrt(2) x 3.9 mV um / sqrt(16 um2) = 1.379 mV, and factuo, sqrt(2) x 0.005 / 4 x Id/gm
+* (32.4 mV) = 0.057 mV, in quadrature. w and l are left out: each finger's 4 nm of 2 um and 2 nm of
+* 1 um give 0.043 and 0.002 mV on the kit model (sizing/probes/pair_terms_tt.sp), which moves the
+* sum by 0.05%. tests/test_diff_pair_bench.py holds the row to this sum.
 .param itail=1u
 .param vcm=0.4
 
@@ -49,11 +49,9 @@ if split[0] >= 0
 end
 
 meas dc balance when split=0
-meas dc vsource find v(s1) when split=0
 let vos = balance * 1000
 let nano = @Itail[dc] * 1e9
 echo "itail_na = $&nano"
-echo "vsource_v = $&vsource"
 echo "vos_mv = $&vos"
 .endc
 

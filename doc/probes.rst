@@ -304,7 +304,7 @@ reference drain by a unity VCVS, as in the ``mirror`` bench, and the reference c
 and 100 nA. Three more copies sit in the same deck:
 
 * one unit of each kind with 0.4 V across it, whose gate is swept to find gm/Id. We take n from the
-  peak of gm/Id (the weak-inversion plateau), so gm n UT/Id reads 1 in weak inversion and falls
+  peak of gm/Id (the weak-inversion plateau), so gm n U_T/Id reads 1 in weak inversion and falls
   towards moderate inversion.
 * the same mirrors with the bulk and the gates of the output units on their own sensed sources,
   so the drain junction current and the gate current can be read apart from the channel current.
@@ -313,7 +313,8 @@ and 100 nA. Three more copies sit in the same deck:
 Results
 ~~~~~~~
 
-Figures at 10 nA per reference unit (W/L = 1). The ratio error is abs(Iout/4Iref - 1).
+Figures at 10 nA per reference unit (W/L = 1), each from the deck of its corner (ngspice 45). The
+ratio error is abs(Iout/(4 Iref) - 1) in percent.
 
 .. list-table::
    :header-rows: 1
@@ -321,10 +322,10 @@ Figures at 10 nA per reference unit (W/L = 1). The ratio error is abs(Iout/4Iref
 
    * - corner
      - n, NMOS
-     - gm n UT/Id, NMOS
+     - gm n U_T/Id, NMOS
      - reference gate, NMOS (V)
      - n, PMOS
-     - gm n UT/Id, PMOS
+     - gm n U_T/Id, PMOS
      - reference gate, PMOS (V)
    * - tt
      - 1.22
@@ -373,7 +374,7 @@ Figures at 10 nA per reference unit (W/L = 1). The ratio error is abs(Iout/4Iref
      - 2.69
      - 1.014
 
-At 100 nA gm n UT/Id falls to 0.89 to 0.91 for the NMOS unit and 0.71 to 0.80 for the PMOS unit,
+At 100 nA gm n U_T/Id falls to 0.89 to 0.91 for the NMOS unit and 0.71 to 0.80 for the PMOS unit,
 so 10 nA is the reference current of the ``mirror`` bench. At ff_hot and 10 nA the drain junction
 current of an output unit is 5.3e-7 of its drain current for the NMOS and 2.0e-4 for the PMOS, and
 its gate current is 3.1e-6 and 7.8e-5. At 1 nA the PMOS shares grow to 9.9e-4 and 3.3e-4.
@@ -449,9 +450,11 @@ Pair 1 and its terms
 Pair 1 has eight 2/1 um fingers a side once extracted. The deck ``pair_terms_tt.sp`` runs it in the
 ``diff_pair`` bench's circuit with every A finger moved by one parameter at a time, the kit's PSP
 card under our own instance line so that delvto and factuo can be set. The offset moves by
-1.000 mV for 1 mV of delvto, -0.322 mV for 1% of factuo (n U_T = 32.4 mV, n = 1.25), -0.428 mV for
+1.000 mV for 1 mV of delvto, -0.322 mV for 1% of factuo (Id/gm = 32.4 mV), -0.428 mV for
 1% of width and -0.022 mV for 1% of length. The last two differ from the -0.322 mV that W/L alone
-would give, because the model's threshold moves with width and length as well. With the kit's
+would give, because the model's threshold moves with width and length as well. Taking n from the
+2/2 um mirror unit (n U_T = 31.6 mV at tt), gm n U_T/Id of the pair is about 0.98, so it runs near
+weak inversion. With the kit's
 sigmas, sqrt(8) fingers a side and sqrt(2) for the two sides, the terms are:
 
 .. list-table::
@@ -477,9 +480,10 @@ Runs
 row's 40 samples on the stand-in and gave a sigma of 1.426 mV (offsets from -2.81 to 2.23 mV).
 The same command with ``--samples 300`` gave 1.409 mV, with a mean of 0.012 mV. The stand-in
 writes one instance per unit (``w=4u ng=2``), not per finger, which changes only the small w and l
-terms. With 40 samples the sigma itself is known only to about 11% (one sigma), so a cell that
-matches the kit exactly reads above 1.38 mV almost half the time, and the fixed seeds make the
-figure the same in every run.
+terms. On the extracted ``tc_diff_pair`` the 40 samples gave 1.603 mV and 1000 samples 1.391 mV
+(Layout primitives, section "Mirror and pair benches"). The sigma of 40 samples is itself known only to
+about 11% (one sigma), so a cell that matches the kit exactly reads above a max equal to the
+prediction about half the time. The seeds are fixed, so every run of the row reads the same.
 
 Not run
 ~~~~~~~

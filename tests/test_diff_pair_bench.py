@@ -8,10 +8,10 @@ from bellow.report import ReportError, bench_values
 from conftest import CASES, KIT, ROOT, run_bench
 
 MODELS = KIT / "libs.tech/ngspice/models"
-NAMES = ("itail_na", "vsource_v", "vos_mv")
+NAMES = ("itail_na", "vos_mv")
 UT_27C_MV = 1.380649e-23 * 300.15 / 1.602176634e-19 * 1000
-# Slope factor of pair 1 at its bias, from sizing/probes/pair_terms_tt.sp (factuo step of 0.322 mV per 1%)
-N_PAIR = 1.25
+# Id/gm of pair 1 at its bias, from sizing/probes/pair_terms_tt.sp (factuo step of 0.322 mV per 1%)
+ID_OVER_GM_MV = 32.4
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$")
 DEVICE = re.compile(r"^(X\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+(sg13_lv_[np]mos)\s+w=(\S+)u\s+l=(\S+)u\s+ng=(\d+)\s*$")
 
@@ -70,17 +70,17 @@ def side_sigma_mv(relative, fingers, w, l):
     return relative / math.sqrt(w * l) / math.sqrt(fingers)
 
 
-def predicted_sigma_mv(parameters, fingers, w, l, n_ut_mv=N_PAIR * UT_27C_MV):
+def predicted_sigma_mv(parameters, fingers, w, l, id_over_gm_mv=ID_OVER_GM_MV):
     """delvto and factuo of both sides; dw and dl are left out (left_out_mv)."""
     delvto = side_sigma_mv(parameters["delvto"] * 1000, fingers, w, l)
-    factuo = side_sigma_mv(parameters["factuo"], fingers, w, l) * n_ut_mv
+    factuo = side_sigma_mv(parameters["factuo"], fingers, w, l) * id_over_gm_mv
     return math.sqrt(2) * math.hypot(delvto, factuo)
 
 
-def left_out_mv(parameters, fingers, w, l, n_ut_mv=N_PAIR * UT_27C_MV):
+def left_out_mv(parameters, fingers, w, l, id_over_gm_mv=ID_OVER_GM_MV):
     """dw and dl of both sides, each acting on the current as W/L does in weak inversion."""
-    width = parameters["dw"] * 1e6 / w / math.sqrt(fingers) * n_ut_mv
-    length = parameters["dl"] * 1e6 / l / math.sqrt(fingers) * n_ut_mv
+    width = parameters["dw"] * 1e6 / w / math.sqrt(fingers) * id_over_gm_mv
+    length = parameters["dl"] * 1e6 / l / math.sqrt(fingers) * id_over_gm_mv
     return math.sqrt(2) * width, math.sqrt(2) * length
 
 
@@ -173,11 +173,11 @@ def test_left_out_terms_are_small(kit_parameters):
 
 
 # Output parsing
-GOOD = "itail_na = 1000\nvsource_v = 0.21\nvos_mv = -0.5\n"
+GOOD = "itail_na = 1000\nvos_mv = -0.5\n"
 
 
 def test_good_output_read():
-    assert values(GOOD) == {"itail_na": [1000.0], "vsource_v": [0.21], "vos_mv": [-0.5]}
+    assert values(GOOD) == {"itail_na": [1000.0], "vos_mv": [-0.5]}
 
 
 @pytest.mark.parametrize("output", [

@@ -1,4 +1,4 @@
-* tc_diff_pair stand-in, written by hand with the ports and units of the generated cell
+* tc_diff_pair stand-in with the ports and units of the specified cell, for probes without its layout
 
 .subckt tc_diff_pair da1 db1 ga1 gb1 s1 vss da2 db2 ga2 gb2 s2 vnw
 * pair 1, rows ABBA and BAAB

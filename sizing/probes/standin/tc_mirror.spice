@@ -1,4 +1,4 @@
-* tc_mirror stand-in, written by hand with the ports and units of the generated cell
+* tc_mirror stand-in with the ports and units of the specified cell, for probes without its layout
 
 .subckt tc_mirror dref1 dout1 vss dref2 dout2 vdd
 XN1 dref1 dref1 vss vss sg13_lv_nmos w=2u l=2u ng=2
