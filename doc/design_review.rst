@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair`` and ``Mirror`` and their test cells are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, and M1 to M4 while building the matched structures.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair`` and ``Mirror`` and their test cells are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, and M1 to M5 while building the matched structures and their benches.
 
 Serious cases
 -------------
@@ -99,6 +99,12 @@ Serious cases
      - serious
      - One follower drives the source and n-well of a diode-connected PMOS replica whose gate is the element's gate, sized from its lag at the real edges, or a Gm-C filter with an odd transconductor. The limit is stated against the swing (within 5% of the half swing).
      - the sizing test of the large-signal mean at three amplitudes and three corners, ``decode`` worst chip margin
+     - open
+   * - M5
+     - A weak-inversion NMOS mirror whose output drain is not at its reference drain voltage copies far more than its ratio. In the 1:4 units of ``tc_mirror`` at 10 nA, an output held at vdd/2 carries 1.49, 1.31 and 2.69 times its share at tt, ss_cold and ff_hot (14 times at 1 nA and ff_hot), because the reference diode sits at only 27 mV at ff_hot, well below the 4 U_T that saturation needs. The PMOS mirror stays within 1.4%.
+     - serious
+     - None in the structure, whose ``mirror_ratio`` holds both drains equal as the specification states. Every bias mirror of the front end needs its reference at a drain voltage of 0.1 V or more at ff_hot (a higher current density, a longer unit or a stacked reference) or a cascode that holds the output at the reference drain.
+     - ``sizing/probes/mirror_*.sp`` (kit model, the stand-in cell), and later ``op`` DC levels at three corners
      - open
 
 Minor cases
