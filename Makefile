@@ -2,17 +2,21 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells test pytest signoff doc clean
+.PHONY: all cells test pytest check-layout signoff doc clean
 
 all: cells
 
 cells:
 	$(PYTHON) -m bellow.testcells --out $(BUILD)
 
-test: all pytest signoff
+test: all pytest check-layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
+
+# Guard rings and dummies of every matched group, read from the GDS alone
+check-layout: cells
+	$(PYTHON) -m bellow.check $(BUILD)/gds/*.gds
 
 # Each configuration whole; OPEN passes here, FAIL and ERROR stop the run
 signoff: all

@@ -21,8 +21,11 @@ They are described with their test cells and figures in `doc/primitives.rst`. Th
 
 ```
 make          # builds every layout and netlist into build/
-make test     # runs pytest, then signoff on every configuration in signoff/
+make test     # runs pytest, the layout check, then signoff on every configuration in signoff/
+make check-layout   # guard rings and dummies of every matched MOS group in build/gds
 ```
+
+The layout check is described in `doc/layout_check.rst`.
 
 `make` uses `python3` unless `PYTHON` names another interpreter. The Python packages are pinned in `pyproject.toml` (`pip install -e ".[test]"`). CI runs `.ci/run`, which installs them into a fresh environment, runs `make test` with an empty `HOME` and prints `signoff/pending`.
 
