@@ -1,13 +1,22 @@
 PYTHON ?= python3
 BUILD := build
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Included parts (limits, generated goals) are no configurations of their own
+CONFIGS := $(filter-out %.limits.toml %.area.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells test pytest signoff doc clean
+.PHONY: all cells area area-build test pytest signoff doc clean
 
 all: cells
 
 cells:
 	$(PYTHON) -m bellow.testcells --out $(BUILD)
+
+# Area table and goals into build/area, which signoff holds the committed copies to
+area-build: cells
+	$(PYTHON) -m bellow.area --out $(BUILD)
+
+# The same, written over doc/area_table.rst and signoff/primitives.area.toml as well
+area: cells
+	$(PYTHON) -m bellow.area --out $(BUILD) --update
 
 test: all pytest signoff
 
@@ -15,14 +24,14 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # Each configuration whole; OPEN passes here, FAIL and ERROR stop the run
-signoff: all
+signoff: all area-build
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
 # Views and figure tables for doc/, after a whole signoff run
-doc: all
+doc: area
 	$(PYTHON) -m bellow.views tc_nmos tc_pmos tc_cmim tc_guard_ring tc_mos_array tc_diff_pair tc_mirror
 	$(PYTHON) -m bellow.views --size 900x1000 tc_rppd
 	$(PYTHON) -m bellow.report

@@ -1,5 +1,8 @@
 """Placing primitives in a top cell, with labelled ports."""
 
+from collections import namedtuple
+from contextlib import contextmanager
+
 import klayout.db as db
 
 from . import tech
@@ -10,6 +13,22 @@ PIN_LAYERS = {
     "metal5": ("metal5_pin", "metal5_text"),
     "topmetal1": ("topmetal1_pin", "topmetal1_text"),
 }
+
+
+Placement = namedtuple("Placement", "cell primitive trans")
+
+_records = []
+
+
+@contextmanager
+def recording():
+    """Collects every placement made inside the block, so that a caller knows what a cell holds."""
+    placed = []
+    _records.append(placed)
+    try:
+        yield placed
+    finally:
+        _records[:] = [other for other in _records if other is not placed]
 
 
 def new_layout():
@@ -23,6 +42,8 @@ def place(top, primitive, dx, dy):
     cell = primitive.draw(top.layout())
     shift = db.Trans(dx, dy)
     top.insert(db.CellInstArray(cell.cell_index(), shift))
+    for placed in _records:
+        placed.append(Placement(top.name, primitive, shift))
     return {name: box.transformed(shift) for name, box in primitive.ports.items()}
 
 

@@ -1042,3 +1042,41 @@ in the front end must hold its output drain near the reference drain.
 The figures above and the 40-sample offset were printed by ``signoff run signoff/primitives.toml``
 (signoff 1.6c) on the layouts of the commit that added this section, and the 1000-sample offset by
 ``signoff sim signoff/primitives.toml diff_pair --samples 1000`` on the same layouts.
+
+Area
+----
+
+We report the area cost of every primitive as its overhead, the bounding box of its cell over the
+area of the devices it holds. The device area is the summed gate area W x L of every finger (the
+dummy gates at the row ends of an array are left out), the body of every rppd segment (w x l, the
+part under SalBlock) and the MIM of every capacitor (w x l). The bounding box takes every layer that
+the primitive draws, so its own taps, implants and NWell are included. An overhead of 1 would mean a
+layout of nothing but device. For example, the 10 x 10 um capacitor reads 1.25, because its Metal5
+plate reaches MIM.c (0.6 um) past the MIM on every side, (11.2 um)² over 100 um2. The least MOS
+reads 76 (NMOS) and 140 (PMOS), because contacts, buses, the gate head, the tap and the NWell take
+far more room than a 0.15/0.13 um gate.
+
+Every primitive class gives its device area as ``device_area_um2``. A guard ring and a tap hold no
+device and give 0. The report charges such a primitive with the devices placed inside its bounding
+box in the same test cell, so a ring's row reads as the cost of ringing those devices (marked
+"enclosed" in the table), and a tap with nothing inside reads "no device". The test cell line adds
+every device once and takes the bounding box of the whole cell, gaps and labels included, which is
+the ``CELL.area_um2`` figure of signoff.
+
+``make area`` (``python3 -m bellow.area``) builds every test cell in ``bellow.testcells.CELLS``,
+records what ``layout.place`` put into each one, and reads the bounding boxes from the GDS in
+``build/gds``. It fails, naming the cell or primitive, when a GDS is missing or unreadable, when the
+GDS does not hold what the generator places now, when a placed primitive has no
+``device_area_um2``, and when a test cell holds no device. A new test cell or primitive appears in
+the table once it is placed through ``layout.place``, with no list to edit.
+
+The same run writes ``signoff/primitives.area.toml``, one goal per test cell with no bound, whose
+value is the cell's ``area_um2`` over its device area. ``signoff/primitives.toml`` includes it, so
+every signoff run prints the overheads of the test cells on its figures line (``tc_cmim_overhead``
+and so on). Both generated files are checked by signoff's ``rebuilt`` items against the copies that
+``make signoff`` first writes into ``build/area``, so after a layout change ``make area`` must be
+run and both files committed. The test cell figures below agree with those printed by ``signoff
+run signoff/primitives.toml`` (signoff 1.6c) on the layouts of the commit that added this section.
+Size names give the lengths in nm (``nmos_w150_l130_nf1_top`` is one 0.15/0.13 um finger).
+
+.. include:: area_table.rst

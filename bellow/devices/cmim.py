@@ -54,6 +54,10 @@ class Cmim(Primitive):
     def area_um2(self):
         return self.w * self.l / 1e6
 
+    @property
+    def device_area_um2(self):
+        return self.area_um2
+
     def _place(self):
         via = rule_nm("TV1.a")
 

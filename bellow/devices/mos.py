@@ -52,6 +52,10 @@ class Mos(Primitive):
     def gate_area_um2(self):
         return self.nf * self.w * self.l / 1e6
 
+    @property
+    def device_area_um2(self):
+        return self.gate_area_um2
+
     def _place(self):
         cont, cont_space = rule_nm("Cnt.a"), rule_nm("Cnt.b")
         act_cont = rule_nm("Cnt.c")

@@ -51,6 +51,10 @@ class Rppd(Primitive):
         return self.segments * self.w * self.l / 1e6
 
     @property
+    def device_area_um2(self):
+        return self.body_area_um2
+
+    @property
     def nominal_ohm(self):
         """Typical resistance by hand: sheet times squares plus two heads per segment."""
         w_um, l_um = self.w / 1000, self.l / 1000

@@ -44,6 +44,10 @@ class Tap(Primitive):
     def name(self):
         return f"tap_{self.kind}_w{self.w}_h{self.h}"
 
+    @property
+    def device_area_um2(self):
+        return 0.0
+
     def _place(self):
         cont, space = rule_nm("Cnt.a"), rule_nm("Cnt.b")
         activ = self._add("activ", db.Box(0, 0, self.w, self.h))

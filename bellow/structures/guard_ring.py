@@ -198,6 +198,11 @@ class GuardRing(Primitive):
         return f"guard_ring_{self.kind}_{edges}_w{self.width}"
 
     @property
+    def device_area_um2(self):
+        """None of its own. The area report charges a ring with the devices placed inside it."""
+        return 0.0
+
+    @property
     def outer(self):
         return self.inner.enlarged(self.width, self.width)
 

@@ -33,6 +33,10 @@ class Ringed(Primitive):
     def gate_area_um2(self):
         return self.array.gate_area_um2
 
+    @property
+    def device_area_um2(self):
+        return self.gate_area_um2
+
     def centroids(self):
         return self.array.centroids()
 

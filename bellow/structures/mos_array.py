@@ -91,6 +91,10 @@ class MosArray(Primitive):
         """Gate area of the units, dummies left out."""
         return self.units * self.fingers * self.w * self.l / 1e6
 
+    @property
+    def device_area_um2(self):
+        return self.gate_area_um2
+
     def _place(self):
         # Rows stack upward, each above the last one's gate buses with room for Metal1 line ends
         row_gap = max(rule_nm("M2.b"), rule_nm("M1.b") + 2 * (rule_nm("V1.c1") - rule_nm("M2.c")))

@@ -7,7 +7,7 @@ review is `doc/design_review.rst`. This page gives the working rules of the repo
 
 | folder | contents |
 |---|---|
-| `bellow/` | the primitives library: `tech.py`, `devices/`, `structures/`, `netlist.py`, `layout.py`, `testcells.py`, `report.py`, `views.py` |
+| `bellow/` | the primitives library: `tech.py`, `devices/`, `structures/`, `netlist.py`, `layout.py`, `testcells.py`, `area.py`, `report.py`, `views.py` |
 | `bench/` | ngspice benches that signoff runs on the extracted netlists |
 | `signoff/` | configurations, the locked limits copied from the specification, `pending` |
 | `sizing/` | sizing as code, and short probe decks under `sizing/probes/` |

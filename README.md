@@ -21,6 +21,7 @@ They are described with their test cells and figures in `doc/primitives.rst`. Th
 
 ```
 make          # builds every layout and netlist into build/
+make area     # rewrites the area overhead table doc/area_table.rst and the goals signoff/primitives.area.toml
 make test     # runs pytest, then signoff on every configuration in signoff/
 ```
 
