@@ -45,7 +45,7 @@ Serious cases
      - serious
      - Groups are equal units of one type in one row cluster, pairs need a non-supply source, generator-named cells are groups, the innermost ring must hold only its group, and PMOS groups take an n-well ring.
      - layout-check cases (clean block, outer ring without the pair ring, each missing dummy), the ``guard_ring_deleted`` fault
-     - open
+     - built in ``bellow/check.py``, and every case of ``tests/test_check.py`` and the fault pass; open until the clean ``wur_fe`` layout is a case
    * - D6
      - A bench that reads another bench's figure crashes or reads a stale value when signoff runs a faulted row alone.
      - serious
@@ -166,9 +166,9 @@ Minor cases
      - open
    * - S6
      - Two ``MosString`` elements with their gates on two nets share a node that is no supply, so the layout check would take them for a pair.
-     - A node that touches exactly two device terminals and nothing else is the inside of a string, not a shared source.
-     - a layout-check case with such a string, the clean ``wur_fe`` case
-     - open
+     - A node that is the diffusion of exactly two devices and nothing else (no gate, tap or label) is the inside of a string, not a shared source. A device is every finger with the same gate and diffusion nets, because with several fingers a string node touches more than two finger terminals.
+     - a layout-check case with such a string (``cascode_of_two_fingers``, which without the rule gives a false pair), the clean ``wur_fe`` case
+     - built; open until the clean ``wur_fe`` layout is a case
    * - P2
      - The least MIM (1.14 by 1.145 um) reads 1.16 to 1.19 of the kit model with its wiring, against the 1.05 of ``cmim_value``. TM1.a forces a 1.64 um TopMetal1 square over it, whose overhang on the Metal5 ring and whose edges add 0.38 fF to 2.14 fF.
      - None found. No TopMetal1 that the rules allow has less area or edge, and the plate-to-plate part alone is 6.5% at tt. Three other drawings were run (off centre, wide Metal5, turned by 45 degrees), the best at 1.18 at ff_hot (``sizing/probes/cmim_least/``). The size stays in ``tc_cmim`` and the row stays on the pending list. The front end uses MIM capacitors of 100 fF and more, where the wiring adds 1 to 4%.
