@@ -15,6 +15,7 @@ from .devices.tap import Tap
 from .netlist import Subckt, deck
 from .structures.matched import DiffPair, Mirror, Ringed
 from .structures.guard_ring import GuardRing
+from .structures.res_array import ResArray
 
 GAP_NM = 1000
 
@@ -246,6 +247,37 @@ def ring_cell(name, sizes=RING_SIZES):
     return layout, subckt
 
 
+# (w um, l um) of the 1:4 resistor arrays: a narrow and a wide unit of a few kOhm each
+RES_ARRAY_SIZES = [(0.5, 10.0), (1.0, 10.0)]
+
+
+def res_array_cell(name, sizes=RES_ARRAY_SIZES):
+    """1:4 resistor arrays in their substrate rings, the rings joined in Metal1 as vss."""
+    layout = placing.new_layout()
+    top = layout.create_cell(name)
+    ports = [f"{port}{index}" for index in range(1, len(sizes) + 1) for port in ("aa", "ab", "ba", "bb")]
+    subckt = Subckt(name, ports + ["vss"])
+    metal1 = layout.layer(*tech.layer("metal1"))
+    x = 0
+    rings = []
+    for index, (w, l) in enumerate(sizes, start=1):
+        array = ResArray(w, l, ratio=(1, 4))
+        box = array.bbox()
+        placed = placing.place(top, array, x - box.left, -box.bottom)
+        nets = {port: f"{port}{index}" for port in ("aa", "ab", "ba", "bb")}
+        for port, net in nets.items():
+            placing.label(top, placing.metal_of(array, port), placed[port], net)
+        for instance in array.instances(f"X{index}", {**nets, "bulk": "vss"}):
+            subckt.add(instance)
+        rings.append(placed["bulk"])
+        x += box.width() + GAP_NM
+
+    for left, right in zip(rings, rings[1:]):
+        top.shapes(metal1).insert(db.Box(left.right, left.bottom, right.left, left.top))
+    placing.label(top, "metal1", rings[0], "vss")
+    return layout, subckt
+
+
 CELLS = {
     "tc_nmos": lambda: mos_cell("tc_nmos", "sg13_lv_nmos", "vss"),
     "tc_pmos": lambda: mos_cell("tc_pmos", "sg13_lv_pmos", "vnw"),
@@ -258,6 +290,7 @@ CELLS = {
     "tc_diff_pair": lambda: diff_pair_cell("tc_diff_pair"),
     "tc_mirror": lambda: mirror_cell("tc_mirror"),
     "tc_guard_ring": lambda: ring_cell("tc_guard_ring"),
+    "tc_res_array": lambda: res_array_cell("tc_res_array"),
 }
 
 

@@ -14,6 +14,52 @@ SHEET_OHM = 260.0
 HEAD_OHM_UM = 35.0
 
 
+def draw_strips(primitive, w, l, count):
+    """GatPoly strips with contacted heads under one SalBlock, pSD and EXTBlock, in nm.
+
+    Returns the strip pitch, the left edge of every strip and the bottom of the top and bottom
+    contact rows. Head metal is left to the caller.
+    """
+    cont, cont_space = rule_nm("Cnt.a"), rule_nm("Cnt.b")
+    poly_cont = rule_nm("Cnt.d")
+    sal_cont = rule_nm("Rppd.c")
+    m1_cap = rule_nm("M1.c1")
+
+    # Strip pitch
+    # One SalBlock spans all bodies, so Sal.b and Sal.d do not apply between strips and the
+    # poly space Gat.b binds. Head metal stops M1.c1 outside the contacts, inside the poly.
+    inset = poly_cont - m1_cap
+    gap = max(rule_nm("Gat.b"), rule_nm("M1.b") - 2 * inset, cont_space - 2 * poly_cont)
+    pitch = w + gap
+    lefts = [index * pitch for index in range(count)]
+
+    # Strips with their heads
+    head = sal_cont + cont + poly_cont
+    for x in lefts:
+        primitive._add("gatpoly", db.Box(x, -head, x + w, l + head))
+
+    # Contact rows, Rppd.c from the body, which is a maximum as well as a minimum
+    columns, offset = centred_row(w, cont, cont_space, poly_cont)
+    rows = {"bottom": -sal_cont - cont, "top": l + sal_cont}
+    for x in lefts:
+        for y in rows.values():
+            for column in range(columns):
+                left = x + offset + column * (cont + cont_space)
+                primitive._add("cont", db.Box(left, y, left + cont, y + cont))
+
+    # Blocks and implant
+    sal_over = rule_nm("Sal.c")
+    right = lefts[-1] + w
+    primitive._add("salblock", db.Box(-sal_over, 0, right + sal_over, l))
+    # pSD and EXTBlock reach over the SalBlock overhang at the sides too
+    margin_x = max(rule_nm("Rppd.b"), rule_nm("Rppd.d"), sal_over)
+    margin_y = max(rule_nm("Rppd.b"), rule_nm("Rppd.d"))
+    cover = db.Box(-margin_x, -head - margin_y, right + margin_x, l + head + margin_y)
+    primitive._add("psd", cover)
+    primitive._add("extblock", db.Box(cover))
+    return pitch, lefts, rows
+
+
 class RppdError(ValueError):
     """Parameters that cannot make a legal rppd."""
 
@@ -57,33 +103,10 @@ class Rppd(Primitive):
         return self.segments * (SHEET_OHM * l_um / w_um + 2 * HEAD_OHM_UM / w_um)
 
     def _place(self):
-        cont, cont_space = rule_nm("Cnt.a"), rule_nm("Cnt.b")
-        poly_cont = rule_nm("Cnt.d")
-        sal_cont = rule_nm("Rppd.c")
-        m1_cap = rule_nm("M1.c1")
-        w, l, count = self.w, self.l, self.segments
-
-        # Segment pitch
-        # One SalBlock spans all bodies, so Sal.b and Sal.d do not apply between strips and the
-        # poly space Gat.b binds. Head metal stops M1.c1 outside the contacts, inside the poly.
-        inset = poly_cont - m1_cap
-        gap = max(rule_nm("Gat.b"), rule_nm("M1.b") - 2 * inset, cont_space - 2 * poly_cont)
-        self.pitch = w + gap
-        lefts = [index * self.pitch for index in range(count)]
-
-        # Strips with their heads
-        head = sal_cont + cont + poly_cont
-        for x in lefts:
-            self._add("gatpoly", db.Box(x, -head, x + w, l + head))
-
-        # Contact rows, Rppd.c from the body, which is a maximum as well as a minimum
-        columns, offset = centred_row(w, cont, cont_space, poly_cont)
-        rows = {"bottom": -sal_cont - cont, "top": l + sal_cont}
-        for x in lefts:
-            for y in rows.values():
-                for column in range(columns):
-                    left = x + offset + column * (cont + cont_space)
-                    self._add("cont", db.Box(left, y, left + cont, y + cont))
+        w, count = self.w, self.segments
+        self.pitch, lefts, rows = draw_strips(self, w, self.l, count)
+        inset = rule_nm("Cnt.d") - rule_nm("M1.c1")
+        cont, m1_cap = rule_nm("Cnt.a"), rule_nm("M1.c1")
 
         # Head metal and joins
         def metal(first, last, end):
@@ -94,17 +117,6 @@ class Rppd(Primitive):
         for index in range(count - 1):
             metal(index, index + 1, "top" if index % 2 == 0 else "bottom")
         self.ports["b"] = metal(count - 1, count - 1, "top" if count % 2 else "bottom")
-
-        # Blocks and implant
-        sal_over = rule_nm("Sal.c")
-        right = lefts[-1] + w
-        self._add("salblock", db.Box(-sal_over, 0, right + sal_over, l))
-        # pSD and EXTBlock reach over the SalBlock overhang at the sides too
-        margin_x = max(rule_nm("Rppd.b"), rule_nm("Rppd.d"), sal_over)
-        margin_y = max(rule_nm("Rppd.b"), rule_nm("Rppd.d"))
-        cover = db.Box(-margin_x, -head - margin_y, right + margin_x, l + head + margin_y)
-        self._add("psd", cover)
-        self._add("extblock", db.Box(cover))
 
     def instances(self, name, a, b, bulk):
         """One kit rppd line per segment, in series from a to b; inner nets are named after name."""
