@@ -55,8 +55,9 @@ class ResArray(Primitive):
     Each letter is one device, whose units are joined in series from its port a (the bottom head of
     its leftmost unit) alternately at the top and the bottom, as Rppd joins its segments. A dummy
     unit stands at both ends of the row, with both heads on the ring. Every head has a Metal1 strap
-    of the same length away from the row, and the joins run on Metal2 tracks at the far ends of the
-    straps, so no metal but the heads lies near a body.
+    of the same length away from the row and exactly one Via1 on it, to a Metal2 join track near the
+    heads or, for a port, to a Metal2 pad beyond the tracks that runs out over the ring. Every unit
+    therefore carries the same contacts and vias, and no metal but its heads lies near a body.
     """
 
     def __init__(self, w, l, pattern=None, ratio=None, kit=tech.KIT):
@@ -124,6 +125,7 @@ class ResArray(Primitive):
         for column, x in enumerate(lefts):
             for side, y in rows.items():
                 pads[column, side] = self._add("metal1", db.Box(x + inset, y - m1_cap, x + w - inset, y + cont + m1_cap))
+        self.pads = pads
 
         # Distances outward from the pads' outer edges, and y on each side
         edge = {"top": pads[0, "top"].top, "bottom": pads[0, "bottom"].bottom}
@@ -143,13 +145,14 @@ class ResArray(Primitive):
                 joins[side].append((left, right))
         levels = {side: spread(intervals) for side, intervals in joins.items()}
         depth = max(len(set(found.values())) for found in levels.values())
-        track_top = (depth - 1) * track_pitch + via if depth else 0
-        strap_far = track_top + via_m1_cap
-        self.strap_far = strap_far
+
+        # Port vias stand beyond the last track, so their Metal2 can leave the row outward
+        port_near = (depth - 1) * track_pitch + via + via_m2 + rule_nm("M2.b") + via_m2_cap if depth else 0
+        strap_far = port_near + via + via_m1_cap
 
         # Straps, one per head, all equally long
         strap = via + 2 * via_m1
-        centres = [x + w // 2 for x in lefts]
+        centres = [x + tech.snap_down(w // 2) for x in lefts]
         self.straps = {}
         for (column, side), pad in pads.items():
             near_y, far_y = span(side, 0, strap_far)
@@ -167,21 +170,34 @@ class ResArray(Primitive):
                 self._add("metal2", db.Box(centres[left] - via // 2 - via_m2_cap, low - via_m2,
                                            centres[right] + via // 2 + via_m2_cap, high + via_m2))
 
-        # Ports on the straps of the free heads
-        for letter, ((first, first_side), (last, last_side)) in ends.items():
-            self.ports[f"{letter.lower()}a"] = self.straps[first, first_side]
-            self.ports[f"{letter.lower()}b"] = self.straps[last, last_side]
+        # Ports on Metal2 over a Via1, so that every head of every unit has one contact row and one Via1
+        port_pads = []
+        for letter, (first, last) in ends.items():
+            for end, (column, side) in zip("ab", (first, last)):
+                low, high = span(side, port_near, port_near + via)
+                x = centres[column] - via // 2
+                self._add("via1", db.Box(x, low, x + via, high))
+                pad = self._add("metal2", db.Box(x - via_m2, low - via_m2_cap, x + via + via_m2, high + via_m2_cap))
+                self.ports[f"{letter.lower()}{end}"] = pad
+                port_pads.append((side, pad))
 
         # Ring, then the dummies' straps reach into it
         self.ring = GuardRing.around("substrate", self.shapes, kit=self.kit)
         for key, boxes in self.ring.shapes.items():
             self.shapes.setdefault(key, []).extend(boxes)
         self.ports["bulk"] = self.ring.ports["ring"]
-        inner = self.ring.inner
+        outer = self.ring.outer
         for column in (0, columns - 1):
-            top, bottom = self.straps[column, "top"], self.straps[column, "bottom"]
-            top.top = inner.top + self.ring.width
-            bottom.bottom = inner.bottom - self.ring.width
+            self.straps[column, "top"].top = outer.top
+            self.straps[column, "bottom"].bottom = outer.bottom
+
+        # Port pads run out over the ring, and never below the least Metal2 area
+        least = tech.snap_up(-(-round(tech.rule("M2.d") * 1e6) // (via + 2 * via_m2)))
+        for side, pad in port_pads:
+            if side == "top":
+                pad.top = max(outer.top, pad.bottom + least)
+            else:
+                pad.bottom = min(outer.bottom, pad.top - least)
 
     def centroids(self):
         """Centre of body area of each device, from the drawn bodies, in nm."""
