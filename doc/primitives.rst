@@ -763,6 +763,223 @@ The figures in the table and the area of 259.67 um2 and wiring capacitance of 12
 that added this section. The ``"rc"`` figures come from one run of the same configuration with
 that key added to ``tc_rppd``, which is not committed.
 
+Resistor array
+--------------
+
+``ResArray`` (``bellow/structures/res_array.py``) places equal rppd units side by side in one row,
+for resistors whose ratio must hold. A unit is one straight strip w by l, drawn exactly as ``Rppd``
+draws its segments, and the whole row shares one SalBlock, one pSD and one EXTBlock as the segments
+of an ``Rppd`` do. The order of the units is a string with one capital letter per unit, one letter
+per device, and it must be common-centroid, so that the mean position of every device's units is the
+same. A dummy unit stands at both ends of the row, so every unit has a strip on both sides at the
+same pitch. The ratio is set by the unit count only, and every unit has the same w and l.
+
+For a ratio a:b the order can be left to the generator with ``ratio=(a, b)``. It mirrors the order
+about the middle of the row, so ``ratio=(1, 4)`` gives BBABB and ``ratio=(2, 2)`` gives BAAB. Two odd
+counts cannot share a centre in one row (1:3 is refused, and 2:6 gives the same ratio).
+
+The units of a device are joined in series, head to head, from the bottom head of its leftmost unit,
+alternately at the top and at the bottom, as ``Rppd`` joins its segments. In BBABB the join from the
+second to the third B unit hops over the A unit. Every head, dummies included, has its own Metal1 pad
+over its contact row and a Metal1 strap 0.21 um wide, all equally long (0.695 um past the pad when
+the joins need one track). The joins run on Metal2 tracks just past the pads, each reached through one Via1 at either end.
+Joins that overlap along the row go on further tracks, 0.41 um apart. The ports sit on Metal2 pads
+beyond the last track, each over one Via1 on its strap, and the pads run out over the ring so that
+they can be reached from outside. Every head of every unit therefore has one contact row and one
+Via1, and no metal but the heads lies near a body. The dummies have no via, and both of their straps
+reach into the ring.
+
+The row sits in a substrate ring from ``GuardRing.around``, which is its bulk contact and ties the
+dummies. The ring is set by EXTB.c on the sides and by M1.b to the strap ends at the top and the
+bottom. For example ``ResArray(0.5, 10.0, ratio=(1, 4))`` is array 1 of ``tc_res_array``, 6.32 by
+13.23 um with the ring's pSD, 3.3 times its 25 um2 of body area.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - allowed
+   * - ``w``, ``l``
+     - width and body length of every unit, um
+     - as ``Rppd``: 0.50 to 1000 each, on the 5 nm grid
+   * - ``pattern``
+     - unit order, one capital letter per unit
+     - common-centroid, for example ``BBABB`` or ``ABCCBA``
+   * - ``ratio``
+     - unit counts (a, b) of devices A and B, in place of ``pattern``
+     - whole numbers, 1 or more, not both odd
+   * - ``kit``
+     - process kit
+     - ``ihp-sg13g2`` only
+
+Anything else is refused with a ``ResArrayError`` that names the parameter, and so is an order whose
+centroids differ, such as ``ABB``.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - shape
+   * - ``aa``, ``ab``, ``ba``, ``bb``, ...
+     - Metal2
+     - pad of port a or b of each device (``aa`` is port a of device A), out over the ring
+   * - ``bulk``
+     - Metal1
+     - bottom side of the ring
+
+``instances(prefix, nets)`` writes one kit ``rppd`` line per unit, each device in series from its a
+to its b port with inner nets named after the prefix, and a shorted line per dummy, which LVS drops.
+For array 1 of ``tc_res_array`` that is ``X1A1 aa1 ab1 vss rppd w=0.5u l=10u``, four lines from
+``ba1`` through ``X1B_n1`` to ``X1B_n3`` to ``bb1``, and ``X1DUM1 vss vss vss rppd w=0.5u l=10u``
+twice. ``device_area_um2`` is the body area of the units without the dummies, and ``centroids()``
+gives the centre of body area of each device from the drawn bodies.
+
+Wiring
+~~~~~~
+
+A head is not free. Magic extracts 15 Ohm for each contact cut on poly and 9 Ohm for each Via1, the
+values of the kit's typical ITF, and a 0.5/10 um unit is only about 5.2 kOhm. In the ratio, wiring
+that every unit carries alike cancels. What counts is R_B - 4 R_A, the wiring that device B has
+beyond four times A's.
+
+The first draft (commit 49ddebe) had its ports on the Metal1 straps without a via, so the three
+joins of B carried six Via1 that A had no counterpart for. The probe
+``sizing/probes/res_array_tt.sp`` applies 0.1 V per unit to the netlist that signoff extracted with
+``parasitics = "rc"``, next to a single unit of the kit model, at tt. On the draft it gave the
+figures below, and the 1 um array missed the 0.5% row. Its unit is half the resistance, so the same
+54 Ohm of vias weighs twice as much.
+
+.. list-table:: Probe res_array_tt.sp on the extracted tc_res_array, tt
+   :header-rows: 1
+
+   * - figure
+     - draft, 0.5/10 um
+     - draft, 1/10 um
+     - built, 0.5/10 um
+     - built, 1/10 um
+   * - unit alone, as extracted (``postsim=1``), Ohm
+     - 5200.1
+     - 2630.2
+     - 5200.1
+     - 2630.2
+   * - wiring of A, Ohm (share of R_A)
+     - 30.1 (0.57%)
+     - 10.1 (0.38%)
+     - 48.9 (0.93%)
+     - 28.9 (1.09%)
+   * - wiring of B, Ohm (share of R_B)
+     - 175.8 (0.84%)
+     - 96.6 (0.91%)
+     - 194.5 (0.93%)
+     - 115.4 (1.09%)
+   * - R_B - 4 R_A, Ohm
+     - 55.5
+     - 56.4
+     - -0.86
+     - 0.016
+   * - ratio error, %
+     - 0.265
+     - 0.534
+     - 0.0041
+     - 0.00016
+
+The built array puts one Via1 under every port as well, which is the routing described above. Every
+unit then carries two contact rows and two Via1, and only metal is left in R_B - 4 R_A. By hand, with
+0.11 Ohm per square of Metal1 and 0.088 of Metal2, a port head has its via 0.455 um further out than a
+join head, which is 0.24 Ohm more of strap, and another 0.11 Ohm of Metal2 pad up to its label, so
+0.344 Ohm in all. Device B has six join heads and two port heads, and 4 A has eight port heads, so
+the heads give 6 x -0.344 = -2.07 Ohm. B's tracks span four unit pitches, 1.20 Ohm at 0.5 um
+(0.68 um pitch) and 2.08 Ohm at 1 um (1.18 um pitch). That gives -0.87 Ohm and +0.01 Ohm, and
+ratio errors of 0.0041% and 0.0001%. Magic's extraction gives -0.868 and +0.012 Ohm for the same sums,
+and the bench gives 0.00409% and 0.00016%. The 1 um figure is the difference of two terms of 2 Ohm,
+and the model's own floor (below) is of the same size, so only its smallness is meaningful.
+
+Test cell
+~~~~~~~~~
+
+``tc_res_array`` holds two 1:4 arrays (BBABB) of a 0.5/10 um unit (about 5.2 kOhm) and a 1/10 um
+unit (about 2.6 kOhm), each in its own ring. Ports ``aa1``, ``ab1``, ``ba1``, ``bb1`` and so on are
+labelled on the Metal2 pads. The two rings are joined by a Metal1 bar along their bottom sides and
+labelled ``vss`` once, because every substrate tie is one net. Its configuration entry sets
+``parasitics = "rc"``, as the only test cell that does, so that the bench sees the contacts, vias and
+wires that the ratio depends on.
+
+.. image:: img/tc_res_array.png
+   :alt: tc_res_array layout
+
+The view is written by ``make doc``. On the built routing, a scratch configuration (not
+committed) ran drc, lvs and pex on eight more arrays: ABBA, whose nested joins take two tracks,
+ABCCBA and ABCDDCBA with three and four devices, BAB, AABBAA, ABBAABBA, a single unit, and widths of
+0.505, 0.64, 2 and 10 um. All passed.
+
+``tests/test_res_array.py`` checks from the drawn shapes that the units are equal straight bodies at
+one pitch, drawn as ``Rppd`` draws them, that every unit head has one contact row and one Via1, that
+no metal lies over a body, and the metal widths, spaces and areas. From the GDS of the test cell it
+follows the drawn wiring with ``klayout.db`` from the labels to the bodies and checks that A has one
+unit and B four, that the dummies at both ends of each row are on ``vss``, and that the centroids of A
+and B agree within 1 nm. Moving one unit by a pitch breaks the agreement.
+
+Bench
+~~~~~
+
+``bench/res_array.sp`` holds the extracted ``tc_res_array`` with vdd/12 across each A unit and vdd/3
+across each B device (0.1 V per unit at tt), bulk on ground. Every unit then carries the same current
+at the same field, so the model's voltage and self-heating terms drop out of the ratio. It prints
+``r_a_ohm`` and ``r_b_ohm``, each device's voltage over its current, and ``ratio_error_pct``,
+abs(R_B / (4 R_A) - 1) x 100, once per array. The row ``res_array_ratio`` holds the ratio error to
+0.5% at every corner. A device that carries less than 1 uA is open, and a device whose current does
+not return at its own b port has found another net. Both stop the run with exit code 1 and name the
+device, so no figure is printed.
+
+``tests/test_res_array_bench.py`` runs the deck at tt on netlists in ``tests/cases/``. The cell as
+generated, with no wiring, reads 0.00005%, which is the model's bulk term, because the four B units sit
+at different potentials. B units 0.53% longer (l = 10.053 um) read 0.516%, just past the row. A B device of five units and an A
+device of two read 25% and 50%, in both orders over the two arrays. A missing unit and a join moved
+onto another port stop the run, and garbled output is refused. The test also builds the test cell's
+netlist with the hand wire values above as resistors between the units, and the bench reads 0.00407%
+on it against 0.00411% by hand for the 0.5 um array, which a factor of two would miss. The same hand
+value is held to the 0.00409% of the extracted cell within 10%.
+
+.. list-table:: res_array bench on the extracted tc_res_array
+   :header-rows: 1
+
+   * - corner
+     - ``r_a_ohm``, 0.5 um
+     - ``r_b_ohm``, 0.5 um
+     - ``ratio_error_pct``, 0.5 um
+     - ``r_a_ohm``, 1 um
+     - ``r_b_ohm``, 1 um
+     - ``ratio_error_pct``, 1 um
+   * - tt
+     - 5248.98
+     - 20995.0
+     - 0.00409
+     - 2659.02
+     - 10636.1
+     - 0.00016
+   * - ss_cold
+     - 5710.96
+     - 22843.0
+     - 0.00376
+     - 2892.71
+     - 11570.9
+     - 0.00014
+   * - ff_hot
+     - 4785.66
+     - 19141.8
+     - 0.00449
+     - 2424.66
+     - 9698.64
+     - 0.00017
+
+``res_array_ratio`` is met at every corner with a margin of about 100. These figures, the area of
+226.76 um2 and the wiring capacitance of 30.62 fF of ``tc_res_array`` were printed by ``signoff run
+signoff/primitives.toml`` (signoff 1.6c) on the layouts of commit 377ce97. The draft figures in the
+probe table come from the probe on the extraction of commit 49ddebe, and the built ones from the same
+probe on commit 377ce97.
+
 MIM capacitor
 -------------
 
