@@ -373,6 +373,16 @@
      - 10.858
      - 1 enclosed
      - 10.86
+   * - ResArray
+     - ``res_array_w500_l10000_BBABB``
+     - 83.6136
+     - 25
+     - 3.34
+   * - ResArray
+     - ``res_array_w1000_l10000_BBABB``
+     - 129.919
+     - 50
+     - 2.60
 
 .. list-table:: Test cells
    :header-rows: 1
@@ -425,3 +435,7 @@
      - 51.9095
      - 3.119
      - 16.64
+   * - ``tc_res_array``
+     - 226.762
+     - 75
+     - 3.02
