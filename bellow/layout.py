@@ -7,6 +7,7 @@ from . import tech
 PIN_LAYERS = {
     "metal1": ("metal1_pin", "metal1_text"),
     "metal2": ("metal2_pin", "metal2_text"),
+    "metal3": ("metal3_pin", "metal3_text"),
     "metal5": ("metal5_pin", "metal5_text"),
     "topmetal1": ("topmetal1_pin", "topmetal1_text"),
 }

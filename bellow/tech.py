@@ -47,6 +47,7 @@ RULES = {
     "M2.d": 0.144,   # Metal2 area, um2
     "TV1.a": 0.42,   # TopVia1 size, exact (Vmim on MIM)
     "TV1.b": 0.42,   # TopVia1 space
+    "TV1.c": 0.10,   # Metal5 enclosure of TopVia1
     "TV1.d": 0.42,   # TopMetal1 enclosure of TopVia1
     "TM1.a": 1.64,   # TopMetal1 width
     "TM1.b": 1.64,   # TopMetal1 space or notch
@@ -57,6 +58,15 @@ RULES = {
     "MIM.e": 0.60,   # TopMetal1 space to MIM
     "MIM.f": 1.30,   # MIM area per device, least, um2
     "MIM.g": 5625.0, # MIM area per device, greatest, um2
+    "Mn.a": 0.20,    # Metal2 to Metal5 width
+    "Mn.b": 0.21,    # Metal2 to Metal5 space or notch
+    "Mn.d": 0.144,   # Metal2 to Metal5 area, um2
+    "Mn.f": 0.60,    # Metal2 to Metal5 space where one line is wider than 10 um, run over 10 um
+    "M4.c1": 0.05,   # Metal4 end-cap enclosure of Via3
+    "Vn.a": 0.19,    # Via2 to Via4 size, exact
+    "Vn.b": 0.22,    # Via2 to Via4 space
+    "Vn.c": 0.005,   # Metal(n) enclosure of Via(n)
+    "Vn.c1": 0.05,   # Metal(n) end-cap enclosure of Via(n)
     "pSD.a": 0.31,   # pSD width
     "pSD.b": 0.31,   # pSD space or notch
     "pSD.c": 0.18,   # pSD enclosure of P+Activ in NWell
@@ -116,6 +126,7 @@ LAYER_NAMES = {
     "metal2_text": "Metal2.text",
     "via2": "Via2.drawing",
     "metal3": "Metal3.drawing",
+    "metal3_pin": "Metal3.pin",
     "metal3_text": "Metal3.text",
     "via3": "Via3.drawing",
     "metal4": "Metal4.drawing",
@@ -126,6 +137,7 @@ LAYER_NAMES = {
     "metal5_text": "Metal5.text",
     "mim": "MIM.drawing",
     "vmim": "Vmim.drawing",
+    "topvia1": "TopVia1.drawing",
     "topmetal1": "TopMetal1.drawing",
     "topmetal1_pin": "TopMetal1.pin",
     "topmetal1_text": "TopMetal1.text",

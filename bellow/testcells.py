@@ -14,6 +14,7 @@ from .devices.rppd import Rppd
 from .devices.tap import Tap
 from .netlist import Subckt, deck
 from .structures.matched import DiffPair, Mirror, Ringed
+from .structures.mim_array import MimArray
 from .structures.guard_ring import GuardRing
 
 GAP_NM = 1000
@@ -151,7 +152,7 @@ def cmim_cell(name, sizes=CMIM_SIZES):
     return layout, subckt
 
 
-def structure_cell(name, ports, parts):
+def structure_cell(name, ports, parts, gap=GAP_NM):
     """Structures side by side, each port labelled on its metal under the net that `parts` gives it."""
     layout = placing.new_layout()
     top = layout.create_cell(name)
@@ -167,7 +168,7 @@ def structure_cell(name, ports, parts):
                 labelled.add(net)
         for instance in structure.instances(f"X{index}", nets):
             subckt.add(instance)
-        x += box.width() + GAP_NM
+        x += box.width() + gap
     return layout, subckt
 
 
@@ -203,6 +204,20 @@ def mirror_cell(name):
              for index, (mirror, bulk) in enumerate(mirrors, start=1)]
     ports = [nets[port] for _, nets in parts for port in ("dref", "dout", "b")]
     return structure_cell(name, ports, parts)
+
+
+# Unit sizes (w, l um) of the 1:8 arrays, well above the least MIM, whose wiring would not fit the row
+MIM_ARRAY_SIZES = [(5.0, 5.0), (10.0, 10.0)]
+MIM_ARRAY_ROWS = ["BBB", "BAB", "BBB"]
+
+
+def mim_array_cell(name):
+    """Two 1:8 arrays with their dummy rings, A in the centre, 10 um apart like the tc_cmim capacitors."""
+    arrays = [MimArray(w, l, MIM_ARRAY_ROWS) for w, l in MIM_ARRAY_SIZES]
+    parts = [(array, {"a": f"a{index}", "b": f"b{index}", "common": f"c{index}", "dummy": f"dum{index}"})
+             for index, array in enumerate(arrays, start=1)]
+    ports = [nets[port] for _, nets in parts for port in ("a", "b", "common", "dummy")]
+    return structure_cell(name, ports, parts, CMIM_GAP_NM)
 
 
 # (device, w per finger um, l um, nf, gate contacts): a small and a wide NMOS, then a PMOS
@@ -258,6 +273,7 @@ CELLS = {
     "tc_diff_pair": lambda: diff_pair_cell("tc_diff_pair"),
     "tc_mirror": lambda: mirror_cell("tc_mirror"),
     "tc_guard_ring": lambda: ring_cell("tc_guard_ring"),
+    "tc_mim_array": lambda: mim_array_cell("tc_mim_array"),
 }
 
 

@@ -72,7 +72,7 @@ def kit_rules():
 
 
 def maximal_deck_rules():
-    # The JSON has no Mn_c1, so M2.c1 is read from the value the maximal deck prints.
+    # The JSON has no Mn_c1, so M2.c1 and M4.c1 are read from the values the maximal deck prints.
     text = (KIT / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc").read_text()
     return {name: float(value) for name, value in re.findall(r'output\("([\w.]+)", "[^"]*= ([0-9.]+)"\)', text)}
 
@@ -86,9 +86,9 @@ def test_rule_matches_kit(name):
         assert tech.RULES[name] == maximal_deck_rules()[name]
 
 
-def test_only_m2_c1_comes_from_maximal_deck():
+def test_only_end_caps_come_from_maximal_deck():
     json_rules = kit_rules()
-    assert [name for name in tech.RULES if kit_rule_name(name) not in json_rules] == ["M2.c1"]
+    assert [name for name in tech.RULES if kit_rule_name(name) not in json_rules] == ["M2.c1", "M4.c1"]
 
 
 def test_model_range_matches_kit():
