@@ -206,17 +206,17 @@ def mirror_cell(name):
     return structure_cell(name, ports, parts)
 
 
-# Unit sizes (w, l um) of the 1:8 arrays, well above the least MIM, whose wiring would not fit the row
-MIM_ARRAY_SIZES = [(5.0, 5.0), (10.0, 10.0)]
+# (w um, l um, dummy ring) of the 1:8 arrays, units well above the least MIM
+MIM_ARRAY_SIZES = [(5.0, 5.0, True), (10.0, 10.0, False)]
 MIM_ARRAY_ROWS = ["BBB", "BAB", "BBB"]
 
 
 def mim_array_cell(name):
-    """Two 1:8 arrays with their dummy rings, A in the centre, 10 um apart like the tc_cmim capacitors."""
-    arrays = [MimArray(w, l, MIM_ARRAY_ROWS) for w, l in MIM_ARRAY_SIZES]
+    """Two 1:8 arrays, A in the centre, 10 um apart like the tc_cmim capacitors; the first with its dummy ring."""
+    arrays = [MimArray(w, l, MIM_ARRAY_ROWS, dummies=ring) for w, l, ring in MIM_ARRAY_SIZES]
     parts = [(array, {"a": f"a{index}", "b": f"b{index}", "common": f"c{index}", "dummy": f"dum{index}"})
              for index, array in enumerate(arrays, start=1)]
-    ports = [nets[port] for _, nets in parts for port in ("a", "b", "common", "dummy")]
+    ports = [nets[port] for array, nets in parts for port in ("a", "b", "common", "dummy") if port in array.ports]
     return structure_cell(name, ports, parts, CMIM_GAP_NM)
 
 

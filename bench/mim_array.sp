@@ -7,11 +7,11 @@
 * Metal4 strips and Metal3 bus as far as they see the sheet. The capacitance of a driven plate to the
 * substrate, to the other device and to the dummy ring flows through other sources and does not
 * count, because in a circuit the common plate is the summing node (a virtual ground) and only
-* charge that reaches it sets the ratio. The dummies have both plates on dum1 and dum2, held at 0 V.
+* charge that reaches it sets the ratio. The dummy ring of array 1 has both plates on dum1, held at 0 V.
 * The arrays stand 10 um apart, beyond Magic's coupling halo, so nothing couples one to the other.
 
 * A driven
-Xa a1a b1a c1a dum1a a2a b2a c2a dum2a tc_mim_array
+Xa a1a b1a c1a dum1a a2a b2a c2a tc_mim_array
 Va1a a1a 0 dc 0 ac 1
 Va2a a2a 0 dc 0 ac 1
 Vb1a b1a 0 0
@@ -19,10 +19,9 @@ Vb2a b2a 0 0
 Vc1a c1a 0 {vdd/2}
 Vc2a c2a 0 {vdd/2}
 Vd1a dum1a 0 0
-Vd2a dum2a 0 0
 
 * B driven
-Xb a1b b1b c1b dum1b a2b b2b c2b dum2b tc_mim_array
+Xb a1b b1b c1b dum1b a2b b2b c2b tc_mim_array
 Va1b a1b 0 0
 Va2b a2b 0 0
 Vb1b b1b 0 dc 0 ac 1
@@ -30,7 +29,6 @@ Vb2b b2b 0 dc 0 ac 1
 Vc1b c1b 0 {vdd/2}
 Vc2b c2b 0 {vdd/2}
 Vd1b dum1b 0 0
-Vd2b dum2b 0 0
 
 * kit model of one unit of each array, to count the units
 XU1 u1 0 cap_cmim w=5u l=5u

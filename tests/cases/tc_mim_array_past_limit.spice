@@ -1,0 +1,42 @@
+* tc_mim_array with one extra capacitance per array that takes its ratio just past 1%
+
+.subckt tc_mim_array a1 b1 c1 dum1 a2 b2 c2
+X1B1 c1 b1 cap_cmim w=5u l=5u
+X1B2 c1 b1 cap_cmim w=5u l=5u
+X1B3 c1 b1 cap_cmim w=5u l=5u
+X1B4 c1 b1 cap_cmim w=5u l=5u
+X1A1 c1 a1 cap_cmim w=5u l=5u
+X1B5 c1 b1 cap_cmim w=5u l=5u
+X1B6 c1 b1 cap_cmim w=5u l=5u
+X1B7 c1 b1 cap_cmim w=5u l=5u
+X1B8 c1 b1 cap_cmim w=5u l=5u
+X1DUM1 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM2 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM3 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM4 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM5 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM6 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM7 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM8 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM9 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM10 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM11 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM12 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM13 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM14 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM15 dum1 dum1 cap_cmim w=5u l=5u
+X1DUM16 dum1 dum1 cap_cmim w=5u l=5u
+X2B1 c2 b2 cap_cmim w=10u l=10u
+X2B2 c2 b2 cap_cmim w=10u l=10u
+X2B3 c2 b2 cap_cmim w=10u l=10u
+X2B4 c2 b2 cap_cmim w=10u l=10u
+X2A1 c2 a2 cap_cmim w=10u l=10u
+X2B5 c2 b2 cap_cmim w=10u l=10u
+X2B6 c2 b2 cap_cmim w=10u l=10u
+X2B7 c2 b2 cap_cmim w=10u l=10u
+X2B8 c2 b2 cap_cmim w=10u l=10u
+* B of array 1 high by 1.01% of its 8 kit units of 38.3 fF
+Cb1 b1 c1 3.09464f
+* A of array 2 high, so that 1 - C_B / (8 C_A) is 1.01%: 151.6 fF x 0.0101 / 0.9899
+Ca2 a2 c2 1.54680f
+.ends tc_mim_array
