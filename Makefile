@@ -23,7 +23,7 @@ signoff: all
 
 # Views and figure tables for doc/, after a whole signoff run
 doc: all
-	$(PYTHON) -m bellow.views tc_nmos tc_pmos tc_cmim tc_guard_ring tc_mos_array tc_diff_pair tc_mirror
+	$(PYTHON) -m bellow.views tc_nmos tc_pmos tc_cmim tc_guard_ring tc_mos_array tc_diff_pair tc_mirror tc_mim_array
 	$(PYTHON) -m bellow.views --size 900x1000 tc_rppd
 	$(PYTHON) -m bellow.report
 

@@ -1042,3 +1042,213 @@ in the front end must hold its output drain near the reference drain.
 The figures above and the 40-sample offset were printed by ``signoff run signoff/primitives.toml``
 (signoff 1.6c) on the layouts of the commit that added this section, and the 1000-sample offset by
 ``signoff sim signoff/primitives.toml diff_pair --samples 1000`` on the same layouts.
+
+MIM array
+---------
+
+``MimArray`` (``bellow/structures/mim_array.py``) places equal ``cap_cmim`` units in a grid and sets
+a ratio by unit count only. The grid is given as rows of capital letters, one letter per unit and
+one letter per device, with the first row at the bottom. The 1:8 array of the test cell is
+``["BBB", "BAB", "BBB"]``, so A sits in the centre and B around it. A grid whose device centroids do
+not coincide is refused.
+
+Every unit is a MIM of w by l um with its Vmim array as ``Cmim`` draws it, on a Metal5 bottom plate
+of its own that encloses the MIM by 0.6 um (MIM.c). The plates stand 0.6 um apart, which is Mn.f,
+the space that wide Metal5 needs. One TopMetal1 sheet covers every plate and reaches 0.6 um past
+the outer ones, and this sheet is the common top plate. The bottom plates of a device are joined
+in Metal4. In every column each device has one 0.2 um strip with a Via4 in each of its units, and
+the strip runs down out of the array to a Metal3 bus for that device, 2 um below the array. Under a
+Metal5 plate a strip is shielded from the sheet, whichever device the plate belongs to, and it sees
+the sheet only where it crosses a gap.
+
+For example, in the 1:8 array the strip of A starts at A and crosses one gap and the sheet's margin.
+Each of the three strips of B starts in the top row and crosses two gaps and the margin. That is two
+pieces of 0.2 by 0.6 um for A and nine for B, or 2 and 1.125 per unit. At Magic's 19.3 aF/um2 for
+TopMetal1 over Metal4, a piece holds 2.3 aF, plus at most 29 aF of fringe along its edges. Every
+unit also sees the sheet over its plate outside the MIM, 13.44 um2 for a 5 um unit (0.574 fF at
+42.7 aF/um2), and over the edges of its plate. These terms are the same for every unit, so they
+raise both capacitances by the same share and leave the ratio alone.
+
+Why the top plate is common
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The probe in ``sizing/probes/mim_array/`` drew three drafts of the 1:8 array with 5 um units and ran
+them through Magic's extraction and one AC run at tt (``mim_array_tt.sp``). Two drafts are this
+array, with and without the dummy ring. The third shares one Metal5 bottom plate and gives each unit
+its own TopMetal1 top plate. Its B plates are joined by TopMetal1 straps, and A leaves the centre by a
+TopMetal1 wire along a channel between the rows. TM1.a and TM1.b make that wire 1.64 um wide and the
+channel 4.6 um, and all of it lies over the shared plate.
+
+.. list-table:: Probe at tt: capacitance to the common plate over the kit model's units, less one
+   :header-rows: 1
+
+   * - draft
+     - A (%)
+     - B (%)
+     - ``ratio_error_pct``
+   * - common top plate, dummy ring
+     - 2.340
+     - 2.328
+     - 0.0119
+   * - common top plate, no ring
+     - 2.348
+     - 2.342
+     - 0.0066
+   * - common bottom plate
+     - 8.677
+     - 3.231
+     - 5.011
+
+The shared bottom plate misses the row by a factor of five, because the escape of A gives it
+about 2.1 fF more than a unit of B holds, against a unit of 38.3 fF. With the top plate common, A
+and B differ by 5 aF a unit or less. The ring moves no figure by more than 0.02%, so it is there
+for the MIM's etch surroundings and not for the extraction. The probe's commands and its full output are in the folder's
+``README.rst``.
+
+Dummy ring
+~~~~~~~~~~
+
+With ``dummies=True`` a ring of dummy units surrounds the array, one in line with every outer column
+and row and one in each corner. Their bottom plates form one Metal5 ring and their top plates one
+TopMetal1 ring, joined by a TopVia1 between two dummies. The ring stands 1.64 um (TM1.b) clear of
+the sheet, so the dummies load neither plate of the array. Both plates sit on the port ``dummy``,
+and the netlist lists each dummy as a ``cap_cmim`` with both plates on that net, which LVS drops.
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - allowed
+   * - ``w``, ``l``
+     - MIM size of one unit, um
+     - as for ``Cmim``
+   * - ``rows``
+     - unit order, one string of capital letters per row, first row at the bottom
+     - a rectangle of two devices or more, centroids coinciding, no more devices in a column than
+       the unit width holds strips for (three at the least width)
+   * - ``dummies``
+     - draw the dummy ring
+     - ``True`` (default) or ``False``
+   * - ``kit``
+     - process kit
+     - ``ihp-sg13g2`` only
+
+Anything else is refused with a ``MimArrayError`` that names the parameter. The property
+``device_area_um2`` gives the MIM area of the units without the dummies.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - layer
+     - shape
+   * - ``common``
+     - TopMetal1
+     - the sheet
+   * - ``a``, ``b``, ...
+     - Metal3
+     - the bus of each device, named by its letter in lower case
+   * - ``dummy``
+     - Metal5
+     - lower left corner of the dummy ring
+
+Test cell
+~~~~~~~~~
+
+``tc_mim_array`` holds two 1:8 arrays 10 um apart, beyond Magic's coupling halo. Array 1 has 5 um
+units and its dummy ring, array 2 has 10 um units and no ring. The units are well above the least
+MIM, whose own wiring misses ``cmim_value``. Its ports are ``a1``, ``b1``, ``c1`` and ``dum1`` for
+array 1, and ``a2``, ``b2`` and ``c2`` for array 2.
+
+.. image:: img/tc_mim_array.png
+   :alt: tc_mim_array layout
+
+Bench
+~~~~~
+
+The bench ``mim_array`` (``bench/mim_array.sp``) places the extracted cell twice. In one copy the A
+plates carry a 1 V AC source, in the other the B plates do, and every other port is held. Each
+common plate is held at vdd/2 by its own source, and the current of that source at 1 MHz gives the
+capacitance between the driven device and the common plate. This is the capacitance that sets the
+ratio in a circuit whose common plate is the summing node. A driven plate's capacitance to the
+substrate, to the other device and to the dummies flows through other sources and does not count.
+The probe shows what it would add: 14.4% of error at 5 um, nearly all of it the 8.2 fF between the
+plates of A and B.
+
+Two kit models of one unit each count the units. The run stops with a message when a device reads
+more than half a unit away from 1 or 8 units, which is what a missing unit or an open bus gives.
+
+.. list-table:: Figures of the mim_array bench, printed once per array
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``c_a_ff``
+     - capacitance of A to its common plate, fF
+   * - ``c_b_ff``
+     - capacitance of B to its common plate, fF
+   * - ``ratio_error_pct``
+     - abs(C_B / (8 C_A) - 1) x 100, held to 1% by ``mim_array_ratio``
+
+Results
+~~~~~~~
+
+``tc_mim_array`` passes drc, lvs and pex, with a bounding box of 3252.2 um2 and 103.5 fF of wiring
+capacitance. ``mim_array_ratio`` is met at every corner.
+
+.. list-table:: mim_array bench on the extracted tc_mim_array
+   :header-rows: 1
+
+   * - corner
+     - ``c_a_ff``, 1
+     - ``c_b_ff``, 1
+     - ``ratio_error_pct``, 1
+     - ``c_a_ff``, 2
+     - ``c_b_ff``, 2
+     - ``ratio_error_pct``, 2
+   * - tt
+     - 39.196
+     - 313.53
+     - 0.0119
+     - 153.23
+     - 1225.9
+     - 0.0013
+   * - ss_cold
+     - 42.936
+     - 343.45
+     - 0.0108
+     - 168.19
+     - 1345.5
+     - 0.0012
+   * - ff_hot
+     - 35.454
+     - 283.59
+     - 0.0131
+     - 138.26
+     - 1106.1
+     - 0.0015
+
+Magic extracts the wiring once, so the same 0.896 and 7.132 fF (array 1) and 1.630 and 13.05 fF
+(array 2) stand at every corner, and the error is largest at ff_hot, where the MIM is smallest. By
+hand, the sheet over the plates and the crossing pieces give at least 0.579 fF for A of array 1,
+and the full fringe coefficients of every plate edge and piece edge at most 1.540 fF. Magic's
+0.896 fF lies between, with about a third of the full fringe on the plate edges.
+
+The figures above were printed by ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the
+layouts of the commit that added this section, and the probe's by the deck in its folder on the
+drafts of the same commit.
+
+Tests
+~~~~~
+
+``tests/test_mim_array.py`` reads the drawn test cell back with klayout.db, finds the net of the
+Metal5 plate under every MIM, and checks that the units of each array are equal, that the
+centroids of A and B coincide and that a unit moved by 1 um shows. It counts the Metal4 under the
+sheet and outside every plate, two pieces for A and nine for B, and checks the refusals and the
+netlist lines. ``tests/test_mim_array_bench.py`` runs the bench at tt on the generated netlist,
+where both arrays read the kit model and no error, and on cases in ``tests/cases/``: units 2% long
+in either device (both orders), one case just past 1% on each array, a missing unit and an open
+plate, which both stop the run, and garbled output, which is refused. One case carries the wiring
+capacitances that Magic extracted. The bench counts those to the common plate and none of the
+others, and the hand figures above bracket each device's capacitance and the ratio.

@@ -1,11 +1,4 @@
-"""Equal cap_cmim units in a grid on one common TopMetal1 plate, common-centroid for a ratio.
-
-Every unit has its own Metal5 bottom plate, and one TopMetal1 sheet over the whole array is the
-common top plate. The bottom plates of a device are joined by Metal4 strips that run down their
-column under the Metal5 plates, where the plates shield them from the sheet, and leave the array at
-its bottom edge for a Metal3 bus per device. An optional ring of dummy units has both plates on its
-own net, kept off the common plate so that the dummies load no node of the circuit.
-"""
+"""Equal cap_cmim units in a common-centroid grid under one common TopMetal1 plate."""
 
 import klayout.db as db
 
@@ -27,8 +20,13 @@ class MimArrayError(ValueError):
 class MimArray(Primitive):
     """Units of w by l um in the order that `rows` spells, the first row at the bottom.
 
-    Ports: `common` (the TopMetal1 sheet), one Metal3 bus per device named by its letter in lower
-    case, and `dummy` (a corner of the Metal5 dummy ring) when the ring is drawn.
+    Every unit has its own Metal5 bottom plate, and one TopMetal1 sheet over them all is the common
+    top plate. A device's plates are joined by Metal4 strips that run down their column under the
+    plates, which shield them from the sheet, to a Metal3 bus below the array. The optional dummy
+    ring has both plates on its own net and stays clear of the sheet, so it loads neither plate.
+
+    Ports: `common` (the sheet), one bus per device named by its letter in lower case, and `dummy`
+    (a corner of the ring's Metal5) when the ring is drawn.
     """
 
     def __init__(self, w, l, rows, dummies=True, kit=tech.KIT):

@@ -2,7 +2,7 @@
 
 bellow-cells is a Python library of analog layout primitives for the 1.2 V devices of the IHP SG13G2 process. Every layout is drawn from the kit's layers by our own generators, which also write the netlist that the layout is held to. Nothing from the kit's PCell or cell libraries is placed. The library will be proven on a 2.45 GHz OOK wake-up receiver front end built only from these primitives.
 
-The device primitives and the first four structures are built so far:
+The device primitives and the first five structures are built so far:
 
 | primitive | kit device | parameters |
 |---|---|---|
@@ -14,6 +14,7 @@ The device primitives and the first four structures are built so far:
 | `MosArray` | rows of equal MOS units on shared diffusion, dummy gates at both row ends | device, finger width and length, unit order per row, drain and gate net of each device, fingers per unit |
 | `DiffPair` | two devices in common-centroid order (ABBA, rows swapped) inside a guard ring | device, unit size, units per device, rows |
 | `Mirror` | diode-connected reference and 1:n output of equal units inside a guard ring | device, unit size, n |
+| `MimArray` | equal `cap_cmim` units in a common-centroid grid on one TopMetal1 top plate, optional dummy ring, a structure | unit w and l, unit order per row, dummy ring |
 
 They are described with their test cells and figures in `doc/primitives.rst`. The least capacitor that `Cmim` draws (1.14 by 1.145 um) does not meet the specification's 5% limit on capacitance with its wiring, because the least TopMetal1 width adds 16 to 19%, so that row stays on the pending list.
 
