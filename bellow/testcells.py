@@ -14,6 +14,7 @@ from .devices.rppd import Rppd
 from .devices.tap import Tap
 from .netlist import Subckt, deck
 from .structures.matched import DiffPair, Mirror, Ringed
+from .structures.mim_array import MimArray
 from .structures.guard_ring import GuardRing
 from .structures.res_array import ResArray
 
@@ -152,7 +153,7 @@ def cmim_cell(name, sizes=CMIM_SIZES):
     return layout, subckt
 
 
-def structure_cell(name, ports, parts):
+def structure_cell(name, ports, parts, gap=GAP_NM):
     """Structures side by side, each port labelled on its metal under the net that `parts` gives it."""
     layout = placing.new_layout()
     top = layout.create_cell(name)
@@ -168,7 +169,7 @@ def structure_cell(name, ports, parts):
                 labelled.add(net)
         for instance in structure.instances(f"X{index}", nets):
             subckt.add(instance)
-        x += box.width() + GAP_NM
+        x += box.width() + gap
     return layout, subckt
 
 
@@ -204,6 +205,20 @@ def mirror_cell(name):
              for index, (mirror, bulk) in enumerate(mirrors, start=1)]
     ports = [nets[port] for _, nets in parts for port in ("dref", "dout", "b")]
     return structure_cell(name, ports, parts)
+
+
+# (w um, l um, dummy ring) of the 1:8 arrays, units well above the least MIM
+MIM_ARRAY_SIZES = [(5.0, 5.0, True), (10.0, 10.0, False)]
+MIM_ARRAY_ROWS = ["BBB", "BAB", "BBB"]
+
+
+def mim_array_cell(name):
+    """Two 1:8 arrays, A in the centre, 10 um apart like the tc_cmim capacitors; the first with its dummy ring."""
+    arrays = [MimArray(w, l, MIM_ARRAY_ROWS, dummies=ring) for w, l, ring in MIM_ARRAY_SIZES]
+    parts = [(array, {"a": f"a{index}", "b": f"b{index}", "common": f"c{index}", "dummy": f"dum{index}"})
+             for index, array in enumerate(arrays, start=1)]
+    ports = [nets[port] for array, nets in parts for port in ("a", "b", "common", "dummy") if port in array.ports]
+    return structure_cell(name, ports, parts, CMIM_GAP_NM)
 
 
 # (device, w per finger um, l um, nf, gate contacts): a small and a wide NMOS, then a PMOS
@@ -291,6 +306,7 @@ CELLS = {
     "tc_mirror": lambda: mirror_cell("tc_mirror"),
     "tc_guard_ring": lambda: ring_cell("tc_guard_ring"),
     "tc_res_array": lambda: res_array_cell("tc_res_array"),
+    "tc_mim_array": lambda: mim_array_cell("tc_mim_array"),
 }
 
 

@@ -383,6 +383,16 @@
      - 129.919
      - 50
      - 2.60
+   * - MimArray
+     - ``mim_array_w5000_l5000_BBB_BAB_BBB_dummies``
+     - 1442.81
+     - 225
+     - 6.41
+   * - MimArray
+     - ``mim_array_w10000_l10000_BBB_BAB_BBB``
+     - 1391.58
+     - 900
+     - 1.55
 
 .. list-table:: Test cells
    :header-rows: 1
@@ -439,3 +449,7 @@
      - 226.762
      - 75
      - 3.02
+   * - ``tc_mim_array``
+     - 3252.22
+     - 1125
+     - 2.89
