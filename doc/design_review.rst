@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair`` and ``Mirror`` and their test cells are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, and M1 to M5 while building the matched structures and their benches.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, and L1, L2, A1, R3 and C1 while building the layout check, the area report and the arrays.
 
 Serious cases
 -------------
@@ -213,6 +213,31 @@ Minor cases
      - A ``Mirror`` is one row, so a large ratio or a long unit gives a long, narrow layout (the 1:4 mirrors of ``tc_mirror`` are 29 um long and 4 um high inside their rings).
      - None yet. A mirror of more rows needs a unit order that keeps the reference in the middle, which comes with the area overhead report.
      - the area figures of ``signoff run`` (``tc_mirror.area_um2``)
+     - open
+   * - L1
+     - The layout check takes a gate as a dummy only when its two diffusions are one net. A dummy whose gate is tied off but whose diffusions join two different nets is reported as a missing dummy.
+     - None. Our arrays tie every dummy's diffusions to the source, and a false finding errs on the safe side. The layout check page says so.
+     - not covered by a case
+     - open, named
+   * - L2
+     - Rows more than 10 um apart form no cluster, so two halves of a pair drawn far apart in a cell not named as a pair are no group, and the check asks them for no ring.
+     - None. The architecture defines a group within one row cluster, and such a layout fails matching anyway. A generated pair is found by its cell name as well.
+     - ``rows_past_cluster_gap`` and ``rows_at_cluster_gap`` in ``tests/test_check.py``
+     - open, named
+   * - A1
+     - A guard ring holds no device, so its own overhead would be undefined.
+     - The area report charges a ring with the devices placed inside it in the same test cell, and marks that row "enclosed".
+     - ``tests/test_area.py``
+     - closed
+   * - R3
+     - ``ResArray`` built from a ratio of 2:6 gives BBBAABBB, with both A units together. The centroids coincide, but a curved gradient averages out less well than with A spread.
+     - None yet. An order can be given as a pattern instead, and the kit models have no gradient (D11).
+     - ``tests/test_res_array.py`` orders
+     - open, named
+   * - C1
+     - Only 3 by 3 grids of ratio 1:8 of ``MimArray`` have been through drc, lvs and pex. Other grids are covered by unit tests of their geometry only.
+     - None yet. A grid used by the front end goes through signoff as part of ``wur_fe``.
+     - ``tc_mim_array`` in ``signoff run signoff/primitives.toml``, ``tests/test_mim_array.py``
      - open
 
 The probes behind R1 and R2 are described in the controlled-resistor probes document, with what they did not cover.

@@ -591,6 +591,109 @@ both pairs 50 nm closer to their arrays than ``around`` allows, and signoff's dr
 ``tc_diff_pair``. In the signoff run on the commit that added it, drc caught it on ``tc_diff_pair``
 with pSD.d.
 
+Mirror and pair benches
+-----------------------
+
+The bench ``mirror`` (``bench/mirror.sp``) feeds 10 nA into the reference of each mirror of the
+extracted ``tc_mirror``, into ``dref1`` for the NMOS mirror and out of ``dref2`` for the PMOS one,
+and holds each output drain at its own reference drain voltage with a unity VCVS. At 10 nA every
+2/2 um unit stays in weak inversion at all three corners (gm n U_T/Id of 0.96 to 1.00, see the
+probes page, "Mirror units in weak inversion"). The bench prints each figure once per mirror, NMOS
+first, and stops with a message when a reference gate lies outside the supply or an output
+carries less than half a unit, which is what a missing device gives.
+
+.. list-table:: Figures of the mirror bench
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``iref_na``
+     - reference current, nA
+   * - ``vgs_ref_v``
+     - gate-source voltage of the reference, V (magnitude for the PMOS)
+   * - ``ratio_error_pct``
+     - abs(Iout / (4 Iref) - 1) x 100, held to 1% by ``mirror_ratio``
+
+The bench ``diff_pair`` (``bench/diff_pair.sp``) runs pair 1 of the extracted ``tc_diff_pair``
+(the NMOS pair, 16/1 um a side) from a 1 uA tail on ``s1``, which gives each side an Id/gm of
+32.4 mV at tt. Both drains are held at vdd/2, the
+gates sit at 0.4 V plus and minus half of a differential voltage, and that voltage is swept from
+-60 to 60 mV in 0.1 mV steps. ``vos_mv`` is the differential voltage at which the two drain
+currents are equal, positive when side A needs the higher gate. The bench also prints the tail
+current as ``itail_na``. It stops when the currents never balance
+within the sweep or when side A's current falls as its gate rises. Pair 2 is switched off with
+every terminal on vdd.
+
+Offset row
+~~~~~~~~~~
+
+Our own stretch row ``diff_pair_offset`` in ``signoff/primitives.toml`` takes the sigma of
+``vos_mv`` over 40 mismatch samples at tt and holds it to 1.38 mV, the sigma that the kit's
+mismatch parameters predict. For ``samples = N`` signoff runs the deck N times with the kit's
+``mos_tt_mismatch`` section and seeds 1 to N, and that section draws delvto, factuo, w and l of
+every instance on its own. Magic extracts every finger as an instance, so each side of pair 1 is
+eight independent 2/1 um fingers. By hand, delvto gives sqrt(2) x 3.9 mV um / sqrt(16 um2) =
+1.379 mV, and factuo gives sqrt(2) x 0.005 / 4 x Id/gm = 0.057 mV with Id/gm = 32.4 mV, so the
+sum in quadrature is 1.380 mV. The width and length terms are left out. Each finger's 4 nm of 2 um
+and 2 nm of 1 um move the current by 0.2%, and the probe ``sizing/probes/pair_terms_tt.sp`` gives
+0.043 and 0.002 mV for them, which moves the sum by 0.05%. ``tests/test_diff_pair_bench.py`` reads the
+kit's values from its mismatch library, counts the fingers in the generated netlist, and holds the
+row's max to this sum within 0.5%.
+
+The 40 fixed samples read 1.603 mV on the extracted cell, so the stretch row is missed. With 1000
+samples the same cell reads 1.391 mV, within 0.8% of the prediction, so the 40 samples simply drew
+high. The sigma of 40 samples is itself known only to about 11%, and a cell that matches the kit
+exactly misses a max equal to the prediction about half the time.
+
+Tests
+~~~~~
+
+``tests/test_mirror_bench.py`` and ``tests/test_diff_pair_bench.py`` run both decks at tt on
+netlists in ``tests/cases/``. The specified cells read 0% and 0 mV. An output of 3 units and one
+of 5 read 25% (both orders, NMOS and PMOS), outputs 1% wider read just over the row's limit, and
+two reference units read 50% with a gate voltage lower by n U_T ln 2, with n between 1.1 and 1.5.
+A pair with one unit moved to the other side reads n U_T ln(5/3), 16.6 mV, positive or negative by
+the side that lost the unit. A missing reference, output or pair side and exchanged pair drains
+stop the run, and garbled output is refused.
+
+Results
+~~~~~~~
+
+``mirror_ratio`` is met at every corner.
+
+.. list-table:: mirror bench on the extracted tc_mirror
+   :header-rows: 1
+
+   * - corner
+     - ``vgs_ref_v``, NMOS
+     - ``vgs_ref_v``, PMOS
+     - ``ratio_error_pct``, NMOS
+     - ``ratio_error_pct``, PMOS
+   * - tt
+     - 0.1174
+     - 0.2632
+     - 0.0006
+     - 0.0092
+   * - ss_cold
+     - 0.2331
+     - 0.3675
+     - 0.0003
+     - 0.0029
+   * - ff_hot
+     - 0.0274
+     - 0.1523
+     - 0.0015
+     - 0.0268
+
+The error is the gate current of the five gates on the reference node, as the probe shows. Note
+that the row holds the drains equal, as the specification states it. The probe found that an NMOS
+output at vdd/2 carries 1.3 to 2.7 times its share at these units and this current, so a mirror
+in the front end must hold its output drain near the reference drain.
+
+The figures above and the 40-sample offset were printed by ``signoff run signoff/primitives.toml``
+(signoff 1.6c) on the layouts of the commit that added this section, and the 1000-sample offset by
+``signoff sim signoff/primitives.toml diff_pair --samples 1000`` on the same layouts.
+
 Poly resistor
 -------------
 
@@ -1156,109 +1259,6 @@ written by ``make doc`` from the same run.
 
 .. image:: img/tc_cmim.png
    :alt: tc_cmim layout
-
-Mirror and pair benches
------------------------
-
-The bench ``mirror`` (``bench/mirror.sp``) feeds 10 nA into the reference of each mirror of the
-extracted ``tc_mirror``, into ``dref1`` for the NMOS mirror and out of ``dref2`` for the PMOS one,
-and holds each output drain at its own reference drain voltage with a unity VCVS. At 10 nA every
-2/2 um unit stays in weak inversion at all three corners (gm n U_T/Id of 0.96 to 1.00, see the
-probes page, "Mirror units in weak inversion"). The bench prints each figure once per mirror, NMOS
-first, and stops with a message when a reference gate lies outside the supply or an output
-carries less than half a unit, which is what a missing device gives.
-
-.. list-table:: Figures of the mirror bench
-   :header-rows: 1
-
-   * - figure
-     - meaning
-   * - ``iref_na``
-     - reference current, nA
-   * - ``vgs_ref_v``
-     - gate-source voltage of the reference, V (magnitude for the PMOS)
-   * - ``ratio_error_pct``
-     - abs(Iout / (4 Iref) - 1) x 100, held to 1% by ``mirror_ratio``
-
-The bench ``diff_pair`` (``bench/diff_pair.sp``) runs pair 1 of the extracted ``tc_diff_pair``
-(the NMOS pair, 16/1 um a side) from a 1 uA tail on ``s1``, which gives each side an Id/gm of
-32.4 mV at tt. Both drains are held at vdd/2, the
-gates sit at 0.4 V plus and minus half of a differential voltage, and that voltage is swept from
--60 to 60 mV in 0.1 mV steps. ``vos_mv`` is the differential voltage at which the two drain
-currents are equal, positive when side A needs the higher gate. The bench also prints the tail
-current as ``itail_na``. It stops when the currents never balance
-within the sweep or when side A's current falls as its gate rises. Pair 2 is switched off with
-every terminal on vdd.
-
-Offset row
-~~~~~~~~~~
-
-Our own stretch row ``diff_pair_offset`` in ``signoff/primitives.toml`` takes the sigma of
-``vos_mv`` over 40 mismatch samples at tt and holds it to 1.38 mV, the sigma that the kit's
-mismatch parameters predict. For ``samples = N`` signoff runs the deck N times with the kit's
-``mos_tt_mismatch`` section and seeds 1 to N, and that section draws delvto, factuo, w and l of
-every instance on its own. Magic extracts every finger as an instance, so each side of pair 1 is
-eight independent 2/1 um fingers. By hand, delvto gives sqrt(2) x 3.9 mV um / sqrt(16 um2) =
-1.379 mV, and factuo gives sqrt(2) x 0.005 / 4 x Id/gm = 0.057 mV with Id/gm = 32.4 mV, so the
-sum in quadrature is 1.380 mV. The width and length terms are left out. Each finger's 4 nm of 2 um
-and 2 nm of 1 um move the current by 0.2%, and the probe ``sizing/probes/pair_terms_tt.sp`` gives
-0.043 and 0.002 mV for them, which moves the sum by 0.05%. ``tests/test_diff_pair_bench.py`` reads the
-kit's values from its mismatch library, counts the fingers in the generated netlist, and holds the
-row's max to this sum within 0.5%.
-
-The 40 fixed samples read 1.603 mV on the extracted cell, so the stretch row is missed. With 1000
-samples the same cell reads 1.391 mV, within 0.8% of the prediction, so the 40 samples simply drew
-high. The sigma of 40 samples is itself known only to about 11%, and a cell that matches the kit
-exactly misses a max equal to the prediction about half the time.
-
-Tests
-~~~~~
-
-``tests/test_mirror_bench.py`` and ``tests/test_diff_pair_bench.py`` run both decks at tt on
-netlists in ``tests/cases/``. The specified cells read 0% and 0 mV. An output of 3 units and one
-of 5 read 25% (both orders, NMOS and PMOS), outputs 1% wider read just over the row's limit, and
-two reference units read 50% with a gate voltage lower by n U_T ln 2, with n between 1.1 and 1.5.
-A pair with one unit moved to the other side reads n U_T ln(5/3), 16.6 mV, positive or negative by
-the side that lost the unit. A missing reference, output or pair side and exchanged pair drains
-stop the run, and garbled output is refused.
-
-Results
-~~~~~~~
-
-``mirror_ratio`` is met at every corner.
-
-.. list-table:: mirror bench on the extracted tc_mirror
-   :header-rows: 1
-
-   * - corner
-     - ``vgs_ref_v``, NMOS
-     - ``vgs_ref_v``, PMOS
-     - ``ratio_error_pct``, NMOS
-     - ``ratio_error_pct``, PMOS
-   * - tt
-     - 0.1174
-     - 0.2632
-     - 0.0006
-     - 0.0092
-   * - ss_cold
-     - 0.2331
-     - 0.3675
-     - 0.0003
-     - 0.0029
-   * - ff_hot
-     - 0.0274
-     - 0.1523
-     - 0.0015
-     - 0.0268
-
-The error is the gate current of the five gates on the reference node, as the probe shows. Note
-that the row holds the drains equal, as the specification states it. The probe found that an NMOS
-output at vdd/2 carries 1.3 to 2.7 times its share at these units and this current, so a mirror
-in the front end must hold its output drain near the reference drain.
-
-The figures above and the 40-sample offset were printed by ``signoff run signoff/primitives.toml``
-(signoff 1.6c) on the layouts of the commit that added this section, and the 1000-sample offset by
-``signoff sim signoff/primitives.toml diff_pair --samples 1000`` on the same layouts.
 
 MIM array
 ---------
