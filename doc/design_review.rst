@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, and L1, L2, A1, R3 and C1 while building the layout check, the area report and the arrays.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, and L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays.
 
 Serious cases
 -------------
@@ -229,12 +229,12 @@ Minor cases
      - The area report charges a ring with the devices placed inside it in the same test cell, and marks that row "enclosed".
      - ``tests/test_area.py``
      - closed
-   * - R3
+   * - RA1
      - ``ResArray`` built from a ratio of 2:6 gives BBBAABBB, with both A units together. The centroids coincide, but a curved gradient averages out less well than with A spread.
      - None yet. An order can be given as a pattern instead, and the kit models have no gradient (D11).
      - ``tests/test_res_array.py`` orders
      - open, named
-   * - C1
+   * - MA1
      - Only 3 by 3 grids of ratio 1:8 of ``MimArray`` have been through drc, lvs and pex. Other grids are covered by unit tests of their geometry only.
      - None yet. A grid used by the front end goes through signoff as part of ``wur_fe``.
      - ``tc_mim_array`` in ``signoff run signoff/primitives.toml``, ``tests/test_mim_array.py``
