@@ -53,13 +53,10 @@ def device_area(primitive, cell):
 
 def read_top(path, name):
     """The layout of a test cell's GDS and its top cell."""
-    if not path.is_file():
-        raise AreaError(f"{path} is missing, so {name} is not built (make cells)")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise AreaError(f"{path} cannot be read as GDS: {error}") from None
+        layout = placing.read_gds(path)
+    except placing.GdsError as error:
+        raise AreaError(f"{error} (make cells builds {name})") from None
     if abs(layout.dbu - tech.DBU_UM) > 1e-12:
         raise AreaError(f"{path} has a database unit of {layout.dbu} um, not {tech.DBU_UM} um")
     top = layout.cell(name)

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import layout as placing
 from . import tech
 
 # Rows of one cluster may lie this far apart, across or along the rows. MosArray puts its Metal2
@@ -367,14 +368,10 @@ def check_top(layout, top):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
+        layout = placing.read_gds(path)
+    except placing.GdsError as error:
+        raise CheckError(str(error)) from None
     tops = layout.top_cells()
     if len(tops) != 1:
         raise CheckError(f"{path}: {len(tops)} top cells, one expected")

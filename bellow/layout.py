@@ -3,6 +3,8 @@
 from collections import namedtuple
 from contextlib import contextmanager
 
+from pathlib import Path
+
 import klayout.db as db
 
 from . import tech
@@ -30,6 +32,22 @@ def recording():
         yield placed
     finally:
         _records[:] = [other for other in _records if other is not placed]
+
+
+class GdsError(ValueError):
+    """A file that cannot be read as a layout."""
+
+
+def read_gds(path):
+    path = Path(path)
+    if not path.is_file():
+        raise GdsError(f"{path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise GdsError(f"{path} cannot be read as GDS ({str(error).splitlines()[0]})") from None
+    return layout
 
 
 def new_layout():
