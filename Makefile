@@ -3,7 +3,7 @@ BUILD := build
 # Included parts (limits, generated goals) are no configurations of their own
 CONFIGS := $(filter-out %.limits.toml %.area.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells area area-build test pytest check-layout signoff doc clean
+.PHONY: all cells area area-build test pytest check-layout signoff doc tables clean
 
 all: cells
 
@@ -33,6 +33,11 @@ signoff: all area-build
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Device tables for the sizing: ngspice at every corner into sizing/data, then their plots and figures
+tables:
+	$(PYTHON) -m sizing.tables
+	$(PYTHON) -m sizing.plots
 
 # Views and figure tables for doc/, after a whole signoff run
 doc: area

@@ -1,0 +1,211 @@
+Sizing
+======
+
+Device tables
+-------------
+
+The sizing code reads the kit's MOS models through tables rather than through a simulator call
+for every guess. ``python3 -m sizing.tables`` (or ``make tables``, which also redraws the plots)
+runs ngspice on ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at the three corners of the specification
+and writes one CSV file per device and corner to ``sizing/data/``, for example
+``sg13_lv_pmos_ss_cold.csv``. The files are committed, and the first line of each names the
+command and the model section, temperature and supply it was run at.
+
+How the tables are made
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each run places seven devices of one type, each 1 um wide with one finger, at the lengths 0.13,
+0.2, 0.5, 1, 2, 5 and 10 um, which covers the model's length range. Every drain sits on its own
+source at vdd/2, and source and bulk are at 0 V. The gate is swept from -0.2 V to the corner's
+vdd in 10 mV steps (PMOS voltages are applied with the opposite sign). The sweep starts below
+zero because a long NMOS at ff_hot still carries about 20 nA per square at Vgs = 0, so its
+weak-inversion plateau lies at negative Vgs.
+
+The corners are read from ``signoff/primitives.limits.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model section of ``cornerMOSlv.lib``
+     - temperature
+     - vdd, drain at
+   * - ``tt``
+     - ``mos_tt``
+     - 27 C
+     - 1.2 V, 0.6 V
+   * - ``ss_cold``
+     - ``mos_ss``
+     - -40 C
+     - 1.08 V, 0.54 V
+   * - ``ff_hot``
+     - ``mos_ff``
+     - 85 C
+     - 1.32 V, 0.66 V
+
+The kit's ``sg13_lv_nmos`` is a subcircuit around one PSP 103.6 instance (OSDI), which it names
+``Nsg13_lv_nmos``. We save that instance's operating-point values at every sweep point (for
+example ``@n.x3.nsg13_lv_nmos[gm]``) and write them with ``wrdata``. Every run gets the kit's
+``.spiceinit`` and ``PDK=ihp-sg13g2`` in a folder of its own under ``build/tables/``, runs on
+one thread, and at most two runs go at a time. A run that exits with an error, prints an ngspice
+error, or leaves a file with a wrong header, a wrong number of points or a value that is no
+number stops the tool with ``TableError`` before any table is written. The six runs take about
+a second together.
+
+Three points about the model's values decide what the columns mean.
+
+* ``cgg`` is the intrinsic gate capacitance only. The overlap terms ``cgsol`` and ``cgdol`` are
+  added, and the sum agrees with an AC run of the gate current (drain, source and bulk at AC
+  ground, so without Miller effect) to 0.3% or better.
+* ``gm`` is the slope of ``ide``, the drain current that includes the gate tunnelling current
+  that leaves by the drain, not of the channel current ``ids``. The table therefore uses ``ide``
+  as Id. The two agree wherever the channel carries more than a few pA. In the leakage floor at
+  the low end of the sweep the drain current is mostly gate current, Id rises again as the gate
+  goes more negative, and gm can be zero or negative (long PMOS at ss_cold up to Vsg = 0.04 V).
+  gm/Id and V0 mean nothing there, and the lookup never reads that part. The probe
+  ``sizing/probes/psp_gm_slope_ss_cold.sp`` shows this on the 1/10 um PMOS at ss_cold. At
+  Vsg = 10 mV gm is -6.42e-14 S, the slope of ``ide`` is the same, and the slope of ``ids`` is
+  +1.73e-14 S. At 90 mV gm is 4.06e-13 S against 4.06e-13 S and 4.73e-13 S.
+* ``sfl`` is the flicker drain-noise density at 1 Hz. The kit sets ``efo = 1`` for both devices,
+  so the value at 1 kHz is ``sfl/1000``. The total drain noise also adds the white channel noise
+  ``sid``, impact ionisation, drain junction and gate-drain tunnelling shot noise, and the edge
+  terms (zero in this kit), which are every source that ends on the drain. Induced gate noise
+  is left out, because it flows into the gate's source and is negligible at 1 kHz.
+
+Columns
+~~~~~~~
+
+The second line of every file is the header. Voltages and currents are given in the conducting
+sense, so for the PMOS ``vgs_v`` is Vsg and ``id_a`` is the current out of the drain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - unit
+     - meaning
+   * - ``l_um``, ``w_um``
+     - um
+     - drawn length and width (width 1 um)
+   * - ``vds_v``
+     - V
+     - drain-source voltage, vdd/2 of the corner
+   * - ``vgs_v``
+     - V
+     - gate-source voltage, -0.2 V to vdd in 10 mV steps
+   * - ``id_a``
+     - A
+     - drain current, PSP ``ide``
+   * - ``id_per_square_a``
+     - A
+     - Id L / W
+   * - ``gm_s``
+     - S
+     - transconductance, PSP ``gm``
+   * - ``gm_over_id_per_v``
+     - 1/V
+     - gm / Id
+   * - ``v0_v``
+     - V
+     - effective voltage Id / gm (n U_T in weak inversion)
+   * - ``cgg_f``
+     - F
+     - gate capacitance, ``cgg + cgsol + cgdol``
+   * - ``ig_a``
+     - A
+     - gate current, PSP ``ige``, positive into an NMOS gate and out of a PMOS gate
+   * - ``sid_flicker_1khz_a2_per_hz``
+     - A²/Hz
+     - flicker drain-noise density at 1 kHz
+   * - ``sid_total_1khz_a2_per_hz``
+     - A²/Hz
+     - total drain-noise density at 1 kHz
+   * - ``svg_flicker_1khz_v2_per_hz``
+     - V²/Hz
+     - flicker noise referred to the gate, divided by gm²
+   * - ``svg_total_1khz_v2_per_hz``
+     - V²/Hz
+     - total noise referred to the gate
+
+Note that the gate current changes sign at low Vgs. With the drain at vdd/2 the gate-drain
+overlap tunnels out of the gate until the channel takes over, near 0.08 to 0.17 V for the 1/10 um
+NMOS and 0.18 to 0.23 V for the PMOS. From 0.5 um up it keeps one sign over the working range
+of 0.3 to 0.6 V at every corner, but for the 0.13 and 0.2 um NMOS the sign change falls inside
+that range. It also depends on the drain voltage, so a device biased far from vdd/2 needs its own
+run.
+
+Lookup
+~~~~~~
+
+``load_table(device, corner)`` reads a file and checks every line. A missing file, an unknown
+device or corner, a first line that names no ``sizing.tables`` command, a wrong header, a row with
+the wrong number of fields, or a value that is no finite number raises ``TableError`` with the
+file and line.
+
+``lookup(table, l_um, given, value, wanted)`` interpolates one column where another takes a given
+value at one of the table's lengths. For example, the gate voltage of a 0.5 um NMOS at tt with
+gm/Id = 20 is::
+
+    from sizing.tables import load_table, lookup
+    table = load_table("sg13_lv_nmos", "tt")
+    lookup(table, 0.5, "gm_over_id_per_v", 20, "vgs_v")     # 0.306 V
+
+``vgs_for_gm_over_id``, ``density_for_gm_over_id`` and ``gm_over_id_at_density`` wrap the common
+cases. gm/Id is read only on its falling branch above the weak-inversion peak, and Id and Id per
+square only above their least value, where each is single-valued. A column that is still not
+monotonic over that part is refused. Interpolation is logarithmic for a positive column that
+spans more than a decade and linear otherwise. A value outside the table, a length that is not in
+the table, or a value that is no number raises ``TableError``. Nothing is extrapolated.
+
+Plots
+~~~~~
+
+``python3 -m sizing.plots`` draws the figures below from the committed tables with the headless
+Agg backend, and writes the key figures that follow.
+
+.. image:: img/gm_over_id.png
+
+gm/Id against current per square at 0.13, 1 and 10 um. The long devices reach 31.8 (NMOS) and
+32.0 (PMOS) at tt, 41 to 42 at ss_cold and about 26 at ff_hot. At 10 um gm/Id has fallen to 90%
+of its peak at about 120 nA per square for the NMOS and 30 to 50 nA per square for the PMOS. The short devices stay lower at every current because of their larger slope factor. The
+low-current end of each curve is the leakage floor, where the gate current takes over.
+
+.. image:: img/gate_current.png
+
+Magnitude of the gate current of the 1/1 and 1/10 um devices. The shaded band is the working
+range of 0.3 to 0.6 V, and the dip is the sign change described above.
+
+.. image:: img/flicker_noise.png
+
+Flicker noise at 1 kHz referred to the gate, for the same devices, drawn where gm is positive.
+Its power scales as one over the gate area, and the PMOS is about 1.6 times noisier than the NMOS at
+0.5 V.
+
+Key figures
+~~~~~~~~~~~
+
+Every figure below is read from the ``sizing/data`` table of its device and corner, written by
+``python3 -m sizing.tables``. The 10/0.5 um figures are read from the 1/0.5 um sweep at the same
+current per square (0.5 nA and 50 nA per square). A separate run of a 10/0.5 um device in
+``tests/test_tables.py`` agrees within 1.5% at every corner, and the test holds it to 3%. The
+gate-current and noise rows are read directly at 1/10 um.
+
+.. include:: device_figures.rst
+
+The 10 um2 PMOS draws 9.1 pA from its gate at tt, 2.0 pA at ss_cold and 38.6 pA at ff_hot with
+its drain at vdd/2. The ``vref`` feed probe (the probes page, section "vref feeds, start-up and
+gate current") measured 10.8, 3.2 and 26.6 pA on a 2/5 um device with its drain at 0.25 V, which
+shows how much the drain voltage and the shape of the device move this figure.
+
+Checks
+~~~~~~
+
+``tests/test_tables.py`` holds the tables to separate ngspice runs that it writes itself. At 1/10
+um and 0.5 V for both devices at tt, and at 1/0.5 um and 0.3 V for the NMOS at ss_cold and the
+PMOS at ff_hot, an operating point gives Id and Ig from the source currents, an AC run at 1 MHz
+gives gm from the drain current and Cgg from the gate current, and a noise run at 10 Hz and 1 kHz
+gives the total drain noise, its flicker part from the difference of the two frequencies, and the
+total referred to the gate. Every value must agree within 1%, and they agree within 0.1% except
+Cgg of the PMOS, which reads 0.3% below the AC run. The same comparisons must fail when the NMOS
+table is held to the PMOS run and the other way round. The tests also regenerate the 0.5 um sweep
+of every table and compare it with the committed file, so a stale table fails.
