@@ -30,6 +30,8 @@ make check-layout   # guard rings and dummies of every matched MOS group in buil
 
 The layout check is described in `doc/layout_check.rst`.
 
+`python3 -m sizing.detector` runs the detector study on the kit models (twelve ngspice runs, two at a time, about two minutes) and rewrites `sizing/data/detector.csv` and `doc/detector_table.rst`. The study is described in `doc/sizing.rst`.
+
 `make` uses `python3` unless `PYTHON` names another interpreter. The Python packages are pinned in `pyproject.toml` (`pip install -e ".[test]"`). CI runs `.ci/run`, which installs them into a fresh environment, runs `make test` with an empty `HOME` and prints `signoff/pending`.
 
 ## Sign-off
