@@ -57,7 +57,7 @@ Method
 - ``.noise`` at the output from 10 Hz to 500 kHz, integrated over that band, with the density at 100 kHz,
 - two transients of 2 us with the carrier at 2.45 GHz, at 10 and 5 mV on the gate.
 
-The transients use a step of 12.755 ps (32 points a carrier cycle, at least 156800 steps a run) with
+The transients use a step of 12.755 ps (32 points a carrier cycle, at least 156800 steps a transient) with
 ``reltol=1e-5`` and ``abstol=1e-13``. kdet is the mean output shift over the last 20 carrier cycles
 divided by A². The study fails when the two amplitudes give kdet values more than 3% apart. Each deck
 is run a second time with ngspice's default tolerances, to check the plan's statement about them.
