@@ -3,7 +3,7 @@ BUILD := build
 # Included parts (limits, generated goals) are no configurations of their own
 CONFIGS := $(filter-out %.limits.toml %.area.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells area area-build test pytest check-layout signoff doc tables clean
+.PHONY: all cells area area-build test pytest check-layout signoff doc sizing tables clean
 
 all: cells
 
@@ -34,7 +34,12 @@ signoff: all area-build
 		signoff run $$config || exit 1; \
 	done
 
-# Device tables for the sizing: ngspice at every corner into sizing/data, then their plots and figures
+# Sizing: the thesis results, the device tables with their plots, and the detector study
+sizing: tables
+	$(PYTHON) -m sizing.thesis
+	$(PYTHON) -m sizing.detector
+
+# Device tables alone: ngspice at every corner into sizing/data, then their plots and figures
 tables:
 	$(PYTHON) -m sizing.tables
 	$(PYTHON) -m sizing.plots

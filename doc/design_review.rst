@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, and L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, and Z1 in the detector study.
 
 Serious cases
 -------------
@@ -105,6 +105,12 @@ Serious cases
      - serious
      - None in the structure, whose ``mirror_ratio`` holds both drains equal as the specification states. Every bias mirror of the front end needs its reference at a drain voltage of 0.1 V or more at ff_hot (a higher current density, a longer unit or a stacked reference) or a cascode that holds the output at the reference drain.
      - ``sizing/probes/mirror_*.sp`` (kit model, the stand-in cell), and later ``op`` DC levels at three corners
+     - open
+   * - Z1
+     - The plan's stage-1 gain of 20 to 30 with the 100 fF Cf1 of case S5 makes Cin1 2 to 3 pF. With that load the 300 nA follower's pole falls to about 0.5 to 0.8 MHz instead of 1.2 MHz, and Cin1 alone exceeds the 1.5 pF of MIM in the area budget. The detector study shows the pole at 1.45 to 2.18 MHz only because it loads the follower with 1 pF.
+     - serious
+     - To be settled by the chain sizing: a smaller Cf1 (about 30 to 40 fF), more of the gain in stage 2, or more detector current, each with its noise and area cost.
+     - the poles and the predicted -3 dB frequency in ``sizing/wur_fe.json`` at three corners
      - open
 
 Minor cases

@@ -30,7 +30,7 @@ make check-layout   # guard rings and dummies of every matched MOS group in buil
 
 The layout check is described in `doc/layout_check.rst`.
 
-`python3 -m sizing.detector` runs the detector study on the kit models (twelve ngspice runs, two at a time, about two minutes) and rewrites `sizing/data/detector.csv` and `doc/detector_table.rst`. The study is described in `doc/sizing.rst`.
+`make sizing` runs the sizing: it derives the thesis results again in sympy (`python3 -m sizing.thesis`), characterises both MOS devices at every corner into `sizing/data/` and draws their plots (`make tables`, a few seconds), and runs the detector study on the kit models (`python3 -m sizing.detector`, twelve ngspice runs two at a time, about two minutes), which rewrites `sizing/data/detector.csv` and `doc/detector_table.rst`. All of it is described in `doc/sizing.rst`, and the generated files are committed.
 
 `make` uses `python3` unless `PYTHON` names another interpreter. The Python packages are pinned in `pyproject.toml` (`pip install -e ".[test]"`). CI runs `.ci/run`, which installs them into a fresh environment, runs `make test` with an empty `HOME` and prints `signoff/pending`.
 
@@ -52,5 +52,6 @@ The specification's limits are copied unchanged from the locked specification in
 | Magic, netgen | 8.3.629, 1.5.321 | extraction and LVS inside signoff |
 | signoff | 1.6c | the project's sign-off |
 | Python, pytest | 3.11, 9.0.2 | generators and tests |
+| sympy, scipy, numpy, matplotlib | 1.14.0, 1.17.1, 2.4.6, 3.11.2 | sizing, device tables and their plots |
 
-The architecture names gdstk and numpy as well. Neither is installed yet, because no code imports them so far.
+The architecture names gdstk as well. It is not installed, because no code imports it so far.
