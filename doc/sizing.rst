@@ -397,3 +397,220 @@ where a run is named:
   in the release sequence, and the servo then moves the output from about V_GS to vdd/2 by a few
   millivolts at the gate. The release step of a gate switch (0.23 mV in design review S5) becomes about
   8 mV at the output through the 31 dB gain, which stage 1 stores while it is still a follower.
+
+Slicer
+------
+
+The slicer compares ``bb2`` with ``vth``, its low-passed copy, and drives ``dout`` high while
+``bb2`` lies above ``vth``. A PMOS pair with an NMOS mirror load and a PMOS tail makes the decision,
+and two current-starved inverters turn the first stage's slow output into CMOS levels on the 20 fF
+of ``dout``. ``python3 -m sizing.slicer`` (part of ``make sizing``) writes the netlist
+``sizing/decks/slicer.spice`` from the sizes in ``sizing/slicer.py``, runs the decks in
+``sizing/decks/`` into ``build/slicer/`` and writes ``sizing/data/slicer.json`` and the tables below.
+A full run takes about 80 s on two threads.
+
+Circuit
+~~~~~~~
+
+Every current is a whole number of unit devices (0.5/1 um) on the bias block's lines ``vbp`` and
+``vbn``, each of which comes from one diode-connected unit. We assume 10 nA per unit at tt, which is
+an estimate until the bias block is sized. The reference is PTAT over RB, so every current scales as
+T/T_tt x RB_tt/RB at each corner, with RB taken from the kit's rppd (a 0.5/675 um stand-in, deck
+``slicer_rb.sp``). Every unit is its own instance, as the extraction will see it.
+
+.. list-table:: Devices of the slicer
+   :header-rows: 1
+
+   * - device
+     - type
+     - w/l (um)
+     - units
+     - job
+   * - ``pair_a``, ``pair_b``
+     - PMOS
+     - 1/2
+     - 4 each
+     - input pair, gates on ``bb2`` and ``vth``, n-well on the common source
+   * - ``tail``
+     - PMOS
+     - 0.5/1
+     - 18
+     - 180 nA at tt
+   * - ``mirror_ref``, ``mirror_out``
+     - NMOS
+     - 0.5/10
+     - 1 each
+     - mirror load, the output on the ``vth`` side
+   * - ``starve1_p``, ``starve1_n``
+     - PMOS, NMOS
+     - 0.5/1
+     - 6, 12
+     - first inverter, 60 and 120 nA
+   * - ``switch1_p``, ``switch1_n``
+     - PMOS, NMOS
+     - 0.15/0.13, 0.15/2
+     - 1 each
+     - first inverter
+   * - ``starve2_p``, ``starve2_n``
+     - PMOS, NMOS
+     - 0.5/1
+     - 24, 48
+     - second inverter, 240 and 480 nA
+   * - ``switch2_p``, ``switch2_n``
+     - PMOS, NMOS
+     - 0.3/0.13, 0.15/0.13
+     - 1 each
+     - second inverter, drives ``dout``
+   * - ``Cbp``, ``Cbn``
+     - ``cap_cmim``
+     - 14/14
+     - 1 each
+     - decoupling of ``vbp`` to ``vdd`` and ``vbn`` to ``vss``
+
+Two choices are not obvious. The first inverter's switching point must sit a little above the level
+of the first stage at balance, which is the mirror's gate voltage. With equal starve currents the
+switching point is undefined, so the NMOS starve current is twice the PMOS one, and the switching
+point is where the 0.15/2 um NMOS switch carries the PMOS starve current. A short switch keeps the
+load on the first stage small, but it does not track the long mirror at ff_hot, where its switching
+point falls close to the balance level (the trip point shift below shows it). The second inverter switches 72 starve units,
+whose gate overlap kicks ``vbp`` and ``vbn``. Without decoupling this kick pushed the first stage
+back over its threshold, and the probe ``sizing/probes/slicer_kick_ff_hot.sp`` shows ``dout`` stopping
+at 0.90 V and returning high before its real falling edge. The MIM capacitors hold the kick to 6 to
+17 mV (table below), and the bench checks that ``dout`` never crosses vdd/2 again once it has reached
+90% of its swing.
+
+The first probe, ``sizing/probes/slicer_first_cut_tt.sp`` (100 nA tail, a 2/4 um mirror, equal starve
+currents), never switched ``dout`` at 10 mV overdrive, because its first stage rose to only 0.54 V,
+below the first inverter's switching point.
+
+Offset and the decode margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slicer's share of the decode margin is its 3 sigma offset, at most a fifth of the half swing of
+``bb2`` in the smallest case. The step at ``bb2`` is the chain gain times kdet times the square of
+the decode amplitude, which is twice the sensitivity. We take a chain gain of 100 and a sensitivity
+of 5 to 8 mV, both estimates that the chain sizing will settle, and kdet from the detector study.
+
+.. list-table:: Step at ``bb2`` (mV) and its half swing, gain 100
+   :header-rows: 1
+
+   * - corner
+     - kdet (1/V)
+     - step at 10 mV on the gate
+     - step at 16 mV on the gate
+   * - tt
+     - 6.7
+     - 67.0 (half 33.5)
+     - 171.5 (half 85.8)
+   * - ss_cold
+     - 8.6
+     - 86.0 (half 43.0)
+     - 220.2 (half 110.1)
+   * - ff_hot
+     - 5.7
+     - 57.0 (half 28.5)
+     - 145.9 (half 73.0)
+
+The smallest half swing is 28.5 mV at ff_hot, so the offset sigma may be at most 28.5 / 5 / 3 = 1.90 mV.
+
+The hand prediction follows the pair offset of the primitives page, with the kit's mismatch
+parameters (PMOS 2.2 mV um and 0.0033 um, NMOS 3.9 mV um and 0.005 um, 4 nm in w and 2 nm in l)
+and gm/Id from the device tables at the bias of each device. Each unit draws its own values. The
+pair's threshold acts on the input directly, the mirror's through gm_n/gm_p, and every current term
+through Id/gm_p. With gm/Id of 27.7 for the pair and 15.2 for the mirror, the terms for both sides
+are:
+
+.. list-table:: Offset sigma by hand at tt (mV)
+   :header-rows: 1
+
+   * - term
+     - pair, 4 x 1/2 um a side
+     - mirror, 0.5/10 um a side
+   * - threshold (delvto)
+     - 1.100
+     - 1.358
+   * - mobility (factuo)
+     - 0.060
+     - 0.114
+   * - width
+     - 0.102
+     - 0.409
+   * - length
+     - 0.026
+     - 0.010
+
+Their sum in quadrature is 1.80 mV, so 3 sigma is 5.4 mV against the 5.7 mV allowed. The mirror
+runs at 1.8 uA per square, in moderate inversion, because a lower gm/Id makes its threshold count
+less at the same area and the diode node faster at the same offset. A larger mirror would lower the
+offset but slow the first stage, whose delay is set mostly by the mirror's diode node.
+
+The mismatch run (deck ``slicer_offset.sp``, the slicer alone with ``mos_tt_mismatch`` and
+``.option seed`` = 1 to 40, run ``build/slicer/mismatch``) gives a sigma of 1.668 mV, 0.93 times the
+hand value, with a mean of -0.37 mV. ``make sizing`` fails when the two differ by more than a factor
+of 1.3.
+
+Note that the trip point also moves with the corner. The bench finds it from a DC sweep, and it lies
+0.18 mV below ``vth`` at tt, 0.38 mV above at ss_cold and 1.47 mV below at ff_hot, where the first
+inverter's switching point sits close to the balance level. ``vth`` follows the mean of ``bb2``, not
+the slicer's trip point, so this shift adds to the offset. With it, the ff_hot case reaches
+5.4 + 1.5 = 6.9 mV against 5.7 mV, which the chain sizing must cover with gain or which a switch
+that tracks the mirror better must remove.
+
+Delay, levels, current and input capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``slicer_bench.sp`` holds ``vth`` at 0.4 V, the low end of the levels the chain can give,
+and steps ``bb2`` from 10 mV below it to 10 mV above and back with 1 ns edges. The delay runs from
+the input crossing ``vth`` to ``dout`` crossing vdd/2, with a transient of 1 ns steps (4200 steps).
+The same deck sweeps ``bb2`` from -25 to +25 mV around ``vth`` in 0.05 mV steps for the trip point,
+the output levels and the supply current at -10 and +10 mV and the peak supply current, and finds
+the input capacitance from an AC run at 1 MHz in each of the two states. The figure given for each
+input is the larger of the two states. Every run is on one thread, and the bias diodes have their
+own supply, so the current is the slicer's alone.
+
+.. include:: slicer_table.rst
+
+The delay is at most 165.9 ns (ss_cold, rising edge), inside the 200 ns limit at every corner. At
+a common mode of 0.5 V the falling edge takes up to 188.8 ns, and at 0.6 V it misses the limit at
+every corner, because the first stage then rests higher and has further to fall. The chain must
+therefore hold ``bb2`` at 0.5 V or below.
+
+The current is 182 nA at tt with ``dout`` low and 240 nA with ``dout`` high, because the first
+inverter's PMOS switch stays on while the first stage rests below vdd minus a PMOS threshold. The
+plan's budget is 0.2 uA, so with Manchester data the average of about 211 nA is 6% over it. At ff_hot
+the slicer draws 42 nA above its tail with ``dout`` low, because the first inverter's NMOS switch is
+not off with the first stage resting near 0.1 V. The ff_hot device table gives a 2 um NMOS about
+200 nA per square at 0.11 V. The peak over the threshold (464 nA at tt) flows only while ``bb2``
+sits within a millivolt or so of the trip point.
+
+The slicer puts at most 17.6 fF on ``bb2`` and 56.6 fF on ``vth``. The ``vth`` input is the side of
+the first stage's output, so its figure holds the Miller effect, and it adds to ``Cth``. The ``bb2``
+figure is the load for the pole of stage 2.
+
+Checks
+~~~~~~
+
+``tests/test_slicer.py`` holds the committed figures to hand calculations and to second
+simulations:
+
+- the margin and the allowed sigma by hand, the pair's threshold term by hand (1.100 mV) and the
+  mirror's through gm_n/gm_p, the hand gm/Id within 3% of the bench's operating point, and the
+  committed hand value equal to a fresh one,
+- the mismatch run within a factor of 1.3 of the hand value, with cases at 2, 0.5, 1.31 and 1/1.31
+  that must fail and 1.29 and 1/1.29 that pass,
+- seeds 1 and 2 run again and equal to the committed samples, and different from each other,
+- the tt bench run again and equal to the committed figures, and again with 0.5 ns steps, whose
+  delays agree within 2%,
+- the input capacitance on ``bb2`` from the charge that a 5 mV step draws, within 15% of the AC
+  figure (17.6 against 17.0 fF),
+- RB against the kit's sheet resistances (286 and 234 against 260 Ohm/sq) and its temperature
+  coefficients within 0.2%, and the supply current against the tail and the first inverter's starve
+  current,
+- a delay of 200.1 ns on either edge refused and 199.9 ns kept, the slower edge picked in both
+  orders, a second crossing of ``dout``, weak output levels, and missing, repeated or garbled
+  figures refused, a run that fails in ngspice refused, and every edit of the JSON that breaks it
+  refused.
+
+The slicer is sized on the kit models alone. It has no layout and no extraction yet, the input is an
+ideal step rather than the edge that stage 2 gives, the noise of the slicer is not in the chain's
+noise model, the mismatch run is at tt only, and the corner crossings have not been run.
