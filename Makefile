@@ -34,10 +34,11 @@ signoff: all area-build
 		signoff run $$config || exit 1; \
 	done
 
-# Sizing: the thesis results, the device tables with their plots, and the detector study
+# Sizing: the thesis results, the device tables with their plots, the detector study and the signal chain
 sizing: tables
 	$(PYTHON) -m sizing.thesis
 	$(PYTHON) -m sizing.detector
+	$(PYTHON) -m sizing.chain
 
 # Device tables alone: ngspice at every corner into sizing/data, then their plots and figures
 tables:

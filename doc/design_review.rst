@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, and Z1 in the detector study.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, and C1 to C3 in the signal-chain sizing.
 
 Serious cases
 -------------
@@ -109,8 +109,18 @@ Serious cases
    * - Z1
      - The plan's stage-1 gain of 20 to 30 with the 100 fF Cf1 of case S5 makes Cin1 2 to 3 pF. With that load the 300 nA follower's pole falls to about 0.5 to 0.8 MHz instead of 1.2 MHz, and Cin1 alone exceeds the 1.5 pF of MIM in the area budget. The detector study shows the pole at 1.45 to 2.18 MHz only because it loads the follower with 1 pF.
      - serious
-     - To be settled by the chain sizing: a smaller Cf1 (about 30 to 40 fF), more of the gain in stage 2, or more detector current, each with its noise and area cost.
-     - the poles and the predicted -3 dB frequency in ``sizing/wur_fe.json`` at three corners
+     - Cf1 of one 40 fF unit, stage 1 at the floor of its gain window, stage 2 on 10 fF units, and the current the poles need (sizing page, section "Signal chain"). Cin1 is 1.60 pF, the detector carries 415 nA at tt, and every pole is at or above 1.2 MHz with the -3 dB frequency at 624 kHz or more (``python3 -m sizing.chain``). Cin1 still exceeds the 1.5 pF of the area budget.
+     - the poles and the predicted -3 dB frequency in ``sizing/wur_fe.json`` at three corners, ``tests/test_chain.py`` against the AC run of each block
+     - sized; open until ``bandwidth`` passes on the extracted block
+   * - C1
+     - Stage 1 needs a gain-bandwidth of about 28 MHz into 144 fF at ss_cold, so its tail takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. The supply current is predicted at 4.32 uA at ff_hot, 0.82 uA above our 3.5 uA margin (inside the 5 uA limit), and 3.30 uA at tt against the 2 uA stretch row.
+     - None found in the chain. A 30 fF Cf1 saves 0.22 uA at tt at the cost of matching and release step, a cascoded mirror saves nothing, and the planned 100 fF Cf1 exceeds the limit. The blocks budgeted as estimates (bias core, slicer, generators) are the remaining room.
+     - ``op`` ``idd_ua`` at three corners
+     - open
+   * - C2
+     - The estimated worst chip margin at twice the sensitivity is 0.23 to 0.26, below the 0.5 of the decode row. At that amplitude the half swing at ``bb2`` is 7.96 times the 500 kHz noise by definition, the full band adds about a quarter, so noise at three sigma alone takes half the half swing, and the slicer offset estimate (10 fF input) takes 0.18 more.
+     - None in the chain sizing. A larger slicer input pair narrows the second part. The first follows from the row's definition and needs a decision on the row or on how its margin counts noise.
+     - ``decode`` worst chip margin at three corners
      - open
 
 Minor cases
@@ -240,6 +250,11 @@ Minor cases
      - None yet. An order can be given as a pattern instead, and the kit models have no gradient (D11).
      - ``tests/test_res_array.py`` orders
      - open, named
+   * - C3
+     - The front end holds about 9 pF of MIM (6000 um2), not the 1.5 pF of the area budget: the two vref feed filters of 2.1 pF, Cth of 1 pF and a Cc of about 2.1 pF (an estimate for the Rg noise) come on top of the 1.71 pF of the stage capacitors.
+     - None yet. The feed filters are set by the 76 Hz corner with 1 GOhm, and a smaller Cc raises the Rg noise at the gate.
+     - ``wur_fe.area_um2``
+     - open
    * - MA1
      - Only 3 by 3 grids of ratio 1:8 of ``MimArray`` have been through drc, lvs and pex. Other grids are covered by unit tests of their geometry only.
      - None yet. A grid used by the front end goes through signoff as part of ``wur_fe``.

@@ -3,8 +3,8 @@ Sizing
 
 The front end is sized in code before anything is drawn. The ``sizing`` package first derives the
 reference design's closed-form results again, so that we know its expressions are read right,
-then characterises the kit's devices and studies the detector on the kit models. ``make sizing``
-runs every step.
+then characterises the kit's devices, studies the detector on the kit models and sizes the signal
+chain from the detector to the slicer input. ``make sizing`` runs every step.
 
 Thesis results
 --------------
@@ -397,3 +397,242 @@ where a run is named:
   in the release sequence, and the servo then moves the output from about V_GS to vdd/2 by a few
   millivolts at the gate. The release step of a gate switch (0.23 mV in design review S5) becomes about
   8 mV at the output through the 31 dB gain, which stage 1 stores while it is still a follower.
+
+Signal chain
+------------
+
+``python3 -m sizing.chain`` (the last step of ``make sizing``, about 45 s) turns the detector study
+into a chain of numbers that the schematics can be drawn from. It sizes the detector and both
+stages, runs each block alone in ngspice at every corner, integrates the noise model with scipy,
+and writes ``sizing/wur_fe.json`` and the tables below (``doc/chain_tables.rst``). Every figure in
+the tables comes from that command with the run folder ``build/chain``, and every run named in a
+caption lies there. A figure marked as an estimate was not simulated.
+
+The design
+~~~~~~~~~~
+
+The chain is the one of the architecture. The detector ``MD`` is the 10/0.5 um NMOS follower of the
+detector study on a 2.5/5 um sink. Both stages are capacitive-feedback OTAs with a PMOS pair in its
+own n-well (well on the tail), a long NMOS mirror load and a PMOS tail. Stage 1 takes most of the
+gain and stage 2 gives about 4.8.
+
+.. include:: chain_tables.rst
+   :start-after: .. part: devices
+   :end-before: .. part: capacitors
+
+.. include:: chain_tables.rst
+   :start-after: .. part: capacitors
+   :end-before: .. part: resistors
+
+The sizes are picked from the device tables and the currents follow from the poles. The stage-1
+pair sits at gm/Id of 93% of its weak-inversion peak at every corner and the detector at 98%. The
+mirror loads are 10 um long and sized for Vgs = 0.4 V at tt in stage 2, which balances them at
+``vref``, and 0.3 V in stage 1, which leaves more room below ``bb1``, and the
+tails for gm/Id = 15, so their widths follow the tail current. ``vref`` is 0.4 V and ``vbd``
+0.7 V, as in the detector study.
+
+Bias currents
+~~~~~~~~~~~~~
+
+Every current is a copy of the PTAT constant-gm reference over RB, so it moves as
+(T / T_tt) (RB_tt / RB). RB is taken from an op of the kit's rppd (``cornerRES.lib``, sections
+``res_typ``, ``res_wcs`` and ``res_bcs`` at the corner's temperature), drawn as 27 segments of
+0.5/25 um, about 350 kOhm. A controlled resistor is about U_T over a PTAT copy, so it follows RB.
+
+.. include:: chain_tables.rst
+   :start-after: .. part: bias
+   :end-before: .. part: devices
+
+In weak inversion gm is I / (n U_T), so gm moves with RB and not with temperature. The tables show
+it for the stage-1 pair. Its gm at ss_cold and ff_hot is within 10% of 1/1.089 and 1/0.910 of its
+tt value (``tests/test_chain.py``), although the current itself moves by 0.71 and 1.31. The poles
+therefore move with RB and the MIM corner, and ss_cold is the slow corner for all three.
+
+Poles and gains
+~~~~~~~~~~~~~~~
+
+Each closed-loop pole is computed with its real load:
+
+- detector: the output conductance gm + gmb + gds + gds(sink) over Cin1, the wiring and the two
+  devices' own capacitance, taken from an op of the follower,
+- stages: (beta gm + go) / (2 pi C_L), with beta = Cf / (Cin + Cf + Cgg) and
+  C_L = Cin of the next stage + Cf (1 - beta) + the OTA's output capacitance + the Rf element end +
+  wiring. Stage 2 carries the slicer input (10 fF, an estimate) and Rth with its drive (15 fF, an
+  estimate) instead of a next stage. gm is read from the tables, the output conductance go and the
+  overlap and junction capacitance from an op of the stage,
+- mid-band gain: Cin / Cf times A0 beta / (1 + A0 beta), with A0 = gm / go.
+
+Two things a plain reading of the plan misses were shown by the probe
+``sizing/probes/ota_gain_ss_cold.sp`` (a 20/0.5 um pair at 1.3 uA with Cin = 1.1 pF and Cf = 44 fF).
+The kit's NMOS has gm/gds of only 56 even at L = 10 um (a 10/4 um device at 250 nA shows 5.7 MOhm),
+so A0 is about 120 and beta A0 about 4. And the pair's gate-drain overlap (9.5 fF) lies across
+Cf, so it is part of the feedback capacitance. The hand gain with Cf alone is 20.4, with the overlap
+17.3, and the AC run gives 17.29. The model therefore counts the overlap in Cf.
+
+Each current is sized for 1.22 MHz at ss_cold, and the unit count of each Cin for a gain of at least
+20.5 (stage 1) and 4.0 (stage 2) at every corner.
+
+.. include:: chain_tables.rst
+   :start-after: .. part: poles
+   :end-before: .. part: noise
+
+The model holds the AC runs within 1% for the gains and the detector pole. The stage poles read 4
+to 7% (stage 1) and 12 to 16% (stage 2) low, because the mirror pole and the tail node, which the
+single-pole model leaves out, widen the band. The model is therefore on the safe side. Every pole is
+at or above 1.2 MHz and the chain's -3 dB frequency is at least 624 kHz at every corner, against our
+550 kHz and the 500 kHz limit. The high-pass corner of the chain lies at 1.7 to 2.4 kHz, inside 1 to
+5 kHz.
+
+Review case Z1
+~~~~~~~~~~~~~~
+
+With the plan's Cf1 = 100 fF a gain of 20 needs Cin1 of 3.6 pF, because the low A0 and the overlap
+eat about a third of Cin / Cf. We sized the ways out with the same code (the same pole and gain
+targets, the detector study's kdet).
+
+.. include:: chain_tables.rst
+   :start-after: .. part: options
+
+We take Cf1 = 40 fF (one MIM unit of 5.11 by 5.11 um, about 26 um2), stage 1 at the floor of its
+gain window, and more current. The planned 100 fF unit costs 1.45 uA more at tt and draws 6.2 uA at
+ff_hot, above the 5 uA limit. A 30 fF unit saves 0.22 uA at tt, but it is below the size at which MIM units
+match well and it steps ``bb1`` by about 3.3 mV at the Rf1 release, against 2.5 mV at 40 fF (both
+scaled from design review S5, estimates). The gain moves no further, because stage 1 already sits at
+20.8 to 23.6 over the corners, and what moved instead is the size of the stage-2 capacitors. Cin2 is
+stage 1's largest load, so stage 2 uses 10 fF units (2.55 um square). With 40 fF units in stage 2 the
+stage-1 current doubles. Stage 2's gain needs no precision, only its window of 3 to 5, so we accept
+the poorer matching there. A cascoded stage-1 mirror raises A0 and shrinks Cin1 to 1.28 pF, but the
+plain mirror's output conductance adds to the closed-loop bandwidth, so the supply current stays the
+same (3.29 uA at tt). We keep the plain mirror, which needs no cascode bias and keeps 250 mV of room
+below ``bb1``. The cascode is the route to take if the MIM area becomes the limit.
+
+Note that Cin1 with Cf1 and stage 2 comes to 1.71 pF, above the 1.5 pF of MIM in the area budget.
+The whole front end holds much more MIM than that, because the two vref feed filters (2.1 pF each),
+Cth (1 pF) and Cc (2.1 pF, an estimate) add 7.3 pF, so about 9 pF or 6000 um2 lies over the
+transistor rows.
+
+Noise and sensitivity
+~~~~~~~~~~~~~~~~~~~~~
+
+Every term is a density at its source and a transfer to ``bb2`` through the chain's own high-pass
+corners and poles. The output noise is integrated from 10 Hz to 500 kHz with ``scipy.integrate.quad``
+and referred to ``vdet`` by the mid-band gain. The terms are:
+
+- the detector and its sink, with the white and flicker drain noise of each from the tables at its
+  current density, over the output conductance (the white part agrees with the 4qI of the study),
+- ``Rg`` with ``Cc`` at the gate, through the follower (1 GOhm and 2.1 pF, both estimates),
+- stage 1, its pair and mirror load from the tables, referred to its input, so that it reaches
+  ``vdet`` through (Cin1 + Cf1 + Cgg) / Cin1, with its flicker part falling as 1/f from the
+  tables' 1 kHz value,
+- Rf1 and Rf2, and both vref feeds (1 GOhm with 2.1 pF, 76 Hz at tt). Each is a controlled MOS
+  resistor at zero bias, so its noise is 4kT/R. In subthreshold that equals 2qI per direction, because
+  at zero drain-source voltage the forward and reverse currents are each U_T / R,
+- stage 2 with its Rf2 and feed, referred back through the gain of stage 1.
+
+The tail devices are left out, because their noise is common mode.
+
+.. include:: chain_tables.rst
+   :start-after: .. part: noise
+   :end-before: .. part: supply
+
+The gate amplitude for 12 dB SNR is A = (3.98 v_n / kdet)^1/2 with kdet simulated at the chosen
+current, size and load (the detector study's deck, runs ``build/chain/kdet_<corner>``). kdet is
+6.70, 8.70 and 5.61 per volt, within 2% of the study at 300 nA into 1 pF, because n hardly moves
+with the current in weak inversion. The sensitivity is 5.35, 4.44 and 6.05 mV, inside our 8 mV and
+the 10 mV limit at every corner. Stage 1 is the largest part of the noise. The architecture's 6.3 mV
+at tt is met with room.
+
+The model is compared once with ngspice. The detector and stage 1 alone (real transistors, the sink
+on the study's noiseless servo, ideal supply, ``vbd``, ``vref`` and tail reference, and ideal
+resistors for Rf1 and the feed, with their thermal noise) give by ``.noise`` at ``bb1``:
+
+.. include:: chain_tables.rst
+   :start-after: .. part: noise-check
+   :end-before: .. part: options
+
+The model reads 10% high there, and the test holds it to 25%.
+
+Threshold and decode margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The threshold target is Rth = 20 MOhm with Cth = 1 pF, 20 us at tt. By the PTAT/RB law and the MIM
+corner it becomes 24.0 us at ss_cold and 16.4 us at ff_hot, inside 10 to 40 us. This spread is an
+estimate. The 0.15/20 um element that the architecture probed read a third of its tt value at
+ff_hot (34 against 105 MOhm), which with the same target would put ff_hot at 6.5 us. The Rth element
+must therefore follow RB much more closely than that probe did.
+
+The worst chip margin at twice the sensitivity is estimated from the on/off step at ``bb2``, with the
+threshold at the midpoint. The least chip-centre level comes from Manchester data (200 random bits)
+through the chain's poles and high-pass corners (``scipy.signal.lsim``). From it we take the noise
+of ``bb2`` less ``vth`` over the full band at three sigma, the slicer offset at three sigma (an
+estimate from the 10 fF input: 1 um long PMOS inputs with their load counted equal) and the 5% of
+the half swing that the Rth sizing may leave. The stage offsets do not enter, because they move
+``bb2`` and ``vth`` together. They are listed with the DC levels and the room at each output.
+
+.. include:: chain_tables.rst
+   :start-after: .. part: margin
+   :end-before: .. part: noise-check
+
+The estimate is 0.23 to 0.26, short of the 0.5 that the decode row asks for by 0.24 to 0.27. At
+twice the sensitivity the SNR is fixed by the definition, so the half swing is always 7.96 times the
+500 kHz noise, and the chain's band above 500 kHz adds about a quarter to the noise
+that the decision sees. Noise at three sigma alone then
+takes half the half swing, and the slicer offset estimate takes another 0.18 to 0.19. No sizing of
+the chain changes the first part. The second shrinks with a larger slicer input pair.
+
+Supply current
+~~~~~~~~~~~~~~
+
+Every block is listed at vdd = 1.2 V, as the specification takes the row. The bias core, slicer,
+generators, replicas, Rth drive and timer are the plan's budget, scaled by the bias law and named as
+estimates.
+
+.. include:: chain_tables.rst
+   :start-after: .. part: supply
+   :end-before: .. part: margin
+
+The total is 3.30 uA at tt, 2.35 uA at ss_cold and 4.32 uA at ff_hot. That is inside the 5 uA
+limit, but 0.82 uA above our 3.5 uA margin at ff_hot, and 1.30 uA above the 2 uA stretch row at tt.
+Stage 1 takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. Its gain of 20 to 24 at a pole of
+1.22 MHz is a gain-bandwidth of about 28 MHz, which costs gm = 2 pi GBW C_L (C_inn / Cin) whatever A0
+is, and its load is still 144 fF at ss_cold with the small stage-2 capacitors.
+
+Estimates that are not sized here
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each of these is a named constant in ``sizing/chain.py`` and is listed under ``estimates`` in the
+JSON file, so that the figures can be run again once the block exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - slicer input capacitance and current, until its sizing is merged
+     - 10 fF, 0.2 uA
+   * - bias core, vbd and vref generators, replicas, Rth drive and timer
+     - 0.2, 0.1, 0.05 and 0.03 uA at tt (the plan's budget)
+   * - wiring at every signal node, each controlled-resistor end, Rth with its drive at ``bb2``
+     - 15 fF, 5 fF, 15 fF
+   * - ``Rg`` and ``Cc``
+     - 1 GOhm, 2.1 pF
+   * - noise peak and Rth mean error in the decode margin
+     - three sigma, 5% of the half swing
+   * - release step of a minimum switch across Cf (design review S5)
+     - 1.0 mV across 100 fF, scaled as 1/Cf
+
+Rf2 is 10 GOhm at tt because Cf2 is only 10 fF, so its element will be a long string, and its gate
+current shifts ``bb2`` by up to 18 mV (ff_hot, op run). The release step across Cf2 scales to about
+10 mV at ``bb2``, which is stored while Rth is still bypassed.
+
+Checks
+~~~~~~
+
+``tests/test_chain.py`` runs stage 1, stage 2 and the detector alone at ss_cold from the sizes in
+``sizing/wur_fe.json`` and holds each gain to 3%, the detector pole to 3% and each stage pole to
+between 0.8 and 1.02 of its AC value. It holds the noise model to the ``.noise`` run within 25% and
+checks that half or twice the model would fail. It also checks RB against 260 Ohm/sq and the head
+resistance, a MIM unit against the kit model at tt and ss_cold, the integration against closed forms,
+and the refusals: a pole at 1.19 MHz, a time constant of 41 or 9.9 us, a stage-1 gain of 19 or 31,
+a stage-2 gain of 2.9 or 5.1, and a missing or garbled device table or JSON file. The whole file
+takes about 3 s.

@@ -30,7 +30,7 @@ make check-layout   # guard rings and dummies of every matched MOS group in buil
 
 The layout check is described in `doc/layout_check.rst`.
 
-`make sizing` runs the sizing: it derives the thesis results again in sympy (`python3 -m sizing.thesis`), characterises both MOS devices at every corner into `sizing/data/` and draws their plots (`make tables`, a few seconds), and runs the detector study on the kit models (`python3 -m sizing.detector`, twelve ngspice runs two at a time, about two minutes), which rewrites `sizing/data/detector.csv` and `doc/detector_table.rst`. All of it is described in `doc/sizing.rst`, and the generated files are committed.
+`make sizing` runs the sizing: it derives the thesis results again in sympy (`python3 -m sizing.thesis`), characterises both MOS devices at every corner into `sizing/data/` and draws their plots (`make tables`, a few seconds), runs the detector study on the kit models (`python3 -m sizing.detector`, twelve ngspice runs two at a time, about two minutes), which rewrites `sizing/data/detector.csv` and `doc/detector_table.rst`, and sizes the signal chain (`python3 -m sizing.chain`, about 45 s), which rewrites `sizing/wur_fe.json` and `doc/chain_tables.rst`. All of it is described in `doc/sizing.rst`, and the generated files are committed.
 
 `make` uses `python3` unless `PYTHON` names another interpreter. The Python packages are pinned in `pyproject.toml` (`pip install -e ".[test]"`). CI runs `.ci/run`, which installs them into a fresh environment, runs `make test` with an empty `HOME` and prints `signoff/pending`.
 
