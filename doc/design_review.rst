@@ -113,12 +113,12 @@ Serious cases
      - the poles and the predicted -3 dB frequency in ``sizing/wur_fe.json`` at three corners, ``tests/test_chain.py`` against the AC run of each block
      - sized; open until ``bandwidth`` passes on the extracted block
    * - C1
-     - Stage 1 needs a gain-bandwidth of about 28 MHz into 144 fF at ss_cold, so its tail takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. The supply current is predicted at 4.32 uA at ff_hot, 0.82 uA above our 3.5 uA margin (inside the 5 uA limit), and 3.30 uA at tt against the 2 uA stretch row.
+     - Stage 1 needs a gain-bandwidth of about 28 MHz into 144 fF at ss_cold, so its tail takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. The supply current is predicted at 4.40 uA at ff_hot, 0.90 uA above our 3.5 uA margin (inside the 5 uA limit), and 3.34 uA at tt against the 2 uA stretch row.
      - None found in the chain. A 30 fF Cf1 saves 0.22 uA at tt at the cost of matching and release step, a cascoded mirror saves nothing, and the planned 100 fF Cf1 exceeds the limit. The blocks budgeted as estimates (bias core, slicer, generators) are the remaining room.
      - ``op`` ``idd_ua`` at three corners
      - open
    * - C2
-     - The estimated worst chip margin at twice the sensitivity is 0.23 to 0.26, below the 0.5 of the decode row. At that amplitude the half swing at ``bb2`` is 7.96 times the 500 kHz noise by definition, the full band adds about a quarter, so noise at three sigma alone takes half the half swing, and the slicer offset estimate (10 fF input) takes 0.18 more.
+     - The estimated worst chip margin at twice the sensitivity is 0.25 to 0.31, below the 0.5 of the project's decode margin row. At that amplitude the half swing at ``bb2`` is 7.96 times the 500 kHz noise by definition, the full band adds about a quarter, so noise at three sigma alone takes half the half swing, and the slicer offset at three sigma with its trip shift (from the slicer sizing) takes 0.10 to 0.19 more.
      - None in the chain sizing. A larger slicer input pair narrows the second part. The first follows from the row's definition and needs a decision on the row or on how its margin counts noise.
      - ``decode`` worst chip margin at three corners
      - open

@@ -457,7 +457,7 @@ Each closed-loop pole is computed with its real load:
   devices' own capacitance, taken from an op of the follower,
 - stages: (beta gm + go) / (2 pi C_L), with beta = Cf / (Cin + Cf + Cgg) and
   C_L = Cin of the next stage + Cf (1 - beta) + the OTA's output capacitance + the Rf element end +
-  wiring. Stage 2 carries the slicer input (10 fF, an estimate) and Rth with its drive (15 fF, an
+  wiring. Stage 2 carries the slicer input (17.6 fF, the largest that the slicer sizing gives over the corners and output states) and Rth with its drive (15 fF, an
   estimate) instead of a next stage. gm is read from the tables, the output conductance go and the
   overlap and junction capacitance from an op of the stage,
 - mid-band gain: Cin / Cf times A0 beta / (1 + A0 beta), with A0 = gm / go.
@@ -564,8 +564,9 @@ must therefore follow RB much more closely than that probe did.
 The worst chip margin at twice the sensitivity is estimated from the on/off step at ``bb2``, with the
 threshold at the midpoint. The least chip-centre level comes from Manchester data (200 random bits)
 through the chain's poles and high-pass corners (``scipy.signal.lsim``). From it we take the noise
-of ``bb2`` less ``vth`` over the full band at three sigma, the slicer offset at three sigma (an
-estimate from the 10 fF input: 1 um long PMOS inputs with their load counted equal) and the 5% of
+of ``bb2`` less ``vth`` over the full band at three sigma, the slicer offset at three sigma (the
+larger of its hand value and its 40-sample mismatch run, 1.80 mV sigma) with its trip point shift at
+the corner (up to 1.5 mV at ff_hot), both from the slicer sizing, and the 5% of
 the half swing that the Rth sizing may leave. The stage offsets do not enter, because they move
 ``bb2`` and ``vth`` together. They are listed with the DC levels and the room at each output.
 
@@ -573,17 +574,19 @@ the half swing that the Rth sizing may leave. The stage offsets do not enter, be
    :start-after: .. part: margin
    :end-before: .. part: noise-check
 
-The estimate is 0.23 to 0.26, short of the 0.5 that the decode row asks for by 0.24 to 0.27. At
+The estimate is 0.25 to 0.31, short of the 0.5 that the project's own decode margin row asks for by 0.19 to 0.25. At
 twice the sensitivity the SNR is fixed by the definition, so the half swing is always 7.96 times the
 500 kHz noise, and the chain's band above 500 kHz adds about a quarter to the noise
 that the decision sees. Noise at three sigma alone then
-takes half the half swing, and the slicer offset estimate takes another 0.18 to 0.19. No sizing of
+takes half the half swing, and the slicer offset with its trip shift takes another 0.10 to 0.19. No sizing of
 the chain changes the first part. The second shrinks with a larger slicer input pair.
 
 Supply current
 ~~~~~~~~~~~~~~
 
-Every block is listed at vdd = 1.2 V, as the specification takes the row. The bias core, slicer,
+Every block is listed at vdd = 1.2 V, as the specification takes the row. The slicer's current is
+the mean of its two output states from its own sizing, which runs at the corner's supply; its
+current is set by the bias, so the difference to 1.2 V is small but not simulated. The bias core,
 generators, replicas, Rth drive and timer are the plan's budget, scaled by the bias law and named as
 estimates.
 
@@ -591,8 +594,8 @@ estimates.
    :start-after: .. part: supply
    :end-before: .. part: margin
 
-The total is 3.30 uA at tt, 2.35 uA at ss_cold and 4.32 uA at ff_hot. That is inside the 5 uA
-limit, but 0.82 uA above our 3.5 uA margin at ff_hot, and 1.30 uA above the 2 uA stretch row at tt.
+The total is 3.34 uA at tt, 2.36 uA at ss_cold and 4.40 uA at ff_hot. That is inside the 5 uA
+limit, but 0.90 uA above our 3.5 uA margin at ff_hot, and 1.34 uA above the 2 uA stretch row at tt.
 Stage 1 takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. Its gain of 20 to 24 at a pole of
 1.22 MHz is a gain-bandwidth of about 28 MHz, which costs gm = 2 pi GBW C_L (C_inn / Cin) whatever A0
 is, and its load is still 144 fF at ss_cold with the small stage-2 capacitors.
@@ -608,8 +611,6 @@ JSON file, so that the figures can be run again once the block exists.
 
    * - item
      - value
-   * - slicer input capacitance and current, until its sizing is merged
-     - 10 fF, 0.2 uA
    * - bias core, vbd and vref generators, replicas, Rth drive and timer
      - 0.2, 0.1, 0.05 and 0.03 uA at tt (the plan's budget)
    * - wiring at every signal node, each controlled-resistor end, Rth with its drive at ``bb2``

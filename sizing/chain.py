@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 from scipy import integrate, optimize, signal
 
-from . import detector
+import functools
+
+from . import detector, slicer
 from .chain_runs import (BOLTZMANN, BUILD, DETECTOR_AC, MOST_RUNS, NOISE, NOISE_BAND_HZ, STAGE_AC, STAGE_OP,
                          ChainError, corners, detector_ac_deck, detector_kdet_deck, noise_deck, rb_deck, run, run_all,
                          stage_deck)
@@ -48,8 +50,21 @@ SNR = 10 ** (12 / 20)
 BAND_HZ = NOISE_BAND_HZ
 FULL_BAND_HZ = (10.0, 100e6)
 
-# Slicer figures until its own sizing is merged (estimates)
-SLICER_ESTIMATE = {"input_f": 10e-15, "current_a": 0.2e-6}
+
+
+@functools.cache
+def slicer_figures(path=slicer.JSON_PATH):
+    """The slicer's own sizing: its largest input capacitance on bb2 over the corners and states, its
+    supply current at each corner (both output states equally long, as Manchester data gives), the
+    larger of its hand and mismatch offset sigma, and its trip point shift at each corner."""
+    data = slicer.read_json(path)
+    rows = data["corners"]
+    return {
+        "input_f": max(max(row["cin_inp_low_ff"], row["cin_inp_high_ff"]) for row in rows.values()) * 1e-15,
+        "current_a": {name: (row["idd_low_na"] + row["idd_high_na"]) / 2 * 1e-9 for name, row in rows.items()},
+        "sigma_v": max(data["offset"]["hand"]["sigma_mv"], data["offset"]["mismatch"]["sigma_mv"]) * 1e-3,
+        "shift_v": {name: abs(row["offset_mv"]) * 1e-3 for name, row in rows.items()},
+    }
 
 # Blocks that are not sized here, supply current at tt from the plan's budget (estimates)
 PLAN_ESTIMATES_A = {
@@ -200,7 +215,7 @@ def stage_loads(design, stage):
         out_ideal = WIRING_F + RF_END_F
         out_mim = {design["caps"]["Cin2"]["unit"]: design["caps"]["Cin2"]["units"]}
     else:
-        out_ideal = WIRING_F + RF_END_F + RTH_NODE_F + SLICER_ESTIMATE["input_f"]
+        out_ideal = WIRING_F + RF_END_F + RTH_NODE_F + slicer_figures()["input_f"]
         out_mim = {}
     return {"inn_load_f": WIRING_F + RF_END_F, "out_load_f": out_ideal, "out_mim": out_mim}
 
@@ -639,14 +654,6 @@ def pair_offset_sigma_v(design, stage, corner, tables, itail):
     return math.sqrt(2) * math.hypot(pair_current, mirror_current) / pair["gm_over_id"]
 
 
-def slicer_offset_sigma_v(tables):
-    """Slicer offset from its estimated input capacitance, 1 um long PMOS inputs, load counted equal."""
-    table = tables["sg13_lv_pmos", "tt"]
-    per_um2 = lookup(table, 1.0, "id_per_square_a", 10e-9, "cgg_f") / 1.0
-    area = SLICER_ESTIMATE["input_f"] / per_um2
-    return 2 * MISMATCH_VT_V_UM["sg13_lv_pmos"] / math.sqrt(area)
-
-
 # Limits
 
 def check_limits(corners_figures):
@@ -713,7 +720,7 @@ def supply_rows(sized, corner):
             "detector": sized["idet_a"] * scale,
             "stage 1": sized["itail1_a"] * scale,
             "stage 2": sized["itail2_a"] * scale,
-            "slicer (estimate)": SLICER_ESTIMATE["current_a"] * scale,
+            "slicer": slicer_figures()["current_a"][corner],
             **rows}
     rows["total"] = sum(rows.values())
     return rows
@@ -739,7 +746,7 @@ def headroom(design, stage, corner, tables, block):
 
 def evaluate(design, sized, corner_set, tables, kdet):
     """Figures of every corner: poles, gains, corners of the band, noise, sensitivity, margin and supply."""
-    slicer_sigma = slicer_offset_sigma_v(tables)
+    slicer_sigma = slicer_figures()["sigma_v"]
     result = {}
     for name in CORNER_NAMES:
         corner, block = corner_set[name], sized["blocks"][name]
@@ -752,7 +759,8 @@ def evaluate(design, sized, corner_set, tables, kdet):
         sensitivity = sensitivity_v(noise["total"], kdet[name])
         half_swing = 2 * kdet[name] * sensitivity ** 2 * gain
         eye = eye_opening(chain)
-        margin = eye - (NOISE_PEAK_SIGMAS * full * gain + 3 * slicer_sigma) / half_swing - RTH_MEAN_ERROR
+        slicer_share = 3 * slicer_sigma + slicer_figures()["shift_v"][name]
+        margin = eye - (NOISE_PEAK_SIGMAS * full * gain + slicer_share) / half_swing - RTH_MEAN_ERROR
         supply = supply_rows(sized, name)
         result[name] = {
             "detector_pole_hz": block["detector"]["pole_hz"],
@@ -773,6 +781,7 @@ def evaluate(design, sized, corner_set, tables, kdet):
             "half_swing_bb2_v": half_swing,
             "eye": eye,
             "slicer_offset_3sigma_v": 3 * slicer_sigma,
+            "slicer_trip_shift_v": slicer_figures()["shift_v"][name],
             "margin": margin,
             "tau_th_s": tau,
             "supply_a": supply,
@@ -934,7 +943,6 @@ def result_json(design, sized, figures, kdet, check, options, rb_ohm, corner_set
         "currents_tt_a": {"detector": sized["idet_a"], "stage1_tail": sized["itail1_a"],
                           "stage2_tail": sized["itail2_a"]},
         "estimates": {
-            "slicer_input_f": SLICER_ESTIMATE["input_f"], "slicer_current_a": SLICER_ESTIMATE["current_a"],
             **{f"{name} supply at tt (A)": value for name, value in PLAN_ESTIMATES_A.items()},
             "wiring_per_node_f": WIRING_F, "controlled_resistor_end_f": RF_END_F, "rth_node_f": RTH_NODE_F,
             "rg_tt_ohm": RG_TT_OHM, "cc_f": CC_F, "noise_peak_sigmas": NOISE_PEAK_SIGMAS,
@@ -1082,7 +1090,8 @@ def tables_rst(result):
         ["half swing at bb2 (mV)", *per_corner(figures, "half_swing_bb2_v", "{:.1f}", 1e3)],
         ["least chip-centre level, no noise (of the half swing)", *per_corner(figures, "eye", "{:.3f}")],
         ["noise of bb2 less vth, full band (mV rms)", *per_corner(figures, "decision_noise_bb2_v", "{:.2f}", 1e3)],
-        ["slicer offset, 3 sigma, estimate (mV)", *per_corner(figures, "slicer_offset_3sigma_v", "{:.1f}", 1e3)],
+        ["slicer offset, 3 sigma (mV)", *per_corner(figures, "slicer_offset_3sigma_v", "{:.1f}", 1e3)],
+        ["slicer trip point shift (mV)", *per_corner(figures, "slicer_trip_shift_v", "{:.1f}", 1e3)],
         ["**worst chip margin, estimate**", *per_corner(figures, "margin", "{:.2f}")],
         [f"room to the {MARGIN_FLOOR:g} of the decode row", *[f"{figures[name]['margin'] - MARGIN_FLOOR:.2f}"
                                                                for name in CORNER_NAMES]],

@@ -303,11 +303,20 @@ def test_every_deck_runs_on_one_thread(result, design, tables, corner_set):
     assert figures["kdet"] > 0
 
 
-def test_slicer_estimates_reach_the_load_and_the_budget(monkeypatch, result):
+def test_slicer_sizing_reaches_the_load_and_the_budget(monkeypatch, result):
     sized = {"scale": result["current_scale"], "idet_a": 0.0, "itail1_a": 0.0, "itail2_a": 0.0}
+    figures = chain.slicer_figures()
+    assert figures["input_f"] == pytest.approx(17.6e-15, rel=0.05)
     load = chain.stage_loads(chain.DESIGN, 2)["out_load_f"]
-    supply = chain.supply_rows(sized, "ff_hot")["slicer (estimate)"]
-    monkeypatch.setitem(chain.SLICER_ESTIMATE, "input_f", 20e-15)
-    monkeypatch.setitem(chain.SLICER_ESTIMATE, "current_a", 0.4e-6)
-    assert chain.stage_loads(chain.DESIGN, 2)["out_load_f"] == pytest.approx(load + 10e-15)
-    assert chain.supply_rows(sized, "ff_hot")["slicer (estimate)"] == pytest.approx(2 * supply)
+    supply = chain.supply_rows(sized, "ff_hot")["slicer"]
+    assert supply == pytest.approx(figures["current_a"]["ff_hot"], rel=1e-12, abs=0)
+    doubled = {**figures, "input_f": 2 * figures["input_f"],
+               "current_a": {name: 2 * value for name, value in figures["current_a"].items()}}
+    monkeypatch.setattr(chain, "slicer_figures", lambda: doubled)
+    assert chain.stage_loads(chain.DESIGN, 2)["out_load_f"] == pytest.approx(load + figures["input_f"], rel=1e-9, abs=0)
+    assert chain.supply_rows(sized, "ff_hot")["slicer"] == pytest.approx(2 * supply, rel=1e-12, abs=0)
+
+
+def test_missing_slicer_sizing_fails(tmp_path):
+    with pytest.raises(chain.slicer.SlicerError, match="missing"):
+        chain.slicer_figures.__wrapped__(tmp_path / "slicer.json")
