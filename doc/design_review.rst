@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, and C1 to C3 in the signal-chain sizing.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, and C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing.
 
 Serious cases
 -------------
@@ -114,7 +114,7 @@ Serious cases
      - sized; open until ``bandwidth`` passes on the extracted block
    * - C1
      - Stage 1 needs a gain-bandwidth of about 28 MHz into 144 fF at ss_cold, so its tail takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. The supply current is predicted at 4.40 uA at ff_hot, 0.90 uA above our 3.5 uA margin (inside the 5 uA limit), and 3.34 uA at tt against the 2 uA stretch row.
-     - None found in the chain. A 30 fF Cf1 saves 0.22 uA at tt at the cost of matching and release step, a cascoded mirror saves nothing, and the planned 100 fF Cf1 exceeds the limit. The blocks budgeted as estimates (bias core, slicer, generators) are the remaining room.
+     - None found in the chain. A 30 fF Cf1 saves 0.22 uA at tt at the cost of matching and release step, a cascoded mirror saves nothing, and the planned 100 fF Cf1 exceeds the limit. The blocks budgeted as estimates (bias core, generators, replicas) are the remaining room.
      - ``op`` ``idd_ua`` at three corners
      - open
    * - C2
@@ -259,6 +259,16 @@ Minor cases
      - Only 3 by 3 grids of ratio 1:8 of ``MimArray`` have been through drc, lvs and pex. Other grids are covered by unit tests of their geometry only.
      - None yet. A grid used by the front end goes through signoff as part of ``wur_fe``.
      - ``tc_mim_array`` in ``signoff run signoff/primitives.toml``, ``tests/test_mim_array.py``
+     - open
+   * - SL1
+     - Each slicer edge kicks the shared bias lines ``vbp`` and ``vbn`` by 6 to 17 mV even with a 14 x 14 um MIM on each, and by about 36 mV without (``sizing/probes/slicer_kick_ff_hot.sp``). Tails of the stages on the same lines would carry the kick into the signal.
+     - The bias block gives the slicer lines of its own, or decouples them further. To be settled with the bias block.
+     - the slicer bench's ``vbp_kick_mv`` and ``vbn_kick_mv`` in ``sizing/data/slicer.json``
+     - open
+   * - SL2
+     - The slicer's falling edge takes up to 188.8 ns at a 0.5 V common mode and misses 200 ns at 0.6 V, and its average current is about 211 nA at tt, 6% over the plan's 0.2 uA.
+     - The chain holds ``vref`` and so ``bb2`` near 0.4 V, with DC shifts of up to 18 mV. The 11 nA over the slicer budget is counted in the chain's supply table.
+     - ``tests/test_slicer.py``, the supply table of ``python3 -m sizing.chain``
      - open
 
 The probes behind R1 and R2 are described in the controlled-resistor probes document, with what they did not cover.
