@@ -1,13 +1,11 @@
 """ngspice decks of the signal chain: the bias resistor, the detector, each stage alone, and the noise check."""
 
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 from bellow.report import ReportError, bench_values
 
-from . import detector
+from . import detector, tables
 from .tables import MODELS, TableError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,15 +32,7 @@ class ChainError(ValueError):
     """A chain sizing that cannot be made, run or read, or that misses a limit it enforces."""
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    vdd: float
-    res: str
-    cap: str
-
+class Corner(tables.Corner):
     @property
     def kelvin(self):
         return self.temp + ZERO_CELSIUS
@@ -60,17 +50,7 @@ class Corner:
 
 def corners(limits=LIMITS):
     """The corners of the front end's specification, by name; res and cap are typ where it names none."""
-    try:
-        spec = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ChainError(f"{limits} cannot be read for its corners: {error}") from None
-    found = {}
-    for entry in spec.get("corner", []):
-        try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
-                                          entry.get("res", "typ"), entry.get("cap", "typ"))
-        except (KeyError, TypeError, ValueError):
-            raise ChainError(f"{limits}: corner {entry!r} lacks a name, process, temp or vdd") from None
+    found = tables.read_corners(limits, ChainError, Corner)
     for name in ("tt", "ss_cold", "ff_hot"):
         if name not in found:
             raise ChainError(f"{limits} has no corner {name}")

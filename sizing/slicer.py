@@ -9,13 +9,12 @@ import shutil
 import statistics
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from bellow.report import ReportError, bench_values
-from sizing.tables import TableError, load_table, lookup
+from sizing.tables import TableError, load_table, lookup, read_corners
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -156,40 +155,8 @@ def currents(scale=1.0, sizes=SIZES):
 
 
 # Corners
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    vdd: float
-    res: str
-    cap: str
-
-    @property
-    def mos_section(self):
-        return f"mos_{self.process}"
-
-    @property
-    def res_section(self):
-        return f"res_{self.res}"
-
-    @property
-    def cap_section(self):
-        return f"cap_{self.cap}"
-
-
 def corners(limits=LIMITS):
-    try:
-        spec = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SlicerError(f"{limits} cannot be read for its corners: {error}") from None
-    found = {}
-    for entry in spec.get("corner", []):
-        try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
-                                          entry.get("res", "typ"), entry.get("cap", "typ"))
-        except (KeyError, TypeError, ValueError):
-            raise SlicerError(f"{limits}: corner {entry!r} lacks a name, process, temp or vdd") from None
+    found = read_corners(limits, SlicerError)
     if set(found) != set(KDET_PER_V):
         raise SlicerError(f"{limits} names corners {sorted(found)}, the margin is known at {sorted(KDET_PER_V)}")
     return found

@@ -56,27 +56,47 @@ class Corner:
     process: str
     temp: float
     vdd: float
+    res: str = "typ"
+    cap: str = "typ"
 
     @property
     def section(self):
         return f"mos_{self.process}"
 
+    @property
+    def mos_section(self):
+        return self.section
 
-def corners(limits=LIMITS):
-    """The corners of the primitives specification, by name."""
+    @property
+    def res_section(self):
+        return f"res_{self.res}"
+
+    @property
+    def cap_section(self):
+        return f"cap_{self.cap}"
+
+
+def read_corners(limits, error, kind=Corner):
+    """The corners of a specification by name, as kind; res and cap are typ where it names none."""
     try:
         spec = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{limits} cannot be read for its corners: {error}") from None
+    except (OSError, tomllib.TOMLDecodeError) as reason:
+        raise error(f"{limits} cannot be read for its corners: {reason}") from None
     found = {}
     for entry in spec.get("corner", []):
         try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]))
+            found[entry["name"]] = kind(entry["name"], entry["process"], float(entry["temp"]), float(entry["vdd"]),
+                                        entry.get("res", "typ"), entry.get("cap", "typ"))
         except (KeyError, TypeError, ValueError):
-            raise TableError(f"{limits}: corner {entry!r} lacks a name, process, temp or vdd") from None
+            raise error(f"{limits}: corner {entry!r} lacks a name, process, temp or vdd") from None
     if not found:
-        raise TableError(f"{limits} names no corner")
+        raise error(f"{limits} names no corner")
     return found
+
+
+def corners(limits=LIMITS):
+    """The corners of the primitives specification, by name."""
+    return read_corners(limits, TableError)
 
 
 def corner_named(name, limits=LIMITS):
