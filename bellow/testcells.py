@@ -15,6 +15,7 @@ from .devices.tap import Tap
 from .netlist import Subckt, deck
 from .structures.matched import DiffPair, Mirror, Ringed
 from .structures.mim_array import MimArray
+from .structures.mos_string import MosString
 from .structures.guard_ring import GuardRing
 from .structures.res_array import ResArray
 
@@ -293,6 +294,15 @@ def res_array_cell(name, sizes=RES_ARRAY_SIZES):
     return layout, subckt
 
 
+def mos_string_cell(name):
+    """An NMOS string of four 0.15/10 um elements on one gate, a PMOS string of three 0.15/5 um on two."""
+    strings = [(MosString("sg13_lv_nmos", 0.15, 10.0, 4), {"a": "a1", "b": "b1", "g": "g1", "sub": "vss"}),
+               (MosString("sg13_lv_pmos", 0.15, 5.0, 3, gates=["ga", "gb", "ga"]),
+                {"a": "a2", "b": "b2", "ga": "g2a", "gb": "g2b", "w": "w2"})]
+    ports = [net for _, nets in strings for net in nets.values()]
+    return structure_cell(name, ports, strings)
+
+
 CELLS = {
     "tc_nmos": lambda: mos_cell("tc_nmos", "sg13_lv_nmos", "vss"),
     "tc_pmos": lambda: mos_cell("tc_pmos", "sg13_lv_pmos", "vnw"),
@@ -307,6 +317,7 @@ CELLS = {
     "tc_guard_ring": lambda: ring_cell("tc_guard_ring"),
     "tc_res_array": lambda: res_array_cell("tc_res_array"),
     "tc_mim_array": lambda: mim_array_cell("tc_mim_array"),
+    "tc_mos_string": lambda: mos_string_cell("tc_mos_string"),
 }
 
 

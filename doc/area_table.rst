@@ -393,6 +393,16 @@
      - 1391.58
      - 900
      - 1.55
+   * - MosString
+     - ``string_nmos_w150_l10000_n4``
+     - 74.5104
+     - 6
+     - 12.42
+   * - MosString
+     - ``string_pmos_w150_l5000_n3_g010``
+     - 40.546
+     - 2.25
+     - 18.02
 
 .. list-table:: Test cells
    :header-rows: 1
@@ -453,3 +463,7 @@
      - 3252.22
      - 1125
      - 2.89
+   * - ``tc_mos_string``
+     - 143.075
+     - 8.25
+     - 17.34
