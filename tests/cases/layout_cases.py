@@ -9,6 +9,7 @@ from bellow.devices.tap import Tap
 from bellow.structures.guard_ring import GuardRing
 from bellow.structures.matched import DiffPair, Mirror
 from bellow.structures.mos_array import MosArray
+from bellow.structures.mos_string import MosString
 
 GAP_NM = 3000
 
@@ -195,6 +196,14 @@ def two_nmos_on_vss(name):
     return layout
 
 
+def string_two_gates(device):
+    """A MosString whose elements alternate between two gate nets, with its own tap and no ring (S6)."""
+    def build(name):
+        string = MosString(device, 0.15, 2.0, 4, gates=["ga", "gb", "ga", "gb"])
+        return single(name, "string_case", copy(string.shapes))
+    return build
+
+
 def not_gds(path):
     path.write_text("this is a text file, not a layout\n")
 
@@ -233,6 +242,8 @@ CASES = {
     "cascode_of_two_fingers": (cascode, []),
     "rows_at_cluster_gap": (rows_apart(10000), ["guard ring missing"]),
     "rows_past_cluster_gap": (rows_apart(10005), []),
+    "nmos_string_two_gates": (string_two_gates("sg13_lv_nmos"), []),
+    "pmos_string_two_gates": (string_two_gates("sg13_lv_pmos"), []),
 }
 
 FILE_CASES = {
