@@ -294,13 +294,22 @@ def res_array_cell(name, sizes=RES_ARRAY_SIZES):
     return layout, subckt
 
 
+STRING_GAP_NM = 2000
+
+
 def mos_string_cell(name):
-    """An NMOS string of four 0.15/10 um elements on one gate, a PMOS string of three 0.15/5 um on two."""
+    """An NMOS string of four 0.15/10 um elements on one gate, PMOS strings of three 0.15/5 um and 1/0.13 um on two.
+
+    The short string has heads wider than its gates, which sets the gate spacing.
+    """
     strings = [(MosString("sg13_lv_nmos", 0.15, 10.0, 4), {"a": "a1", "b": "b1", "g": "g1", "sub": "vss"}),
                (MosString("sg13_lv_pmos", 0.15, 5.0, 3, gates=["ga", "gb", "ga"]),
-                {"a": "a2", "b": "b2", "ga": "g2a", "gb": "g2b", "w": "w2"})]
+                {"a": "a2", "b": "b2", "ga": "g2a", "gb": "g2b", "w": "w2"}),
+               (MosString("sg13_lv_pmos", 1.0, 0.13, 3, gates=["ga", "gb", "gb"]),
+                {"a": "a3", "b": "b3", "ga": "g3a", "gb": "g3b", "w": "w3"})]
     ports = [net for _, nets in strings for net in nets.values()]
-    return structure_cell(name, ports, strings)
+    # The PMOS wells are on different nets, which NW.b1 wants 1.8 um apart
+    return structure_cell(name, ports, strings, STRING_GAP_NM)
 
 
 CELLS = {

@@ -403,6 +403,11 @@
      - 40.546
      - 2.25
      - 18.02
+   * - MosString
+     - ``string_pmos_w1000_l130_n3_g011``
+     - 7.63605
+     - 0.39
+     - 19.58
 
 .. list-table:: Test cells
    :header-rows: 1
@@ -464,6 +469,6 @@
      - 1125
      - 2.89
    * - ``tc_mos_string``
-     - 143.075
-     - 8.25
-     - 17.34
+     - 205.726
+     - 8.64
+     - 23.81
