@@ -48,7 +48,7 @@ tables:
 
 # Views and figure tables for doc/, after a whole signoff run
 doc: area
-	$(PYTHON) -m bellow.views tc_nmos tc_pmos tc_cmim tc_guard_ring tc_mos_array tc_diff_pair tc_mirror tc_res_array tc_mim_array
+	$(PYTHON) -m bellow.views tc_nmos tc_pmos tc_cmim tc_guard_ring tc_mos_array tc_diff_pair tc_mirror tc_res_array tc_mim_array tc_mos_string
 	$(PYTHON) -m bellow.views --size 900x1000 tc_rppd
 	$(PYTHON) -m bellow.report
 

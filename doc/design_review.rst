@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, and C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``MosString``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, and C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing.
 
 Serious cases
 -------------
@@ -183,7 +183,7 @@ Minor cases
    * - S6
      - Two ``MosString`` elements with their gates on two nets share a node that is no supply, so the layout check would take them for a pair.
      - A node that is the diffusion of exactly two devices and nothing else (no gate, tap or label) is the inside of a string, not a shared source. A device is every finger with the same gate and diffusion nets, because with several fingers a string node touches more than two finger terminals.
-     - a layout-check case with such a string (``cascode_of_two_fingers``, which without the rule gives a false pair), the clean ``wur_fe`` case
+     - layout-check cases with such a string (``cascode_of_two_fingers``, and ``nmos_string_two_gates`` and ``pmos_string_two_gates`` drawn by ``MosString``, each of which gives a false group without the rule), the clean ``wur_fe`` case
      - built; open until the clean ``wur_fe`` layout is a case
    * - P2
      - The least MIM (1.14 by 1.145 um) reads 1.16 to 1.19 of the kit model with its wiring, against the 1.05 of ``cmim_value``. TM1.a forces a 1.64 um TopMetal1 square over it, whose overhang on the Metal5 ring and whose edges add 0.38 fF to 2.14 fF.

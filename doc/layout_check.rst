@@ -125,13 +125,15 @@ the pytest run of the commit that added the check.
      - no group
    * - cascode of two 2-finger NMOS, no ring
      - no group
+   * - ``MosString`` of four 0.15/2 um elements, gates alternating on two nets, NMOS and PMOS, no ring
+     - no group
    * - two NMOS rows sharing a labelled source, 10.000 um and 10.005 um apart
      - a group (guard ring missing), and no group
    * - missing file, text file, empty top cell, two top cells
      - exit code 2
 
 The built test cells are clean, and connectivity finds two groups in each of ``tc_diff_pair``,
-``tc_mirror`` and ``tc_mos_array`` and none elsewhere. The fault ``guard_ring_deleted``
+``tc_mirror`` and ``tc_mos_array`` and none elsewhere (``tc_mos_string`` included). The fault ``guard_ring_deleted``
 (``tests/faults/guard_ring_deleted.patch``) keeps the rings of both pairs in ``tc_diff_pair`` from
 being drawn, and signoff requires ``make check-layout`` to fail on it with "guard ring missing".
 The clean ``wur_fe`` layout will be a case once the front end is laid out. Until then it stands as

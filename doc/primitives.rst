@@ -694,6 +694,93 @@ The figures above and the 40-sample offset were printed by ``signoff run signoff
 (signoff 1.6c) on the layouts of the commit that added this section, and the 1000-sample offset by
 ``signoff sim signoff/primitives.toml diff_pair --samples 1000`` on the same layouts.
 
+MOS string
+----------
+
+``MosString(device, w, l, count, gates=None)`` (``bellow/structures/mos_string.py``) is the element
+of the controlled resistors: ``count`` equal elements in series on one Activ strip, each at most
+10 um long, the end of the kit model's range. Long resistors are therefore made of many elements
+rather than one long gate. The strip is contacted only at its two ends (ports ``a`` and ``b``, on
+Metal1), and the diffusion between two series gates carries no contact, so it adds no junction
+area or Metal1 beyond the 0.18 um poly space (Gat.b). Under 0.30 um width the end contacts sit on a
+wider Activ pad, as in ``Mos``.
+
+Every element has its own contacted GatPoly head above the strip. Each gate net has a Metal2 bus
+over the row, and each head reaches its bus through a Metal1 strap and one Via1. With
+``gates=None`` every element is on one net and the bus is port ``g``. Otherwise ``gates`` names the
+gate port of every element, for example ``["ga", "gb", "ga"]``, and each named port is the bus of
+that net. Where the head (0.30 um) is wider than the gate, the gates move apart so that
+neighbouring heads keep Gat.b and M1.b.
+
+The bulk tap is a row under the strip, as in ``Mos``. An NMOS string carries a substrate tap (port
+``sub``). A PMOS string sits in an NWell of its own with an n-well tap (port ``w``), so its well can
+be driven, for instance from the odd-law drive of Rth. Two PMOS strings on different well nets
+must stand 1.8 um apart (NW.b1).
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - allowed
+   * - ``device``
+     - kit device
+     - ``sg13_lv_nmos``, ``sg13_lv_pmos``
+   * - ``w``, ``l``
+     - width and length of one element, um
+     - w 0.15 to 10, l 0.13 to 10, on the 5 nm grid
+   * - ``count``
+     - elements in series
+     - 1 or more
+   * - ``gates``
+     - gate port of each element, or ``None`` for one port ``g``
+     - plain SPICE names, one per element, none of ``a``, ``b``, ``w``, ``sub``
+
+A parameter out of range is refused with a ``MosStringError`` that names it.
+``instances(prefix, nets)`` takes a net for every port and writes one kit line per element from
+``a`` to ``b``. The inner nodes are named after the prefix (``X1_n1``, ``X1_n2`` and so on), and
+``device_area_um2`` is ``count`` x w x l.
+
+The layout check does not take two elements on different gate nets for a pair, because the node
+between them touches exactly two devices and nothing else (case S6 in the design review). The
+cases ``nmos_string_two_gates`` and ``pmos_string_two_gates`` hold this, as
+``doc/layout_check.rst`` lists.
+
+Test cell
+~~~~~~~~~
+
+.. list-table:: ``tc_mos_string``
+   :header-rows: 1
+
+   * - string
+     - elements (count x w/l, um)
+     - gate nets
+     - ports
+   * - NMOS
+     - 4 x 0.15/10
+     - one
+     - ``a1``, ``b1``, ``g1``, ``vss``
+   * - PMOS
+     - 3 x 0.15/5
+     - ``g2a``, ``g2b``, ``g2a``
+     - ``a2``, ``b2``, ``g2a``, ``g2b``, ``w2``
+   * - PMOS
+     - 3 x 1/0.13
+     - ``g3a``, ``g3b``, ``g3b``
+     - ``a3``, ``b3``, ``g3a``, ``g3b``, ``w3``
+
+The short string is there for drc, because its heads are wider than its gates and set the gate
+spacing. The cell passes drc, lvs and pex in ``signoff run signoff/primitives.toml`` on the commit
+that added this section, and ``make check-layout`` finds no group in it. The NMOS string reads an
+overhead of 12.4 in the area table written by ``make area`` on the same commit. Nearly all of it is
+height, because the head, the gate bus and the tap stack to 1.8 um over a 0.15 um strip. No bench runs on the cell yet, so the strings' resistance on the extracted netlist is
+not held to the kit model. ``tests/test_mos_string.py`` reads the element count, W and L of each
+string and the position of every contact on the strip from the built GDS, and follows the series
+chain and the gate nets of a two-net string by extraction with ``klayout.db``.
+
+.. image:: img/tc_mos_string.png
+   :alt: tc_mos_string layout
+
 Poly resistor
 -------------
 

@@ -2,7 +2,7 @@
 
 bellow-cells is a Python library of analog layout primitives for the 1.2 V devices of the IHP SG13G2 process. Every layout is drawn from the kit's layers by our own generators, which also write the netlist that the layout is held to. Nothing from the kit's PCell or cell libraries is placed. The library will be proven on a 2.45 GHz OOK wake-up receiver front end built only from these primitives.
 
-The device primitives and the six structures of Release 1 are built:
+The device primitives and the seven structures of Release 1 are built:
 
 | primitive | kit device | parameters |
 |---|---|---|
@@ -14,6 +14,7 @@ The device primitives and the six structures of Release 1 are built:
 | `MosArray` | rows of equal MOS units on shared diffusion, dummy gates at both row ends | device, finger width and length, unit order per row, drain and gate net of each device, fingers per unit |
 | `DiffPair` | two devices in common-centroid order (ABBA, rows swapped) inside a guard ring | device, unit size, units per device, rows |
 | `Mirror` | diode-connected reference and 1:n output of equal units inside a guard ring | device, unit size, n |
+| `MosString` | equal long, narrow MOS elements in series on one diffusion strip, contacts only at the two ends, own bulk tap (own NWell for PMOS) | device, element width and length (10 um at most), element count, gate port of each element |
 | `ResArray` | equal `rppd` units in one common-centroid row with a dummy at both ends, series joins on Metal2, inside a substrate ring | unit width and length, unit order or a ratio a:b |
 | `MimArray` | equal `cap_cmim` units in a common-centroid grid on one TopMetal1 top plate, optional dummy ring, a structure | unit w and l, unit order per row, dummy ring |
 
