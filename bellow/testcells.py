@@ -15,6 +15,7 @@ from .devices.tap import Tap
 from .netlist import Subckt, deck
 from .structures.matched import DiffPair, Mirror, Ringed
 from .structures.mim_array import MimArray
+from .structures.mos_string import MosString
 from .structures.guard_ring import GuardRing
 from .structures.res_array import ResArray
 
@@ -293,6 +294,24 @@ def res_array_cell(name, sizes=RES_ARRAY_SIZES):
     return layout, subckt
 
 
+STRING_GAP_NM = 2000
+
+
+def mos_string_cell(name):
+    """An NMOS string of four 0.15/10 um elements on one gate, PMOS strings of three 0.15/5 um and 1/0.13 um on two.
+
+    The short string has heads wider than its gates, which sets the gate spacing.
+    """
+    strings = [(MosString("sg13_lv_nmos", 0.15, 10.0, 4), {"a": "a1", "b": "b1", "g": "g1", "sub": "vss"}),
+               (MosString("sg13_lv_pmos", 0.15, 5.0, 3, gates=["ga", "gb", "ga"]),
+                {"a": "a2", "b": "b2", "ga": "g2a", "gb": "g2b", "w": "w2"}),
+               (MosString("sg13_lv_pmos", 1.0, 0.13, 3, gates=["ga", "gb", "gb"]),
+                {"a": "a3", "b": "b3", "ga": "g3a", "gb": "g3b", "w": "w3"})]
+    ports = [net for _, nets in strings for net in nets.values()]
+    # The PMOS wells are on different nets, which NW.b1 wants 1.8 um apart
+    return structure_cell(name, ports, strings, STRING_GAP_NM)
+
+
 CELLS = {
     "tc_nmos": lambda: mos_cell("tc_nmos", "sg13_lv_nmos", "vss"),
     "tc_pmos": lambda: mos_cell("tc_pmos", "sg13_lv_pmos", "vnw"),
@@ -307,6 +326,7 @@ CELLS = {
     "tc_guard_ring": lambda: ring_cell("tc_guard_ring"),
     "tc_res_array": lambda: res_array_cell("tc_res_array"),
     "tc_mim_array": lambda: mim_array_cell("tc_mim_array"),
+    "tc_mos_string": lambda: mos_string_cell("tc_mos_string"),
 }
 
 

@@ -393,6 +393,21 @@
      - 1391.58
      - 900
      - 1.55
+   * - MosString
+     - ``string_nmos_w150_l10000_n4``
+     - 74.5104
+     - 6
+     - 12.42
+   * - MosString
+     - ``string_pmos_w150_l5000_n3_g010``
+     - 40.546
+     - 2.25
+     - 18.02
+   * - MosString
+     - ``string_pmos_w1000_l130_n3_g011``
+     - 7.63605
+     - 0.39
+     - 19.58
 
 .. list-table:: Test cells
    :header-rows: 1
@@ -453,3 +468,7 @@
      - 3252.22
      - 1125
      - 2.89
+   * - ``tc_mos_string``
+     - 205.726
+     - 8.64
+     - 23.81
