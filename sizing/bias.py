@@ -211,10 +211,11 @@ def deck(corner):
 
 # Runs
 
-def simulate(corner_set, run_folder):
-    jobs = [(Path(run_folder) / name, deck(corner_set[name]), FIGURES) for name in CORNER_NAMES]
+def simulate(corner_set, run_folder, names=CORNER_NAMES, make_deck=None):
+    make_deck = make_deck or deck
+    jobs = [(Path(run_folder) / name, make_deck(corner_set[name]), FIGURES) for name in names]
     try:
-        return dict(zip(CORNER_NAMES, run_all(jobs)))
+        return dict(zip(names, run_all(jobs)))
     except ChainError as error:
         raise BiasError(str(error)) from None
 
@@ -236,6 +237,8 @@ def evaluate(results, corner_set, chain):
     """Per corner: hand value, PTAT ratio against the chain's law, windows and start-up, every limit checked."""
     tt = results["tt"]["core_a"]
     figures = {}
+
+    # currents first, against the hand value and the chain's law
     for name in CORNER_NAMES:
         values = results[name]
         rb = values["rb_v"] / values["core_a"]
@@ -245,13 +248,17 @@ def evaluate(results, corner_set, chain):
         law = chain["current_scale"][name]
         if abs(ratio / law - 1) > PTAT_TOLERANCE:
             raise BiasError(f"I({name}) / I(tt) is {ratio:.3f}, the chain assumes {law:.3f}")
+        figures[name] = {**values, "rb_ohm": rb, "hand_a": hand, "ratio_to_tt": ratio, "chain_scale": law}
+
+    # levels and start-up
+    for name in CORNER_NAMES:
+        values = results[name]
         window = vref_window(chain["headroom"][name], chain["vref_v"])
         check_vref(name, values["vref_v"], window)
         check_vbd(name, values["vbd_v"])
         check_startup(name, values)
-        figures[name] = {**values, "rb_ohm": rb, "hand_a": hand, "ratio_to_tt": ratio, "chain_scale": law,
-                         "vref_window_v": list(window), "t90_us": values["tran_t90_s"] * 1e6,
-                         "startup_leak_a": abs(values["tran_startup_a"])}
+        figures[name].update({"vref_window_v": list(window), "t90_us": values["tran_t90_s"] * 1e6,
+                              "startup_leak_a": abs(values["tran_startup_a"])})
     return figures
 
 
