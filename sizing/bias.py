@@ -79,10 +79,20 @@ def hand_current(kelvin, rb_ohm, ratio=RATIO):
     return thermal_voltage(kelvin) * math.log(ratio) / rb_ohm
 
 
-def vref_window(headroom_stages, vref_v):
-    """Range of vref that keeps every tail and mirror load saturated, from the chain's headroom at vref_v."""
+def headroom_window(headroom_stages, vref_v):
+    """Range of vref that keeps every tail and mirror load saturated, from the chain's headroom at vref_v.
+
+    A shift of vref moves each stage's output and tail node with it, so the room below the output and
+    the room across the tail trade one for one.
+    """
     low = max(vref_v - stage["down_v"] for stage in headroom_stages)
     high = min(vref_v + stage["tail_v"] for stage in headroom_stages)
+    return low, high
+
+
+def vref_window(headroom_stages, vref_v):
+    """The headroom window cut to the design range of vref."""
+    low, high = headroom_window(headroom_stages, vref_v)
     return max(low, VREF_DESIGN_WINDOW_V[0]), min(high, VREF_DESIGN_WINDOW_V[1])
 
 
@@ -257,7 +267,8 @@ def evaluate(results, corner_set, chain):
         check_vref(name, values["vref_v"], window)
         check_vbd(name, values["vbd_v"])
         check_startup(name, values)
-        figures[name].update({"vref_window_v": list(window), "t90_us": values["tran_t90_s"] * 1e6,
+        figures[name].update({"vref_window_v": list(window),
+                              "headroom_window_v": list(headroom_window(chain["headroom"][name], chain["vref_v"])), "t90_us": values["tran_t90_s"] * 1e6,
                               "startup_leak_a": abs(values["tran_startup_a"])})
     return figures
 

@@ -164,3 +164,39 @@ def test_ptat_law_miss_refused(corner_set, corner, factor):
     results = {name: {"core_a": current, "rb_v": current * 342e3} for name, current in currents.items()}
     with pytest.raises(BiasError, match="the chain assumes"):
         bias.evaluate(results, corner_set, {"current_scale": scale, "headroom": {}, "vref_v": 0.4})
+
+
+# Second simulations
+
+def test_replicas_against_ideal_feed(tmp_path, data, corner_set):
+    """vref and vbd from their diodes alone on an ideal copy of half the core current."""
+    from sizing.chain_runs import echo, run
+    corner = corner_set["tt"]
+    figures = data["corners"]["tt"]
+    share = figures["core_a"] / bias.MIRROR_UNITS_CORE
+    text = "\n".join([
+        "vref and vbd diodes alone at tt on an ideal feed", corner.libraries(), f"Vdd vdd 0 {corner.vdd:g}",
+        f"Iref vdd vref {share:.6g}", *bias.string("nref", "sg13_lv_nmos", "vref", "vref", "0", "0", bias.VREF_NMOS),
+        f"Ibd vdd vbd {share:.6g}", *bias.string("pdiode", "sg13_lv_pmos", "0", "0", "vbd", "vbd", bias.VBD_PMOS),
+        ".control", "set num_threads=1", "op", echo("vref_v", "v(vref)"), echo("vbd_v", "v(vbd)"),
+        ".endc", ".end", ""])
+    alone = run(tmp_path / "replicas", text, ("vref_v", "vbd_v"))
+    assert figures["vref_v"] == pytest.approx(alone["vref_v"], abs=0.015)
+    assert figures["vbd_v"] == pytest.approx(alone["vbd_v"], abs=0.015)
+
+
+def test_startup_time_with_half_the_step(tmp_path, data, corner_set):
+    def fine(corner):
+        return bias.deck(corner).replace(f"tran {bias.STEP_S:g} {bias.STOP_S:g} 0 {bias.STEP_S:g} uic",
+                                         f"tran {bias.STEP_S / 2:g} {bias.STOP_S:g} 0 {bias.STEP_S / 2:g} uic")
+
+    assert fine(corner_set["ss_cold"]) != bias.deck(corner_set["ss_cold"])
+    values = bias.simulate(corner_set, tmp_path, names=("ss_cold",), make_deck=fine)["ss_cold"]
+    assert values["tran_t90_s"] == pytest.approx(data["corners"]["ss_cold"]["tran_t90_s"], rel=0.05)
+
+
+def test_supply_against_branch_count(data):
+    # two core branches and two replicas of half a branch; the release device carries nothing once settled
+    for name in bias.CORNER_NAMES:
+        figures = data["corners"][name]
+        assert figures["supply_a"] == pytest.approx(3 * figures["core_a"], rel=0.05)
