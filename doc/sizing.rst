@@ -854,3 +854,128 @@ simulations:
 The slicer is sized on the kit models alone. It has no layout and no extraction yet, the input is an
 ideal step rather than the edge that stage 2 gives, the noise of the slicer is not in the chain's
 noise model, the mismatch run is at tt only, and the corner crossings have not been run.
+
+Bias block
+----------
+
+The bias block is a constant-gm reference (beta multiplier) in weak inversion with an rppd resistor
+``RB``. ``python3 -m sizing.bias`` (part of ``make sizing``, before the chain) writes one deck per
+corner to ``sizing/decks/bias_<corner>.sp``, runs them in ``build/bias/<corner>`` (one thread each,
+two at a time), checks every figure against the limits below and writes ``sizing/data/bias.json``
+and the table ``doc/bias_table.rst``. The three runs take about 3 s. Only the supply is ideal.
+
+Circuit
+~~~~~~~
+
+The core has two branches. A unit NMOS (4/4 um) is diode-connected on node ``vn``, and K = 3 units
+of the same size share its gate with ``RB`` under their common source. A 1:1 PMOS mirror (two 1/4 um
+units a side, gate line ``vp``) closes the loop. ``RB`` is the chain's resistor, 27 rppd segments
+of 0.5/25 um in series (about 350 kOhm).
+
+Both NMOS sides carry a 2/1 um cascode, diode-connected on the unit side. Without it the K units sit
+at 0.8 V of drain voltage and the unit at 0.12 V, and the kit's lv NMOS carries 1.64 times more
+weak-inversion current at the higher drain voltage (a single 10/2 um device at 0.12 V of gate, probe
+``sizing/probes/bias_drain_tt.sp``). An uncascoded first cut (K = 4, 10/2 um units) therefore ran at
+155 nA, 1.48 times its hand value at tt.
+With the cascodes the two drains sit within 25 mV of each other.
+
+The start-up device is a 0.15/10 um PMOS from ``vdd`` into ``vn``. Its gate is held at ``vss`` by a
+40 fF MIM unit while ``vdd`` comes up, so it feeds the core out of its zero-current state, and a
+mirror unit on ``vp`` then pulls the gate to ``vdd`` and turns it off. The probe
+``sizing/probes/bias_no_startup_ss_cold.sp`` shows that the zero state is real: without the start-up
+device the core carries 1.8 pA at ss_cold 20 us after the ramp. Note that the gate stays at ``vdd``
+after start-up, so a supply dip that stops the core does not re-arm it, the same limitation as the
+power-up timer.
+
+``vref`` and ``vbd`` come from one mirror unit each, so each gets half the core current.
+``vref`` is the drop of a diode-connected 0.25/40 um NMOS (two 0.25/20 um segments in series on one
+gate) and ``vbd`` that of a diode-connected 0.15/20 um PMOS with its n-well on its source. A stack of
+weak-inversion diodes, as the plan had it, moves far too much over the corners. The probe decks
+``sizing/probes/bias_diodes_<corner>.sp`` fed several stacks from an ideal 50 nA (PTAT) source. Two
+1/10 um NMOS diodes in series gave 0.469, 0.609 and 0.339 V at tt, ss_cold and ff_hot, because the
+lv NMOS threshold falls by about 0.2 V from ss_cold to ff_hot. A single long device near its
+zero-temperature-coefficient current spreads much less: 0.369, 0.400 and 0.345 V for a 0.3/40 um
+NMOS, and 0.692, 0.691 and 0.678 V for the 0.15/20 um PMOS.
+
+Results
+~~~~~~~
+
+.. include:: bias_table.rst
+
+Every row comes from the runs ``build/bias/<corner>`` (``cornerMOSlv.lib``, ``cornerRES.lib`` and
+``cornerCAP.lib`` sections of the corner, kit ``.spiceinit`` in each run folder). ``RB`` is read in
+the circuit as the voltage across it over the core current. It comes out 1.2%, 0.4% and 1.8% below
+the chain's own RB runs (``build/chain/rb_<corner>``), which apply 0.1 V to the same segments.
+
+The core draws 94 nA a branch at tt. The hand value for a beta multiplier whose K units have their
+bulk on ``vss`` is I = U_T ln(K) / RB, with no slope factor n, because the source enters the
+bulk-referred weak-inversion current as exp(-V_S / U_T). The runs read 1.13, 1.12 and 1.13 times
+that value. The excess is the unit device's moderate inversion (94 nA on one square, where the device tables
+put gm/Id about 10% below its weak-inversion peak), and it is nearly the same at every corner, so it cancels in the ratio to tt. That ratio is 0.696 at
+ss_cold and 1.312 at ff_hot, where the chain's PTAT/RB law assumes 0.713 and 1.311, so the chain's
+scaling holds to 2.4%. The core current spreads by a factor of 1.88 from ss_cold to ff_hot.
+
+The block draws 281 nA at tt (two core branches and two half-branch replicas), 196 nA at ss_cold
+and 368 nA at ff_hot, at the corner's own supply. The chain carries 0.2 uA for the core and 0.1 uA
+for the generators as estimates, 0.3 uA in all, so the simulated block is 6% below that budget.
+
+``vref`` reads 0.389, 0.423 and 0.361 V. The window that keeps every tail and mirror load saturated
+follows from the chain's headroom at 0.4 V, because a shift of ``vref`` moves each stage's output
+and tail node with it. It is 0.193 to 0.749 V at tt, 0.137 to 0.577 V at ss_cold and 0.263 to
+0.926 V at ff_hot, and the sizing holds ``vref`` to the tighter 0.3 to 0.5 V within it. ``vbd``
+reads 0.680, 0.679 and 0.663 V, 20 to 37 mV below the 0.7 V that the detector study and the chain
+use, and is held to 0.6 to 0.8 V.
+
+From a 1 us ramp of ``vdd`` with every node at 0 V, the core current reaches 90% of its final value
+1.09 us (tt), 2.06 us (ss_cold) and 0.79 us (ff_hot) after the ramp starts, and is settled within 1%
+at 15 us. The transient runs 4000 fixed steps of 5 ns. Afterwards the start-up device draws 0.4 pA,
+0.9 pA and 4.2 pA.
+
+Limits
+~~~~~~
+
+The sizing stops with ``BiasError`` if any of these is missed at any corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+   * - core current against U_T ln(K) / RB
+     - within 20%
+   * - core current over its tt value against the chain's PTAT/RB scale
+     - within 10%
+   * - ``vref``
+     - 0.3 to 0.5 V and inside the chain's headroom window
+   * - ``vbd``
+     - 0.6 to 0.8 V
+   * - time to 90% of the core current after the start of the ramp
+     - at most 5 us
+   * - core current at 15 us and 20 us, and against its operating point
+     - within 1%
+   * - start-up device current after settling
+     - at most 100 pA
+
+Checks
+~~~~~~
+
+``tests/test_bias.py`` runs the tt deck again and holds its current to the hand value, and checks
+that half or twice the hand value is refused. It runs the ``vref`` and ``vbd`` diodes alone on an
+ideal copy of half the core current (both within 15 mV of the block), the ss_cold power-up again
+with 2.5 ns steps (within 5%), and holds the supply current to three times the branch current. It
+refuses a ``vref`` or ``vbd`` 1 mV outside its window on either side, a headroom window taken from
+either stage order, a start-up 1% slower than its bound, a core that has not settled or settled
+elsewhere, a start-up leak above 100 pA of either sign, a PTAT ratio 10.5% off at ss_cold or
+ff_hot in either direction, a missing or garbled figure in a run, and a missing, partial or garbled
+chain JSON file. The file takes about 6 s.
+
+Not done
+~~~~~~~~
+
+The bias block is sized on the kit models alone, with no layout, extraction or mismatch run, and
+the corner crossings have not been run. The distribution mirrors (tail, sink and slicer lines,
+including the slicer's 0.5/1 um units on ``vbp`` and ``vbn``) are not drawn, and ``vref`` and
+``vbd`` have not been loaded by the settle buffers or feed elements. The controlled resistors, the
+power-up sequence with its bypass switches, the settle buffers and the power-up timer are later
+parts of the same issue. The chain still uses its own RB runs and the budget estimates for the bias
+block, and has not been run again with these figures.
