@@ -113,8 +113,8 @@ Serious cases
      - the poles and the predicted -3 dB frequency in ``sizing/wur_fe.json`` at three corners, ``tests/test_chain.py`` against the AC run of each block
      - sized; open until ``bandwidth`` passes on the extracted block
    * - C1
-     - Stage 1 needs a gain-bandwidth of about 28 MHz into 144 fF at ss_cold, so its tail takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. The supply current is predicted at 4.40 uA at ff_hot, 0.90 uA above our 3.5 uA margin (inside the 5 uA limit), and 3.34 uA at tt against the 2 uA stretch row.
-     - None found in the chain. A 30 fF Cf1 saves 0.22 uA at tt at the cost of matching and release step, a cascoded mirror saves nothing, and the planned 100 fF Cf1 exceeds the limit. The blocks budgeted as estimates (bias core, generators, replicas) are the remaining room.
+     - Stage 1 needs a gain-bandwidth of about 28 MHz into 144 fF at ss_cold, so its tail takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. The supply current is predicted at 4.38 uA at ff_hot, 0.88 uA above our 3.5 uA margin (inside the 5 uA limit), and 3.32 uA at tt against the 2 uA stretch row.
+     - None found in the chain. A 30 fF Cf1 saves 0.22 uA at tt at the cost of matching and release step, a cascoded mirror saves nothing, and the planned 100 fF Cf1 exceeds the limit. The bias block is sized now (0.28 uA at tt); the replicas, Rth drive and timer budgeted as estimates are the remaining room.
      - ``op`` ``idd_ua`` at three corners
      - open
    * - C2

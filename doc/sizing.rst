@@ -586,16 +586,17 @@ Supply current
 
 Every block is listed at vdd = 1.2 V, as the specification takes the row. The slicer's current is
 the mean of its two output states from its own sizing, which runs at the corner's supply; its
-current is set by the bias, so the difference to 1.2 V is small but not simulated. The bias core,
-generators, replicas, Rth drive and timer are the plan's budget, scaled by the bias law and named as
-estimates.
+current is set by the bias, so the difference to 1.2 V is small but not simulated. The bias core
+with its vref and vbd replicas is taken from the bias block's sizing in the same way (section "Bias
+block"). The controlled-resistor replicas, the Rth drive and the timer are the plan's budget, scaled
+by the bias law and named as estimates.
 
 .. include:: chain_tables.rst
    :start-after: .. part: supply
    :end-before: .. part: margin
 
-The total is 3.34 uA at tt, 2.36 uA at ss_cold and 4.40 uA at ff_hot. That is inside the 5 uA
-limit, but 0.90 uA above our 3.5 uA margin at ff_hot, and 1.34 uA above the 2 uA stretch row at tt.
+The total is 3.32 uA at tt, 2.34 uA at ss_cold and 4.38 uA at ff_hot. That is inside the 5 uA
+limit, but 0.88 uA above our 3.5 uA margin at ff_hot, and 1.32 uA above the 2 uA stretch row at tt.
 Stage 1 takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. Its gain of 20 to 24 at a pole of
 1.22 MHz is a gain-bandwidth of about 28 MHz, which costs gm = 2 pi GBW C_L (C_inn / Cin) whatever A0
 is, and its load is still 144 fF at ss_cold with the small stage-2 capacitors.
@@ -611,8 +612,8 @@ JSON file, so that the figures can be run again once the block exists.
 
    * - item
      - value
-   * - bias core, vbd and vref generators, replicas, Rth drive and timer
-     - 0.2, 0.1, 0.05 and 0.03 uA at tt (the plan's budget)
+   * - controlled-resistor replicas, Rth drive and timer
+     - 0.05 and 0.03 uA at tt (the plan's budget)
    * - wiring at every signal node, each controlled-resistor end, Rth with its drive at ``bb2``
      - 15 fF, 5 fF, 15 fF
    * - ``Rg`` and ``Cc``
@@ -916,8 +917,9 @@ ss_cold and 1.312 at ff_hot, where the chain's PTAT/RB law assumes 0.713 and 1.3
 scaling holds to 2.4%. The core current spreads by a factor of 1.88 from ss_cold to ff_hot.
 
 The block draws 281 nA at tt (two core branches and two half-branch replicas), 196 nA at ss_cold
-and 368 nA at ff_hot, at the corner's own supply. The chain carries 0.2 uA for the core and 0.1 uA
-for the generators as estimates, 0.3 uA in all, so the simulated block is 6% below that budget.
+and 368 nA at ff_hot, at the corner's own supply. The plan budgeted 0.3 uA for the core and the
+generators, so the simulated block is 6% below that budget at tt. The chain's supply table takes
+these figures directly.
 
 ``vref`` reads 0.389, 0.423 and 0.361 V. The window that keeps every tail and mirror load saturated
 follows from the chain's headroom at 0.4 V, because a shift of ``vref`` moves each stage's output

@@ -13,7 +13,7 @@ from scipy import integrate, optimize, signal
 
 import functools
 
-from . import detector, slicer
+from . import bias, detector, slicer
 from .chain_runs import (BOLTZMANN, BUILD, DETECTOR_AC, MOST_RUNS, NOISE, NOISE_BAND_HZ, STAGE_AC, STAGE_OP,
                          ChainError, corners, detector_ac_deck, detector_kdet_deck, noise_deck, rb_deck, run, run_all,
                          stage_deck)
@@ -66,10 +66,20 @@ def slicer_figures(path=slicer.JSON_PATH):
         "shift_v": {name: abs(row["offset_mv"]) * 1e-3 for name, row in rows.items()},
     }
 
+
+
+@functools.cache
+def bias_supply_a(path=bias.JSON_PATH):
+    """Supply current of the bias core with its vref and vbd replicas at each corner, from its own sizing."""
+    try:
+        data = json.loads(Path(path).read_text())
+        return {name: float(row["supply_a"]) for name, row in data["corners"].items()}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ChainError(f"{path} gives no bias supply current per corner: {error}") from None
+
+
 # Blocks that are not sized here, supply current at tt from the plan's budget (estimates)
 PLAN_ESTIMATES_A = {
-    "bias core": 0.2e-6,
-    "vbd and vref generators": 0.1e-6,
     "controlled-resistor replicas": 0.05e-6,
     "Rth drive and power-up timer": 0.03e-6,
 }
@@ -716,7 +726,7 @@ def supply_rows(sized, corner):
     """Supply current of every block at a corner, in A; names ending in (estimate) are not sized here."""
     scale = sized["scale"][corner]
     rows = {f"{name} (estimate)": value * scale for name, value in PLAN_ESTIMATES_A.items()}
-    rows = {"bias core (estimate)": rows.pop("bias core (estimate)"),
+    rows = {"bias core with vref and vbd replicas": bias_supply_a()[corner],
             "detector": sized["idet_a"] * scale,
             "stage 1": sized["itail1_a"] * scale,
             "stage 2": sized["itail2_a"] * scale,
