@@ -168,34 +168,45 @@ class Mos(Primitive):
             self._add("nwell", well)
 
     def _place_tap(self, device_box):
-        cont, act_cont = rule_nm("Cnt.a"), rule_nm("Cnt.c")
-        height = cont + 2 * act_cont
-        lowest_metal1 = min(box.bottom for box in self.shapes["metal1"])
-        lowest_poly = min(box.bottom for box in self.shapes["gatpoly"])
-        # The tap's Metal1 is as tall as its contacts, so only Metal1 and diffusion spacing bind
-        limits = [lowest_metal1 - rule_nm("M1.b") - act_cont - cont + height,
-                  device_box.bottom - rule_nm("Act.b"),
-                  lowest_poly - rule_nm("Gat.d")]
-        if self.pmos:
-            psd_bottom = min(box.bottom for box in self.shapes["psd"])
-            limits.append(psd_bottom - rule_nm("pSD.d1"))
-        else:
-            limits.append(device_box.bottom - rule_nm("pSD.d") - rule_nm("pSD.c1"))
-            limits.append(0 - rule_nm("pSD.j") - rule_nm("pSD.c1"))
-        tap_top = snap_down(min(limits))
-        x0 = min(box.left for key in ("metal1", "metal2") for box in self.shapes[key])
-        x1 = max(box.right for key in ("metal1", "metal2") for box in self.shapes[key])
-        tap = Tap("well" if self.pmos else "substrate", (x1 - x0) / 1000, height / 1000, kit=self.kit)
-        shift = db.Trans(x0, tap_top - height)
-        for key, boxes in tap.shapes.items():
-            for box in boxes:
-                if key == "nwell":
-                    self.tap_well = box.transformed(shift)
-                    continue
-                moved = self._add(key, box.transformed(shift))
-                if box is tap.ports["tap"]:
-                    self.ports["b"] = moved
+        self.tap_well, self.ports["b"] = place_tap_under(self, device_box)
 
     def instance(self, name, d, g, s, b):
         """The device's line for the generated netlist."""
         return Instance(name, [d, g, s, b], self.device, {"w": um(self.w * self.nf), "l": um(self.l), "ng": self.nf})
+
+
+def place_tap_under(primitive, device_box):
+    """A bulk tap across the primitive's metal, under its device, at the least spacing.
+
+    The tap's shapes are added to the primitive; returns the tap's NWell box (empty for a
+    substrate tap) and its Metal1 port.
+    """
+    cont, act_cont = rule_nm("Cnt.a"), rule_nm("Cnt.c")
+    height = cont + 2 * act_cont
+    shapes = primitive.shapes
+    lowest_metal1 = min(box.bottom for box in shapes["metal1"])
+    lowest_poly = min(box.bottom for box in shapes["gatpoly"])
+    # The tap's Metal1 is as tall as its contacts, so only Metal1 and diffusion spacing bind
+    limits = [lowest_metal1 - rule_nm("M1.b") - act_cont - cont + height,
+              device_box.bottom - rule_nm("Act.b"),
+              lowest_poly - rule_nm("Gat.d")]
+    if primitive.pmos:
+        limits.append(min(box.bottom for box in shapes["psd"]) - rule_nm("pSD.d1"))
+    else:
+        limits.append(device_box.bottom - rule_nm("pSD.d") - rule_nm("pSD.c1"))
+        limits.append(0 - rule_nm("pSD.j") - rule_nm("pSD.c1"))
+    tap_top = snap_down(min(limits))
+    x0 = min(box.left for key in ("metal1", "metal2") for box in shapes[key])
+    x1 = max(box.right for key in ("metal1", "metal2") for box in shapes[key])
+    tap = Tap("well" if primitive.pmos else "substrate", (x1 - x0) / 1000, height / 1000, kit=primitive.kit)
+    shift = db.Trans(x0, tap_top - height)
+    well, port = db.Box(), None
+    for key, boxes in tap.shapes.items():
+        for box in boxes:
+            if key == "nwell":
+                well = box.transformed(shift)
+                continue
+            moved = primitive._add(key, box.transformed(shift))
+            if box is tap.ports["tap"]:
+                port = moved
+    return well, port

@@ -3,9 +3,8 @@
 import klayout.db as db
 
 from .. import tech
-from ..devices.mos import DEVICES
+from ..devices.mos import DEVICES, place_tap_under
 from ..devices.primitive import Primitive, centred_row, length_nm
-from ..devices.tap import Tap
 from ..netlist import NAME, Instance, um
 from ..tech import rule_nm, snap_down, snap_up
 
@@ -167,32 +166,7 @@ class MosString(Primitive):
 
     def _place_tap(self, device_box):
         """The bulk tap under the strip, as Mos places its own; returns the tap's NWell for PMOS."""
-        cont, act_cont = rule_nm("Cnt.a"), rule_nm("Cnt.c")
-        height = cont + 2 * act_cont
-        lowest_metal1 = min(box.bottom for box in self.shapes["metal1"])
-        lowest_poly = min(box.bottom for box in self.shapes["gatpoly"])
-        limits = [lowest_metal1 - rule_nm("M1.b") - act_cont - cont + height,
-                  device_box.bottom - rule_nm("Act.b"),
-                  lowest_poly - rule_nm("Gat.d")]
-        if self.pmos:
-            limits.append(min(box.bottom for box in self.shapes["psd"]) - rule_nm("pSD.d1"))
-        else:
-            limits.append(device_box.bottom - rule_nm("pSD.d") - rule_nm("pSD.c1"))
-            limits.append(0 - rule_nm("pSD.j") - rule_nm("pSD.c1"))
-        tap_top = snap_down(min(limits))
-        x0 = min(box.left for key in ("metal1", "metal2") for box in self.shapes[key])
-        x1 = max(box.right for key in ("metal1", "metal2") for box in self.shapes[key])
-        tap = Tap("well" if self.pmos else "substrate", (x1 - x0) / 1000, height / 1000, kit=self.kit)
-        shift = db.Trans(x0, tap_top - height)
-        well = db.Box()
-        for key, boxes in tap.shapes.items():
-            for box in boxes:
-                if key == "nwell":
-                    well = box.transformed(shift)
-                    continue
-                moved = self._add(key, box.transformed(shift))
-                if box is tap.ports["tap"]:
-                    self.ports[self.bulk] = moved
+        well, self.ports[self.bulk] = place_tap_under(self, device_box)
         return well
 
     def instances(self, prefix, nets):
