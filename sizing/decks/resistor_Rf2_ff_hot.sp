@@ -1,0 +1,92 @@
+Rf2 at ff_hot on vref: pmos 16 elements from 8 units at 0.656 nA
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
+.temp 85
+
+* Ideal: supply, the potential, the copied current, the neighbour's bias and the test steps.
+Vdd vdd 0 dc 1.32
+Vpot pot 0 dc 0.360623
+Vload load 0 dc 0.25
+Vhi hi 0 dc 0.361623
+Vlo lo 0 dc 0.359623
+* replicas
+Ireppmos gpmos 0 dc 6.56002e-10
+Xreppmos1 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos2 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos3 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos4 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos5 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos6 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos7 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos8 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+* small-signal value from a step either way, so that junction leakage cancels
+Xhpmos1 pot gpmos hpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos2 hpmos_1 gpmos hpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos3 hpmos_2 gpmos hpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos4 hpmos_3 gpmos hpmos_4 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos5 hpmos_4 gpmos hpmos_5 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos6 hpmos_5 gpmos hpmos_6 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos7 hpmos_6 gpmos hpmos_7 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos8 hpmos_7 gpmos hpmos_8 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos9 hpmos_8 gpmos hpmos_9 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos10 hpmos_9 gpmos hpmos_10 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos11 hpmos_10 gpmos hpmos_11 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos12 hpmos_11 gpmos hpmos_12 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos13 hpmos_12 gpmos hpmos_13 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos14 hpmos_13 gpmos hpmos_14 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos15 hpmos_14 gpmos hpmos_15 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos16 hpmos_15 gpmos hi pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos1 pot gpmos lpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos2 lpmos_1 gpmos lpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos3 lpmos_2 gpmos lpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos4 lpmos_3 gpmos lpmos_4 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos5 lpmos_4 gpmos lpmos_5 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos6 lpmos_5 gpmos lpmos_6 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos7 lpmos_6 gpmos lpmos_7 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos8 lpmos_7 gpmos lpmos_8 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos9 lpmos_8 gpmos lpmos_9 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos10 lpmos_9 gpmos lpmos_10 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos11 lpmos_10 gpmos lpmos_11 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos12 lpmos_11 gpmos lpmos_12 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos13 lpmos_12 gpmos lpmos_13 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos14 lpmos_13 gpmos lpmos_14 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos15 lpmos_14 gpmos lpmos_15 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos16 lpmos_15 gpmos lo pot sg13_lv_pmos w=0.15u l=10u ng=1
+* the node it biases, and the neighbour's gate current at the potential
+Xspmos1 pot gpmos spmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos2 spmos_1 gpmos spmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos3 spmos_2 gpmos spmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos4 spmos_3 gpmos spmos_4 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos5 spmos_4 gpmos spmos_5 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos6 spmos_5 gpmos spmos_6 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos7 spmos_6 gpmos spmos_7 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos8 spmos_7 gpmos spmos_8 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos9 spmos_8 gpmos spmos_9 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos10 spmos_9 gpmos spmos_10 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos11 spmos_10 gpmos spmos_11 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos12 spmos_11 gpmos spmos_12 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos13 spmos_12 gpmos spmos_13 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos14 spmos_13 gpmos spmos_14 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos15 spmos_14 gpmos spmos_15 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos16 spmos_15 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
+Itailnb vdd tailnb dc 1.86758e-07
+Xnb load node tailnb tailnb sg13_lv_pmos w=4u l=0.5u ng=2
+Vgate gate pot dc 0
+Itailng vdd tailng dc 1.86758e-07
+Xng load gate tailng tailng sg13_lv_pmos w=4u l=0.5u ng=2
+.control
+set num_threads=1
+option gmin=1e-18
+op
+let conductance = (i(Vlo) - i(Vhi)) / 0.002
+let resistance = 1 / conductance
+echo "r_ohm = $&resistance"
+let shift = v(node) - v(pot)
+echo "shift_v = $&shift"
+let gate_current = -i(Vgate)
+echo "ig_a = $&gate_current"
+let vgs_pmos = v(pot) - v(gpmos)
+echo "vgs_pmos_v = $&vgs_pmos"
+.endc
+.end

@@ -1,0 +1,252 @@
+Rfeed2 at ss_cold on vref: nmos 64 elements from 1 units at 2.785 nA, pmos 4 elements from 8 units at 0.6963 nA
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.temp -40
+
+* Ideal: supply, the potential, the copied current, the neighbour's bias and the test steps.
+Vdd vdd 0 dc 1.08
+Vpot pot 0 dc 0.423448
+Vload load 0 dc 0.25
+Vhi hi 0 dc 0.424448
+Vlo lo 0 dc 0.422448
+* replicas
+Irepnmos vdd gnmos dc 2.78502e-09
+Xrepnmos1 gnmos gnmos pot 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Ireppmos gpmos 0 dc 6.96256e-10
+Xreppmos1 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos2 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos3 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos4 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos5 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos6 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos7 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xreppmos8 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
+* small-signal value from a step either way, so that junction leakage cancels
+Xhnmos1 pot gnmos hnmos_1 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos2 hnmos_1 gnmos hnmos_2 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos3 hnmos_2 gnmos hnmos_3 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos4 hnmos_3 gnmos hnmos_4 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos5 hnmos_4 gnmos hnmos_5 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos6 hnmos_5 gnmos hnmos_6 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos7 hnmos_6 gnmos hnmos_7 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos8 hnmos_7 gnmos hnmos_8 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos9 hnmos_8 gnmos hnmos_9 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos10 hnmos_9 gnmos hnmos_10 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos11 hnmos_10 gnmos hnmos_11 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos12 hnmos_11 gnmos hnmos_12 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos13 hnmos_12 gnmos hnmos_13 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos14 hnmos_13 gnmos hnmos_14 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos15 hnmos_14 gnmos hnmos_15 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos16 hnmos_15 gnmos hnmos_16 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos17 hnmos_16 gnmos hnmos_17 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos18 hnmos_17 gnmos hnmos_18 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos19 hnmos_18 gnmos hnmos_19 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos20 hnmos_19 gnmos hnmos_20 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos21 hnmos_20 gnmos hnmos_21 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos22 hnmos_21 gnmos hnmos_22 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos23 hnmos_22 gnmos hnmos_23 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos24 hnmos_23 gnmos hnmos_24 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos25 hnmos_24 gnmos hnmos_25 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos26 hnmos_25 gnmos hnmos_26 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos27 hnmos_26 gnmos hnmos_27 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos28 hnmos_27 gnmos hnmos_28 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos29 hnmos_28 gnmos hnmos_29 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos30 hnmos_29 gnmos hnmos_30 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos31 hnmos_30 gnmos hnmos_31 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos32 hnmos_31 gnmos hnmos_32 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos33 hnmos_32 gnmos hnmos_33 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos34 hnmos_33 gnmos hnmos_34 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos35 hnmos_34 gnmos hnmos_35 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos36 hnmos_35 gnmos hnmos_36 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos37 hnmos_36 gnmos hnmos_37 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos38 hnmos_37 gnmos hnmos_38 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos39 hnmos_38 gnmos hnmos_39 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos40 hnmos_39 gnmos hnmos_40 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos41 hnmos_40 gnmos hnmos_41 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos42 hnmos_41 gnmos hnmos_42 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos43 hnmos_42 gnmos hnmos_43 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos44 hnmos_43 gnmos hnmos_44 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos45 hnmos_44 gnmos hnmos_45 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos46 hnmos_45 gnmos hnmos_46 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos47 hnmos_46 gnmos hnmos_47 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos48 hnmos_47 gnmos hnmos_48 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos49 hnmos_48 gnmos hnmos_49 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos50 hnmos_49 gnmos hnmos_50 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos51 hnmos_50 gnmos hnmos_51 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos52 hnmos_51 gnmos hnmos_52 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos53 hnmos_52 gnmos hnmos_53 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos54 hnmos_53 gnmos hnmos_54 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos55 hnmos_54 gnmos hnmos_55 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos56 hnmos_55 gnmos hnmos_56 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos57 hnmos_56 gnmos hnmos_57 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos58 hnmos_57 gnmos hnmos_58 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos59 hnmos_58 gnmos hnmos_59 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos60 hnmos_59 gnmos hnmos_60 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos61 hnmos_60 gnmos hnmos_61 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos62 hnmos_61 gnmos hnmos_62 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos63 hnmos_62 gnmos hnmos_63 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhnmos64 hnmos_63 gnmos hi 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos1 pot gnmos lnmos_1 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos2 lnmos_1 gnmos lnmos_2 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos3 lnmos_2 gnmos lnmos_3 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos4 lnmos_3 gnmos lnmos_4 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos5 lnmos_4 gnmos lnmos_5 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos6 lnmos_5 gnmos lnmos_6 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos7 lnmos_6 gnmos lnmos_7 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos8 lnmos_7 gnmos lnmos_8 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos9 lnmos_8 gnmos lnmos_9 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos10 lnmos_9 gnmos lnmos_10 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos11 lnmos_10 gnmos lnmos_11 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos12 lnmos_11 gnmos lnmos_12 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos13 lnmos_12 gnmos lnmos_13 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos14 lnmos_13 gnmos lnmos_14 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos15 lnmos_14 gnmos lnmos_15 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos16 lnmos_15 gnmos lnmos_16 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos17 lnmos_16 gnmos lnmos_17 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos18 lnmos_17 gnmos lnmos_18 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos19 lnmos_18 gnmos lnmos_19 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos20 lnmos_19 gnmos lnmos_20 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos21 lnmos_20 gnmos lnmos_21 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos22 lnmos_21 gnmos lnmos_22 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos23 lnmos_22 gnmos lnmos_23 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos24 lnmos_23 gnmos lnmos_24 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos25 lnmos_24 gnmos lnmos_25 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos26 lnmos_25 gnmos lnmos_26 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos27 lnmos_26 gnmos lnmos_27 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos28 lnmos_27 gnmos lnmos_28 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos29 lnmos_28 gnmos lnmos_29 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos30 lnmos_29 gnmos lnmos_30 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos31 lnmos_30 gnmos lnmos_31 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos32 lnmos_31 gnmos lnmos_32 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos33 lnmos_32 gnmos lnmos_33 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos34 lnmos_33 gnmos lnmos_34 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos35 lnmos_34 gnmos lnmos_35 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos36 lnmos_35 gnmos lnmos_36 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos37 lnmos_36 gnmos lnmos_37 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos38 lnmos_37 gnmos lnmos_38 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos39 lnmos_38 gnmos lnmos_39 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos40 lnmos_39 gnmos lnmos_40 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos41 lnmos_40 gnmos lnmos_41 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos42 lnmos_41 gnmos lnmos_42 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos43 lnmos_42 gnmos lnmos_43 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos44 lnmos_43 gnmos lnmos_44 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos45 lnmos_44 gnmos lnmos_45 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos46 lnmos_45 gnmos lnmos_46 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos47 lnmos_46 gnmos lnmos_47 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos48 lnmos_47 gnmos lnmos_48 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos49 lnmos_48 gnmos lnmos_49 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos50 lnmos_49 gnmos lnmos_50 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos51 lnmos_50 gnmos lnmos_51 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos52 lnmos_51 gnmos lnmos_52 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos53 lnmos_52 gnmos lnmos_53 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos54 lnmos_53 gnmos lnmos_54 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos55 lnmos_54 gnmos lnmos_55 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos56 lnmos_55 gnmos lnmos_56 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos57 lnmos_56 gnmos lnmos_57 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos58 lnmos_57 gnmos lnmos_58 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos59 lnmos_58 gnmos lnmos_59 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos60 lnmos_59 gnmos lnmos_60 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos61 lnmos_60 gnmos lnmos_61 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos62 lnmos_61 gnmos lnmos_62 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos63 lnmos_62 gnmos lnmos_63 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xlnmos64 lnmos_63 gnmos lo 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xhpmos1 pot gpmos hpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos2 hpmos_1 gpmos hpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos3 hpmos_2 gpmos hpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos4 hpmos_3 gpmos hi pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos1 pot gpmos lpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos2 lpmos_1 gpmos lpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos3 lpmos_2 gpmos lpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xlpmos4 lpmos_3 gpmos lo pot sg13_lv_pmos w=0.15u l=10u ng=1
+* the node it biases, and the neighbour's gate current at the potential
+Xsnmos1 pot gnmos snmos_1 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos2 snmos_1 gnmos snmos_2 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos3 snmos_2 gnmos snmos_3 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos4 snmos_3 gnmos snmos_4 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos5 snmos_4 gnmos snmos_5 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos6 snmos_5 gnmos snmos_6 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos7 snmos_6 gnmos snmos_7 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos8 snmos_7 gnmos snmos_8 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos9 snmos_8 gnmos snmos_9 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos10 snmos_9 gnmos snmos_10 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos11 snmos_10 gnmos snmos_11 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos12 snmos_11 gnmos snmos_12 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos13 snmos_12 gnmos snmos_13 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos14 snmos_13 gnmos snmos_14 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos15 snmos_14 gnmos snmos_15 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos16 snmos_15 gnmos snmos_16 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos17 snmos_16 gnmos snmos_17 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos18 snmos_17 gnmos snmos_18 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos19 snmos_18 gnmos snmos_19 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos20 snmos_19 gnmos snmos_20 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos21 snmos_20 gnmos snmos_21 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos22 snmos_21 gnmos snmos_22 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos23 snmos_22 gnmos snmos_23 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos24 snmos_23 gnmos snmos_24 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos25 snmos_24 gnmos snmos_25 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos26 snmos_25 gnmos snmos_26 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos27 snmos_26 gnmos snmos_27 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos28 snmos_27 gnmos snmos_28 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos29 snmos_28 gnmos snmos_29 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos30 snmos_29 gnmos snmos_30 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos31 snmos_30 gnmos snmos_31 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos32 snmos_31 gnmos snmos_32 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos33 snmos_32 gnmos snmos_33 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos34 snmos_33 gnmos snmos_34 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos35 snmos_34 gnmos snmos_35 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos36 snmos_35 gnmos snmos_36 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos37 snmos_36 gnmos snmos_37 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos38 snmos_37 gnmos snmos_38 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos39 snmos_38 gnmos snmos_39 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos40 snmos_39 gnmos snmos_40 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos41 snmos_40 gnmos snmos_41 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos42 snmos_41 gnmos snmos_42 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos43 snmos_42 gnmos snmos_43 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos44 snmos_43 gnmos snmos_44 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos45 snmos_44 gnmos snmos_45 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos46 snmos_45 gnmos snmos_46 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos47 snmos_46 gnmos snmos_47 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos48 snmos_47 gnmos snmos_48 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos49 snmos_48 gnmos snmos_49 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos50 snmos_49 gnmos snmos_50 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos51 snmos_50 gnmos snmos_51 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos52 snmos_51 gnmos snmos_52 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos53 snmos_52 gnmos snmos_53 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos54 snmos_53 gnmos snmos_54 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos55 snmos_54 gnmos snmos_55 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos56 snmos_55 gnmos snmos_56 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos57 snmos_56 gnmos snmos_57 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos58 snmos_57 gnmos snmos_58 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos59 snmos_58 gnmos snmos_59 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos60 snmos_59 gnmos snmos_60 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos61 snmos_60 gnmos snmos_61 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos62 snmos_61 gnmos snmos_62 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos63 snmos_62 gnmos snmos_63 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xsnmos64 snmos_63 gnmos node 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xspmos1 pot gpmos spmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos2 spmos_1 gpmos spmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos3 spmos_2 gpmos spmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos4 spmos_3 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
+Itailnb vdd tailnb dc 1.01629e-07
+Xnb load node tailnb tailnb sg13_lv_pmos w=4u l=0.5u ng=2
+Vgate gate pot dc 0
+Itailng vdd tailng dc 1.01629e-07
+Xng load gate tailng tailng sg13_lv_pmos w=4u l=0.5u ng=2
+.control
+set num_threads=1
+option gmin=1e-18
+op
+let conductance = (i(Vlo) - i(Vhi)) / 0.002
+let resistance = 1 / conductance
+echo "r_ohm = $&resistance"
+let shift = v(node) - v(pot)
+echo "shift_v = $&shift"
+let gate_current = -i(Vgate)
+echo "ig_a = $&gate_current"
+let vgs_nmos = v(gnmos) - v(pot)
+echo "vgs_nmos_v = $&vgs_nmos"
+let vgs_pmos = v(pot) - v(gpmos)
+echo "vgs_pmos_v = $&vgs_pmos"
+.endc
+.end

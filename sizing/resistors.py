@@ -1,0 +1,341 @@
+"""Controlled resistors Rg, Rf1, Rf2 and the vref feeds: replica-biased MOS strings at three corners."""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+from .chain_runs import ChainError, corners, echo, instance, run_all
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+DECKS = HERE / "decks"
+JSON_PATH = HERE / "data" / "resistors.json"
+CHAIN_JSON = HERE / "wur_fe.json"
+BIAS_JSON = HERE / "data" / "bias.json"
+COMMAND = "python3 -m sizing.resistors"
+CORNER_NAMES = ("tt", "ss_cold", "ff_hot")
+
+# Every element and every replica unit is one 0.15/10 um device, so the copy holds without
+# relying on the models' width and length scaling.
+ELEMENT = {"w_um": 0.15, "l_um": 10.0}
+MOST_ELEMENT_L_UM = 10.0
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+# Per resistor: its branches (elements in series, replica units in parallel, replica current at tt),
+# the potential it works at, its capacitor and the device whose gate it biases. The NMOS elements reach
+# the leakage floor at ff_hot unless each carries about 4 nA, so the feeds take long NMOS strings.
+RESISTORS = {
+    "Rg": {"branches": {"pmos": {"count": 4, "units": 4, "replica_tt_a": 0.5e-9}},
+           "potential": "vbd", "capacitor": "Cc", "neighbour": "MD"},
+    "Rf1": {"branches": {"pmos": {"count": 8, "units": 8, "replica_tt_a": 0.9e-9}},
+            "potential": "vref", "capacitor": "Cf1", "neighbour": "M1P"},
+    "Rf2": {"branches": {"pmos": {"count": 16, "units": 8, "replica_tt_a": 0.5e-9}},
+            "potential": "vref", "capacitor": "Cf2", "neighbour": "M2P"},
+    "Rfeed1": {"branches": {"nmos": {"count": 64, "units": 1, "replica_tt_a": 4e-9},
+                            "pmos": {"count": 4, "units": 8, "replica_tt_a": 1.0e-9}},
+               "potential": "vref", "capacitor": "Cfeed1", "neighbour": "M1P"},
+    "Rfeed2": {"branches": {"nmos": {"count": 64, "units": 1, "replica_tt_a": 4e-9},
+                            "pmos": {"count": 4, "units": 8, "replica_tt_a": 1.0e-9}},
+               "potential": "vref", "capacitor": "Cfeed2", "neighbour": "M2P"},
+}
+HIGH_PASS = ("Rf1", "Rf2")
+FEEDS = ("Rfeed1", "Rfeed2")
+
+# Limits the sizing holds itself to
+HIGH_PASS_HZ = (1e3, 5e3)
+FEED_MOST_TT_OHM = 1e9
+FEED_MOST_SHIFT_V = 0.025
+REPLICA_LEAST_V = 0.1
+TEST_STEP_V = 1e-3
+LOAD_V = 0.25
+# The feeds pass tens of picoamperes, which the default gmin of 1e-12 S would swamp.
+GMIN_S = 1e-18
+
+
+class ResistorError(ValueError):
+    """A controlled resistor that cannot be run or read, or that misses a limit it enforces."""
+
+
+# Hand values
+
+def thermal_voltage(kelvin):
+    return 1.380649e-23 * kelvin / 1.602176634e-19
+
+
+def hand_ohm(kelvin, count, units, replica_a):
+    """count elements, each U_T over its share of the replica current."""
+    if replica_a <= 0 or units < 1 or count < 1:
+        raise ResistorError(f"no hand value for {count} element(s), {units} unit(s) and {replica_a} A")
+    return count * thermal_voltage(kelvin) * units / replica_a
+
+
+def parallel(values):
+    return 1 / sum(1 / value for value in values)
+
+
+def corner_hz(ohm, farad):
+    return 1 / (2 * math.pi * ohm * farad)
+
+
+# Checks
+
+def check_high_pass(name, corner, hz):
+    low, high = HIGH_PASS_HZ
+    if not low <= hz <= high:
+        raise ResistorError(f"{name} at {corner}: high-pass corner {hz:.4g} Hz outside {low:g} to {high:g} Hz")
+
+
+def check_feed_value(name, ohm):
+    if ohm > FEED_MOST_TT_OHM:
+        raise ResistorError(f"{name} at tt: {ohm:.4g} Ohm over {FEED_MOST_TT_OHM:g} Ohm")
+
+
+def check_shift(name, corner, volts):
+    if abs(volts) > FEED_MOST_SHIFT_V:
+        raise ResistorError(f"{name} at {corner}: gate current shifts the node by {abs(volts) * 1e3:.2f} mV, "
+                            f"over {FEED_MOST_SHIFT_V * 1e3:g} mV")
+
+
+def check_replica(name, corner, volts):
+    if volts < REPLICA_LEAST_V:
+        raise ResistorError(f"{name} at {corner}: replica gate-source voltage {volts * 1e3:.1f} mV, "
+                            f"under {REPLICA_LEAST_V * 1e3:g} mV (leakage floor)")
+
+
+def check_element(part):
+    if part["l_um"] > MOST_ELEMENT_L_UM:
+        raise ResistorError(f"element length {part['l_um']:g} um over {MOST_ELEMENT_L_UM:g} um")
+
+
+# Inputs
+
+def read_inputs(chain_path=CHAIN_JSON, bias_path=BIAS_JSON):
+    """Capacitors and devices from the chain, currents and potentials from the bias block's runs."""
+    try:
+        chain = json.loads(Path(chain_path).read_text())
+        bias = json.loads(Path(bias_path).read_text())
+        farads = {name: float(part["c_tt_f"]) for name, part in chain["caps"].items()}
+        devices = {name: dict(chain["devices"][name]) for name in ("MD", "M1P", "M2P")}
+        for part in devices.values():
+            float(part["current_tt_a"])
+            float(part["w_um"]), float(part["l_um"]), int(part["fingers"]), int(part["units"])
+        per_corner = {name: {"core_a": float(bias["corners"][name]["core_a"]),
+                             "vref": float(bias["corners"][name]["vref_v"]),
+                             "vbd": float(bias["corners"][name]["vbd_v"]),
+                             "scale": float(bias["chain"]["current_scale"][name])} for name in CORNER_NAMES}
+        for name in RESISTORS.values():
+            farads[name["capacitor"]]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ResistorError(f"{chain_path} or {bias_path} cannot be read for caps, devices and bias: {error}") \
+            from None
+    return {"farads": farads, "devices": devices, "corners": per_corner}
+
+
+# Deck
+
+def element(name, kind, d, g, s, b):
+    return f"X{name} {d} {g} {s} {b} {MODELS[kind]} w={ELEMENT['w_um']:g}u l={ELEMENT['l_um']:g}u ng=1"
+
+
+def string_lines(name, kind, a, b, potential, count):
+    """count elements in series from a to b, the gate on the kind's replica gate line."""
+    nodes = [a] + [f"{name}_{index}" for index in range(1, count)] + [b]
+    bulk = potential if kind == "pmos" else "0"
+    return [element(f"{name}{index + 1}", kind, nodes[index], f"g{kind}", nodes[index + 1], bulk)
+            for index in range(count)]
+
+
+def replica_lines(kind, units, current, potential):
+    """Diode-connected units with their source on the potential, fed the copied current."""
+    if kind == "nmos":
+        lines = [f"Irep{kind} vdd g{kind} dc {current:.6g}"]
+        return lines + [element(f"rep{kind}{index + 1}", kind, f"g{kind}", f"g{kind}", potential, "0")
+                         for index in range(units)]
+    lines = [f"Irep{kind} g{kind} 0 dc {current:.6g}"]
+    return lines + [element(f"rep{kind}{index + 1}", kind, f"g{kind}", f"g{kind}", potential, potential)
+                     for index in range(units)]
+
+
+def neighbour_lines(name, part, gate, current):
+    """The device the resistor biases, with its own ideal bias."""
+    if part["type"] == "sg13_lv_nmos":
+        return [f"Isink{name} src{name} 0 dc {current:.6g}",
+                instance(name, "sg13_lv_nmos", "vdd", gate, f"src{name}", "0", part)]
+    return [f"Itail{name} vdd tail{name} dc {current:.6g}",
+            instance(name, "sg13_lv_pmos", "load", gate, f"tail{name}", f"tail{name}", part)]
+
+
+def replica_current(branch, bias_corner, bias_tt):
+    """The replica's share of the PTAT core current, fixed at tt."""
+    return branch["replica_tt_a"] * bias_corner["core_a"] / bias_tt["core_a"]
+
+
+def figure_names(spec):
+    return ("r_ohm", "shift_v", "ig_a") + tuple(f"vgs_{kind}_v" for kind in spec["branches"])
+
+
+def deck(corner, name, spec, inputs):
+    bias_corner, bias_tt = inputs["corners"][corner.name], inputs["corners"]["tt"]
+    level = bias_corner[spec["potential"]]
+    part = inputs["devices"][spec["neighbour"]]
+    device_current = part["current_tt_a"] * bias_corner["scale"]
+    branches = spec["branches"]
+    replicas = {kind: replica_current(branch, bias_corner, bias_tt) for kind, branch in branches.items()}
+    summary = ", ".join(f"{kind} {branch['count']} elements from {branch['units']} units at "
+                        f"{replicas[kind] * 1e9:.4g} nA" for kind, branch in branches.items())
+    lines = [
+        f"{name} at {corner.name} on {spec['potential']}: {summary}",
+        corner.libraries(),
+        "* Ideal: supply, the potential, the copied current, the neighbour's bias and the test steps.",
+        f"Vdd vdd 0 dc {corner.vdd:g}",
+        f"Vpot pot 0 dc {level:.6g}",
+        f"Vload load 0 dc {LOAD_V:g}",
+        f"Vhi hi 0 dc {level + TEST_STEP_V:.6g}",
+        f"Vlo lo 0 dc {level - TEST_STEP_V:.6g}",
+        "* replicas"]
+    for kind, branch in branches.items():
+        lines += replica_lines(kind, branch["units"], replicas[kind], "pot")
+    lines.append("* small-signal value from a step either way, so that junction leakage cancels")
+    for kind, branch in branches.items():
+        lines += string_lines(f"h{kind}", kind, "pot", "hi", "pot", branch["count"])
+        lines += string_lines(f"l{kind}", kind, "pot", "lo", "pot", branch["count"])
+    lines.append("* the node it biases, and the neighbour's gate current at the potential")
+    for kind, branch in branches.items():
+        lines += string_lines(f"s{kind}", kind, "pot", "node", "pot", branch["count"])
+    lines += neighbour_lines("nb", part, "node", device_current)
+    lines += ["Vgate gate pot dc 0", *neighbour_lines("ng", part, "gate", device_current)]
+    lines += [".control", "set num_threads=1", f"option gmin={GMIN_S:g}", "op",
+              f"let conductance = (i(Vlo) - i(Vhi)) / {2 * TEST_STEP_V:g}",
+              "let resistance = 1 / conductance",
+              echo("r_ohm", "resistance"),
+              "let shift = v(node) - v(pot)",
+              echo("shift_v", "shift"),
+              "let gate_current = -i(Vgate)",
+              echo("ig_a", "gate_current")]
+    for kind in branches:
+        expression = "v(gnmos) - v(pot)" if kind == "nmos" else "v(pot) - v(gpmos)"
+        lines += [f"let vgs_{kind} = {expression}", echo(f"vgs_{kind}_v", f"vgs_{kind}")]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Runs
+
+def simulate(corner_set, run_folder, inputs, names=tuple(RESISTORS), corner_names=CORNER_NAMES, make_deck=None):
+    """{resistor: {corner: figures}}, two runs at a time."""
+    make_deck = make_deck or deck
+    keys = [(name, corner) for name in names for corner in corner_names]
+    jobs = [(Path(run_folder) / f"{name}_{corner}", make_deck(corner_set[corner], name, RESISTORS[name], inputs),
+             figure_names(RESISTORS[name])) for name, corner in keys]
+    try:
+        values = run_all(jobs)
+    except ChainError as error:
+        raise ResistorError(str(error)) from None
+    results = {name: {} for name in names}
+    for (name, corner), figures in zip(keys, values):
+        results[name][corner] = figures
+    return results
+
+
+def evaluate(results, corner_set, inputs):
+    """Per resistor and corner: value, hand value, corner frequency, shift, replica; every limit checked."""
+    out = {}
+    for name, per_corner in results.items():
+        spec = RESISTORS[name]
+        check_element(ELEMENT)
+        farad = inputs["farads"][spec["capacitor"]]
+        figures = {}
+        for corner, values in per_corner.items():
+            if values["r_ohm"] <= 0:
+                raise ResistorError(f"{name} at {corner}: resistance {values['r_ohm']:.4g} Ohm is not positive")
+            kelvin = corner_set[corner].kelvin
+            replicas = {kind: replica_current(branch, inputs["corners"][corner], inputs["corners"]["tt"])
+                        for kind, branch in spec["branches"].items()}
+            hand = parallel([hand_ohm(kelvin, branch["count"], branch["units"], replicas[kind])
+                             for kind, branch in spec["branches"].items()])
+            hz = corner_hz(values["r_ohm"], farad)
+            figure = {"r_ohm": values["r_ohm"], "hand_ohm": hand, "corner_hz": hz, "shift_v": values["shift_v"],
+                      "ig_a": values["ig_a"], "replica_a": replicas, "potential_v": inputs["corners"][corner][
+                          spec["potential"]]}
+            for kind in spec["branches"]:
+                figure[f"vgs_{kind}_v"] = values[f"vgs_{kind}_v"]
+                check_replica(name, corner, values[f"vgs_{kind}_v"])
+            if name in HIGH_PASS:
+                check_high_pass(name, corner, hz)
+            if name in FEEDS:
+                check_shift(name, corner, values["shift_v"])
+                if corner == "tt":
+                    check_feed_value(name, values["r_ohm"])
+            figures[corner] = figure
+        out[name] = figures
+    return out
+
+
+def sizes():
+    out = {}
+    for name, spec in RESISTORS.items():
+        out[name] = {"element_w_um": ELEMENT["w_um"], "element_l_um": ELEMENT["l_um"],
+                     "branches": {kind: {"device": MODELS[kind], **branch} for kind, branch in spec["branches"].items()},
+                     "potential": spec["potential"], "capacitor": spec["capacitor"], "neighbour": spec["neighbour"]}
+    return out
+
+
+def replica_supply(data):
+    """Replica current drawn at each corner, every kind of every resistor."""
+    return {corner: sum(sum(data["corners"][name][corner]["replica_a"].values()) for name in RESISTORS)
+            for corner in CORNER_NAMES}
+
+
+def study(run_folder):
+    try:
+        corner_set = corners()
+    except ChainError as error:
+        raise ResistorError(str(error)) from None
+    inputs = read_inputs()
+    DECKS.mkdir(exist_ok=True)
+    for name, spec in RESISTORS.items():
+        for corner in CORNER_NAMES:
+            (DECKS / f"resistor_{name}_{corner}.sp").write_text(deck(corner_set[corner], name, spec, inputs))
+    figures = evaluate(simulate(corner_set, run_folder, inputs), corner_set, inputs)
+    data = {
+        "command": f"{COMMAND} --run {run_folder}",
+        "note": "Generated, do not edit. Decks in sizing/decks/resistor_<name>_<corner>.sp, runs in the run folder "
+                "named above, one folder per resistor and corner.",
+        "sizes": sizes(),
+        "limits": {"high_pass_hz": list(HIGH_PASS_HZ), "feed_most_tt_ohm": FEED_MOST_TT_OHM,
+                   "feed_most_shift_v": FEED_MOST_SHIFT_V, "replica_least_vgs_v": REPLICA_LEAST_V,
+                   "element_most_l_um": MOST_ELEMENT_L_UM},
+        "capacitors_f": {spec["capacitor"]: inputs["farads"][spec["capacitor"]] for spec in RESISTORS.values()},
+        "corners": figures,
+    }
+    data["replica_supply_a"] = replica_supply(data)
+    return data
+
+
+def read_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ResistorError(f"{path} cannot be read: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser.add_argument("--run", default="build/resistors", help="run folder for the decks and logs")
+    parser.add_argument("--json", default=str(JSON_PATH))
+    arguments = parser.parse_args(argv)
+    try:
+        data = study(arguments.run)
+    except ResistorError as error:
+        print(f"resistor sizing failed: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
+    print(f"wrote {arguments.json}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
