@@ -6,6 +6,8 @@ import math
 import sys
 from pathlib import Path
 
+from bellow.structures.mos_string import MosString, MosStringError
+
 from .chain_runs import ChainError, corners, echo, instance, run_all
 
 HERE = Path(__file__).resolve().parent
@@ -273,11 +275,24 @@ def evaluate(results, corner_set, inputs):
     return out
 
 
+def drawn(kind, count):
+    """The string as the layout draws it, which refuses what the models or the rules cannot hold."""
+    try:
+        return MosString(MODELS[kind], ELEMENT["w_um"], ELEMENT["l_um"], count)
+    except MosStringError as error:
+        raise ResistorError(f"{kind} string of {count}: {error}") from None
+
+
 def sizes():
     out = {}
     for name, spec in RESISTORS.items():
-        out[name] = {"element_w_um": ELEMENT["w_um"], "element_l_um": ELEMENT["l_um"],
-                     "branches": {kind: {"device": MODELS[kind], **branch} for kind, branch in spec["branches"].items()},
+        branches = {}
+        for kind, branch in spec["branches"].items():
+            string, unit = drawn(kind, branch["count"]), drawn(kind, 1)
+            branches[kind] = {"device": MODELS[kind], **branch, "string_cell": string.name,
+                              "replica_unit_cell": unit.name,
+                              "gate_area_um2": string.device_area_um2 + branch["units"] * unit.device_area_um2}
+        out[name] = {"element_w_um": ELEMENT["w_um"], "element_l_um": ELEMENT["l_um"], "branches": branches,
                      "potential": spec["potential"], "capacitor": spec["capacitor"], "neighbour": spec["neighbour"]}
     return out
 

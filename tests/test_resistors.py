@@ -1,0 +1,203 @@
+import copy
+import json
+
+import pytest
+
+from sizing import resistors
+from sizing.chain_runs import corners
+from sizing.resistors import ResistorError
+
+
+@pytest.fixture(scope="module")
+def data():
+    return resistors.read_json(resistors.JSON_PATH)
+
+
+@pytest.fixture(scope="module")
+def corner_set():
+    return corners()
+
+
+@pytest.fixture(scope="module")
+def inputs():
+    return resistors.read_inputs()
+
+
+@pytest.fixture(scope="module")
+def tt_rf1(tmp_path_factory, corner_set, inputs):
+    folder = tmp_path_factory.mktemp("rf1")
+    return resistors.simulate(corner_set, folder, inputs, names=("Rf1",), corner_names=("tt",))
+
+
+# Hand value
+
+def test_hand_value():
+    # 8 elements of 112.5 pA each at 27 C: 8 x 25.86 mV / 112.5 pA
+    assert resistors.hand_ohm(300.15, 8, 8, 0.9e-9) == pytest.approx(1.8393e9, rel=1e-3)
+    assert resistors.parallel([2e9, 2e9]) == pytest.approx(1e9)
+
+
+@pytest.mark.parametrize("count, units, current", [(0, 1, 1e-9), (4, 0, 1e-9), (4, 1, 0.0)])
+def test_hand_value_refuses_nothing_to_copy(count, units, current):
+    with pytest.raises(ResistorError):
+        resistors.hand_ohm(300.15, count, units, current)
+
+
+def test_tt_run_against_hand_value(tt_rf1, corner_set):
+    branch = resistors.RESISTORS["Rf1"]["branches"]["pmos"]
+    hand = resistors.hand_ohm(corner_set["tt"].kelvin, branch["count"], branch["units"], branch["replica_tt_a"])
+    value = tt_rf1["Rf1"]["tt"]["r_ohm"]
+    assert 0.8 <= value / hand <= 1.25
+    assert not 0.8 <= value / (2 * hand) <= 1.25
+    assert not 0.8 <= 2 * value / hand <= 1.25
+
+
+def test_committed_values_against_hand_value(data):
+    assert list(data)[0] == "command"
+    for name in resistors.RESISTORS:
+        for corner in resistors.CORNER_NAMES:
+            figures = data["corners"][name][corner]
+            assert 0.8 <= figures["r_ohm"] / figures["hand_ohm"] <= 1.25, (name, corner)
+
+
+def test_committed_corner_frequency_by_hand(data):
+    for name, spec in resistors.RESISTORS.items():
+        farad = data["capacitors_f"][spec["capacitor"]]
+        for corner in resistors.CORNER_NAMES:
+            figures = data["corners"][name][corner]
+            assert figures["corner_hz"] * 2 * 3.14159265 * figures["r_ohm"] * farad == pytest.approx(1, rel=1e-5)
+
+
+def test_shift_against_gate_current_times_value(tmp_path, corner_set, inputs):
+    # The neighbour's part of the shift, with the elements' own part taken off by a run without it
+    def alone(corner, name, spec, values):
+        return "\n".join(line for line in resistors.deck(corner, name, spec, values).splitlines()
+                         if not line.startswith(("Xnb", "Itailnb")))
+
+    both = resistors.simulate(corner_set, tmp_path / "both", inputs, names=("Rf1",), corner_names=("ff_hot",))
+    without = resistors.simulate(corner_set, tmp_path / "alone", inputs, names=("Rf1",), corner_names=("ff_hot",),
+                                 make_deck=alone)
+    values = both["Rf1"]["ff_hot"]
+    part = values["shift_v"] - without["Rf1"]["ff_hot"]["shift_v"]
+    hand = -values["ig_a"] * values["r_ohm"]
+    assert hand > 1e-3
+    assert 0.7 <= part / hand <= 1.4
+
+
+# Limits just past each edge
+
+@pytest.mark.parametrize("hz", [1e3, 2.2e3, 5e3])
+def test_high_pass_inside_passes(hz):
+    resistors.check_high_pass("Rf1", "tt", hz)
+
+
+@pytest.mark.parametrize("hz", [0.99e3, 5.01e3])
+def test_high_pass_just_outside_refused(hz):
+    with pytest.raises(ResistorError, match="high-pass"):
+        resistors.check_high_pass("Rf1", "ss_cold", hz)
+
+
+@pytest.mark.parametrize("volts", [0.0249, -0.0249])
+def test_shift_inside_passes(volts):
+    resistors.check_shift("Rfeed1", "ff_hot", volts)
+
+
+@pytest.mark.parametrize("volts", [0.0251, -0.0251])
+def test_shift_just_past_refused(volts):
+    with pytest.raises(ResistorError, match="25 mV"):
+        resistors.check_shift("Rfeed1", "ff_hot", volts)
+
+
+def test_feed_over_1_gohm_refused():
+    resistors.check_feed_value("Rfeed1", 1.0e9)
+    with pytest.raises(ResistorError, match="Rfeed1"):
+        resistors.check_feed_value("Rfeed1", 1.001e9)
+
+
+def test_replica_in_leakage_floor_refused():
+    resistors.check_replica("Rf2", "ff_hot", 0.1)
+    with pytest.raises(ResistorError, match="leakage floor"):
+        resistors.check_replica("Rf2", "ff_hot", 0.099)
+
+
+def test_element_over_10_um_refused():
+    with pytest.raises(ResistorError, match="10 um"):
+        resistors.check_element({"w_um": 0.15, "l_um": 10.01})
+
+
+def results_from(data):
+    """Run figures as the runs print them, rebuilt from the committed JSON."""
+    keep = ("r_ohm", "shift_v", "ig_a", "vgs_nmos_v", "vgs_pmos_v")
+    return {name: {corner: {key: value for key, value in figures.items() if key in keep}
+                   for corner, figures in per_corner.items()} for name, per_corner in data["corners"].items()}
+
+
+def test_committed_figures_evaluate_again(data, corner_set, inputs):
+    again = resistors.evaluate(results_from(data), corner_set, inputs)
+    assert again["Rf2"]["ss_cold"]["corner_hz"] == pytest.approx(data["corners"]["Rf2"]["ss_cold"]["corner_hz"])
+
+
+@pytest.mark.parametrize("name, corner, key, value, words", [
+    ("Rf1", "ss_cold", "r_ohm", 1 / (2 * 3.14159265 * 0.99e3 * 3.99858e-14), "high-pass"),
+    ("Rf2", "ff_hot", "r_ohm", 1 / (2 * 3.14159265 * 5.01e3 * 1.01617e-14), "high-pass"),
+    ("Rfeed2", "ff_hot", "shift_v", 0.0251, "25 mV"),
+    ("Rfeed1", "tt", "r_ohm", 1.01e9, "over 1e\\+09"),
+    ("Rfeed1", "ff_hot", "vgs_nmos_v", 0.099, "leakage floor"),
+    ("Rg", "tt", "r_ohm", -1e9, "not positive"),
+])
+def test_evaluate_refuses_a_figure_past_its_limit(data, corner_set, inputs, name, corner, key, value, words):
+    results = copy.deepcopy(results_from(data))
+    results[name][corner][key] = value
+    with pytest.raises(ResistorError, match=words):
+        resistors.evaluate(results, corner_set, inputs)
+
+
+# Layout
+
+def test_every_branch_is_drawn(data):
+    for name, spec in resistors.RESISTORS.items():
+        for kind, branch in spec["branches"].items():
+            string = resistors.drawn(kind, branch["count"])
+            assert string.count == branch["count"]
+            assert data["sizes"][name]["branches"][kind]["string_cell"] == string.name
+
+
+# Missing or garbled input
+
+def test_missing_run_output_fails(tmp_path, corner_set, inputs):
+    def without_shift(corner, name, spec, values):
+        return "\n".join(line for line in resistors.deck(corner, name, spec, values).splitlines()
+                         if "shift_v" not in line)
+
+    with pytest.raises(ResistorError, match="shift_v"):
+        resistors.simulate(corner_set, tmp_path, inputs, names=("Rg",), corner_names=("tt",),
+                           make_deck=without_shift)
+
+
+def test_garbled_run_output_fails(tmp_path, corner_set, inputs):
+    def garbled(corner, name, spec, values):
+        return resistors.deck(corner, name, spec, values).replace('echo "r_ohm = $&resistance"',
+                                                                 'echo "r_ohm = none"')
+
+    with pytest.raises(ResistorError, match="r_ohm"):
+        resistors.simulate(corner_set, tmp_path, inputs, names=("Rg",), corner_names=("tt",), make_deck=garbled)
+
+
+def test_missing_or_garbled_inputs_fail(tmp_path):
+    with pytest.raises(ResistorError):
+        resistors.read_inputs(chain_path=tmp_path / "none.json")
+    chain = json.loads(resistors.CHAIN_JSON.read_text())
+    del chain["caps"]["Cf2"]
+    path = tmp_path / "chain.json"
+    path.write_text(json.dumps(chain))
+    with pytest.raises(ResistorError, match="Cf2"):
+        resistors.read_inputs(chain_path=path)
+    garbled = tmp_path / "bias.json"
+    garbled.write_text("{\"corners\": ")
+    with pytest.raises(ResistorError):
+        resistors.read_inputs(bias_path=garbled)
+
+
+def test_missing_committed_json_fails(tmp_path):
+    with pytest.raises(ResistorError):
+        resistors.read_json(tmp_path / "resistors.json")
