@@ -82,6 +82,7 @@ def test_shift_against_gate_current_times_value(tmp_path, corner_set, inputs):
     hand = -values["ig_a"] * values["r_ohm"]
     assert hand > 1e-3
     assert 0.7 <= part / hand <= 1.4
+    assert without["Rf1"]["ff_hot"]["shift_v"] == pytest.approx(values["own_shift_v"], abs=1e-5)
 
 
 # Limits just past each edge
@@ -127,7 +128,7 @@ def test_element_over_10_um_refused():
 
 def results_from(data):
     """Run figures as the runs print them, rebuilt from the committed JSON."""
-    keep = ("r_ohm", "shift_v", "ig_a", "vgs_nmos_v", "vgs_pmos_v")
+    keep = ("r_ohm", "shift_v", "own_shift_v", "ig_a", "vgs_nmos_v", "vgs_pmos_v")
     return {name: {corner: {key: value for key, value in figures.items() if key in keep}
                    for corner, figures in per_corner.items()} for name, per_corner in data["corners"].items()}
 
@@ -201,3 +202,10 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
 def test_missing_committed_json_fails(tmp_path):
     with pytest.raises(ResistorError):
         resistors.read_json(tmp_path / "resistors.json")
+
+
+def test_table_names_every_resistor_and_its_run(data):
+    text = resistors.table(data, "sizing/data/resistors.json")
+    assert "build/resistors/<resistor>_<corner>" in text
+    for name in resistors.RESISTORS:
+        assert f"{name}, value (GOhm)" in text

@@ -46,6 +46,15 @@ Xspmos5 spmos_4 gpmos spmos_5 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos6 spmos_5 gpmos spmos_6 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos7 spmos_6 gpmos spmos_7 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos8 spmos_7 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
+* the same strings with nothing on their node, for their own share of the shift
+Xbpmos1 pot gpmos bpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos2 bpmos_1 gpmos bpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos3 bpmos_2 gpmos bpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos4 bpmos_3 gpmos bpmos_4 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos5 bpmos_4 gpmos bpmos_5 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos6 bpmos_5 gpmos bpmos_6 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos7 bpmos_6 gpmos bpmos_7 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos8 bpmos_7 gpmos bare pot sg13_lv_pmos w=0.15u l=10u ng=1
 Itailnb vdd tailnb dc 7.31016e-07
 Xnb load node tailnb tailnb sg13_lv_pmos w=20u l=0.5u ng=4
 Vgate gate pot dc 0
@@ -60,6 +69,8 @@ let resistance = 1 / conductance
 echo "r_ohm = $&resistance"
 let shift = v(node) - v(pot)
 echo "shift_v = $&shift"
+let own_shift = v(bare) - v(pot)
+echo "own_shift_v = $&own_shift"
 let gate_current = -i(Vgate)
 echo "ig_a = $&gate_current"
 let vgs_pmos = v(pot) - v(gpmos)

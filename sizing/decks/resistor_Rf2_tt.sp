@@ -70,6 +70,23 @@ Xspmos13 spmos_12 gpmos spmos_13 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos14 spmos_13 gpmos spmos_14 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos15 spmos_14 gpmos spmos_15 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos16 spmos_15 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
+* the same strings with nothing on their node, for their own share of the shift
+Xbpmos1 pot gpmos bpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos2 bpmos_1 gpmos bpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos3 bpmos_2 gpmos bpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos4 bpmos_3 gpmos bpmos_4 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos5 bpmos_4 gpmos bpmos_5 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos6 bpmos_5 gpmos bpmos_6 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos7 bpmos_6 gpmos bpmos_7 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos8 bpmos_7 gpmos bpmos_8 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos9 bpmos_8 gpmos bpmos_9 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos10 bpmos_9 gpmos bpmos_10 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos11 bpmos_10 gpmos bpmos_11 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos12 bpmos_11 gpmos bpmos_12 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos13 bpmos_12 gpmos bpmos_13 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos14 bpmos_13 gpmos bpmos_14 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos15 bpmos_14 gpmos bpmos_15 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos16 bpmos_15 gpmos bare pot sg13_lv_pmos w=0.15u l=10u ng=1
 Itailnb vdd tailnb dc 1.425e-07
 Xnb load node tailnb tailnb sg13_lv_pmos w=4u l=0.5u ng=2
 Vgate gate pot dc 0
@@ -84,6 +101,8 @@ let resistance = 1 / conductance
 echo "r_ohm = $&resistance"
 let shift = v(node) - v(pot)
 echo "shift_v = $&shift"
+let own_shift = v(bare) - v(pot)
+echo "own_shift_v = $&own_shift"
 let gate_current = -i(Vgate)
 echo "ig_a = $&gate_current"
 let vgs_pmos = v(pot) - v(gpmos)

@@ -228,6 +228,75 @@ Xspmos1 pot gpmos spmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos2 spmos_1 gpmos spmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos3 spmos_2 gpmos spmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos4 spmos_3 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
+* the same strings with nothing on their node, for their own share of the shift
+Xbnmos1 pot gnmos bnmos_1 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos2 bnmos_1 gnmos bnmos_2 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos3 bnmos_2 gnmos bnmos_3 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos4 bnmos_3 gnmos bnmos_4 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos5 bnmos_4 gnmos bnmos_5 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos6 bnmos_5 gnmos bnmos_6 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos7 bnmos_6 gnmos bnmos_7 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos8 bnmos_7 gnmos bnmos_8 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos9 bnmos_8 gnmos bnmos_9 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos10 bnmos_9 gnmos bnmos_10 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos11 bnmos_10 gnmos bnmos_11 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos12 bnmos_11 gnmos bnmos_12 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos13 bnmos_12 gnmos bnmos_13 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos14 bnmos_13 gnmos bnmos_14 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos15 bnmos_14 gnmos bnmos_15 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos16 bnmos_15 gnmos bnmos_16 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos17 bnmos_16 gnmos bnmos_17 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos18 bnmos_17 gnmos bnmos_18 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos19 bnmos_18 gnmos bnmos_19 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos20 bnmos_19 gnmos bnmos_20 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos21 bnmos_20 gnmos bnmos_21 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos22 bnmos_21 gnmos bnmos_22 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos23 bnmos_22 gnmos bnmos_23 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos24 bnmos_23 gnmos bnmos_24 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos25 bnmos_24 gnmos bnmos_25 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos26 bnmos_25 gnmos bnmos_26 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos27 bnmos_26 gnmos bnmos_27 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos28 bnmos_27 gnmos bnmos_28 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos29 bnmos_28 gnmos bnmos_29 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos30 bnmos_29 gnmos bnmos_30 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos31 bnmos_30 gnmos bnmos_31 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos32 bnmos_31 gnmos bnmos_32 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos33 bnmos_32 gnmos bnmos_33 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos34 bnmos_33 gnmos bnmos_34 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos35 bnmos_34 gnmos bnmos_35 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos36 bnmos_35 gnmos bnmos_36 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos37 bnmos_36 gnmos bnmos_37 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos38 bnmos_37 gnmos bnmos_38 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos39 bnmos_38 gnmos bnmos_39 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos40 bnmos_39 gnmos bnmos_40 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos41 bnmos_40 gnmos bnmos_41 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos42 bnmos_41 gnmos bnmos_42 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos43 bnmos_42 gnmos bnmos_43 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos44 bnmos_43 gnmos bnmos_44 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos45 bnmos_44 gnmos bnmos_45 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos46 bnmos_45 gnmos bnmos_46 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos47 bnmos_46 gnmos bnmos_47 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos48 bnmos_47 gnmos bnmos_48 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos49 bnmos_48 gnmos bnmos_49 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos50 bnmos_49 gnmos bnmos_50 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos51 bnmos_50 gnmos bnmos_51 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos52 bnmos_51 gnmos bnmos_52 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos53 bnmos_52 gnmos bnmos_53 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos54 bnmos_53 gnmos bnmos_54 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos55 bnmos_54 gnmos bnmos_55 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos56 bnmos_55 gnmos bnmos_56 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos57 bnmos_56 gnmos bnmos_57 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos58 bnmos_57 gnmos bnmos_58 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos59 bnmos_58 gnmos bnmos_59 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos60 bnmos_59 gnmos bnmos_60 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos61 bnmos_60 gnmos bnmos_61 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos62 bnmos_61 gnmos bnmos_62 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos63 bnmos_62 gnmos bnmos_63 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbnmos64 bnmos_63 gnmos bare 0 sg13_lv_nmos w=0.15u l=10u ng=1
+Xbpmos1 pot gpmos bpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos2 bpmos_1 gpmos bpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos3 bpmos_2 gpmos bpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos4 bpmos_3 gpmos bare pot sg13_lv_pmos w=0.15u l=10u ng=1
 Itailnb vdd tailnb dc 1.025e-06
 Xnb load node tailnb tailnb sg13_lv_pmos w=20u l=0.5u ng=4
 Vgate gate pot dc 0
@@ -242,6 +311,8 @@ let resistance = 1 / conductance
 echo "r_ohm = $&resistance"
 let shift = v(node) - v(pot)
 echo "shift_v = $&shift"
+let own_shift = v(bare) - v(pot)
+echo "own_shift_v = $&own_shift"
 let gate_current = -i(Vgate)
 echo "ig_a = $&gate_current"
 let vgs_nmos = v(gnmos) - v(pot)

@@ -30,6 +30,11 @@ Xspmos1 pot gpmos spmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos2 spmos_1 gpmos spmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos3 spmos_2 gpmos spmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos4 spmos_3 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
+* the same strings with nothing on their node, for their own share of the shift
+Xbpmos1 pot gpmos bpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos2 bpmos_1 gpmos bpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos3 bpmos_2 gpmos bpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos4 bpmos_3 gpmos bare pot sg13_lv_pmos w=0.15u l=10u ng=1
 Isinknb srcnb 0 dc 5.43891e-07
 Xnb vdd node srcnb 0 sg13_lv_nmos w=10u l=0.5u ng=1
 Vgate gate pot dc 0
@@ -44,6 +49,8 @@ let resistance = 1 / conductance
 echo "r_ohm = $&resistance"
 let shift = v(node) - v(pot)
 echo "shift_v = $&shift"
+let own_shift = v(bare) - v(pot)
+echo "own_shift_v = $&own_shift"
 let gate_current = -i(Vgate)
 echo "ig_a = $&gate_current"
 let vgs_pmos = v(pot) - v(gpmos)
