@@ -981,3 +981,146 @@ including the slicer's 0.5/1 um units on ``vbp`` and ``vbn``) are not drawn, and
 power-up sequence with its bypass switches, the settle buffers and the power-up timer are later
 parts of the same issue. The chain still uses its own RB runs and the budget estimates for the bias
 block, and has not been run again with these figures.
+
+Controlled resistors
+--------------------
+
+Every high-value resistor of the chain is a string of equal MOS elements in weak inversion whose
+gate line comes from a replica. The replica is a set of diode-connected units of the element's own
+size, with its source on the potential at which the element works (``vbd`` for ``Rg``, ``vref``
+for the rest) and fed a fixed share of the PTAT core current. A PMOS replica and its elements have
+their n-well on that potential too. Each element at zero drain-source voltage then has a
+conductance of its forward current over U_T, so a string of N elements whose replica of P units
+carries I has a value of about N U_T P / I, and it follows ``RB`` over temperature as the core
+current does.
+
+``python3 -m sizing.resistors`` (part of ``make sizing``, after the bias block and before the
+chain) writes one deck per resistor and corner to ``sizing/decks/resistor_<name>_<corner>.sp``,
+runs them in ``build/resistors/<name>_<corner>`` (one thread each, two at a time, operating
+points only), checks the limits below and writes ``sizing/data/resistors.json`` and the table
+``doc/resistors_table.rst``. The 15 runs take about 3 s. The supply, the potential, the replica
+current and the bias of the neighbouring device are ideal sources in the decks.
+
+Circuit
+~~~~~~~
+
+Every element and every replica unit is one 0.15/10 um device, so the copy does not rely on the
+models' scaling with width and length, and each string is drawn as a ``MosString`` of that element
+(the cell names are kept in the JSON file). The replica current is the core current of the bias
+block's run at the corner (``sizing/data/bias.json``) times a fixed fraction, set by its value at tt.
+
+.. list-table:: Controlled resistors as sized
+   :header-rows: 1
+
+   * - resistor
+     - elements
+     - replica
+     - works at
+     - capacitor
+     - biases
+   * - ``Rg``
+     - 4 PMOS
+     - 4 units, 0.5 nA
+     - ``vbd``
+     - ``Cc`` (2.1 pF, estimate)
+     - ``MD`` gate
+   * - ``Rf1``
+     - 8 PMOS
+     - 8 units, 0.9 nA
+     - ``vref``
+     - ``Cf1`` (40 fF)
+     - stage 1 input
+   * - ``Rf2``
+     - 16 PMOS
+     - 8 units, 0.5 nA
+     - ``vref``
+     - ``Cf2`` (10.2 fF)
+     - stage 2 input
+   * - each ``vref`` feed
+     - 64 NMOS and 4 PMOS in parallel
+     - 1 NMOS unit at 4 nA, 8 PMOS units at 1 nA
+     - ``vref``
+     - 2.1 pF
+     - the OTA's non-inverting input
+
+The replicas draw 11.9 nA at tt, 8.3 nA at ss_cold and 15.6 nA at ff_hot in all, against the
+50 nA that the chain's supply table estimates for them.
+
+The element type follows from the leakage floor. A replica must keep its gate-source voltage above
+about 100 mV at ff_hot. The PMOS element holds that up to about 80 pA a unit at ff_hot (``Rf2``
+reads 102 mV at 82 pA), but the lv NMOS at ``vref`` gave only 12 mV at 160 pA and 66 mV at 2 nA a
+unit at ff_hot in first runs of these decks with other sizes. Its per-element value at a safe current is therefore small (about 7 MOhm
+at 4 nA), so every string with a single element type is PMOS, and the NMOS half of each feed needs
+64 elements to reach 0.41 GOhm. In those first runs an NMOS ``Rf1`` with its replica at 12 mV read
+0.48 GOhm at ff_hot, a third of its hand value.
+
+Each deck measures the value from a 1 mV step either way on two copies of the string, so that the
+junction leakage of the string cancels. The node shift is the settled level of a third copy whose
+far end carries the gate of the neighbouring device less the potential. That device is the stage's
+PMOS input (``M1P`` or ``M2P``, on an ideal tail current scaled with the corner, drain at 0.25 V) or
+the detector ``MD`` on an ideal sink. A fourth copy with nothing on its node gives the string's own
+share of the shift. Every deck lowers ``gmin`` to 1e-18 S, because the default would swamp the
+picoampere currents.
+
+Results
+~~~~~~~
+
+.. include:: resistors_table.rst
+
+Every value lies within 16% of its hand value (``Rf2`` at ff_hot reads 0.90 of it, where its
+replica is nearest the floor). The high-pass corners are 1.9 to 2.4 kHz for ``Rf1`` and 2.1 to
+2.9 kHz for ``Rf2``, so both stay inside 1 to 5 kHz with margin at every corner. The chain
+assumes 2.54 GOhm and 10.3 GOhm at tt (about 1.55 kHz), and the sized values are lower by 26% and
+36%.
+
+The feeds read 0.30 GOhm at tt, well under the 1 GOhm limit, and set corners of 212 to 306 Hz with
+2.1 pF, not the 76 Hz of the plan. Their node shifts at ff_hot are 14.8 mV (stage 1) and 13.6 mV
+(stage 2), under 25 mV. Note that most of it is the feed's own: with nothing on the node the
+string shifts by 13.3 mV at ff_hot. The likely cause is the gate current of the 64 NMOS elements,
+whose gates sit 0.1 to 0.3 V over their channel, but no run has separated it from the junctions. The input device's own part of the shift is at most
+1.6 mV. ``Rf1`` shifts its node by 8.4 mV and ``Rg`` by 5.4 mV at ff_hot, both dominated by the
+gate current of the device they bias (6.4 pA out of the stage 1 input and 8.1 pA out of ``MD``).
+
+Limits
+~~~~~~
+
+The sizing refuses a result that misses any of these, at every corner unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+   * - high-pass corner of ``Rf1`` with ``Cf1`` and ``Rf2`` with ``Cf2``
+     - 1 to 5 kHz
+   * - feed value at tt
+     - at most 1 GOhm
+   * - feed node shift from gate current, either sign
+     - at most 25 mV
+   * - replica gate-source voltage
+     - at least 100 mV
+   * - element length
+     - at most 10 um
+
+Checks
+~~~~~~
+
+``tests/test_resistors.py`` runs the tt deck of ``Rf1`` again and holds its value to the hand
+value N U_T P / I (0.8 to 1.25), and refuses twice or half the value. The committed figures are
+held to their hand values the same way at every corner, and their corner frequencies to 1/(2 pi R C).
+A second pair of ff_hot runs of ``Rf1``, one without the input device, holds the device's part of
+the shift to its gate current times the value (0.7 to 1.4), and the run without the device to the
+deck's own figure for the bare string. The tests refuse a corner of 0.99 or 5.01 kHz, a shift of
+25.1 mV of either sign, a feed of 1.001 GOhm, a replica at 99 mV and an element of 10.01 um, both
+alone and inside a full evaluation, and a missing or garbled figure in a run and a missing or
+partial input file. The file takes about 2 s.
+
+Not done
+~~~~~~~~
+
+The resistors are sized on the kit models with ideal sources around them. The scaled mirrors that
+would copy the core current into each replica are not drawn or simulated, and the replicas' own
+sources on ``vref`` and ``vbd`` are ideal, so the load of about 12 nA on those generators has not
+been run. There is no layout, extraction, mismatch or corner-crossing run, and no noise run of the
+strings. ``Rth`` and its drive, the power-up sequence with its bypass switches, the settle buffers
+and the power-up timer are later work. The chain has not been run again with these values.
