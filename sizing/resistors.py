@@ -358,8 +358,8 @@ def table(data, source):
         text += row(f"{name}, node shift (mV)", [figure["shift_v"] * 1e3 for figure in figures], "{:.2f}")
         text += row(f"{name}, shift with nothing on the node (mV)", [figure["own_shift_v"] * 1e3 for figure in figures],
                     "{:.2f}")
-        text += row(f"{name}, current into the {spec['neighbour']} gate (pA)", [figure["ig_a"] * 1e12 for figure in figures],
-                    "{:.2f}")
+        text += row(f"{name}, current into the {spec['neighbour']} gate (pA)",
+                    [figure["ig_a"] * 1e12 for figure in figures], "{:.2f}")
         for kind in spec["branches"]:
             text += row(f"{name}, {kind} replica gate-source (mV)",
                         [figure[f"vgs_{kind}_v"] * 1e3 for figure in figures], "{:.0f}")
