@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``MosString``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, and C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``MosString``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing, and RS1 in the controlled-resistor sizing.
 
 Serious cases
 -------------
@@ -269,6 +269,11 @@ Minor cases
      - The slicer's falling edge takes up to 188.8 ns at a 0.5 V common mode and misses 200 ns at 0.6 V, and its average current is about 211 nA at tt, 6% over the plan's 0.2 uA.
      - The chain holds ``vref`` and so ``bb2`` near 0.4 V, with DC shifts of up to 18 mV. The 11 nA over the slicer budget is counted in the chain's supply table.
      - ``tests/test_slicer.py``, the supply table of ``python3 -m sizing.chain``
+     - open
+   * - RS1
+     - The sized controlled resistors differ from what the chain sizing assumes: Rf1 and Rf2 come out 26% and 36% below its 2.54 and 10.3 GOhm at tt (high-pass corners 2.1 and 2.4 kHz, still inside 1 to 5 kHz), and each vref feed is 0.30 GOhm, so its corner is about 250 Hz rather than 76 Hz, which raises the feed noise that the chain's model carries.
+     - The chain must read ``sizing/data/resistors.json`` for its Rf and feed values and its noise model, and be run again. Not done yet.
+     - ``python3 -m sizing.resistors`` and ``python3 -m sizing.chain`` (the later run)
      - open
 
 The probes behind R1 and R2 are described in the controlled-resistor probes document, with what they did not cover.
