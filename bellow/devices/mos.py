@@ -66,14 +66,9 @@ class Mos(Primitive):
         w, l, nf = self.w, self.l, self.nf
 
         # Diffusion and contact columns
-        # Under 0.30 um the contacts need a wider pad, which must keep Gat.d from the gate, so the
-        # contact moves out to Cnt.c + Gat.d from the gate instead of Cnt.f.
-        least_pad = 2 * act_cont + cont
-        narrow = w < least_pad
-        cont_gate = max(rule_nm("Cnt.f"), act_cont + rule_nm("Gat.d")) if narrow else rule_nm("Cnt.f")
-        pad = max(w, least_pad)
-        pad_y0 = -snap_down((pad - w) // 2)
-        pad_y1 = pad_y0 + pad
+        cont_gate, pad_y0, pad_y1 = contact_pad(w)
+        pad = pad_y1 - pad_y0
+        narrow = pad > w
         pitch = cont + 2 * cont_gate + l
         columns = [act_cont + index * pitch for index in range(nf + 1)]
         gates = [column + cont + cont_gate for column in columns[:-1]]
@@ -210,3 +205,18 @@ def place_tap_under(primitive, device_box):
             if box is tap.ports["tap"]:
                 port = moved
     return well, port
+
+
+def contact_pad(w):
+    """Contact-to-gate distance and the diffusion pad (bottom, top) for a device w nm wide.
+
+    Under 0.30 um the contacts need a wider pad, which must keep Gat.d from the gate, so the
+    contact moves out to Cnt.c + Gat.d from the gate instead of Cnt.f.
+    """
+    cont, act_cont = rule_nm("Cnt.a"), rule_nm("Cnt.c")
+    least_pad = 2 * act_cont + cont
+    narrow = w < least_pad
+    cont_gate = max(rule_nm("Cnt.f"), act_cont + rule_nm("Gat.d")) if narrow else rule_nm("Cnt.f")
+    pad = max(w, least_pad)
+    pad_y0 = -snap_down((pad - w) // 2)
+    return cont_gate, pad_y0, pad_y0 + pad

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from .. import tech
-from ..devices.mos import DEVICES, place_tap_under
+from ..devices.mos import DEVICES, contact_pad, place_tap_under
 from ..devices.primitive import Primitive, centred_row, length_nm
 from ..netlist import NAME, Instance, um
 from ..tech import rule_nm, snap_down, snap_up
@@ -88,13 +88,9 @@ class MosString(Primitive):
         head = cont + 2 * poly_cont
 
         # Strip, end contacts and gates
-        # Under 0.30 um the end contacts need a wider pad, which must keep Gat.d from the gate, as in Mos
-        least_pad = 2 * act_cont + cont
-        narrow = w < least_pad
-        cont_gate = max(rule_nm("Cnt.f"), act_cont + rule_nm("Gat.d")) if narrow else rule_nm("Cnt.f")
-        pad = max(w, least_pad)
-        pad_y0 = -snap_down((pad - w) // 2)
-        pad_y1 = pad_y0 + pad
+        cont_gate, pad_y0, pad_y1 = contact_pad(w)
+        pad = pad_y1 - pad_y0
+        narrow = pad > w
         overhang = snap_up(max(0, head - l + 1) // 2)
         gap = rule_nm("Gat.b") + 2 * overhang
         first_gate = act_cont + cont + cont_gate
