@@ -272,8 +272,8 @@ Minor cases
      - open
    * - RS1
      - The sized controlled resistors differ from what the chain sizing assumes: Rf1 and Rf2 come out 26% and 36% below its 2.54 and 10.3 GOhm at tt (high-pass corners 2.1 and 2.4 kHz, still inside 1 to 5 kHz), and each vref feed is 0.30 GOhm, so its corner is about 250 Hz rather than 76 Hz, which raises the feed noise that the chain's model carries.
-     - The chain must read ``sizing/data/resistors.json`` for its Rf and feed values and its noise model, and be run again. Not done yet.
-     - ``python3 -m sizing.resistors`` and ``python3 -m sizing.chain`` (the later run)
-     - open
+     - The chain reads ``sizing/data/resistors.json`` and takes every sized value, per corner, for its high-pass corners and noise model. Its chain high-pass moved to 2.93, 2.43 and 3.73 kHz (tt, ss_cold, ff_hot), inside 1 to 5 kHz, and its sensitivity by under 0.02 mV.
+     - ``python3 -m sizing.chain`` after ``python3 -m sizing.resistors``, ``tests/test_chain.py``
+     - fixed
 
 The probes behind R1 and R2 are described in the controlled-resistor probes document, with what they did not cover.

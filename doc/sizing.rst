@@ -480,8 +480,8 @@ The model holds the AC runs within 1% for the gains and the detector pole. The s
 to 7% (stage 1) and 12 to 16% (stage 2) low, because the mirror pole and the tail node, which the
 single-pole model leaves out, widen the band. The model is therefore on the safe side. Every pole is
 at or above 1.2 MHz and the chain's -3 dB frequency is at least 624 kHz at every corner, against our
-550 kHz and the 500 kHz limit. The high-pass corner of the chain lies at 1.7 to 2.4 kHz, inside 1 to
-5 kHz.
+550 kHz and the 500 kHz limit. With the sized controlled resistors the high-pass corner of the chain
+lies at 2.4 to 3.7 kHz, inside 1 to 5 kHz.
 
 Review case Z1
 ~~~~~~~~~~~~~~
@@ -520,11 +520,13 @@ and referred to ``vdet`` by the mid-band gain. The terms are:
 
 - the detector and its sink, with the white and flicker drain noise of each from the tables at its
   current density, over the output conductance (the white part agrees with the 4qI of the study),
-- ``Rg`` with ``Cc`` at the gate, through the follower (1 GOhm and 2.1 pF, both estimates),
+- ``Rg`` with ``Cc`` at the gate, through the follower (``Rg`` as sized in section "Controlled
+  resistors", ``Cc`` an estimate of 2.1 pF),
 - stage 1, its pair and mirror load from the tables, referred to its input, so that it reaches
   ``vdet`` through (Cin1 + Cf1 + Cgg) / Cin1, with its flicker part falling as 1/f from the
   tables' 1 kHz value,
-- Rf1 and Rf2, and both vref feeds (1 GOhm with 2.1 pF, 76 Hz at tt). Each is a controlled MOS
+- Rf1 and Rf2, and both vref feeds with 2.1 pF, each at the value its own sizing simulated at the
+  corner (section "Controlled resistors"). Each is a controlled MOS
   resistor at zero bias, so its noise is 4kT/R. In subthreshold that equals 2qI per direction, because
   at zero drain-source voltage the forward and reverse currents are each U_T / R,
 - stage 2 with its Rf2 and feed, referred back through the gain of stage 1.
@@ -574,7 +576,7 @@ the half swing that the Rth sizing may leave. The stage offsets do not enter, be
    :start-after: .. part: margin
    :end-before: .. part: noise-check
 
-The estimate is 0.25 to 0.31, short of the 0.5 that the project's own decode margin row asks for by 0.19 to 0.25. At
+The estimate is 0.24 to 0.30, short of the 0.5 that the project's own decode margin row asks for by 0.20 to 0.26. At
 twice the sensitivity the SNR is fixed by the definition, so the half swing is always 7.96 times the
 500 kHz noise, and the chain's band above 500 kHz adds about a quarter to the noise
 that the decision sees. Noise at three sigma alone then
@@ -588,15 +590,15 @@ Every block is listed at vdd = 1.2 V, as the specification takes the row. The sl
 the mean of its two output states from its own sizing, which runs at the corner's supply; its
 current is set by the bias, so the difference to 1.2 V is small but not simulated. The bias core
 with its vref and vbd replicas is taken from the bias block's sizing in the same way (section "Bias
-block"). The controlled-resistor replicas, the Rth drive and the timer are the plan's budget, scaled
-by the bias law and named as estimates.
+block"), and the controlled-resistor replicas from theirs (section "Controlled resistors"). The Rth
+drive and the timer are the plan's budget, scaled by the bias law and named as estimates.
 
 .. include:: chain_tables.rst
    :start-after: .. part: supply
    :end-before: .. part: margin
 
-The total is 3.32 uA at tt, 2.34 uA at ss_cold and 4.38 uA at ff_hot. That is inside the 5 uA
-limit, but 0.88 uA above our 3.5 uA margin at ff_hot, and 1.32 uA above the 2 uA stretch row at tt.
+The total is 3.28 uA at tt, 2.31 uA at ss_cold and 4.33 uA at ff_hot. That is inside the 5 uA
+limit, but 0.83 uA above our 3.5 uA margin at ff_hot, and 1.28 uA above the 2 uA stretch row at tt.
 Stage 1 takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. Its gain of 20 to 24 at a pole of
 1.22 MHz is a gain-bandwidth of about 28 MHz, which costs gm = 2 pi GBW C_L (C_inn / Cin) whatever A0
 is, and its load is still 144 fF at ss_cold with the small stage-2 capacitors.
@@ -612,20 +614,20 @@ JSON file, so that the figures can be run again once the block exists.
 
    * - item
      - value
-   * - controlled-resistor replicas, Rth drive and timer
-     - 0.05 and 0.03 uA at tt (the plan's budget)
+   * - Rth drive and timer
+     - 0.03 uA at tt (the plan's budget)
    * - wiring at every signal node, each controlled-resistor end, Rth with its drive at ``bb2``
      - 15 fF, 5 fF, 15 fF
-   * - ``Rg`` and ``Cc``
-     - 1 GOhm, 2.1 pF
+   * - ``Cc``
+     - 2.1 pF
    * - noise peak and Rth mean error in the decode margin
      - three sigma, 5% of the half swing
    * - release step of a minimum switch across Cf (design review S5)
      - 1.0 mV across 100 fF, scaled as 1/Cf
 
-Rf2 is 10 GOhm at tt because Cf2 is only 10 fF, so its element will be a long string, and its gate
-current shifts ``bb2`` by up to 18 mV (ff_hot, op run). The release step across Cf2 scales to about
-10 mV at ``bb2``, which is stored while Rth is still bypassed.
+Rf2 is 6.6 GOhm at tt because Cf2 is only 10 fF, so its element is a string of 16 elements. The
+release step across Cf2 scales to about 10 mV at ``bb2``, which is stored while Rth is still
+bypassed.
 
 Checks
 ~~~~~~
@@ -1069,9 +1071,9 @@ Results
 
 Every value lies within 16% of its hand value (``Rf2`` at ff_hot reads 0.90 of it, where its
 replica is nearest the floor). The high-pass corners are 1.9 to 2.4 kHz for ``Rf1`` and 2.1 to
-2.9 kHz for ``Rf2``, so both stay inside 1 to 5 kHz with margin at every corner. The chain
-assumes 2.54 GOhm and 10.3 GOhm at tt (about 1.55 kHz), and the sized values are lower by 26% and
-36%.
+2.9 kHz for ``Rf2``, so both stay inside 1 to 5 kHz with margin at every corner. The chain sized
+its stages for 2.54 GOhm and 10.3 GOhm at tt (about 1.55 kHz). The sized values are lower by 26%
+and 36%, and the chain's figures are taken with them (review case RS1).
 
 The feeds read 0.30 GOhm at tt, well under the 1 GOhm limit, and set corners of 212 to 306 Hz with
 2.1 pF, not the 76 Hz of the plan. Their node shifts at ff_hot are 14.8 mV (stage 1) and 13.6 mV

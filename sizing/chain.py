@@ -13,7 +13,7 @@ from scipy import integrate, optimize, signal
 
 import functools
 
-from . import bias, detector, slicer
+from . import bias, detector, resistors, slicer
 from .chain_runs import (BOLTZMANN, BUILD, DETECTOR_AC, MOST_RUNS, NOISE, NOISE_BAND_HZ, STAGE_AC, STAGE_OP,
                          ChainError, corners, detector_ac_deck, detector_kdet_deck, noise_deck, rb_deck, run, run_all,
                          stage_deck)
@@ -78,11 +78,29 @@ def bias_supply_a(path=bias.JSON_PATH):
         raise ChainError(f"{path} gives no bias supply current per corner: {error}") from None
 
 
-# Blocks that are not sized here, supply current at tt from the plan's budget (estimates)
+# Blocks that are not sized yet, supply current at tt from the plan's budget (estimates)
 PLAN_ESTIMATES_A = {
-    "controlled-resistor replicas": 0.05e-6,
     "Rth drive and power-up timer": 0.03e-6,
 }
+
+SIZED_RESISTORS = ("Rg", "Rf1", "Rf2", "Rfeed1", "Rfeed2")
+
+
+@functools.cache
+def resistor_figures(path=resistors.JSON_PATH):
+    """Small-signal value of every sized controlled resistor and the supply of their replicas, per corner."""
+    try:
+        data = json.loads(Path(path).read_text())
+        ohm = {corner: {name: float(data["corners"][name][corner]["r_ohm"]) for name in SIZED_RESISTORS}
+               for corner in CORNER_NAMES}
+        supply = {corner: float(data["replica_supply_a"][corner]) for corner in CORNER_NAMES}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ChainError(f"{path} gives no resistor value or replica supply per corner: {error}") from None
+    for corner, row in ohm.items():
+        for name, value in row.items():
+            if not value > 0:
+                raise ChainError(f"{path}: {name} at {corner} reads {value} Ohm")
+    return {"ohm": ohm, "supply_a": supply}
 
 # Node capacitance that no layout gives yet (estimates)
 WIRING_F = 15e-15
@@ -479,8 +497,12 @@ def psd_functions(design, corner, tables, chain):
     mirror1 = operating_point(tables, design["devices"]["M1N"], corner.name, chain["itail1_a"] / 2)
     pair2 = two["pair"]
     mirror2 = operating_point(tables, design["devices"]["M2N"], corner.name, chain["itail2_a"] / 2)
-    feed_ohm = chain["feed_ohm"]
-    feed_pole = 1 / (2 * math.pi * feed_ohm * design["feed_f"] * chain["cap_factor"])
+    feed1_ohm, feed2_ohm = chain["feed1_ohm"], chain["feed2_ohm"]
+
+    def feed_density(ohm):
+        pole = 1 / (2 * math.pi * ohm * design["feed_f"] * chain["cap_factor"])
+        return lambda f: 4 * kt * ohm * abs(lp(f, pole)) ** 2
+
     rg_ohm = chain["rg_ohm"]
     gate_pole = 1 / (2 * math.pi * rg_ohm * (CC_F * chain["cap_factor"] + det["cgate_f"]))
 
@@ -533,7 +555,7 @@ def psd_functions(design, corner, tables, chain):
             lambda f: 4 * kt / one["rf_ohm"],
             lambda f: transimpedance(one, f) * signal_gain(two, f)),
         "vref feed of stage 1": (
-            lambda f: 4 * kt * feed_ohm * abs(lp(f, feed_pole)) ** 2,
+            feed_density(feed1_ohm),
             lambda f: noise_gain(one, f) * signal_gain(two, f)),
         "stage 2": (
             lambda f: ota(pair2, mirror2, f),
@@ -542,7 +564,7 @@ def psd_functions(design, corner, tables, chain):
             lambda f: 4 * kt / two["rf_ohm"],
             lambda f: transimpedance(two, f)),
         "vref feed of stage 2": (
-            lambda f: 4 * kt * feed_ohm * abs(lp(f, feed_pole)) ** 2,
+            feed_density(feed2_ohm),
             lambda f: noise_gain(two, f)),
     }
     return terms, vdet_to_bb2
@@ -713,7 +735,8 @@ def size_chain(design, corner_set, tables, rb_ohm, run_folder, label=""):
             "detector": detector_model(design, corner, tables, idet * scale[name], detector_values[name]),
             "stage1": stage_model(design, 1, corner, tables, itail1 * scale[name], ops1[name], rf1 * rscale[name]),
             "stage2": stage_model(design, 2, corner, tables, itail2 * scale[name], ops2[name], rf2 * rscale[name]),
-            "feed_ohm": design["feed_tt_ohm"] * rscale[name],
+            "feed1_ohm": design["feed_tt_ohm"] * rscale[name],
+            "feed2_ohm": design["feed_tt_ohm"] * rscale[name],
             "rg_ohm": RG_TT_OHM * rscale[name],
             "cap_factor": MIM_AREA_F_PER_UM2[corner.cap] / MIM_AREA_F_PER_UM2["typ"],
             "ops": {"stage1": ops1[name], "stage2": ops2[name], "detector": detector_values[name]},
@@ -722,10 +745,33 @@ def size_chain(design, corner_set, tables, rb_ohm, run_folder, label=""):
             "rf1_ohm": rf1, "rf2_ohm": rf2, "blocks": blocks, "label": label}
 
 
+def use_sized_resistors(design, sized, corner_set, tables, figures):
+    """Put the sized controlled resistors in place of the targets that the stages were sized with.
+
+    Only the high-pass corners and the noise terms change. The stage ops were run with the targets,
+    which moves their DC levels by the gate current over the difference, well under a millivolt.
+    """
+    for name in CORNER_NAMES:
+        corner, block, ohm = corner_set[name], sized["blocks"][name], figures["ohm"][name]
+        for stage in (1, 2):
+            block[f"stage{stage}"] = stage_model(design, stage, corner, tables, block[f"itail{stage}_a"],
+                                                 block["ops"][f"stage{stage}"], ohm[f"Rf{stage}"])
+        block["feed1_ohm"], block["feed2_ohm"], block["rg_ohm"] = ohm["Rfeed1"], ohm["Rfeed2"], ohm["Rg"]
+    sized["rf1_ohm"] = figures["ohm"]["tt"]["Rf1"]
+    sized["rf2_ohm"] = figures["ohm"]["tt"]["Rf2"]
+    sized["resistors"] = figures
+    return sized
+
+
 def supply_rows(sized, corner):
     """Supply current of every block at a corner, in A; names ending in (estimate) are not sized here."""
     scale = sized["scale"][corner]
     rows = {f"{name} (estimate)": value * scale for name, value in PLAN_ESTIMATES_A.items()}
+    if "resistors" in sized:
+        replicas = {"controlled-resistor replicas": sized["resistors"]["supply_a"][corner]}
+    else:
+        replicas = {"controlled-resistor replicas (estimate)": 0.05e-6 * scale}
+    rows = {**replicas, **rows}
     rows = {"bias core with vref and vbd replicas": bias_supply_a()[corner],
             "detector": sized["idet_a"] * scale,
             "stage 1": sized["itail1_a"] * scale,
@@ -807,7 +853,8 @@ def evaluate(design, sized, corner_set, tables, kdet):
             "stage2_pair_inversion": block["stage2"]["pair"]["inversion"],
             "rf1_ohm": block["stage1"]["rf_ohm"],
             "rf2_ohm": block["stage2"]["rf_ohm"],
-            "feed_ohm": block["feed_ohm"],
+            "feed1_ohm": block["feed1_ohm"],
+            "feed2_ohm": block["feed2_ohm"],
             "rg_ohm": block["rg_ohm"],
             "vdet_v": block["ops"]["detector"]["vdet_v"],
             "detector_gate_current_a": block["detector"]["ig_a"],
@@ -819,7 +866,7 @@ def noise_check(design, sized, corner_set, tables, run_folder):
     """The noise of detector and stage 1 at tt, model against .noise, each referred to vdet."""
     corner, block = corner_set["tt"], sized["blocks"]["tt"]
     stage1_values = stage_values(design, 1, "tt", tables, block["itail1_a"], block["stage1"]["rf_ohm"],
-                                 block["feed_ohm"])
+                                 block["feed1_ohm"])
     values = {**stage1_values, "idet_a": block["idet_a"], "itail_a": block["itail1_a"],
               "vdet_load_f": WIRING_F, "sink_gate_v": sink_gate_v(design, "tt", block["idet_a"], tables)}
     folder = Path(run_folder) / "noise_tt"
@@ -887,6 +934,7 @@ def design_chain(run_folder=BUILD, tables_folder=DATA, options=True):
     rb_ohm = rb_runs(corner_set, run_folder)
     design = copy.deepcopy(DESIGN)
     sized = size_chain(design, corner_set, tables, rb_ohm, run_folder)
+    use_sized_resistors(design, sized, corner_set, tables, resistor_figures())
     kdet = kdet_runs(design, corner_set, tables, sized["scale"], sized["idet_a"], run_folder)
     figures = evaluate(design, sized, corner_set, tables, {name: kdet[name]["kdet"] for name in CORNER_NAMES})
     check_limits(figures)
@@ -933,9 +981,10 @@ def result_json(design, sized, figures, kdet, check, options, rb_ohm, corner_set
     caps["Cth"] = {"c_tt_f": design["cth_f"], "note": "target, sized with Rth later"}
     caps["Cfeed1"] = caps["Cfeed2"] = {"c_tt_f": design["feed_f"], "note": "vref feed filter, as planned"}
     caps["Cc"] = {"c_tt_f": CC_F, "note": "estimate, not sized here"}
+    block = sized["blocks"]["tt"]
     resistors = {
-        "Rf1": sized["rf1_ohm"], "Rf2": sized["rf2_ohm"], "Rfeed1": design["feed_tt_ohm"],
-        "Rfeed2": design["feed_tt_ohm"], "Rth": TAU_TH_TT_S / design["cth_f"], "Rg": RG_TT_OHM,
+        "Rf1": sized["rf1_ohm"], "Rf2": sized["rf2_ohm"], "Rfeed1": block["feed1_ohm"],
+        "Rfeed2": block["feed2_ohm"], "Rth": TAU_TH_TT_S / design["cth_f"], "Rg": block["rg_ohm"],
     }
     return rounded({
         "generated_by": f"{COMMAND} --run {shown}",
@@ -1033,12 +1082,13 @@ def tables_rst(result):
     out += list_table("Capacitors (MIM) at tt", ["capacitor", "made of", "C (fF)"], rows)
     out.append(".. part: resistors")
     out.append("")
-    out += list_table("Controlled resistors at tt, targets", ["resistor", "R (MOhm)", "sets"], [
+    out += list_table("Controlled resistors at tt, as sized (Rth a target)", ["resistor", "R (MOhm)", "sets"], [
         ["Rf1", f"{ohms['Rf1'] / 1e6:.0f}", "stage 1 high-pass with Cf1"],
         ["Rf2", f"{ohms['Rf2'] / 1e6:.0f}", "stage 2 high-pass with Cf2"],
-        ["Rfeed1, Rfeed2", f"{ohms['Rfeed1'] / 1e6:.0f}", "vref feed corner with 2.1 pF"],
-        ["Rth", f"{ohms['Rth'] / 1e6:.0f}", "threshold time constant with Cth"],
-        ["Rg (estimate)", f"{ohms['Rg'] / 1e6:.0f}", "detector gate bias with Cc"],
+        ["Rfeed1", f"{ohms['Rfeed1'] / 1e6:.0f}", "vref feed corner of stage 1 with 2.1 pF"],
+        ["Rfeed2", f"{ohms['Rfeed2'] / 1e6:.0f}", "vref feed corner of stage 2 with 2.1 pF"],
+        ["Rth (target)", f"{ohms['Rth'] / 1e6:.0f}", "threshold time constant with Cth"],
+        ["Rg", f"{ohms['Rg'] / 1e6:.0f}", "detector gate bias with Cc"],
     ])
 
     def sim(key, style, factor=1.0):

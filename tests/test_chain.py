@@ -42,7 +42,7 @@ def test_stage_pole_and_gain_against_ac(tmp_path, result, design, tables, corner
     figures = result["figures"]["ss_cold"]
     itail = at(result, "ss_cold", f"stage{stage}_tail")
     values = chain.stage_values(design, stage, "ss_cold", tables, itail, figures[f"rf{stage}_ohm"],
-                                figures["feed_ohm"])
+                                figures["feed1_ohm"])
     simulated = run(tmp_path / "stage", stage_deck(corner_set["ss_cold"], stage, design, itail, values),
                     STAGE_OP + STAGE_AC)
     assert figures[f"stage{stage}_gain"] == pytest.approx(simulated["gain_mid"], rel=0.03)
@@ -66,7 +66,7 @@ def test_detector_pole_against_ac(tmp_path, result, design, tables, corner_set):
 def test_noise_model_against_noise_run(tmp_path, result, design, tables, corner_set):
     figures = result["figures"]["tt"]
     idet, itail = at(result, "tt", "detector"), at(result, "tt", "stage1_tail")
-    values = {**chain.stage_values(design, 1, "tt", tables, itail, figures["rf1_ohm"], figures["feed_ohm"]),
+    values = {**chain.stage_values(design, 1, "tt", tables, itail, figures["rf1_ohm"], figures["feed1_ohm"]),
               "idet_a": idet, "itail_a": itail, "vdet_load_f": chain.WIRING_F,
               "sink_gate_v": chain.sink_gate_v(design, "tt", idet, tables)}
     simulated = run(tmp_path / "noise", noise_deck(corner_set["tt"], design, values), NOISE)
