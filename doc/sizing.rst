@@ -977,12 +977,60 @@ Not done
 ~~~~~~~~
 
 The bias block is sized on the kit models alone, with no layout, extraction or mismatch run, and
-the corner crossings have not been run. The distribution mirrors (tail, sink and slicer lines,
-including the slicer's 0.5/1 um units on ``vbp`` and ``vbn``) are not drawn, and ``vref`` and
-``vbd`` have not been loaded by the settle buffers or feed elements. The controlled resistors, the
-power-up sequence with its bypass switches, the settle buffers and the power-up timer are later
-parts of the same issue. The chain still uses its own RB runs and the budget estimates for the bias
-block, and has not been run again with these figures.
+the corner crossings have not been run.
+
+Bias distribution
+-----------------
+
+Every current of the front end is a copy of the bias block's PMOS unit (1/4 um on ``vp``), which
+carries half the sensed core current. The probes ``sizing/probes/distribution_<corner>.sp`` ran
+the candidates on the bias block at each corner:
+
+.. list-table:: Copies of the core current, ratio to the sensed core current (drain 0.4 V from the rail)
+   :header-rows: 1
+
+   * - copy
+     - tt
+     - ss_cold
+     - ff_hot
+   * - PMOS unit on ``vp``
+     - 0.500
+     - 0.502
+     - 0.499
+   * - nine PMOS units in series on ``vp``
+     - 0.0548
+     - 0.0546
+     - 0.0551
+   * - NMOS 4/4 unit on ``vn``, drain at vdd
+     - 1.67
+     - 1.60
+     - 1.80
+   * - PMOS 0.15/10 on ``vp``
+     - 0.031
+     - 0.018
+     - 0.048
+   * - NMOS 0.15/10 on ``vn``
+     - 0.042
+     - 0.013
+     - 0.087
+
+The PMOS units copy within 0.5% at every corner, and units in series divide within 1.5%. The NMOS
+copies on ``vn`` carry the same drain-voltage error as the core (section "Bias block"), and the
+narrow devices spread by a factor of seven, so neither is used. Tails and sinks are whole numbers
+of PMOS units, and nanoamperes come from two lines made in ``sizing/distribution.py``: nine PMOS
+units in series feed an NMOS diode of one 0.5/5 um unit (``vnn``, 5.2 nA at tt), and one NMOS unit
+on ``vnn`` feeds a PMOS diode of the same size (``vpp``). A sink or source is then branches of
+equal 0.5/5 um units in series on one of the lines, chosen as the fewest units within 5% of the
+target.
+
+The probes ``sizing/probes/nano_lines_<corner>.sp`` ran such copies against a drain 0.2 V from
+the rail. A sink of one branch of ten units reads 0.95, 0.87 and 1.18 times its hand value at
+tt, ss_cold and ff_hot, and two branches of one unit 1.02, 0.95 and 1.25 times. The sources on
+``vpp`` read 1.38, 1.24 and 1.73 times theirs, because the NMOS unit that feeds ``vpp`` works at a
+drain near vdd while the ``vnn`` diode sits at its own gate voltage. The sizing takes the copies as
+the runs give them and reports the currents that each replica carries. ``tests/test_distribution.py``
+holds the choice of copies and runs the ``vnn`` line and a ten-unit sink at tt against their hand
+ratios (within 3% and 15%).
 
 Controlled resistors
 --------------------
@@ -1000,16 +1048,20 @@ current does.
 chain) writes one deck per resistor and corner to ``sizing/decks/resistor_<name>_<corner>.sp``,
 runs them in ``build/resistors/<name>_<corner>`` (one thread each, two at a time, operating
 points only), checks the limits below and writes ``sizing/data/resistors.json`` and the table
-``doc/resistors_table.rst``. The 15 runs take about 3 s. The supply, the potential, the replica
-current and the bias of the neighbouring device are ideal sources in the decks.
+``doc/resistors_table.rst``. The 15 runs take about 18 s. Every deck holds the bias block of
+section "Bias block" and the distribution of section "Bias distribution", so the potential, the
+replica currents and the bias of the neighbouring device come from real devices. The supply and
+the AC test source are the only ideal sources.
 
 Circuit
 ~~~~~~~
 
 Every element and every replica unit is one 0.15/10 um device, so the copy does not rely on the
 models' scaling with width and length, and each string is drawn as a ``MosString`` of that element
-(the cell names are kept in the JSON file). The replica current is the core current of the bias
-block's run at the corner (``sizing/data/bias.json``) times a fixed fraction, set by its value at tt.
+(the cell names are kept in the JSON file). The replica current is a copy off the nanoampere lines
+of the bias distribution. Its branches and units are chosen at tt as the fewest units within 5% of
+the target below, and the current each replica actually carries is read from the run at every
+corner.
 
 .. list-table:: Controlled resistors as sized
    :header-rows: 1
@@ -1022,31 +1074,33 @@ block's run at the corner (``sizing/data/bias.json``) times a fixed fraction, se
      - biases
    * - ``Rg``
      - 4 PMOS
-     - 4 units, 0.5 nA
+     - 4 units, 0.5 nA (1/10 of a line)
      - ``vbd``
      - ``Cc`` (2.1 pF, estimate)
      - ``MD`` gate
    * - ``Rf1``
      - 8 PMOS
-     - 8 units, 0.9 nA
+     - 8 units, 0.9 nA (1/6)
      - ``vref``
      - ``Cf1`` (40 fF)
      - stage 1 input
    * - ``Rf2``
      - 16 PMOS
-     - 8 units, 0.5 nA
+     - 8 units, 0.5 nA (1/10)
      - ``vref``
      - ``Cf2`` (10.2 fF)
      - stage 2 input
    * - each ``vref`` feed
      - 64 NMOS and 4 PMOS in parallel
-     - 1 NMOS unit at 4 nA, 8 PMOS units at 1 nA
+     - 1 NMOS unit at 4 nA (3/4), 8 PMOS units at 1 nA (1/5)
      - ``vref``
      - 2.1 pF
      - the OTA's non-inverting input
 
-The replicas draw 11.9 nA at tt, 8.3 nA at ss_cold and 15.6 nA at ff_hot in all, against the
-50 nA that the chain's supply table estimates for them.
+With the two nanoampere lines the replicas draw 27.2 nA at tt, 17.2 nA at ss_cold and 42.9 nA at
+ff_hot in all (the replica currents and the lines as the runs read them). The NMOS feed replicas
+carry 5.5 nA at tt, not 4 nA, because their source line is copied at a high drain (section "Bias
+distribution").
 
 The element type follows from the leakage floor. A replica must keep its gate-source voltage above
 about 100 mV at ff_hot. The PMOS element holds that up to about 80 pA a unit at ff_hot (``Rf2``
@@ -1056,12 +1110,13 @@ at 4 nA), so every string with a single element type is PMOS, and the NMOS half 
 64 elements to reach 0.41 GOhm. In those first runs an NMOS ``Rf1`` with its replica at 12 mV read
 0.48 GOhm at ff_hot, a third of its hand value.
 
-Each deck measures the value from a 1 mV step either way on two copies of the string, so that the
-junction leakage of the string cancels. The node shift is the settled level of a third copy whose
-far end carries the gate of the neighbouring device less the potential. That device is the stage's
-PMOS input (``M1P`` or ``M2P``, on an ideal tail current scaled with the corner, drain at 0.25 V) or
-the detector ``MD`` on an ideal sink. A fourth copy with nothing on its node gives the string's own
-share of the shift. Every deck lowers ``gmin`` to 1e-18 S, because the default would swamp the
+Each deck measures the value as the small-signal conductance at 0.01 Hz of one copy of the string
+with both ends on the potential, through an AC source in series, so that no DC step and no
+junction leakage enters it. The node shift is the settled level of a second copy whose far end
+carries the gate of the neighbouring device less the potential. That device is the stage's PMOS
+input (``M1P`` or ``M2P``) on a tail of PMOS units of the bias block, with a diode of its stage's
+mirror load as drain, or the detector ``MD`` on a sink of its own size copied from PMOS units. A
+third copy with nothing on its node gives the string's own share of the shift. Every deck lowers ``gmin`` to 1e-18 S, because the default would swamp the
 picoampere currents.
 
 Results
@@ -1069,19 +1124,21 @@ Results
 
 .. include:: resistors_table.rst
 
-Every value lies within 16% of its hand value (``Rf2`` at ff_hot reads 0.90 of it, where its
-replica is nearest the floor). The high-pass corners are 1.9 to 2.4 kHz for ``Rf1`` and 2.1 to
-2.9 kHz for ``Rf2``, so both stay inside 1 to 5 kHz with margin at every corner. The chain sized
+Every value lies within 22% of its hand value taken with the replica current of the same run
+(``Rf2`` at ff_hot reads 0.92 of it, where its replica is nearest the floor, and the feeds 1.11 to
+1.22 of theirs). The high-pass corners are 1.5 to 2.7 kHz for ``Rf1`` and 1.9 to 3.5 kHz for
+``Rf2``, so both stay inside 1 to 5 kHz at every corner. The chain sized
 its stages for 2.54 GOhm and 10.3 GOhm at tt (about 1.55 kHz). The sized values are lower by 26%
 and 36%, and the chain's figures are taken with them (review case RS1).
 
-The feeds read 0.30 GOhm at tt, well under the 1 GOhm limit, and set corners of 212 to 306 Hz with
-2.1 pF, not the 76 Hz of the plan. Their node shifts at ff_hot are 14.8 mV (stage 1) and 13.6 mV
+The feeds read 0.26 GOhm at tt, well under the 1 GOhm limit, and set corners of 222 to 426 Hz with
+2.1 pF, not the 76 Hz of the plan. Their node shifts at ff_hot are 17.4 mV (stage 1) and 16.5 mV
 (stage 2), under 25 mV. Note that most of it is the feed's own: with nothing on the node the
-string shifts by 13.3 mV at ff_hot. The likely cause is the gate current of the 64 NMOS elements,
-whose gates sit 0.1 to 0.3 V over their channel, but no run has separated it from the junctions. The input device's own part of the shift is at most
-1.6 mV. ``Rf1`` shifts its node by 8.4 mV and ``Rg`` by 5.4 mV at ff_hot, both dominated by the
-gate current of the device they bias (6.4 pA out of the stage 1 input and 8.1 pA out of ``MD``).
+string shifts by 16.4 mV at ff_hot. The likely cause is the gate current of the 64 NMOS elements,
+whose gates sit 0.1 to 0.3 V over their channel, but no run has separated it from the junctions.
+The input device's own part of the shift is at most 1.0 mV. ``Rf1`` shifts its node by 8.3 mV and
+``Rg`` by 4.5 mV at ff_hot, both dominated by the gate current of the device they bias (7.1 pA out
+of the stage 1 input and 8.2 pA out of ``MD``).
 
 Limits
 ~~~~~~
@@ -1115,14 +1172,11 @@ the shift to its gate current times the value (0.7 to 1.4), and the run without 
 deck's own figure for the bare string. The tests refuse a corner of 0.99 or 5.01 kHz, a shift of
 25.1 mV of either sign, a feed of 1.001 GOhm, a replica at 99 mV and an element of 10.01 um, both
 alone and inside a full evaluation, and a missing or garbled figure in a run and a missing or
-partial input file. The file takes about 2 s.
+partial input file. The tt run also holds the replica current of ``Rf1`` within 15% of its target.
+The file takes about 5 s.
 
 Not done
 ~~~~~~~~
 
-The resistors are sized on the kit models with ideal sources around them. The scaled mirrors that
-would copy the core current into each replica are not drawn or simulated, and the replicas' own
-sources on ``vref`` and ``vbd`` are ideal, so the load of about 12 nA on those generators has not
-been run. There is no layout, extraction, mismatch or corner-crossing run, and no noise run of the
-strings. ``Rth`` and its drive, the power-up sequence with its bypass switches, the settle buffers
-and the power-up timer are later work. The chain has not been run again with these values.
+There is no layout, extraction, mismatch or corner-crossing run of the resistors, and no noise run
+of the strings. The chain takes their values from these runs.

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from bellow.structures.mos_string import MosString, MosStringError
 
+from . import bias, distribution
 from .chain_runs import ChainError, corners, echo, instance, run_all
 
 HERE = Path(__file__).resolve().parent
@@ -51,8 +52,9 @@ HIGH_PASS_HZ = (1e3, 5e3)
 FEED_MOST_TT_OHM = 1e9
 FEED_MOST_SHIFT_V = 0.025
 REPLICA_LEAST_V = 0.1
-TEST_STEP_V = 1e-3
-LOAD_V = 0.25
+# Far below every string's own corner, so that the AC current is the conductance alone
+AC_TEST_HZ = 0.01
+NEIGHBOUR_LOAD = {"MD": "MS", "M1P": "M1N", "M2P": "M2N"}
 # The feeds pass tens of picoamperes, which the default gmin of 1e-12 S would swamp.
 GMIN_S = 1e-18
 
@@ -120,7 +122,7 @@ def read_inputs(chain_path=CHAIN_JSON, bias_path=BIAS_JSON):
         chain = json.loads(Path(chain_path).read_text())
         bias = json.loads(Path(bias_path).read_text())
         farads = {name: float(part["c_tt_f"]) for name, part in chain["caps"].items()}
-        devices = {name: dict(chain["devices"][name]) for name in ("MD", "M1P", "M2P")}
+        devices = {name: dict(chain["devices"][name]) for name in ("MD", "MS", "M1P", "M1N", "M2P", "M2N")}
         for part in devices.values():
             float(part["current_tt_a"])
             float(part["w_um"]), float(part["l_um"]), int(part["fingers"]), int(part["units"])
@@ -150,82 +152,103 @@ def string_lines(name, kind, a, b, potential, count):
             for index in range(count)]
 
 
-def replica_lines(kind, units, current, potential):
-    """Diode-connected units with their source on the potential, fed the copied current."""
+def copy_of(branch, bias_tt):
+    """(parallel, series) nano units for the branch's replica current at tt."""
+    line = distribution.nano_current(bias_tt["core_a"] / 2)
+    return distribution.best_copy(branch["replica_tt_a"], line)
+
+
+def replica_lines(kind, units, copy, potential):
+    """Diode-connected units with their source on the potential, fed a copy off the nano lines."""
+    parallel, series = copy
     if kind == "nmos":
-        lines = [f"Irep{kind} vdd g{kind} dc {current:.6g}"]
+        lines = distribution.source_lines(f"cp{kind}", f"i{kind}", parallel, series)
+        lines.append(f"Vrep{kind} i{kind} g{kind} 0")
         return lines + [element(f"rep{kind}{index + 1}", kind, f"g{kind}", f"g{kind}", potential, "0")
                          for index in range(units)]
-    lines = [f"Irep{kind} g{kind} 0 dc {current:.6g}"]
+    lines = distribution.sink_lines(f"cp{kind}", f"i{kind}", parallel, series)
+    lines.append(f"Vrep{kind} g{kind} i{kind} 0")
     return lines + [element(f"rep{kind}{index + 1}", kind, f"g{kind}", f"g{kind}", potential, potential)
                      for index in range(units)]
 
 
-def neighbour_lines(name, part, gate, current):
-    """The device the resistor biases, with its own ideal bias."""
+def units_for(current, unit_a):
+    return max(1, round(current / unit_a))
+
+
+def neighbour_lines(name, part, gate, current, load, unit_a):
+    """The device the resistor biases, on PMOS units of the bias block: a stage input with its mirror
+    diode as drain load, or the detector follower with a sink copied through a diode of its own size."""
+    count = units_for(current, unit_a)
     if part["type"] == "sg13_lv_nmos":
-        return [f"Isink{name} src{name} 0 dc {current:.6g}",
+        return [*distribution.copy_lines(f"{name}_feed", "pmos", "vp", "vdd", f"{name}_diode", count, 1,
+                                         distribution.PMOS_UNIT),
+                instance(f"{name}_diode", "sg13_lv_nmos", f"{name}_diode", f"{name}_diode", "0", "0", load),
+                instance(f"{name}_sink", "sg13_lv_nmos", f"src{name}", f"{name}_diode", "0", "0", load),
                 instance(name, "sg13_lv_nmos", "vdd", gate, f"src{name}", "0", part)]
-    return [f"Itail{name} vdd tail{name} dc {current:.6g}",
-            instance(name, "sg13_lv_pmos", "load", gate, f"tail{name}", f"tail{name}", part)]
-
-
-def replica_current(branch, bias_corner, bias_tt):
-    """The replica's share of the PTAT core current, fixed at tt."""
-    return branch["replica_tt_a"] * bias_corner["core_a"] / bias_tt["core_a"]
+    return [*distribution.copy_lines(f"{name}_tail", "pmos", "vp", "vdd", f"tail{name}", count, 1,
+                                     distribution.PMOS_UNIT),
+            instance(name, "sg13_lv_pmos", f"{name}_drain", gate, f"tail{name}", f"tail{name}", part),
+            instance(f"{name}_load", "sg13_lv_nmos", f"{name}_drain", f"{name}_drain", "0", "0", load)]
 
 
 def figure_names(spec):
-    return ("r_ohm", "shift_v", "own_shift_v", "ig_a") + tuple(f"vgs_{kind}_v" for kind in spec["branches"])
+    return ("r_ohm", "shift_v", "own_shift_v", "ig_a", "potential_v", "nano_a") \
+        + tuple(f"vgs_{kind}_v" for kind in spec["branches"]) + tuple(f"irep_{kind}_a" for kind in spec["branches"])
 
 
 def deck(corner, name, spec, inputs):
-    bias_corner, bias_tt = inputs["corners"][corner.name], inputs["corners"]["tt"]
-    level = bias_corner[spec["potential"]]
+    bias_tt = inputs["corners"]["tt"]
     part = inputs["devices"][spec["neighbour"]]
-    device_current = part["current_tt_a"] * bias_corner["scale"]
+    load = inputs["devices"][NEIGHBOUR_LOAD[spec["neighbour"]]]
+    unit_a = inputs["corners"][corner.name]["core_a"] / 2
+    device_current = part["current_tt_a"] * inputs["corners"][corner.name]["scale"]
     branches = spec["branches"]
-    replicas = {kind: replica_current(branch, bias_corner, bias_tt) for kind, branch in branches.items()}
-    summary = ", ".join(f"{kind} {branch['count']} elements from {branch['units']} units at "
-                        f"{replicas[kind] * 1e9:.4g} nA" for kind, branch in branches.items())
+    copies = {kind: copy_of(branch, bias_tt) for kind, branch in branches.items()}
+    summary = ", ".join(f"{kind} {branch['count']} elements from {branch['units']} units on {copies[kind][0]}/"
+                        f"{copies[kind][1]} of a nano line" for kind, branch in branches.items())
     lines = [
         f"{name} at {corner.name} on {spec['potential']}: {summary}",
         corner.libraries(),
-        "* Ideal: supply, the potential, the copied current, the neighbour's bias and the test steps.",
+        "* Ideal: the supply, and the AC test source in series with one string.",
         f"Vdd vdd 0 dc {corner.vdd:g}",
-        f"Vpot pot 0 dc {level:.6g}",
-        f"Vload load 0 dc {LOAD_V:g}",
-        f"Vhi hi 0 dc {level + TEST_STEP_V:.6g}",
-        f"Vlo lo 0 dc {level - TEST_STEP_V:.6g}",
+        *bias.circuit_lines(),
+        *distribution.nano_lines(),
+        f"Vpot {spec['potential']} pot 0",
         "* replicas"]
     for kind, branch in branches.items():
-        lines += replica_lines(kind, branch["units"], replicas[kind], "pot")
-    lines.append("* small-signal value from a step either way, so that junction leakage cancels")
+        lines += replica_lines(kind, branch["units"], copies[kind], "pot")
+    lines.append("* small-signal value, both ends at the potential")
     for kind, branch in branches.items():
         lines += string_lines(f"h{kind}", kind, "pot", "hi", "pot", branch["count"])
-        lines += string_lines(f"l{kind}", kind, "pot", "lo", "pot", branch["count"])
+    lines.append("Vtest hi pot dc 0 ac 1")
     lines.append("* the node it biases, and the neighbour's gate current at the potential")
     for kind, branch in branches.items():
         lines += string_lines(f"s{kind}", kind, "pot", "node", "pot", branch["count"])
     lines.append("* the same strings with nothing on their node, for their own share of the shift")
     for kind, branch in branches.items():
         lines += string_lines(f"b{kind}", kind, "pot", "bare", "pot", branch["count"])
-    lines += neighbour_lines("nb", part, "node", device_current)
-    lines += ["Vgate gate pot dc 0", *neighbour_lines("ng", part, "gate", device_current)]
+    lines += neighbour_lines("nb", part, "node", device_current, load, unit_a)
+    lines += ["Vgate gate pot dc 0", *neighbour_lines("ng", part, "gate", device_current, load, unit_a)]
     lines += [".control", "set num_threads=1", f"option gmin={GMIN_S:g}", "op",
-              f"let conductance = (i(Vlo) - i(Vhi)) / {2 * TEST_STEP_V:g}",
-              "let resistance = 1 / conductance",
-              echo("r_ohm", "resistance"),
               "let shift = v(node) - v(pot)",
               echo("shift_v", "shift"),
               "let own_shift = v(bare) - v(pot)",
               echo("own_shift_v", "own_shift"),
               "let gate_current = -i(Vgate)",
-              echo("ig_a", "gate_current")]
+              echo("ig_a", "gate_current"),
+              echo("potential_v", "v(pot)"),
+              f"let nano = {distribution.NANO_SUPPLY}",
+              echo("nano_a", "nano")]
     for kind in branches:
         expression = "v(gnmos) - v(pot)" if kind == "nmos" else "v(pot) - v(gpmos)"
-        lines += [f"let vgs_{kind} = {expression}", echo(f"vgs_{kind}_v", f"vgs_{kind}")]
-    lines += [".endc", ".end", ""]
+        lines += [f"let vgs_{kind} = {expression}", echo(f"vgs_{kind}_v", f"vgs_{kind}"),
+                  f"let irep_{kind} = abs(i(Vrep{kind}))", echo(f"irep_{kind}_a", f"irep_{kind}")]
+    lines += [f"ac lin 1 {AC_TEST_HZ:g} {AC_TEST_HZ:g}",
+              "let conductance = -real(i(Vtest))",
+              "let resistance = 1 / conductance",
+              echo("r_ohm", "resistance"),
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -259,15 +282,14 @@ def evaluate(results, corner_set, inputs):
             if values["r_ohm"] <= 0:
                 raise ResistorError(f"{name} at {corner}: resistance {values['r_ohm']:.4g} Ohm is not positive")
             kelvin = corner_set[corner].kelvin
-            replicas = {kind: replica_current(branch, inputs["corners"][corner], inputs["corners"]["tt"])
-                        for kind, branch in spec["branches"].items()}
+            replicas = {kind: values[f"irep_{kind}_a"] for kind in spec["branches"]}
             hand = parallel([hand_ohm(kelvin, branch["count"], branch["units"], replicas[kind])
                              for kind, branch in spec["branches"].items()])
             hz = corner_hz(values["r_ohm"], farad)
             figure = {"r_ohm": values["r_ohm"], "hand_ohm": hand, "corner_hz": hz, "shift_v": values["shift_v"],
                       "own_shift_v": values["own_shift_v"],
-                      "ig_a": values["ig_a"], "replica_a": replicas, "potential_v": inputs["corners"][corner][
-                          spec["potential"]]}
+                      "ig_a": values["ig_a"], "replica_a": replicas, "potential_v": values["potential_v"],
+                      "nano_a": values["nano_a"]}
             for kind in spec["branches"]:
                 figure[f"vgs_{kind}_v"] = values[f"vgs_{kind}_v"]
                 check_replica(name, corner, values[f"vgs_{kind}_v"])
@@ -290,13 +312,15 @@ def drawn(kind, count):
         raise ResistorError(f"{kind} string of {count}: {error}") from None
 
 
-def sizes():
+def sizes(inputs):
     out = {}
     for name, spec in RESISTORS.items():
         branches = {}
         for kind, branch in spec["branches"].items():
             string, unit = drawn(kind, branch["count"]), drawn(kind, 1)
-            branches[kind] = {"device": MODELS[kind], **branch, "string_cell": string.name,
+            parallel, series = copy_of(branch, inputs["corners"]["tt"])
+            branches[kind] = {"device": MODELS[kind], **branch, "copy_parallel": parallel, "copy_series": series,
+                              "string_cell": string.name,
                               "replica_unit_cell": unit.name,
                               "gate_area_um2": string.device_area_um2 + branch["units"] * unit.device_area_um2}
         out[name] = {"element_w_um": ELEMENT["w_um"], "element_l_um": ELEMENT["l_um"], "branches": branches,
@@ -305,9 +329,9 @@ def sizes():
 
 
 def replica_supply(data):
-    """Replica current drawn at each corner, every kind of every resistor."""
+    """Replica current drawn at each corner, every kind of every resistor, and the two nano lines."""
     return {corner: sum(sum(data["corners"][name][corner]["replica_a"].values()) for name in RESISTORS)
-            for corner in CORNER_NAMES}
+            + data["corners"][next(iter(RESISTORS))][corner]["nano_a"] for corner in CORNER_NAMES}
 
 
 def study(run_folder):
@@ -324,8 +348,9 @@ def study(run_folder):
     data = {
         "command": f"{COMMAND} --run {run_folder}",
         "note": "Generated, do not edit. Decks in sizing/decks/resistor_<name>_<corner>.sp, runs in the run folder "
-                "named above, one folder per resistor and corner. replica_a is the copied current of each branch.",
-        "sizes": sizes(),
+                "named above, one folder per resistor and corner. replica_a is the simulated current of each "
+                "branch's replica, copied off the nano lines (sizing.distribution).",
+        "sizes": sizes(inputs),
         "limits": {"high_pass_hz": list(HIGH_PASS_HZ), "feed_most_tt_ohm": FEED_MOST_TT_OHM,
                    "feed_most_shift_v": FEED_MOST_SHIFT_V, "replica_least_vgs_v": REPLICA_LEAST_V,
                    "element_most_l_um": MOST_ELEMENT_L_UM},
@@ -361,6 +386,8 @@ def table(data, source):
         text += row(f"{name}, current into the {spec['neighbour']} gate (pA)",
                     [figure["ig_a"] * 1e12 for figure in figures], "{:.2f}")
         for kind in spec["branches"]:
+            text += row(f"{name}, {kind} replica current (nA)",
+                        [figure["replica_a"][kind] * 1e9 for figure in figures], "{:.3f}")
             text += row(f"{name}, {kind} replica gate-source (mV)",
                         [figure[f"vgs_{kind}_v"] * 1e3 for figure in figures], "{:.0f}")
     return text

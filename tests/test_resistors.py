@@ -45,7 +45,9 @@ def test_hand_value_refuses_nothing_to_copy(count, units, current):
 
 def test_tt_run_against_hand_value(tt_rf1, corner_set):
     branch = resistors.RESISTORS["Rf1"]["branches"]["pmos"]
-    hand = resistors.hand_ohm(corner_set["tt"].kelvin, branch["count"], branch["units"], branch["replica_tt_a"])
+    replica = tt_rf1["Rf1"]["tt"]["irep_pmos_a"]
+    assert replica == pytest.approx(branch["replica_tt_a"], rel=0.15)
+    hand = resistors.hand_ohm(corner_set["tt"].kelvin, branch["count"], branch["units"], replica)
     value = tt_rf1["Rf1"]["tt"]["r_ohm"]
     assert 0.8 <= value / hand <= 1.25
     assert not 0.8 <= value / (2 * hand) <= 1.25
@@ -128,9 +130,15 @@ def test_element_over_10_um_refused():
 
 def results_from(data):
     """Run figures as the runs print them, rebuilt from the committed JSON."""
-    keep = ("r_ohm", "shift_v", "own_shift_v", "ig_a", "vgs_nmos_v", "vgs_pmos_v")
-    return {name: {corner: {key: value for key, value in figures.items() if key in keep}
-                   for corner, figures in per_corner.items()} for name, per_corner in data["corners"].items()}
+    keep = ("r_ohm", "shift_v", "own_shift_v", "ig_a", "vgs_nmos_v", "vgs_pmos_v", "potential_v", "nano_a")
+
+    def printed(figures):
+        values = {key: value for key, value in figures.items() if key in keep}
+        values.update({f"irep_{kind}_a": current for kind, current in figures["replica_a"].items()})
+        return values
+
+    return {name: {corner: printed(figures) for corner, figures in per_corner.items()}
+            for name, per_corner in data["corners"].items()}
 
 
 def test_committed_figures_evaluate_again(data, corner_set, inputs):

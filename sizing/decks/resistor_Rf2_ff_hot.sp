@@ -1,17 +1,89 @@
-Rf2 at ff_hot on vref: pmos 16 elements from 8 units at 0.656 nA
+Rf2 at ff_hot on vref: pmos 16 elements from 8 units on 1/10 of a nano line
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
 .temp 85
 
-* Ideal: supply, the potential, the copied current, the neighbour's bias and the test steps.
+* Ideal: the supply, and the AC test source in series with one string.
 Vdd vdd 0 dc 1.32
-Vpot pot 0 dc 0.360623
-Vload load 0 dc 0.25
-Vhi hi 0 dc 0.361623
-Vlo lo 0 dc 0.359623
+* core
+Xpa1 vp vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xpb1 sensed vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xpa2 vp vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xpb2 sensed vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Vcore sensed vc 0
+Xc1 vc vc vn 0 sg13_lv_nmos w=2u l=1u ng=1
+Xc2 vp vc drain2 0 sg13_lv_nmos w=2u l=1u ng=1
+Xn1 vn vn 0 0 sg13_lv_nmos w=4u l=4u ng=1
+Xn2_1 drain2 vn rbtop 0 sg13_lv_nmos w=4u l=4u ng=1
+Xn2_2 drain2 vn rbtop 0 sg13_lv_nmos w=4u l=4u ng=1
+Xn2_3 drain2 vn rbtop 0 sg13_lv_nmos w=4u l=4u ng=1
+Xrb1 rbtop rb1 0 rppd w=0.5u l=25u
+Xrb2 rb1 rb2 0 rppd w=0.5u l=25u
+Xrb3 rb2 rb3 0 rppd w=0.5u l=25u
+Xrb4 rb3 rb4 0 rppd w=0.5u l=25u
+Xrb5 rb4 rb5 0 rppd w=0.5u l=25u
+Xrb6 rb5 rb6 0 rppd w=0.5u l=25u
+Xrb7 rb6 rb7 0 rppd w=0.5u l=25u
+Xrb8 rb7 rb8 0 rppd w=0.5u l=25u
+Xrb9 rb8 rb9 0 rppd w=0.5u l=25u
+Xrb10 rb9 rb10 0 rppd w=0.5u l=25u
+Xrb11 rb10 rb11 0 rppd w=0.5u l=25u
+Xrb12 rb11 rb12 0 rppd w=0.5u l=25u
+Xrb13 rb12 rb13 0 rppd w=0.5u l=25u
+Xrb14 rb13 rb14 0 rppd w=0.5u l=25u
+Xrb15 rb14 rb15 0 rppd w=0.5u l=25u
+Xrb16 rb15 rb16 0 rppd w=0.5u l=25u
+Xrb17 rb16 rb17 0 rppd w=0.5u l=25u
+Xrb18 rb17 rb18 0 rppd w=0.5u l=25u
+Xrb19 rb18 rb19 0 rppd w=0.5u l=25u
+Xrb20 rb19 rb20 0 rppd w=0.5u l=25u
+Xrb21 rb20 rb21 0 rppd w=0.5u l=25u
+Xrb22 rb21 rb22 0 rppd w=0.5u l=25u
+Xrb23 rb22 rb23 0 rppd w=0.5u l=25u
+Xrb24 rb23 rb24 0 rppd w=0.5u l=25u
+Xrb25 rb24 rb25 0 rppd w=0.5u l=25u
+Xrb26 rb25 rb26 0 rppd w=0.5u l=25u
+Xrb27 rb26 0 0 rppd w=0.5u l=25u
+* start-up
+Vstart vdd startsrc 0
+Xstart vn hold startsrc vdd sg13_lv_pmos w=0.15u l=10u ng=1
+Xrelease hold vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xhold hold 0 cap_cmim w=5.11u l=5.11u
 * replicas
-Ireppmos gpmos 0 dc 6.56002e-10
+Xpref vref vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnref1 vref vref nref_1 0 sg13_lv_nmos w=0.25u l=20u ng=1
+Xnref2 nref_1 vref 0 0 sg13_lv_nmos w=0.25u l=20u ng=1
+Xpbd vbd vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xpdiode1 0 0 vbd vbd sg13_lv_pmos w=0.15u l=20u ng=1
+* nanoampere lines, each with a sense source
+Xnanop_1_1 nanop_1_1 vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_2 nanop_1_2 vp nanop_1_1 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_3 nanop_1_3 vp nanop_1_2 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_4 nanop_1_4 vp nanop_1_3 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_5 nanop_1_5 vp nanop_1_4 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_6 nanop_1_6 vp nanop_1_5 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_7 nanop_1_7 vp nanop_1_6 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_8 nanop_1_8 vp nanop_1_7 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_9 nnsense vp nanop_1_8 vdd sg13_lv_pmos w=1u l=4u ng=1
+Vnnsense nnsense vnn 0
+Xnanodn vnn vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xnanon ppsense vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Vppsense vpp ppsense 0
+Xnanodp vpp vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Vpot vref pot 0
+* replicas
+Xcppmos_1_1 cppmos_1_1 vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_2 cppmos_1_2 vnn cppmos_1_1 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_3 cppmos_1_3 vnn cppmos_1_2 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_4 cppmos_1_4 vnn cppmos_1_3 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_5 cppmos_1_5 vnn cppmos_1_4 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_6 cppmos_1_6 vnn cppmos_1_5 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_7 cppmos_1_7 vnn cppmos_1_6 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_8 cppmos_1_8 vnn cppmos_1_7 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_9 cppmos_1_9 vnn cppmos_1_8 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_10 ipmos vnn cppmos_1_9 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Vreppmos gpmos ipmos 0
 Xreppmos1 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xreppmos2 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xreppmos3 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
@@ -20,7 +92,7 @@ Xreppmos5 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xreppmos6 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xreppmos7 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xreppmos8 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
-* small-signal value from a step either way, so that junction leakage cancels
+* small-signal value, both ends at the potential
 Xhpmos1 pot gpmos hpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos2 hpmos_1 gpmos hpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos3 hpmos_2 gpmos hpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
@@ -37,22 +109,7 @@ Xhpmos13 hpmos_12 gpmos hpmos_13 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos14 hpmos_13 gpmos hpmos_14 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos15 hpmos_14 gpmos hpmos_15 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos16 hpmos_15 gpmos hi pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos1 pot gpmos lpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos2 lpmos_1 gpmos lpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos3 lpmos_2 gpmos lpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos4 lpmos_3 gpmos lpmos_4 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos5 lpmos_4 gpmos lpmos_5 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos6 lpmos_5 gpmos lpmos_6 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos7 lpmos_6 gpmos lpmos_7 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos8 lpmos_7 gpmos lpmos_8 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos9 lpmos_8 gpmos lpmos_9 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos10 lpmos_9 gpmos lpmos_10 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos11 lpmos_10 gpmos lpmos_11 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos12 lpmos_11 gpmos lpmos_12 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos13 lpmos_12 gpmos lpmos_13 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos14 lpmos_13 gpmos lpmos_14 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos15 lpmos_14 gpmos lpmos_15 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos16 lpmos_15 gpmos lo pot sg13_lv_pmos w=0.15u l=10u ng=1
+Vtest hi pot dc 0 ac 1
 * the node it biases, and the neighbour's gate current at the potential
 Xspmos1 pot gpmos spmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos2 spmos_1 gpmos spmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
@@ -87,25 +144,37 @@ Xbpmos13 bpmos_12 gpmos bpmos_13 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos14 bpmos_13 gpmos bpmos_14 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos15 bpmos_14 gpmos bpmos_15 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos16 bpmos_15 gpmos bare pot sg13_lv_pmos w=0.15u l=10u ng=1
-Itailnb vdd tailnb dc 1.86758e-07
-Xnb load node tailnb tailnb sg13_lv_pmos w=4u l=0.5u ng=2
+Xnb_tail_1_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnb_tail_2_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnb_tail_3_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnb nb_drain node tailnb tailnb sg13_lv_pmos w=4u l=0.5u ng=2
+Xnb_load nb_drain nb_drain 0 0 sg13_lv_nmos w=0.3u l=10u ng=2
 Vgate gate pot dc 0
-Itailng vdd tailng dc 1.86758e-07
-Xng load gate tailng tailng sg13_lv_pmos w=4u l=0.5u ng=2
+Xng_tail_1_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xng_tail_2_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xng_tail_3_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xng ng_drain gate tailng tailng sg13_lv_pmos w=4u l=0.5u ng=2
+Xng_load ng_drain ng_drain 0 0 sg13_lv_nmos w=0.3u l=10u ng=2
 .control
 set num_threads=1
 option gmin=1e-18
 op
-let conductance = (i(Vlo) - i(Vhi)) / 0.002
-let resistance = 1 / conductance
-echo "r_ohm = $&resistance"
 let shift = v(node) - v(pot)
 echo "shift_v = $&shift"
 let own_shift = v(bare) - v(pot)
 echo "own_shift_v = $&own_shift"
 let gate_current = -i(Vgate)
 echo "ig_a = $&gate_current"
+echo "potential_v = $&v(pot)"
+let nano = i(Vnnsense) + i(Vppsense)
+echo "nano_a = $&nano"
 let vgs_pmos = v(pot) - v(gpmos)
 echo "vgs_pmos_v = $&vgs_pmos"
+let irep_pmos = abs(i(Vreppmos))
+echo "irep_pmos_a = $&irep_pmos"
+ac lin 1 0.01 0.01
+let conductance = -real(i(Vtest))
+let resistance = 1 / conductance
+echo "r_ohm = $&resistance"
 .endc
 .end

@@ -1,19 +1,98 @@
-Rfeed2 at tt on vref: nmos 64 elements from 1 units at 4 nA, pmos 4 elements from 8 units at 1 nA
+Rfeed2 at tt on vref: nmos 64 elements from 1 units on 3/4 of a nano line, pmos 4 elements from 8 units on 1/5 of a nano line
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .temp 27
 
-* Ideal: supply, the potential, the copied current, the neighbour's bias and the test steps.
+* Ideal: the supply, and the AC test source in series with one string.
 Vdd vdd 0 dc 1.2
-Vpot pot 0 dc 0.388542
-Vload load 0 dc 0.25
-Vhi hi 0 dc 0.389542
-Vlo lo 0 dc 0.387542
+* core
+Xpa1 vp vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xpb1 sensed vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xpa2 vp vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xpb2 sensed vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Vcore sensed vc 0
+Xc1 vc vc vn 0 sg13_lv_nmos w=2u l=1u ng=1
+Xc2 vp vc drain2 0 sg13_lv_nmos w=2u l=1u ng=1
+Xn1 vn vn 0 0 sg13_lv_nmos w=4u l=4u ng=1
+Xn2_1 drain2 vn rbtop 0 sg13_lv_nmos w=4u l=4u ng=1
+Xn2_2 drain2 vn rbtop 0 sg13_lv_nmos w=4u l=4u ng=1
+Xn2_3 drain2 vn rbtop 0 sg13_lv_nmos w=4u l=4u ng=1
+Xrb1 rbtop rb1 0 rppd w=0.5u l=25u
+Xrb2 rb1 rb2 0 rppd w=0.5u l=25u
+Xrb3 rb2 rb3 0 rppd w=0.5u l=25u
+Xrb4 rb3 rb4 0 rppd w=0.5u l=25u
+Xrb5 rb4 rb5 0 rppd w=0.5u l=25u
+Xrb6 rb5 rb6 0 rppd w=0.5u l=25u
+Xrb7 rb6 rb7 0 rppd w=0.5u l=25u
+Xrb8 rb7 rb8 0 rppd w=0.5u l=25u
+Xrb9 rb8 rb9 0 rppd w=0.5u l=25u
+Xrb10 rb9 rb10 0 rppd w=0.5u l=25u
+Xrb11 rb10 rb11 0 rppd w=0.5u l=25u
+Xrb12 rb11 rb12 0 rppd w=0.5u l=25u
+Xrb13 rb12 rb13 0 rppd w=0.5u l=25u
+Xrb14 rb13 rb14 0 rppd w=0.5u l=25u
+Xrb15 rb14 rb15 0 rppd w=0.5u l=25u
+Xrb16 rb15 rb16 0 rppd w=0.5u l=25u
+Xrb17 rb16 rb17 0 rppd w=0.5u l=25u
+Xrb18 rb17 rb18 0 rppd w=0.5u l=25u
+Xrb19 rb18 rb19 0 rppd w=0.5u l=25u
+Xrb20 rb19 rb20 0 rppd w=0.5u l=25u
+Xrb21 rb20 rb21 0 rppd w=0.5u l=25u
+Xrb22 rb21 rb22 0 rppd w=0.5u l=25u
+Xrb23 rb22 rb23 0 rppd w=0.5u l=25u
+Xrb24 rb23 rb24 0 rppd w=0.5u l=25u
+Xrb25 rb24 rb25 0 rppd w=0.5u l=25u
+Xrb26 rb25 rb26 0 rppd w=0.5u l=25u
+Xrb27 rb26 0 0 rppd w=0.5u l=25u
+* start-up
+Vstart vdd startsrc 0
+Xstart vn hold startsrc vdd sg13_lv_pmos w=0.15u l=10u ng=1
+Xrelease hold vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xhold hold 0 cap_cmim w=5.11u l=5.11u
 * replicas
-Irepnmos vdd gnmos dc 4e-09
+Xpref vref vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnref1 vref vref nref_1 0 sg13_lv_nmos w=0.25u l=20u ng=1
+Xnref2 nref_1 vref 0 0 sg13_lv_nmos w=0.25u l=20u ng=1
+Xpbd vbd vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xpdiode1 0 0 vbd vbd sg13_lv_pmos w=0.15u l=20u ng=1
+* nanoampere lines, each with a sense source
+Xnanop_1_1 nanop_1_1 vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_2 nanop_1_2 vp nanop_1_1 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_3 nanop_1_3 vp nanop_1_2 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_4 nanop_1_4 vp nanop_1_3 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_5 nanop_1_5 vp nanop_1_4 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_6 nanop_1_6 vp nanop_1_5 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_7 nanop_1_7 vp nanop_1_6 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_8 nanop_1_8 vp nanop_1_7 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_9 nnsense vp nanop_1_8 vdd sg13_lv_pmos w=1u l=4u ng=1
+Vnnsense nnsense vnn 0
+Xnanodn vnn vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xnanon ppsense vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Vppsense vpp ppsense 0
+Xnanodp vpp vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Vpot vref pot 0
+* replicas
+Xcpnmos_1_1 cpnmos_1_1 vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xcpnmos_1_2 cpnmos_1_2 vpp cpnmos_1_1 vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xcpnmos_1_3 cpnmos_1_3 vpp cpnmos_1_2 vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xcpnmos_1_4 inmos vpp cpnmos_1_3 vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xcpnmos_2_1 cpnmos_2_1 vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xcpnmos_2_2 cpnmos_2_2 vpp cpnmos_2_1 vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xcpnmos_2_3 cpnmos_2_3 vpp cpnmos_2_2 vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xcpnmos_2_4 inmos vpp cpnmos_2_3 vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xcpnmos_3_1 cpnmos_3_1 vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xcpnmos_3_2 cpnmos_3_2 vpp cpnmos_3_1 vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xcpnmos_3_3 cpnmos_3_3 vpp cpnmos_3_2 vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xcpnmos_3_4 inmos vpp cpnmos_3_3 vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Vrepnmos inmos gnmos 0
 Xrepnmos1 gnmos gnmos pot 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Ireppmos gpmos 0 dc 1e-09
+Xcppmos_1_1 cppmos_1_1 vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_2 cppmos_1_2 vnn cppmos_1_1 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_3 cppmos_1_3 vnn cppmos_1_2 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_4 cppmos_1_4 vnn cppmos_1_3 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_5 ipmos vnn cppmos_1_4 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Vreppmos gpmos ipmos 0
 Xreppmos1 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xreppmos2 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xreppmos3 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
@@ -22,7 +101,7 @@ Xreppmos5 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xreppmos6 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xreppmos7 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xreppmos8 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
-* small-signal value from a step either way, so that junction leakage cancels
+* small-signal value, both ends at the potential
 Xhnmos1 pot gnmos hnmos_1 0 sg13_lv_nmos w=0.15u l=10u ng=1
 Xhnmos2 hnmos_1 gnmos hnmos_2 0 sg13_lv_nmos w=0.15u l=10u ng=1
 Xhnmos3 hnmos_2 gnmos hnmos_3 0 sg13_lv_nmos w=0.15u l=10u ng=1
@@ -87,78 +166,11 @@ Xhnmos61 hnmos_60 gnmos hnmos_61 0 sg13_lv_nmos w=0.15u l=10u ng=1
 Xhnmos62 hnmos_61 gnmos hnmos_62 0 sg13_lv_nmos w=0.15u l=10u ng=1
 Xhnmos63 hnmos_62 gnmos hnmos_63 0 sg13_lv_nmos w=0.15u l=10u ng=1
 Xhnmos64 hnmos_63 gnmos hi 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos1 pot gnmos lnmos_1 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos2 lnmos_1 gnmos lnmos_2 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos3 lnmos_2 gnmos lnmos_3 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos4 lnmos_3 gnmos lnmos_4 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos5 lnmos_4 gnmos lnmos_5 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos6 lnmos_5 gnmos lnmos_6 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos7 lnmos_6 gnmos lnmos_7 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos8 lnmos_7 gnmos lnmos_8 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos9 lnmos_8 gnmos lnmos_9 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos10 lnmos_9 gnmos lnmos_10 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos11 lnmos_10 gnmos lnmos_11 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos12 lnmos_11 gnmos lnmos_12 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos13 lnmos_12 gnmos lnmos_13 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos14 lnmos_13 gnmos lnmos_14 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos15 lnmos_14 gnmos lnmos_15 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos16 lnmos_15 gnmos lnmos_16 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos17 lnmos_16 gnmos lnmos_17 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos18 lnmos_17 gnmos lnmos_18 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos19 lnmos_18 gnmos lnmos_19 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos20 lnmos_19 gnmos lnmos_20 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos21 lnmos_20 gnmos lnmos_21 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos22 lnmos_21 gnmos lnmos_22 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos23 lnmos_22 gnmos lnmos_23 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos24 lnmos_23 gnmos lnmos_24 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos25 lnmos_24 gnmos lnmos_25 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos26 lnmos_25 gnmos lnmos_26 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos27 lnmos_26 gnmos lnmos_27 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos28 lnmos_27 gnmos lnmos_28 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos29 lnmos_28 gnmos lnmos_29 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos30 lnmos_29 gnmos lnmos_30 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos31 lnmos_30 gnmos lnmos_31 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos32 lnmos_31 gnmos lnmos_32 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos33 lnmos_32 gnmos lnmos_33 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos34 lnmos_33 gnmos lnmos_34 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos35 lnmos_34 gnmos lnmos_35 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos36 lnmos_35 gnmos lnmos_36 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos37 lnmos_36 gnmos lnmos_37 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos38 lnmos_37 gnmos lnmos_38 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos39 lnmos_38 gnmos lnmos_39 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos40 lnmos_39 gnmos lnmos_40 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos41 lnmos_40 gnmos lnmos_41 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos42 lnmos_41 gnmos lnmos_42 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos43 lnmos_42 gnmos lnmos_43 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos44 lnmos_43 gnmos lnmos_44 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos45 lnmos_44 gnmos lnmos_45 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos46 lnmos_45 gnmos lnmos_46 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos47 lnmos_46 gnmos lnmos_47 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos48 lnmos_47 gnmos lnmos_48 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos49 lnmos_48 gnmos lnmos_49 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos50 lnmos_49 gnmos lnmos_50 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos51 lnmos_50 gnmos lnmos_51 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos52 lnmos_51 gnmos lnmos_52 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos53 lnmos_52 gnmos lnmos_53 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos54 lnmos_53 gnmos lnmos_54 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos55 lnmos_54 gnmos lnmos_55 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos56 lnmos_55 gnmos lnmos_56 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos57 lnmos_56 gnmos lnmos_57 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos58 lnmos_57 gnmos lnmos_58 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos59 lnmos_58 gnmos lnmos_59 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos60 lnmos_59 gnmos lnmos_60 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos61 lnmos_60 gnmos lnmos_61 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos62 lnmos_61 gnmos lnmos_62 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos63 lnmos_62 gnmos lnmos_63 0 sg13_lv_nmos w=0.15u l=10u ng=1
-Xlnmos64 lnmos_63 gnmos lo 0 sg13_lv_nmos w=0.15u l=10u ng=1
 Xhpmos1 pot gpmos hpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos2 hpmos_1 gpmos hpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos3 hpmos_2 gpmos hpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos4 hpmos_3 gpmos hi pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos1 pot gpmos lpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos2 lpmos_1 gpmos lpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos3 lpmos_2 gpmos lpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xlpmos4 lpmos_3 gpmos lo pot sg13_lv_pmos w=0.15u l=10u ng=1
+Vtest hi pot dc 0 ac 1
 * the node it biases, and the neighbour's gate current at the potential
 Xsnmos1 pot gnmos snmos_1 0 sg13_lv_nmos w=0.15u l=10u ng=1
 Xsnmos2 snmos_1 gnmos snmos_2 0 sg13_lv_nmos w=0.15u l=10u ng=1
@@ -297,27 +309,41 @@ Xbpmos1 pot gpmos bpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos2 bpmos_1 gpmos bpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos3 bpmos_2 gpmos bpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos4 bpmos_3 gpmos bare pot sg13_lv_pmos w=0.15u l=10u ng=1
-Itailnb vdd tailnb dc 1.425e-07
-Xnb load node tailnb tailnb sg13_lv_pmos w=4u l=0.5u ng=2
+Xnb_tail_1_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnb_tail_2_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnb_tail_3_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnb nb_drain node tailnb tailnb sg13_lv_pmos w=4u l=0.5u ng=2
+Xnb_load nb_drain nb_drain 0 0 sg13_lv_nmos w=0.3u l=10u ng=2
 Vgate gate pot dc 0
-Itailng vdd tailng dc 1.425e-07
-Xng load gate tailng tailng sg13_lv_pmos w=4u l=0.5u ng=2
+Xng_tail_1_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xng_tail_2_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xng_tail_3_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xng ng_drain gate tailng tailng sg13_lv_pmos w=4u l=0.5u ng=2
+Xng_load ng_drain ng_drain 0 0 sg13_lv_nmos w=0.3u l=10u ng=2
 .control
 set num_threads=1
 option gmin=1e-18
 op
-let conductance = (i(Vlo) - i(Vhi)) / 0.002
-let resistance = 1 / conductance
-echo "r_ohm = $&resistance"
 let shift = v(node) - v(pot)
 echo "shift_v = $&shift"
 let own_shift = v(bare) - v(pot)
 echo "own_shift_v = $&own_shift"
 let gate_current = -i(Vgate)
 echo "ig_a = $&gate_current"
+echo "potential_v = $&v(pot)"
+let nano = i(Vnnsense) + i(Vppsense)
+echo "nano_a = $&nano"
 let vgs_nmos = v(gnmos) - v(pot)
 echo "vgs_nmos_v = $&vgs_nmos"
+let irep_nmos = abs(i(Vrepnmos))
+echo "irep_nmos_a = $&irep_nmos"
 let vgs_pmos = v(pot) - v(gpmos)
 echo "vgs_pmos_v = $&vgs_pmos"
+let irep_pmos = abs(i(Vreppmos))
+echo "irep_pmos_a = $&irep_pmos"
+ac lin 1 0.01 0.01
+let conductance = -real(i(Vtest))
+let resistance = 1 / conductance
+echo "r_ohm = $&resistance"
 .endc
 .end
