@@ -983,7 +983,7 @@ Bias distribution
 -----------------
 
 Every current of the front end is a copy of the bias block's PMOS unit (1/4 um on ``vp``), which
-carries half the sensed core current. The probes ``sizing/probes/distribution_<corner>.sp`` ran
+carries half the sensed core current. The probes ``sizing/probes/distribution/distribution_<corner>.sp`` ran
 the candidates on the bias block at each corner:
 
 .. list-table:: Copies of the core current, ratio to the sensed core current (drain 0.4 V from the rail)
@@ -1023,7 +1023,7 @@ on ``vnn`` feeds a PMOS diode of the same size (``vpp``). A sink or source is th
 equal 0.5/5 um units in series on one of the lines, chosen as the fewest units within 5% of the
 target.
 
-The probes ``sizing/probes/nano_lines_<corner>.sp`` ran such copies against a drain 0.2 V from
+The probes ``sizing/probes/distribution/nano_lines_<corner>.sp`` ran such copies against a drain 0.2 V from
 the rail. A sink of one branch of ten units reads 0.95, 0.87 and 1.18 times its hand value at
 tt, ss_cold and ff_hot, and two branches of one unit 1.02, 0.95 and 1.25 times. The sources on
 ``vpp`` read 1.38, 1.24 and 1.73 times theirs, because the NMOS unit that feeds ``vpp`` works at a

@@ -3,7 +3,7 @@
 from .bias import MIRROR_PMOS, device
 
 # The PMOS unit on vp carries half the sensed core current at every corner (0.4987 to 0.5024 in
-# sizing/probes/distribution_*.sp). NMOS copies on vn read 1.6 to 1.8 times the core current at a
+# sizing/probes/distribution/). NMOS copies on vn read 1.6 to 1.8 times the core current at a
 # high drain, and 0.15 um wide devices spread by a factor of seven over the corners, so every current
 # here is made of PMOS units on vp, and nanoamperes by putting equal units in series.
 PMOS_UNIT = MIRROR_PMOS

@@ -1,11 +1,11 @@
-Nanoampere lines at ff_hot: sinks and sources off vnn and vpp against the PMOS unit
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
-.temp 85
+Nanoampere lines at tt: sinks and sources off vnn and vpp against the PMOS unit
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.temp 27
 
 * Ideal: the supply and the sense sources at 0.2 V from either rail.
-Vdd vdd 0 dc 1.32
+Vdd vdd 0 dc 1.2
 * core
 Xpa1 vp vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xpb1 sensed vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
@@ -56,7 +56,7 @@ Xnref1 vref vref nref_1 0 sg13_lv_nmos w=0.25u l=20u ng=1
 Xnref2 nref_1 vref 0 0 sg13_lv_nmos w=0.25u l=20u ng=1
 Xpbd vbd vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xpdiode1 0 0 vbd vbd sg13_lv_pmos w=0.15u l=20u ng=1
-* nanoampere lines
+* nanoampere lines, each with a sense source
 Xnanop_1_1 nanop_1_1 vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnanop_1_2 nanop_1_2 vp nanop_1_1 vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnanop_1_3 nanop_1_3 vp nanop_1_2 vdd sg13_lv_pmos w=1u l=4u ng=1
@@ -65,9 +65,11 @@ Xnanop_1_5 nanop_1_5 vp nanop_1_4 vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnanop_1_6 nanop_1_6 vp nanop_1_5 vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnanop_1_7 nanop_1_7 vp nanop_1_6 vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnanop_1_8 nanop_1_8 vp nanop_1_7 vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnanop_1_9 vnn vp nanop_1_8 vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnanop_1_9 nnsense vp nanop_1_8 vdd sg13_lv_pmos w=1u l=4u ng=1
+Vnnsense nnsense vnn 0
 Xnanodn vnn vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xnanon vpp vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xnanon ppsense vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Vppsense vpp ppsense 0
 Xnanodp vpp vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
 Xs_1_10_1_1 s_1_10_1_1 vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
 Xs_1_10_1_2 s_1_10_1_2 vnn s_1_10_1_1 0 sg13_lv_nmos w=0.5u l=5u ng=1
@@ -108,12 +110,12 @@ Xp_3_4_3_1 p_3_4_3_1 vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
 Xp_3_4_3_2 p_3_4_3_2 vpp p_3_4_3_1 vdd sg13_lv_pmos w=0.5u l=5u ng=1
 Xp_3_4_3_3 p_3_4_3_3 vpp p_3_4_3_2 vdd sg13_lv_pmos w=0.5u l=5u ng=1
 Xp_3_4_3_4 op_3_4 vpp p_3_4_3_3 vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Vp_3_4 op_3_4 0 dc 1.12
+Vp_3_4 op_3_4 0 dc 1
 Xp_2_1_1_1 op_2_1 vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
 Xp_2_1_2_1 op_2_1 vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Vp_2_1 op_2_1 0 dc 1.12
+Vp_2_1 op_2_1 0 dc 1
 Xp_1_1_1_1 op_1_1 vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Vp_1_1 op_1_1 0 dc 1.12
+Vp_1_1 op_1_1 0 dc 1
 .control
 set num_threads=1
 op
