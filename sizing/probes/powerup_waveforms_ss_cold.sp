@@ -1,0 +1,400 @@
+Power-up probe at ss_cold: the sizing deck of sizing.powerup, waveforms of the ramps, release lines and buffered nodes
+* Shows the two risks of the block: the Schmitt threshold near vdd and the vbd buffer's offset on the gate.
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.temp -40
+
+* Ideal: the supply, and zero-volt sources that sense the timer's and the buffers' supply.
+Vdd vdd 0 dc 1.08 pwl(0 0 1e-06 1.08)
+Vtimer vdd vddtimer 0
+Vbuffers vdd vddbuffers 0
+* bias block
+* core
+Xpa1 vp vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xpb1 sensed vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xpa2 vp vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xpb2 sensed vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Vcore sensed vc 0
+Xc1 vc vc vn 0 sg13_lv_nmos w=2u l=1u ng=1
+Xc2 vp vc drain2 0 sg13_lv_nmos w=2u l=1u ng=1
+Xn1 vn vn 0 0 sg13_lv_nmos w=4u l=4u ng=1
+Xn2_1 drain2 vn rbtop 0 sg13_lv_nmos w=4u l=4u ng=1
+Xn2_2 drain2 vn rbtop 0 sg13_lv_nmos w=4u l=4u ng=1
+Xn2_3 drain2 vn rbtop 0 sg13_lv_nmos w=4u l=4u ng=1
+Xrb1 rbtop rb1 0 rppd w=0.5u l=25u
+Xrb2 rb1 rb2 0 rppd w=0.5u l=25u
+Xrb3 rb2 rb3 0 rppd w=0.5u l=25u
+Xrb4 rb3 rb4 0 rppd w=0.5u l=25u
+Xrb5 rb4 rb5 0 rppd w=0.5u l=25u
+Xrb6 rb5 rb6 0 rppd w=0.5u l=25u
+Xrb7 rb6 rb7 0 rppd w=0.5u l=25u
+Xrb8 rb7 rb8 0 rppd w=0.5u l=25u
+Xrb9 rb8 rb9 0 rppd w=0.5u l=25u
+Xrb10 rb9 rb10 0 rppd w=0.5u l=25u
+Xrb11 rb10 rb11 0 rppd w=0.5u l=25u
+Xrb12 rb11 rb12 0 rppd w=0.5u l=25u
+Xrb13 rb12 rb13 0 rppd w=0.5u l=25u
+Xrb14 rb13 rb14 0 rppd w=0.5u l=25u
+Xrb15 rb14 rb15 0 rppd w=0.5u l=25u
+Xrb16 rb15 rb16 0 rppd w=0.5u l=25u
+Xrb17 rb16 rb17 0 rppd w=0.5u l=25u
+Xrb18 rb17 rb18 0 rppd w=0.5u l=25u
+Xrb19 rb18 rb19 0 rppd w=0.5u l=25u
+Xrb20 rb19 rb20 0 rppd w=0.5u l=25u
+Xrb21 rb20 rb21 0 rppd w=0.5u l=25u
+Xrb22 rb21 rb22 0 rppd w=0.5u l=25u
+Xrb23 rb22 rb23 0 rppd w=0.5u l=25u
+Xrb24 rb23 rb24 0 rppd w=0.5u l=25u
+Xrb25 rb24 rb25 0 rppd w=0.5u l=25u
+Xrb26 rb25 rb26 0 rppd w=0.5u l=25u
+Xrb27 rb26 0 0 rppd w=0.5u l=25u
+* start-up
+Vstart vdd startsrc 0
+Xstart vn hold startsrc vdd sg13_lv_pmos w=0.15u l=10u ng=1
+Xrelease hold vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xhold hold 0 cap_cmim w=5.11u l=5.11u
+* replicas
+Xpref vref vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnref1 vref vref nref_1 0 sg13_lv_nmos w=0.25u l=20u ng=1
+Xnref2 nref_1 vref 0 0 sg13_lv_nmos w=0.25u l=20u ng=1
+Xpbd vbd vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xpdiode1 0 0 vbd vbd sg13_lv_pmos w=0.15u l=20u ng=1
+* timer stage 1
+Xsource1 ramp1 vp vddtimer vddtimer sg13_lv_pmos w=0.3u l=3.6u ng=1
+Xramp1_1 ramp1 0 cap_cmim w=5.11u l=5.11u
+Xramp1_2 ramp1 0 cap_cmim w=5.11u l=5.11u
+Xschmitt1p1 schmitt1pm ramp1 vddtimer vddtimer sg13_lv_pmos w=0.15u l=1u ng=1
+Xschmitt1p2 hold1 ramp1 schmitt1pm vddtimer sg13_lv_pmos w=0.15u l=1u ng=1
+Xschmitt1p3 0 hold1 schmitt1pm vddtimer sg13_lv_pmos w=0.15u l=2u ng=1
+Xschmitt1starven schmitt1bottom vn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+Xschmitt1n1 schmitt1nm ramp1 schmitt1bottom 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xschmitt1n2 hold1 ramp1 schmitt1nm 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xschmitt1n3 vddtimer hold1 schmitt1n3mid 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xschmitt1n3b schmitt1n3mid hold1 schmitt1nm 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xinverter1p release1 hold1 vddtimer vddtimer sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xinverter1n release1 hold1 inverter1mid 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xinverter1nb inverter1mid hold1 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+* timer stage 2
+Xsource2 ramp2 vp vddtimer vddtimer sg13_lv_pmos w=0.3u l=3.6u ng=1
+Xreset2 ramp2 hold1 resetmid2 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xresetb2 resetmid2 hold1 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xramp2_1 ramp2 0 cap_cmim w=5.11u l=5.11u
+Xschmitt2p1 schmitt2pm ramp2 vddtimer vddtimer sg13_lv_pmos w=0.15u l=1u ng=1
+Xschmitt2p2 hold2 ramp2 schmitt2pm vddtimer sg13_lv_pmos w=0.15u l=1u ng=1
+Xschmitt2p3 0 hold2 schmitt2pm vddtimer sg13_lv_pmos w=0.15u l=2u ng=1
+Xschmitt2starven schmitt2bottom vn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+Xschmitt2n1 schmitt2nm ramp2 schmitt2bottom 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xschmitt2n2 hold2 ramp2 schmitt2nm 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xschmitt2n3 vddtimer hold2 schmitt2n3mid 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xschmitt2n3b schmitt2n3mid hold2 schmitt2nm 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xinverter2p release2 hold2 vddtimer vddtimer sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xinverter2n release2 hold2 inverter2mid 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xinverter2nb inverter2mid hold2 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+* timer stage 3
+Xsource3 ramp3 vp vddtimer vddtimer sg13_lv_pmos w=0.3u l=3.6u ng=1
+Xreset3 ramp3 hold2 resetmid3 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xresetb3 resetmid3 hold2 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xramp3_1 ramp3 0 cap_cmim w=5.11u l=5.11u
+Xschmitt3p1 schmitt3pm ramp3 vddtimer vddtimer sg13_lv_pmos w=0.15u l=1u ng=1
+Xschmitt3p2 hold3 ramp3 schmitt3pm vddtimer sg13_lv_pmos w=0.15u l=1u ng=1
+Xschmitt3p3 0 hold3 schmitt3pm vddtimer sg13_lv_pmos w=0.15u l=2u ng=1
+Xschmitt3starven schmitt3bottom vn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+Xschmitt3n1 schmitt3nm ramp3 schmitt3bottom 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xschmitt3n2 hold3 ramp3 schmitt3nm 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xschmitt3n3 vddtimer hold3 schmitt3n3mid 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xschmitt3n3b schmitt3n3mid hold3 schmitt3nm 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xinverter3p release3 hold3 vddtimer vddtimer sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xinverter3n release3 hold3 inverter3mid 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xinverter3nb inverter3mid hold3 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+* timer stage 4
+Xsource4 ramp4 vp vddtimer vddtimer sg13_lv_pmos w=0.3u l=3.6u ng=1
+Xreset4 ramp4 hold3 resetmid4 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xresetb4 resetmid4 hold3 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xramp4_1 ramp4 0 cap_cmim w=5.11u l=5.11u
+Xschmitt4p1 schmitt4pm ramp4 vddtimer vddtimer sg13_lv_pmos w=0.15u l=1u ng=1
+Xschmitt4p2 hold4 ramp4 schmitt4pm vddtimer sg13_lv_pmos w=0.15u l=1u ng=1
+Xschmitt4p3 0 hold4 schmitt4pm vddtimer sg13_lv_pmos w=0.15u l=2u ng=1
+Xschmitt4starven schmitt4bottom vn 0 0 sg13_lv_nmos w=1u l=4u ng=1
+Xschmitt4n1 schmitt4nm ramp4 schmitt4bottom 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xschmitt4n2 hold4 ramp4 schmitt4nm 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xschmitt4n3 vddtimer hold4 schmitt4n3mid 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xschmitt4n3b schmitt4n3mid hold4 schmitt4nm 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xinverter4p release4 hold4 vddtimer vddtimer sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xinverter4n release4 hold4 inverter4mid 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xinverter4nb inverter4mid hold4 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+* settle buffers, off at the second release
+Xbufrefenablep bufrefoff hold2 vddbuffers vddbuffers sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xbufrefenablen bufrefoff hold2 bufrefenablemid 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xbufrefenablenb bufrefenablemid hold2 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xbufreftail1 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
+Xbufreftail2 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
+Xbufreftail3 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
+Xbufreftail4 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
+Xbufreftail5 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
+Xbufreftail6 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
+Xbufrefswitch bufrefcommon bufrefoff bufreffeed vddbuffers sg13_lv_pmos w=1u l=0.13u ng=1
+Xbufrefa bufrefmirror vref bufrefcommon bufrefcommon sg13_lv_pmos w=4u l=4u ng=1
+Xbufrefb vrefbuffered vrefbuffered bufrefcommon bufrefcommon sg13_lv_pmos w=4u l=4u ng=1
+Xbufrefm bufrefmirror bufrefmirror 0 0 sg13_lv_nmos w=1u l=8u ng=1
+Xbufrefo vrefbuffered bufrefmirror 0 0 sg13_lv_nmos w=1u l=8u ng=1
+Xbufbdtail1 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
+Xbufbdtail2 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
+Xbufbdtail3 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
+Xbufbdtail4 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
+Xbufbdtail5 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
+Xbufbdtail6 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
+Xbufbdswitch bufbdcommon hold2 bufbdfeed 0 sg13_lv_nmos w=0.3u l=4u ng=1
+Xbufbda bufbdmirror vbd bufbdcommon 0 sg13_lv_nmos w=4u l=4u ng=1
+Xbufbdb vbdbuffered vbdbuffered bufbdcommon 0 sg13_lv_nmos w=4u l=4u ng=1
+Xbufbdm bufbdmirror bufbdmirror vddbuffers vddbuffers sg13_lv_pmos w=1u l=4u ng=1
+Xbufbdo vbdbuffered bufbdmirror vddbuffers vddbuffers sg13_lv_pmos w=1u l=4u ng=1
+* bypasses
+Xswrgn vbdbuffered hold1 gate 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xswrgp vbdbuffered release1 gate vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+Xswfeed1n vrefbuffered hold1 pos1 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xswfeed2n vrefbuffered hold1 pos2 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xswrf1n inn1 hold2 bb1 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xswrf2n inn2 hold3 bb2 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xswrthn bb2 hold4 vth 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+* loads
+Xccc_1 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_2 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_3 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_4 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_5 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_6 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_7 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_8 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_9 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_10 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_11 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_12 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_13 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_14 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_15 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_16 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_17 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_18 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_19 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_20 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_21 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_22 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_23 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_24 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_25 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_26 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_27 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_28 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_29 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_30 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_31 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_32 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_33 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_34 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_35 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_36 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_37 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_38 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_39 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_40 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_41 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_42 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_43 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_44 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_45 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_46 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_47 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_48 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_49 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_50 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_51 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_52 gate 0 cap_cmim w=5.11u l=5.11u
+Xccc_53 gate 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_1 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_2 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_3 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_4 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_5 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_6 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_7 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_8 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_9 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_10 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_11 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_12 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_13 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_14 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_15 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_16 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_17 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_18 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_19 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_20 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_21 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_22 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_23 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_24 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_25 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_26 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_27 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_28 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_29 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_30 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_31 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_32 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_33 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_34 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_35 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_36 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_37 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_38 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_39 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_40 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_41 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_42 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_43 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_44 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_45 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_46 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_47 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_48 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_49 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_50 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_51 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_52 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed1_53 pos1 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_1 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_2 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_3 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_4 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_5 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_6 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_7 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_8 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_9 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_10 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_11 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_12 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_13 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_14 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_15 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_16 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_17 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_18 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_19 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_20 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_21 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_22 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_23 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_24 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_25 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_26 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_27 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_28 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_29 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_30 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_31 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_32 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_33 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_34 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_35 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_36 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_37 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_38 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_39 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_40 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_41 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_42 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_43 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_44 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_45 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_46 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_47 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_48 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_49 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_50 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_51 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_52 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccfeed2_53 pos2 0 cap_cmim w=5.11u l=5.11u
+Xccin1_1 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_2 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_3 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_4 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_5 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_6 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_7 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_8 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_9 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_10 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_11 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_12 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_13 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_14 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_15 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_16 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_17 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_18 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_19 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_20 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_21 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_22 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_23 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_24 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_25 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_26 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_27 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_28 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_29 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_30 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_31 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_32 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_33 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_34 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_35 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_36 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_37 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_38 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_39 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccin1_40 inn1 0 cap_cmim w=5.11u l=5.11u
+Xccf1_1 inn1 bb1 cap_cmim w=5.11u l=5.11u
+Xccin2_1 inn2 0 cap_cmim w=2.55u l=2.55u
+Xccin2_2 inn2 0 cap_cmim w=2.55u l=2.55u
+Xccin2_3 inn2 0 cap_cmim w=2.55u l=2.55u
+Xccin2_4 inn2 0 cap_cmim w=2.55u l=2.55u
+Xccin2_5 inn2 0 cap_cmim w=2.55u l=2.55u
+Xccin2_6 inn2 0 cap_cmim w=2.55u l=2.55u
+Xccf2_1 inn2 bb2 cap_cmim w=2.55u l=2.55u
+Xccth_1 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_2 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_3 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_4 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_5 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_6 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_7 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_8 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_9 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_10 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_11 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_12 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_13 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_14 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_15 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_16 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_17 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_18 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_19 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_20 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_21 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_22 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_23 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_24 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_25 vth 0 cap_cmim w=5.11u l=5.11u
+.control
+set num_threads=1
+tran 1e-08 4.5e-05 0 1e-08 uic
+let timer = -i(Vtimer)
+let buffers = -i(Vbuffers)
+wrdata powerup_ss_cold.txt v(vdd) v(vp) v(vref) v(vbd) v(vrefbuffered) v(vbdbuffered) v(gate) v(pos1) v(ramp1) v(ramp2) v(ramp3) v(ramp4) v(hold1) v(hold2) v(hold3) v(hold4) v(release1) v(release2) v(release3) v(release4) timer buffers
+.endc
+.end
