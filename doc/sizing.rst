@@ -1124,3 +1124,171 @@ sources on ``vref`` and ``vbd`` are ideal, so the load of about 12 nA on those g
 been run. There is no layout, extraction, mismatch or corner-crossing run, and no noise run of the
 strings. ``Rth`` and its drive, the power-up sequence with its bypass switches, the settle buffers
 and the power-up timer are later work. The chain has not been run again with these values.
+
+Power-up sequence
+-----------------
+
+At power-up every node behind a controlled resistor is held by a closed bypass switch and then let
+go in four steps: the ``Rg`` bypass and both feed bypasses first, then the ``Rf1`` bypass, the
+``Rf2`` bypass and, last, the ``Rth`` bypass from ``bb2`` to ``vth``. ``sizing/powerup.py`` holds
+the timer, the two settle buffers and the switches as functions that return SPICE lines
+(``timer_lines``, ``buffer_lines`` and ``switch_lines``), so that the full power-up transient can
+place them later. ``python3 -m sizing.powerup --run build/powerup`` runs one transient per corner
+from a 1 us ramp of vdd, checks the limits below and writes ``sizing/data/powerup.json`` and the
+table ``doc/powerup_table.rst``. The three runs take about 15 s. Every current comes from the bias
+block of ``sizing.bias.circuit_lines()``, which is in every deck, and the only ideal elements are
+the supply ramp and two zero-volt sources that sense the supply of the timer and of the buffers.
+
+Timer
+~~~~~
+
+Each of the four stages is a MIM ramp charged by a narrow PMOS on ``vp`` and read by a Schmitt
+inverter and a plain inverter. The Schmitt output is ``hold<k>``, high while switch group k is
+closed, and the inverter gives its complement ``release<k>``. A stage's ramp is held at vss by an
+NMOS on ``hold<k-1>`` until the stage before it has fired, so the stages run one after the other.
+Stage 1 starts with the supply and has twice the capacitance, which gives the settle buffers time
+before the first release. Once the last stage has fired every ramp sits at vdd and its source
+carries no current.
+
+.. list-table:: Timer as sized (every ramp unit is the 5.11 um square MIM unit of ``wur_fe.json``)
+   :header-rows: 1
+
+   * - part
+     - devices
+   * - ramp source
+     - PMOS 0.3/3.6 um on ``vp``
+   * - ramp capacitor
+     - 2 units in stage 1, 1 unit in stages 2 to 4
+   * - ramp reset
+     - two NMOS 0.15/1 um in series
+   * - Schmitt inverter
+     - PMOS and NMOS 0.15/1 um, feedback PMOS 0.15/1 um, feedback NMOS two 0.15/1 um in series
+   * - Schmitt starve
+     - NMOS 1/4 um on ``vn`` under the NMOS side
+   * - inverter
+     - PMOS 0.3/0.5 um, two NMOS 0.15/1 um in series
+
+The NMOS side of each Schmitt inverter is starved by a copy of the bias current. The ramp crosses
+the threshold over microseconds, and without the starve device the cell drew several microamperes
+through its feedback device meanwhile. The PMOS side is not starved, so that the hold lines follow
+vdd at power-up before the bias block runs. Note that this puts the rising threshold close to vdd
+(1.19, 1.08 and 1.30 V in stage 2 at tt, ss_cold and ff_hot), where the ramp source is leaving
+saturation, so each stage time depends on the source's output conductance as well as on its
+current. The NMOS that are off after the last release are stacks of two, because the lv NMOS at
+ff_hot still conducts several nanoamperes at Vgs = 0 (6 nA in a single 0.15/2 um reset device in
+an earlier run of this deck).
+
+Each stage time is checked against a hand value. The run gives the mean current of the ramp source
+while the ramp rises from 50 mV to the threshold, and C (V_threshold - 50 mV) / I with the nominal
+MIM value lies within 0.85 to 1.4 of the simulated ramp time at every stage and corner. The rest of
+each spacing is the 0.35 to 0.8 us that the previous hold line needs to turn the reset device off.
+
+Settle buffers and switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each settle buffer is a five-transistor follower whose tail runs through a switch, so that it draws
+no current once it is disabled and its output then floats. The buffers are disabled at the second
+release, so they still hold their nodes while the first group of switches opens.
+
+.. list-table:: Settle buffers as sized
+   :header-rows: 1
+
+   * - buffer
+     - pair
+     - mirror load
+     - tail
+     - tail switch
+   * - ``vref``
+     - PMOS 4/4 um
+     - NMOS 1/8 um
+     - 6 PMOS 2/1 um on ``vp``
+     - PMOS 1/0.13 um, with its own inverter of the enable
+   * - ``vbd``
+     - NMOS 4/4 um
+     - PMOS 1/4 um
+     - 6 NMOS 4/1 um on ``vn``
+     - NMOS 0.3/4 um
+
+The ``vbd`` buffer has an NMOS pair because ``vbd`` (about 0.68 V) leaves a PMOS tail no room at
+ss_cold. The ``vref`` buffer drives both feed nodes and the ``vbd`` buffer drives the detector
+gate. Every switch is a minimum NMOS (0.15/0.13 um) on ``hold<k>``, and the ``Rg`` bypass adds a
+minimum PMOS on ``release1`` because ``vbd`` sits above vdd/2.
+
+The loads are the caps of ``wur_fe.json`` as MIM units: ``Cc``, ``Cfeed1`` and ``Cfeed2`` (2.1 pF
+each, 53 units), ``Cin1`` and ``Cf1`` on the ``Rf1`` bypass, ``Cin2`` and ``Cf2`` on the ``Rf2``
+bypass, and ``Cth`` (1 pF, 25 units) on the ``Rth`` bypass. The stages themselves are not in the
+deck, so the ``Rf1``, ``Rf2`` and ``Rth`` bypasses carry only their capacitors and serve here as
+the load of the release lines.
+
+Results
+~~~~~~~
+
+.. include:: powerup_table.rst
+
+Times are measured from vdd at 90%. A node counts as settled from the last time it was more than
+1 mV from its source before the first release. The supply before the first release is the mean over
+the 1 us before it, and the supply after the last release is the mean over the last 2 us of the
+45 us run. After the last release the supply is the bias block's own (0.281 uA at tt in
+``doc/bias_table.rst``) plus the timer's and buffers' leakage. While the buffers run they draw
+2.6 uA at tt, 1.4 uA at ss_cold and 4.2 uA at ff_hot, which is what slewing 4.2 pF of feed
+capacitance in time needs.
+
+The release times, their spacing and the ``vref`` buffer meet their limits at every corner, with
+the last release 0.9 us inside the limit at ff_hot and 1.5 us inside it at ss_cold. No release line
+crosses back in any run. Three figures miss:
+
+* The ``vbd`` buffer holds the detector gate 3.4 mV (ss_cold) and 3.3 mV (ff_hot) from ``vbd``,
+  so that node is never within 1 mV at those corners (0.5 mV at tt). The offset is systematic. The
+  mirror diode sits at vdd less a PMOS Vsg while the output sits at ``vbd``, and that drain-voltage
+  difference moves with vdd. A longer pair (4/8 um) made it worse at ss_cold (4.4 mV), and a wider
+  load traded tt against ff_hot.
+* The timer draws 41 nA after the last release at ff_hot (1.3 nA at tt), all of it NMOS leakage at
+  85 C. That is over our own 5 nA and uses all of the 39 nA that the chain's supply table estimates
+  for the ``Rth`` drive and the timer together at ff_hot.
+* The buffers draw 8.9 nA after the last release at ff_hot, over the same 5 nA.
+
+Limits
+~~~~~~
+
+The sizing records a miss of any of these in ``misses`` of the JSON file and in the list above, at
+every corner unless named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+   * - last release after vdd at 90%
+     - 10 to 30 us
+   * - spacing of the releases, which must come in order
+     - at least 2 us
+   * - buffered node within 1 mV of its source, ss_cold
+     - at most 5 us
+   * - buffered node from its source at the first release
+     - at most 1 mV
+   * - timer supply and buffer supply after the last release, each
+     - at most 5 nA
+   * - release line crossing back
+     - never
+
+Checks
+~~~~~~
+
+``tests/test_powerup.py`` runs the tt deck again and holds its release times to the committed ones,
+and holds every ramp time, committed and rerun, to C V / I (0.7 to 1.4), which refuses twice or half
+the value. The tests refuse a last release at 9.9 and 30.1 us, a spacing of 1.9 us, a settle time of
+5.1 us at ss_cold, a node 1.01 mV off at the release, 5.1 nA after the last release, a release
+order swapped either way and a release line that crosses back, both alone and in a full evaluation
+of the committed runs. They pick the least spacing and the worst corner with unequal values in both
+orders, and fail on a missing or garbled figure in a run and on a missing or partial input file.
+The committed runs evaluate again to the same misses, and the test that they meet every limit is an
+expected failure with the misses as its reason. The file takes about 10 s.
+
+Not done
+~~~~~~~~
+
+The block has only been run on the kit models with its loads as capacitors. The charge-injection
+steps of the releases at ``bb1`` and ``bb2`` and the drift of the bypassed nodes over the following
+230 us need the whole chain, which is later work. There is no layout, extraction, mismatch or
+corner-crossing run, the ``Rth`` element is not yet in the deck, and a supply dip does not re-arm
+the timer, which is a limitation of the block.

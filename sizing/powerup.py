@@ -66,6 +66,7 @@ STOP_S = 45e-6
 AFTER_WINDOW_S = 2e-6
 BEFORE_WINDOW_S = 1e-6
 SETTLE_TOLERANCE_V = 1e-3
+RAMP_START_V = 0.05
 
 # Limits the sizing holds itself to
 LAST_RELEASE_S = (10e-6, 30e-6)
@@ -73,6 +74,7 @@ LEAST_SPACING_S = 2e-6
 SETTLE_LIMIT_S = 5e-6
 SETTLE_CORNER = "ss_cold"
 STATIC_MOST_A = 5e-9
+ROUNDING_S = 1e-12
 
 
 class PowerupError(ValueError):
@@ -239,7 +241,9 @@ def measure_lines(corner):
         lines += [
             f"meas tran threshold{stage} find v(ramp{stage}) at=$&rise{stage}",
             echo(f"threshold{stage}_v", f"threshold{stage}"),
-            f"let charging{stage} = (time gt (rise{stage - 1} + 200n)) * (time lt rise{stage})",
+            f"meas tran start{stage} when v(ramp{stage})={RAMP_START_V:g} rise=1 from=$&rise{stage - 1}",
+            echo(f"start{stage}_s", f"start{stage}"),
+            f"let charging{stage} = (time gt start{stage}) * (time lt rise{stage})",
             f"let source{stage} = abs(mean({current} * charging{stage}) / mean(charging{stage}))",
             echo(f"source{stage}_a", f"source{stage}"),
         ]
@@ -274,7 +278,7 @@ def figure_names():
         names += [f"release{stage}_s", f"release{stage}_low_after_v", f"hold{stage}_high_after_v",
                   f"release{stage}_high_before_v", f"hold{stage}_low_before_v"]
     for stage in range(2, STAGES + 1):
-        names += [f"threshold{stage}_v", f"source{stage}_a"]
+        names += [f"threshold{stage}_v", f"start{stage}_s", f"source{stage}_a"]
     for node in SETTLED_NODES:
         names += [f"settle_{node}_s", f"error_{node}_at_release_v"]
     names += [f"{current}_{window}_a" for window in ("before", "last", "after")
@@ -332,7 +336,7 @@ def simulate(corner_set, run_folder, inputs, names=CORNER_NAMES, make_deck=None)
 
 def check_last_release(name, seconds):
     low, high = LAST_RELEASE_S
-    if not low <= seconds <= high:
+    if not low - ROUNDING_S <= seconds <= high + ROUNDING_S:
         raise PowerupError(f"the last release at {name} falls {seconds * 1e6:.2f} us after vdd reached 90%, "
                            f"outside {low * 1e6:g} to {high * 1e6:g} us")
 
@@ -351,7 +355,7 @@ def least_spacing(releases):
 def check_spacing(name, releases):
     check_order(name, releases)
     spacing = least_spacing(releases)
-    if spacing < LEAST_SPACING_S:
+    if spacing < LEAST_SPACING_S - ROUNDING_S:
         raise PowerupError(f"releases at {name} are {spacing * 1e6:.2f} us apart, "
                            f"under {LEAST_SPACING_S * 1e6:g} us")
 
@@ -377,7 +381,7 @@ def check_glitch(name, stage, values, vdd):
 
 def check_static(name, current, amperes):
     if amperes > STATIC_MOST_A:
-        raise PowerupError(f"the {current} at {name} draws {amperes * 1e9:.2f} nA after the last release, "
+        raise PowerupError(f"{current} supply at {name} is {amperes * 1e9:.2f} nA after the last release, "
                            f"over {STATIC_MOST_A * 1e9:g} nA")
 
 
@@ -441,13 +445,17 @@ def evaluate(results, corner_set, misses=None):
             "buffers_after_na": static["buffers"] * 1e9,
             "glitching_releases": glitches,
             "ramp_threshold_v": [values[f"threshold{stage}_v"] for stage in range(2, STAGES + 1)],
+            "ramp_us": [(values[f"release{stage}_s"] - values[f"start{stage}_s"]) * 1e6
+                        for stage in range(2, STAGES + 1)],
+            "reset_delay_us": [(values[f"start{stage}_s"] - values[f"release{stage - 1}_s"]) * 1e6
+                               for stage in range(2, STAGES + 1)],
             "ramp_current_na": [values[f"source{stage}_a"] * 1e9 for stage in range(2, STAGES + 1)],
         }
     return figures
 
 
 def hand_stage_us(farad, volts, amperes):
-    """Time for a constant current to charge a ramp to the Schmitt threshold."""
+    """Time for a current to charge a ramp by volts."""
     if amperes <= 0 or farad <= 0:
         raise PowerupError(f"no ramp time for {farad} F and {amperes} A")
     return farad * volts / amperes * 1e6

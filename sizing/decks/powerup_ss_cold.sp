@@ -445,17 +445,23 @@ echo "release4_high_before_v = $&early_high4"
 echo "hold4_low_before_v = $&early_low4"
 meas tran threshold2 find v(ramp2) at=$&rise2
 echo "threshold2_v = $&threshold2"
-let charging2 = (time gt (rise1 + 200n)) * (time lt rise2)
+meas tran start2 when v(ramp2)=0.05 rise=1 from=$&rise1
+echo "start2_s = $&start2"
+let charging2 = (time gt start2) * (time lt rise2)
 let source2 = abs(mean(@n.xsource2.nsg13_lv_pmos[ids] * charging2) / mean(charging2))
 echo "source2_a = $&source2"
 meas tran threshold3 find v(ramp3) at=$&rise3
 echo "threshold3_v = $&threshold3"
-let charging3 = (time gt (rise2 + 200n)) * (time lt rise3)
+meas tran start3 when v(ramp3)=0.05 rise=1 from=$&rise2
+echo "start3_s = $&start3"
+let charging3 = (time gt start3) * (time lt rise3)
 let source3 = abs(mean(@n.xsource3.nsg13_lv_pmos[ids] * charging3) / mean(charging3))
 echo "source3_a = $&source3"
 meas tran threshold4 find v(ramp4) at=$&rise4
 echo "threshold4_v = $&threshold4"
-let charging4 = (time gt (rise3 + 200n)) * (time lt rise4)
+meas tran start4 when v(ramp4)=0.05 rise=1 from=$&rise3
+echo "start4_s = $&start4"
+let charging4 = (time gt start4) * (time lt rise4)
 let source4 = abs(mean(@n.xsource4.nsg13_lv_pmos[ids] * charging4) / mean(charging4))
 echo "source4_a = $&source4"
 let held = (time gt t90) * (time lt rise1)
