@@ -1181,8 +1181,9 @@ an earlier run of this deck).
 Each stage time is checked against a hand value. The run gives the mean current of the ramp source
 while the ramp rises from 50 mV to the threshold, and the simulated ramp time is 1.12 to 1.19 times
 C (V_threshold - 50 mV) / I with the nominal MIM value at every stage and corner. We take the
-difference to be the gate and junction capacitance on the ramp, which was not run on its own. The rest of
-each spacing is the 0.35 to 0.8 us that the previous hold line needs to turn the reset device off.
+difference to be the gate and junction capacitance on the ramp, which was not run on its own.
+The rest of each spacing is the 0.35 to 0.8 us that the previous hold line needs to turn the reset
+device off.
 
 Settle buffers and switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

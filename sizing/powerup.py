@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -196,7 +197,7 @@ def read_caps(path=CHAIN_JSON):
             if "unit" in part:
                 caps[name] = (part["unit"], int(part["units"]))
             else:
-                caps[name] = ("u40", max(1, round(float(part["c_tt_f"]) / units["u40"]["c_tt_f"] + 0.49)))
+                caps[name] = ("u40", max(1, math.ceil(float(part["c_tt_f"]) / units["u40"]["c_tt_f"] - 1e-6)))
         for unit, count in caps.values():
             units[unit]
             if count < 1:
@@ -500,6 +501,9 @@ def study(run_folder):
                    "least_spacing_us": LEAST_SPACING_S * 1e6, "settle_us": SETTLE_LIMIT_S * 1e6,
                    "settle_corner": SETTLE_CORNER, "settle_tolerance_mv": SETTLE_TOLERANCE_V * 1e3,
                    "static_most_na": STATIC_MOST_A * 1e9},
+        "worst": {"latest_last_release_us": worst(figures, "last_release_us"),
+                  "earliest_last_release_us": worst(figures, "last_release_us", min),
+                  "least_spacing_us": worst(figures, "least_spacing_us", min)},
         "corners": figures,
         "misses": misses,
         "runs": results,

@@ -389,6 +389,7 @@ Xccth_22 vth 0 cap_cmim w=5.11u l=5.11u
 Xccth_23 vth 0 cap_cmim w=5.11u l=5.11u
 Xccth_24 vth 0 cap_cmim w=5.11u l=5.11u
 Xccth_25 vth 0 cap_cmim w=5.11u l=5.11u
+Xccth_26 vth 0 cap_cmim w=5.11u l=5.11u
 .control
 set num_threads=1
 save all @n.xsource2.nsg13_lv_pmos[ids] @n.xsource3.nsg13_lv_pmos[ids] @n.xsource4.nsg13_lv_pmos[ids]
