@@ -35,13 +35,14 @@ signoff: all area-build
 	done
 
 # Sizing: the thesis results, the device tables with their plots, the detector study, the slicer, the bias block,
-# the controlled resistors and the signal chain
+# the controlled resistors, the threshold resistor and the signal chain
 sizing: tables
 	$(PYTHON) -m sizing.thesis
 	$(PYTHON) -m sizing.detector
 	$(PYTHON) -m sizing.slicer
 	$(PYTHON) -m sizing.bias
 	$(PYTHON) -m sizing.resistors
+	$(PYTHON) -m sizing.rth
 	$(PYTHON) -m sizing.chain
 
 # Device tables alone: ngspice at every corner into sizing/data, then their plots and figures

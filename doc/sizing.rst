@@ -1122,5 +1122,5 @@ The resistors are sized on the kit models with ideal sources around them. The sc
 would copy the core current into each replica are not drawn or simulated, and the replicas' own
 sources on ``vref`` and ``vbd`` are ideal, so the load of about 12 nA on those generators has not
 been run. There is no layout, extraction, mismatch or corner-crossing run, and no noise run of the
-strings. ``Rth`` and its drive, the power-up sequence with its bypass switches, the settle buffers
-and the power-up timer are later work. The chain has not been run again with these values.
+strings. ``Rth`` is sized in the next section. The power-up sequence with its bypass switches, the
+settle buffers and the power-up timer are later work. The chain has not been run again with these values.
