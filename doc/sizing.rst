@@ -1124,3 +1124,154 @@ sources on ``vref`` and ``vbd`` are ideal, so the load of about 12 nA on those g
 been run. There is no layout, extraction, mismatch or corner-crossing run, and no noise run of the
 strings. ``Rth`` is sized in the next section. The power-up sequence with its bypass switches, the
 settle buffers and the power-up timer are later work. The chain has not been run again with these values.
+
+Threshold resistor
+------------------
+
+``vth`` is a low-passed copy of ``bb2``, and the slicer compares the two. We build Rth as a Gm-C
+follower: a PMOS differential pair in weak to moderate inversion takes ``bb2`` on one gate and
+``vth`` on the other, an NMOS mirror returns the difference of its two currents into ``vth``, and
+Cth holds ``vth``. The pair's tanh law is odd in ``bb2`` less ``vth`` by construction, so a
+Manchester input with equal on and off time leaves the mean of ``vth`` on the midpoint of ``bb2``
+instead of rectifying it. The small-signal time constant is Cth over the gm of one pair device at
+half the tail, 2 n U_T Cth / Itail in weak inversion.
+
+We chose this form over a PMOS element with a driven gate and n-well because the probe below
+showed it within the limits at one corner with nothing but a tail current from the bias block,
+whereas the element needs its own follower sized against its lag. Its price is the mismatch offset
+of the pair and mirror, which a resistor does not have.
+
+``python3 -m sizing.rth`` (part of ``make sizing``, after the controlled resistors and before the
+chain) writes one deck per corner to ``sizing/decks/rth_<corner>.sp`` and runs them in
+``build/rth/<corner>``, then 20 mismatch samples at tt in ``build/rth/mismatch/seed<n>``. It
+writes ``sizing/data/rth.json`` and ``doc/rth_table.rst``. The three corner runs take about
+three minutes each, two at a time. The only ideal sources are the supply, the ``bb2`` stimuli and the
+1 mV test levels. The bias block is the one from ``sizing/bias.py``, in the same deck.
+
+Circuit
+~~~~~~~
+
+``rth_lines(prefix, bb2, vth)`` returns the element as SPICE lines, so that the power-up run can
+place it next to the rest of the chain.
+
+.. list-table:: Rth as sized
+   :header-rows: 1
+
+   * - part
+     - devices
+     - note
+   * - tail
+     - 9 PMOS 1/4 um units in series, gates on ``vp``
+     - about one mirror unit's current over 9 (5.15 nA at tt)
+   * - pair
+     - 2 x 2 PMOS 0.3/10 um units in series, n-well on ``vdd``
+     - input on ``bb2``, the other side diode-connected to ``vth``
+   * - mirror
+     - two levels of 3 NMOS 0.6/10 um units in series a side
+     - input side two stacked diodes, output side cascoded
+   * - Cth
+     - 25 ``cap_cmim`` units of 5.11 x 5.11 um
+     - 1.0 pF at tt
+
+Three details came from the probes.
+
+- The mirror's input drain must sit near ``vth``, or the pair and mirror see unequal drain voltages.
+  A single 0.5/10 um NMOS diode sat at 0.12 V, and it left ``vth`` 4.7 mV low at +/-16 mV
+  (``rth_gmc_tt.sp``). Two stacked diodes cut the systematic offset to 0.15 mV and three to
+  0.001 mV at tt (``rth_gmc_stack2_tt.sp``, ``rth_gmc_stack3_tt.sp``), but three reached 0.73 V at
+  ss_cold (``rth_gmc_stack3_ss_cold.sp``). Two levels of long, narrow strings sit at 0.36, 0.54
+  and 0.19 V at tt, ss_cold and ff_hot. A 2/10 um mirror collapsed to 0.05 V at ff_hot and left a
+  systematic offset of 19 mV (``rth_wide_mirror_ff_hot.sp``).
+- The pair's n-well sits on ``vdd``. The tail node moves with the lower of the two inputs, and a
+  well tied to it pumps its charge into the mirror on every edge. With the well on ``vdd`` the
+  offset at +/-64 mV fell from 1.93 to 0.41 mV at tt (``rth_gmc_well_tt.sp``).
+- The pair is long and narrow, so that it leaves weak inversion and its tanh law does not
+  saturate at +/-128 mV. A 2/4 um pair in weak inversion was still 14 mV low and drifting at
+  ss_cold after 740 us (``rth_gmc_ss_cold.sp``), and a 0.15/10 um pair settled at -1.5 mV
+  (``rth_gmc_long_ss_cold.sp``). The 0.15/10 um pair with a 0.5/5 um mirror met every limit
+  (``rth_narrow_pair_tt.sp``, ``rth_narrow_pair_ss_cold.sp``), but its mismatch offset is about
+  5.4 mV sigma by the Pelgrom estimate, so the final pair and mirror carry four and seven times that area.
+
+Note that these probes used a 4 us square wave with 0.5 us edges, not the Manchester frames.
+
+Method
+~~~~~~
+
+Each corner deck holds two copies of the element with ``bb2`` 1 mV above and below ``vth``, which
+is held at ``vref``. The difference of their output currents gives gm, and their mean, divided by
+gm, the systematic offset. An AC run at 100 kHz gives Cth (a copy of the MIM units alone) and the
+capacitance that the element puts on ``bb2``, and the supply current is the current into the tail
+string. The time constant is Cth over gm.
+
+The transient drives four further copies, one for each case, from a PWL copy of ``bb2`` around the
+corner's ``vref``. Every frame is a 16-bit preamble of alternating data, the sync word 11100100 and
+a fixed 32-bit ID, Manchester coded with 2 us chips (1 is on, then off). Edges are linear with the
+10-90 % time of a single pole at the chain's -3 dB frequency (``sizing/wur_fe.json``). Five
+frames (1.12 ms) are run with a fixed 20 ns step. Two frames would hold six of the longest allowed
+time constants, but at +/-128 mV the pair works near the ends of its tanh law and settles more
+slowly. In an eight-frame run of that case at ss_cold (``rth_settle_ss_cold.sp``, frame means
+averaged from its waveform as below) the mean of ``vth`` moved by 1.6 mV from the second frame to
+the third, 0.27 mV to the fourth, 0.06 mV to the fifth and less than 0.01 mV after that, and it
+settled at -3.77 mV. So four frames are run before the measured one. The run starts from the operating point with
+``vth`` at ``vref``, as the Rth bypass leaves it after the bias block has started. The offset is the
+trapezoidal mean of ``vth`` over the last frame less the ``bb2`` midpoint, and the drift is that
+mean less the one of the frame before.
+
+Results
+~~~~~~~
+
+.. include:: rth_table.rst
+
+Every limit is met at every corner. The time constant is 14.8 to 20.9 us, within 5% of the hand
+value that takes gm/Id from the device tables. The worst offset is 3.0% of the half swing
+(-3.9 mV at +/-128 mV, ss_cold), and no frame mean moved by more than 0.07 mV from the frame before. At +/-16 mV the systematic offset of the mirror sets the figure,
+1.6% at ff_hot. The element draws 3.6 to 6.8 nA and loads ``bb2`` with 19 to 21 fF, where the
+chain's supply table assumed 30 nA for the Rth drive and timer and its load estimate 15 fF. The
+chain has not been run again with these values.
+
+The mismatch offset is 1.76 mV sigma in 20 samples of the kit's mismatch models at tt (operating
+point only, ``bb2`` held at ``vref``), against 2.08 mV by the Pelgrom estimate from the kit's
+mismatch parameters, with the bottom mirror level and the pair at their table gm/Id. It is not part
+of the 5% limit. It moves ``vth`` against ``bb2`` like a slicer offset and must be added to the
+slicer's 1.80 mV in the decode margin.
+
+Limits
+~~~~~~
+
+The sizing records every miss in the JSON file and ends with an error if there is one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+   * - small-signal time constant
+     - 10 to 40 us
+   * - settled offset of ``vth`` at each case
+     - at most 5% of the half swing
+   * - systematic offset, either sign
+     - at most 0.8 mV (5% of 16 mV)
+   * - time constant and tail current against their hand values
+     - 0.7 to 1.4
+   * - mismatch sigma against the Pelgrom estimate
+     - 0.7 to 1.4
+
+Checks
+~~~~~~
+
+``tests/test_rth.py`` runs the tt deck without its transient (about a second) and holds the time
+constant to the table hand value, the tail current to a mirror unit over the string length and the
+supply current to the tail. Cth is held to its units' tt value within 5%, and the load on ``bb2``
+to between half and all of the input gate's cgg. Each comparison refuses twice or half the value.
+The averaging is checked on a square wave and on a step of known mean, and the Manchester PWL on the
+balance of its frame. The tests refuse a time constant of 9.9 or 40.1 us, an offset of 5.01%, a
+systematic offset of 0.81 mV of either sign, a run without its waveform file, a missing, garbled or
+repeated figure, and a garbled waveform or input file. The worst case is picked in either order.
+
+Not done
+~~~~~~~~
+
+There is no layout, extraction or corner-crossing run. The mismatch run covers the operating point
+at tt only, not the frames. The element has not been run with the chain's own ``bb2``, with the Rth
+bypass and its release, or from power-up, which the power-up transient will do with
+``rth_lines``.

@@ -1,4 +1,4 @@
-"""Threshold resistor Rth: a weak-inversion Gm-C follower from bb2 to vth, its tail taken from the bias block."""
+"""Threshold resistor Rth: a Gm-C follower from bb2 to vth, its tail taken from the bias block."""
 
 import argparse
 import json
@@ -30,6 +30,7 @@ TAIL_COUNT = 9
 # that it works near moderate inversion and its tanh law does not saturate at +/-128 mV, where a
 # weak-inversion pair left vth 14 mV low at ss_cold (sizing/probes/rth_gmc_ss_cold.sp). The load is
 # a mirror of two stacked diodes a side, which holds its input drain near vth and cascodes its output.
+# Both are strings of units so that their area keeps the mismatch offset near 2 mV sigma.
 PAIR = {"w_um": 0.3, "l_um": 10.0, "series": 2}
 MIRROR = {"w_um": 0.6, "l_um": 10.0, "series": 3}
 MIRROR_STACK = 2
@@ -53,6 +54,10 @@ AC_HZ = 100e3
 TAU_WINDOW_S = (10e-6, 40e-6)
 OFFSET_MOST_PCT = 5.0
 SETTLE_TAUS = 6
+# At +/-128 mV the pair is near the ends of its tanh law and settles more slowly. At ss_cold the
+# frame mean still moved 0.27 mV in the fourth frame and 0.06 mV in the fifth
+# (sizing/probes/rth_settle_ss_cold.sp).
+LEAST_SETTLE_FRAMES = 4
 SYSTEMATIC_MOST_V = 0.05 * 0.016
 HAND_RATIO_WINDOW = (0.7, 1.4)
 
@@ -60,7 +65,7 @@ HAND_RATIO_WINDOW = (0.7, 1.4)
 SAMPLES = 20
 FIRST_SEED = 1
 
-FIGURES = ("itail_a", "gm_s", "ioffset_a", "cth_f", "bb2_load_f", "supply_a", "vtail_v", "vmirror_v")
+FIGURES = ("itail_a", "gm_s", "ioffset_a", "cth_f", "bb2_load_f", "supply_a", "vtail_v", "vmirror_v", "input_cgg_f")
 
 
 class RthError(ValueError):
@@ -115,8 +120,9 @@ def frame_s():
 
 
 def frame_count(tau_most_s=TAU_WINDOW_S[1]):
-    """Frames to settle for six of the longest allowed time constants, then the measured frames."""
-    return math.ceil(SETTLE_TAUS * tau_most_s / frame_s()) + MEASURED_FRAMES
+    """Frames to settle for six of the longest allowed time constants, or the large-signal least, then
+    the measured frames."""
+    return max(math.ceil(SETTLE_TAUS * tau_most_s / frame_s()), LEAST_SETTLE_FRAMES) + MEASURED_FRAMES
 
 
 def pwl_points(chips, low, high, edge_s, start_s=0.0):
@@ -340,6 +346,8 @@ def deck(corner, inputs, transient=True):
         echo("supply_a", "i(Vsupply)"),
         echo("vtail_v", "v(ptail)"),
         echo("vmirror_v", f"v(pd{MIRROR_STACK})"),
+        "let cgg = " + " + ".join(f"@n.xpin{index + 1}.{pair}[cgg]" for index in range(PAIR["series"])),
+        echo("input_cgg_f", "cgg"),
         f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
         f"let cth = abs(imag(i(Vcap))) / {2 * math.pi * AC_HZ:.8g}",
         echo("cth_f", "cth"),
@@ -433,14 +441,14 @@ def evaluate(results, corner_set, inputs):
                 check()
             except RthError as error:
                 misses.append(str(error))
-        figures[name] = {"tau_us": tau * 1e6, "hand_tau_us": hand * 1e6, "itail_a": values["itail_a"],
-                         "hand_itail_a": tail_hand, "systematic_mv": systematic * 1e3, "cases": cases,
-                         "vth_offset_pct": worst_pct, "worst_case": worst_case, "supply_a": values["supply_a"],
-                         "bb2_load_f": values["bb2_load_f"], "cth_f": values["cth_f"], "edge_ns": edge_s(
-                             inputs["corners"][name]["f3db_hz"]) * 1e9, "vref_v": vref,
-                         "vtail_v": values["vtail_v"], "vmirror_v": values["vmirror_v"],
-                         "gm_over_id_pair": values["gm_s"] / (values["itail_a"] / 2),
-                         "gm_over_id_mirror": table_gm_over_id("sg13_lv_nmos", MIRROR, name, values["itail_a"])}
+        figures[name] = {
+            "tau_us": tau * 1e6, "hand_tau_us": hand * 1e6, "itail_a": values["itail_a"], "hand_itail_a": tail_hand,
+            "systematic_mv": systematic * 1e3, "cases": cases, "vth_offset_pct": worst_pct, "worst_case": worst_case,
+            "supply_a": values["supply_a"], "bb2_load_f": values["bb2_load_f"], "input_cgg_f": values["input_cgg_f"],
+            "cth_f": values["cth_f"], "edge_ns": edge_s(inputs["corners"][name]["f3db_hz"]) * 1e9, "vref_v": vref,
+            "vtail_v": values["vtail_v"], "vmirror_v": values["vmirror_v"],
+            "gm_over_id_pair": values["gm_s"] / (values["itail_a"] / 2),
+            "gm_over_id_mirror": table_gm_over_id("sg13_lv_nmos", MIRROR, name, values["itail_a"])}
     return figures, misses
 
 
@@ -525,13 +533,18 @@ def table(data, source):
         text += row(f"offset at {label} (mV)", [figure["cases"][case]["offset_mv"] for figure in figures], "{:.2f}")
         text += row(f"offset at {label} (%)", [figure["cases"][case]["offset_pct"] for figure in figures], "{:.2f}")
     text += row("worst offset (% of half swing)", [figure["vth_offset_pct"] for figure in figures], "{:.2f}")
+    text += row("largest drift from the frame before (mV)",
+                [max(abs(case["drift_mv"]) for case in figure["cases"].values()) for figure in figures], "{:.3f}")
     text += row("supply current (nA)", [figure["supply_a"] * 1e9 for figure in figures], "{:.2f}")
     text += row("load on bb2 (fF)", [figure["bb2_load_f"] * 1e15 for figure in figures], "{:.1f}")
     text += row("bb2 edge, 10-90 % (ns)", [figure["edge_ns"] for figure in figures], "{:.0f}")
     mismatch_data = data["mismatch"]
-    text += (f"\nMismatch at tt, {mismatch_data['samples']} samples from seed {mismatch_data['first_seed']}: "
-             f"offset sigma {mismatch_data['sigma_mv']:.2f} mV, Pelgrom hand value {mismatch_data['hand_sigma_mv']:.2f} "
-             "mV.\n")
+    text += (f"\n.. list-table:: Threshold offset from mismatch at tt, runs {run_folder}/mismatch/seed<n>\n"
+             "   :header-rows: 1\n\n"
+             "   * - samples\n     - seeds\n     - sigma (mV)\n     - Pelgrom hand value (mV)\n"
+             f"   * - {mismatch_data['samples']}\n"
+             f"     - {mismatch_data['first_seed']} to {mismatch_data['first_seed'] + mismatch_data['samples'] - 1}\n"
+             f"     - {mismatch_data['sigma_mv']:.2f}\n     - {mismatch_data['hand_sigma_mv']:.2f}\n")
     return text
 
 

@@ -63,10 +63,13 @@ def test_tt_run_against_hand_tail_and_cth(tt_small_signal, inputs):
     assert figures["cth_f"] == pytest.approx(cth, rel=0.05)
 
 
-def test_tt_bb2_load_against_gate_area(tt_small_signal):
-    # Upper bound: the full oxide capacitance of the input gate at about 15 fF/um2, and a floor of a tenth
-    area = rth.PAIR["w_um"] * rth.PAIR["l_um"] * rth.PAIR["series"]
-    assert 0.1 * 15e-15 * area <= tt_small_signal["bb2_load_f"] <= 15e-15 * area
+def test_tt_bb2_load_against_input_gate(tt_small_signal):
+    # The AC load is the input gate's capacitance less what the moving tail bootstraps away, so it lies
+    # between half and all of the op's cgg; twice or half the measured load falls outside
+    load, cgg = tt_small_signal["bb2_load_f"], tt_small_signal["input_cgg_f"]
+    assert 0.5 <= load / cgg <= 1.05
+    assert not 0.5 <= 2 * load / cgg <= 1.05
+    assert not 0.5 <= load / (2 * cgg) <= 1.05
 
 
 @pytest.mark.parametrize("tau", [9.9e-6, 40.1e-6])
