@@ -1129,7 +1129,7 @@ Threshold resistor
 ------------------
 
 ``vth`` is a low-passed copy of ``bb2``, and the slicer compares the two. We build Rth as a Gm-C
-follower: a PMOS differential pair in weak to moderate inversion takes ``bb2`` on one gate and
+follower. A PMOS differential pair in weak to moderate inversion takes ``bb2`` on one gate and
 ``vth`` on the other, an NMOS mirror returns the difference of its two currents into ``vth``, and
 Cth holds ``vth``. The pair's tanh law is odd in ``bb2`` less ``vth`` by construction, so a
 Manchester input with equal on and off time leaves the mean of ``vth`` on the midpoint of ``bb2``
@@ -1179,8 +1179,8 @@ Three details came from the probes.
   A single 0.5/10 um NMOS diode sat at 0.12 V, and it left ``vth`` 4.7 mV low at +/-16 mV
   (``rth_gmc_tt.sp``). Two stacked diodes cut the systematic offset to 0.15 mV and three to
   0.001 mV at tt (``rth_gmc_stack2_tt.sp``, ``rth_gmc_stack3_tt.sp``), but three reached 0.73 V at
-  ss_cold (``rth_gmc_stack3_ss_cold.sp``). Two levels of long, narrow strings sit at 0.36, 0.54
-  and 0.19 V at tt, ss_cold and ff_hot. A 2/10 um mirror collapsed to 0.05 V at ff_hot and left a
+  ss_cold (``rth_gmc_stack3_ss_cold.sp``). With two levels of long, narrow strings the input drain
+  sits at 0.36, 0.54 and 0.19 V at tt, ss_cold and ff_hot in this sizing's runs. A 2/10 um mirror collapsed to 0.05 V at ff_hot and left a
   systematic offset of 19 mV (``rth_wide_mirror_ff_hot.sp``).
 - The pair's n-well sits on ``vdd``. The tail node moves with the lower of the two inputs, and a
   well tied to it pumps its charge into the mirror on every edge. With the well on ``vdd`` the
@@ -1189,10 +1189,11 @@ Three details came from the probes.
   saturate at +/-128 mV. A 2/4 um pair in weak inversion was still 14 mV low and drifting at
   ss_cold after 740 us (``rth_gmc_ss_cold.sp``), and a 0.15/10 um pair settled at -1.5 mV
   (``rth_gmc_long_ss_cold.sp``). The 0.15/10 um pair with a 0.5/5 um mirror met every limit
-  (``rth_narrow_pair_tt.sp``, ``rth_narrow_pair_ss_cold.sp``), but its mismatch offset is about
-  5.4 mV sigma by the Pelgrom estimate, so the final pair and mirror carry four and seven times that area.
+  at tt and ss_cold in runs of the sizing's own decks (``rth_narrow_pair_tt.sp``,
+  ``rth_narrow_pair_ss_cold.sp``), but its mismatch offset is about 5.4 mV sigma by the Pelgrom
+  estimate, so the final pair and mirror carry four and seven times that area.
 
-Note that these probes used a 4 us square wave with 0.5 us edges, not the Manchester frames.
+The ``rth_gmc`` probes drive a 4 us square wave with 0.5 us edges, not the Manchester frames.
 
 Method
 ~~~~~~
