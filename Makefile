@@ -35,13 +35,15 @@ signoff: all area-build
 	done
 
 # Sizing: the thesis results, the device tables with their plots, the detector study, the slicer, the bias block,
-# the controlled resistors, the power-up sequence and the signal chain
+# the controlled resistors, the threshold resistor, the power-up sequence, the signal chain and the whole
+# front end from power-up
 sizing: tables
 	$(PYTHON) -m sizing.thesis
 	$(PYTHON) -m sizing.detector
 	$(PYTHON) -m sizing.slicer
 	$(PYTHON) -m sizing.bias
 	$(PYTHON) -m sizing.resistors
+	$(PYTHON) -m sizing.rth
 	$(PYTHON) -m sizing.powerup
 	$(PYTHON) -m sizing.chain
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import bias, distribution, resistors, slicer
 from .bias import MIRROR_PMOS, device
-from .chain_runs import instance, mim_lines
+from .chain_runs import echo, instance, mim_lines
 
 HERE = Path(__file__).resolve().parent
 CHAIN_JSON = HERE / "wur_fe.json"
@@ -151,3 +151,92 @@ def library(chain, unit_a):
     for name in resistors.RESISTORS:
         lines += resistor(name)
     return lines + slicer_lines()
+
+
+# The power-up transient
+
+RAMP_S = 1e-6
+STEP_S = 10e-9
+MOST_STEP_S = 50e-9
+DRIFT_S = 230e-6
+STOP_S = 270e-6
+STEP_BEFORE_S = 100e-9
+STEP_AFTER_S = 2e-6
+SUPPLY_WINDOW_S = 20e-6
+WATCHED = ("gate", "pos1", "pos2", "inn1", "bb1", "inn2", "bb2", "vth", "vref", "vbd")
+
+
+def powerup_lines(chain):
+    """Timer, settle buffers, bypass switches and Rth with Cth, on the nets of the core lines."""
+    from . import powerup, rth
+
+    units = chain["mim_units"]
+    lines = ["* Rth with Cth", *rth.rth_lines("th", "bb2", "vth", units=units),
+             "* power-up timer", *powerup.timer_lines("", units["u40"]),
+             "* settle buffers, off at the second release",
+             *powerup.buffer_lines("bufref", "vref", "vrefbuffered", f"hold{powerup.BUFFER_OFF_STAGE}", "pmos"),
+             *powerup.buffer_lines("bufbd", "vbd", "vbdbuffered", f"hold{powerup.BUFFER_OFF_STAGE}", "nmos"),
+             "* bypasses"]
+    for bypass in powerup.BYPASSES:
+        stage = bypass["stage"]
+        lines += powerup.switch_lines(f"sw{bypass['name']}", bypass["a"], bypass["b"], f"hold{stage}",
+                                      f"release{stage}", bypass["kind"])
+    return lines
+
+
+def measure_lines(corner, stages):
+    """Release times, the step that each release puts on bb1 and bb2, the drift of bb2 against vth over
+    DRIFT_S after the last release, the levels at its end and the supply over its last SUPPLY_WINDOW_S."""
+    half = corner.vdd / 2
+    lines = [f"meas tran t90 when v(vdd)={0.9 * corner.vdd:g} rise=1", echo("t90_s", "t90")]
+    for stage in range(1, stages + 1):
+        lines += [f"meas tran rise{stage} when v(release{stage})={half:g} rise=1 from=$&t90",
+                  f"let release{stage}_us = (rise{stage} - t90) * 1e6", echo(f"release{stage}_us", f"release{stage}_us")]
+        for node in ("bb1", "bb2"):
+            lines += [f"let at_before{stage} = rise{stage} - {STEP_BEFORE_S:g}",
+                      f"meas tran {node}_b{stage} find v({node}) at=$&at_before{stage}",
+                      f"let at_after{stage} = rise{stage} + {STEP_AFTER_S:g}",
+                      f"meas tran {node}_a{stage} find v({node}) at=$&at_after{stage}",
+                      f"let {node}_step{stage} = 1000 * ({node}_a{stage} - {node}_b{stage})",
+                      echo(f"{node}_step{stage}_mv", f"{node}_step{stage}")]
+    last = f"rise{stages}"
+    lines += [f"let drift_end = {last} + {DRIFT_S:g}",
+              f"meas tran drift_high max v(bb2,vth) from=$&{last} to=$&drift_end",
+              f"meas tran drift_low min v(bb2,vth) from=$&{last} to=$&drift_end",
+              "let drift_high_mv = 1000 * drift_high", "let drift_low_mv = 1000 * drift_low",
+              echo("drift_high_mv", "drift_high_mv"), echo("drift_low_mv", "drift_low_mv"),
+              f"meas tran drift_final find v(bb2,vth) at=$&drift_end",
+              "let drift_final_mv = 1000 * drift_final", echo("drift_final_mv", "drift_final_mv")]
+    for node in WATCHED:
+        lines += [f"meas tran end_{node} find v({node}) at=$&drift_end", echo(f"{node}_end_v", f"end_{node}")]
+    lines += [f"let supply_from = drift_end - {SUPPLY_WINDOW_S:g}",
+              "meas tran supply avg i(Vdd) from=$&supply_from to=$&drift_end",
+              "let idd_a = -supply", echo("idd_a", "idd_a")]
+    return lines
+
+
+def figure_names(stages):
+    names = ["t90_s"]
+    for stage in range(1, stages + 1):
+        names += [f"release{stage}_us", f"bb1_step{stage}_mv", f"bb2_step{stage}_mv"]
+    names += ["drift_high_mv", "drift_low_mv", "drift_final_mv", *[f"{node}_end_v" for node in WATCHED], "idd_a"]
+    return tuple(names)
+
+
+def powerup_deck(corner, chain, unit_a):
+    from . import powerup
+
+    lines = [
+        f"Front end at {corner.name}: power-up from a {RAMP_S * 1e6:g} us ramp of vdd with rf silent",
+        corner.libraries(),
+        "* Ideal: the supply ramp and the silent rf input.",
+        f"Vdd vdd 0 dc {corner.vdd:g} pwl(0 0 {RAMP_S:g} {corner.vdd:g})",
+        "Vrf rf 0 dc 0",
+        *library(chain, unit_a),
+        *core_lines(chain, unit_a),
+        *powerup_lines(chain),
+        ".control", "set num_threads=1", f"option gmin={resistors.GMIN_S:g}",
+        f"tran {STEP_S:g} {STOP_S:g} 0 {MOST_STEP_S:g} uic",
+        *measure_lines(corner, powerup.STAGES),
+        ".endc", ".end", ""]
+    return "\n".join(lines)
