@@ -35,8 +35,8 @@ signoff: all area-build
 	done
 
 # Sizing: the thesis results, the device tables with their plots, the detector study, the slicer, the bias block,
-# the controlled resistors, the threshold resistor, the power-up sequence, the signal chain and the whole
-# front end from power-up
+# the controlled resistors, the threshold resistor, the power-up sequence, the whole front end from
+# power-up and the signal chain
 sizing: tables
 	$(PYTHON) -m sizing.thesis
 	$(PYTHON) -m sizing.detector
@@ -45,6 +45,7 @@ sizing: tables
 	$(PYTHON) -m sizing.resistors
 	$(PYTHON) -m sizing.rth
 	$(PYTHON) -m sizing.powerup
+	$(PYTHON) -m sizing.frontend
 	$(PYTHON) -m sizing.chain
 
 # Device tables alone: ngspice at every corner into sizing/data, then their plots and figures

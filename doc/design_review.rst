@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``MosString``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing, and RS1 in the controlled-resistor sizing.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``MosString``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing, RS1 in the controlled-resistor sizing, and PU1 to PU5 in the power-up transient of the whole front end.
 
 Serious cases
 -------------
@@ -68,38 +68,37 @@ Serious cases
      - Rth rectifies the ``bb2`` swing, so ``vth`` settles near the off level. Held for the plan, with ``vth`` 37.8 mV (gate on a fixed reference) and 43.0 mV (gate on ``vth``) below the midpoint at +/-64 mV against 46.3 mV by hand (``rth_rectify_tt.sp``, tt).
      - serious
      - Rth is a PMOS element whose gate and n-well follow half the ``bb2`` swing, biased from a PMOS replica. With ideal followers its offset stays below 0.2 mV at +/-16 to +/-128 mV (``rth_rectify_tt.sp`` at tt, ``rth_fix_ff_hot.sp`` and ``rth_fix_ss_cold.sp``). Real drive is one follower on the source and n-well of a diode-connected PMOS replica whose gate is the element's gate (S4), or a Gm-C filter with an odd transconductor. Sizing must hold the settled mean of ``vth`` within 5% of the half swing of the midpoint at +/-16, +/-64 and +/-128 mV at every corner.
-     - a sizing test of the large-signal mean and time constant at three amplitudes and three corners, ``decode`` worst chip margin
-     - open
+     - a sizing test of the large-signal mean and time constant at three amplitudes and three corners (``tests/test_rth.py``: Rth is sized as a Gm-C filter, worst settled mean 1.33, 3.03 and 1.61% of the half swing at tt, ss_cold and ff_hot), ``decode`` worst chip margin
+     - sized; open until ``decode`` passes
    * - R2
      - A 3 Hz ``vref`` feed cannot start in 50 us or carry the OTA gate current. Held for the plan, with the node 209 mV short of ``vref`` at 50 us (``vref_feed_tt.sp``, tt) and 519 mV above it in DC at ff_hot (``vref_feed_ff_hot.sp``).
      - serious
-     - Complementary feeds of at most 1 GOhm (shift 24 mV at ff_hot) and a bypass switch on the ``vref`` feeds, Rg and Rf that opens about 20 us after power-up (within 0.3 mV at 50 us at three corners, same decks). The switches are fed from settle buffers and released in sequence (S2, S5).
-     - ``op`` DC levels at three corners, ``startup``
-     - open
+     - Complementary feeds of at most 1 GOhm (shift 24 mV at ff_hot) and a bypass switch on the ``vref`` feeds, Rg and Rf that opens about 20 us after power-up (within 0.3 mV at 50 us at three corners, same decks). The switches are fed from settle buffers and released in sequence (S2, S5). The sized feeds are PMOS only (case PU1), 0.83 GOhm at tt, with node shifts of at most 3.5 mV at ff_hot.
+     - ``op`` DC levels at three corners, ``startup``; the resistor sizing (``tests/test_resistors.py``)
+     - sized; open until ``op`` and ``startup`` pass
    * - S1
      - Rth has no bypass, so ``vth`` starts at 0 V and climbs at about 1 mV/us through the element's replica-limited current. It needs 280 to 410 us to reach even the off level, and ``dout`` stays high meanwhile.
      - serious
      - A bypass switch from ``bb2`` to ``vth``, released last.
-     - ``startup`` (``t_valid_us``, release times, worst chip margin of the first frame)
-     - open
+     - ``startup`` (``t_valid_us``, release times, worst chip margin of the first frame); the power-up transient of the whole front end (``sizing/frontend.py``), where ``vth`` ends within 1.4 mV of ``bb2`` at every corner
+     - built; open until ``startup`` passes
    * - S2
      - The ``vref`` and ``vbd`` replicas (50 nA) cannot charge the 2 to 3 pF that the closed bypasses hold. A two-diode stack came within 1 mV only at 29 us (tt) and 52 us (ss_cold), which leaves the feed node 101 mV short at 50 us.
      - serious
      - Settle buffers (small OTA followers of ``vref`` and ``vbd``) drive the bypasses while they are closed and are switched off after release.
-     - the sizing transient of the release sequence at three corners, ``startup``
-     - open
-   * - S3
+     - the sizing transient of the release sequence at three corners (``sizing/powerup.py``), ``startup``. The ``vbd`` buffer misses its own 1 mV at ss_cold and ff_hot (4.0 and 3.3 mV systematic offset), and the ``vref`` buffer at ff_hot (1.5 mV).
+     - built with misses; open until ``startup`` passes
      - A row holding every bypassed node within 1 mV of its DC level at 50 us cannot pass, because the DC level includes the gate-current shift (3 to 23 mV) and the node relaxes to it over about 2 ms.
      - serious
      - The row is replaced by the worst chip margin of the first frame after power-up (above 0.5), since ``vth`` follows the slow drift and only the decision matters.
-     - ``startup``
-     - open
+     - ``startup``; the power-up transient of the whole front end prints ``bb2`` less ``vth`` over the 230 us after the last release (at most 13 mV, at ff_hot)
+     - open until ``startup`` passes
    * - S4
      - Separate gate and well followers for the Rth element leave ``vth`` 3.4 mV high at +/-64 mV and 10 mV at +/-128 mV (follower gain 0.88), and their lag on the gate and well capacitance adds 3 to 22 mV more.
      - serious
      - One follower drives the source and n-well of a diode-connected PMOS replica whose gate is the element's gate, sized from its lag at the real edges, or a Gm-C filter with an odd transconductor. The limit is stated against the swing (within 5% of the half swing).
-     - the sizing test of the large-signal mean at three amplitudes and three corners, ``decode`` worst chip margin
-     - open
+     - the sizing test of the large-signal mean at three amplitudes and three corners (``tests/test_rth.py``, the Gm-C form), ``decode`` worst chip margin
+     - sized; open until ``decode`` passes
    * - M5
      - A weak-inversion NMOS mirror whose output drain is not at its reference drain voltage copies far more than its ratio. In the 1:4 units of ``tc_mirror`` at 10 nA, an output held at vdd/2 carries 1.49, 1.31 and 2.69 times its share at tt, ss_cold and ff_hot (14 times at 1 nA and ff_hot), because the reference diode sits at only 27 mV at ff_hot, well below the 4 U_T that saturation needs. The PMOS mirror stays within 1.4%.
      - serious
@@ -113,15 +112,33 @@ Serious cases
      - the poles and the predicted -3 dB frequency in ``sizing/wur_fe.json`` at three corners, ``tests/test_chain.py`` against the AC run of each block
      - sized; open until ``bandwidth`` passes on the extracted block
    * - C1
-     - Stage 1 needs a gain-bandwidth of about 28 MHz into 144 fF at ss_cold, so its tail takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. The supply current is predicted at 4.38 uA at ff_hot, 0.88 uA above our 3.5 uA margin (inside the 5 uA limit), and 3.32 uA at tt against the 2 uA stretch row.
-     - None found in the chain. A 30 fF Cf1 saves 0.22 uA at tt at the cost of matching and release step, a cascoded mirror saves nothing, and the planned 100 fF Cf1 exceeds the limit. The bias block is sized now (0.28 uA at tt); the replicas, Rth drive and timer budgeted as estimates are the remaining room.
+     - Stage 1 needs a gain-bandwidth of about 28 MHz into 144 fF at ss_cold, so its tail takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. The supply current is predicted at 4.36 uA at ff_hot by the sum of the blocks and 4.74 uA by the power-up transient of the whole front end, 0.86 and 1.24 uA above our 3.5 uA margin (inside the 5 uA limit), and 3.26 and 3.38 uA at tt against the 2 uA stretch row.
+     - None found in the chain. A 30 fF Cf1 saves 0.22 uA at tt at the cost of matching and release step, a cascoded mirror saves nothing, and the planned 100 fF Cf1 exceeds the limit. Every block is sized now. The bias block takes 0.28 uA at tt, the replicas 15 nA, the Rth drive 5 nA, and the timer leaks 41 nA at ff_hot.
      - ``op`` ``idd_ua`` at three corners
      - open
    * - C2
-     - The estimated worst chip margin at twice the sensitivity is 0.25 to 0.31, below the 0.5 of the project's decode margin row. At that amplitude the half swing at ``bb2`` is 7.96 times the 500 kHz noise by definition, the full band adds about a quarter, so noise at three sigma alone takes half the half swing, and the slicer offset at three sigma with its trip shift (from the slicer sizing) takes 0.10 to 0.19 more.
-     - None in the chain sizing. A larger slicer input pair narrows the second part. The first follows from the row's definition and needs a decision on the row or on how its margin counts noise.
+     - The estimated worst chip margin at twice the sensitivity is 0.19 to 0.28, below the 0.5 of the project's decode margin row. At that amplitude the half swing at ``bb2`` is 7.96 times the 500 kHz noise by definition, the full band adds about a quarter, so noise at three sigma alone takes half the half swing, and the slicer and Rth offsets at three sigma with the trip shift (from the slicer and Rth sizings) take 0.19 to 0.24 more.
+     - None in the chain sizing. Larger input pairs in the slicer and in the Gm-C Rth (1.76 mV sigma) narrow the second part. The first follows from the row's definition and needs a decision on the row or on how its margin counts noise.
      - ``decode`` worst chip margin at three corners
      - open
+   * - PU1
+     - The NMOS half of each complementary ``vref`` feed (64 elements) injects 37 pA of gate current into the feed node at tt. After release the node ramps towards its DC level, and stage 1 turns the ramp of its non-inverting input into an output error of Rf1 Cin1 times the slope (3.2 ms), about 60 mV at ``bb1``. In the first power-up transient ``bb2`` sat at 0.05 V from 40 to 80 us at tt. Its gate line also needed about 40 us to come up.
+     - serious
+     - Every feed is PMOS only (4 elements, 8 replica units at 1 nA, 0.83 GOhm at tt). The PMOS input's gate current flows out of the gate at every corner, so the node sits above ``vref`` where the element conducts, and the shifts stay at most 3.5 mV. This departs from the architecture's complementary feed.
+     - the power-up transient of the whole front end (``python3 -m sizing.frontend``), ``tests/test_resistors.py``
+     - fixed in the sizing
+   * - PU2
+     - Every replica line rose to ``vref`` through its own diode before its nanoampere copy existed (``vnn`` needed about 10 us with 0.5/5 um units) and then came down on that copy in 20 to 100 us, so the strings were open when their bypasses released and ``bb2`` drifted freely.
+     - serious
+     - 0.15/3 um nano units (a fifth of the gate area) and a 0.15/10 um PMOS on the bias block's start-up gate that charges ``vnn`` while the core starts. The copies then read up to 1.37 times their hand value at ff_hot (drain-voltage error), which the resistor sizing takes as it comes.
+     - the power-up transient of the whole front end, ``tests/test_distribution.py``
+     - fixed in the sizing
+   * - PU3
+     - With over a picofarad of mirror gates on ``vp`` the bias block started 8.5 us late at ss_cold, and the last release came at 37 us after vdd at 90%.
+     - serious
+     - A second start-up device (PMOS 1/1 um on the start-up gate) pulls ``vp`` down until the core runs. The last release is now 29.4 us at ss_cold and 10.6 us at ff_hot, 0.6 us inside the window at either end, because the timer spreads 2.8 times over the corners against the window's 3.
+     - the power-up transient of the whole front end, ``tests/test_frontend.py``, ``tests/test_bias.py``
+     - fixed; the thin margin stays open until the corner crossings are run
 
 Minor cases
 -----------
@@ -178,8 +195,8 @@ Minor cases
    * - S5
      - The charge-injection step was taken on a 2.1 pF node. A minimum switch across the 100 fF Cf steps ``bb1`` by 1.0 mV, and a switch on the detector gate steps it by 0.23 mV, about 18 mV at ``bb2`` through the chain.
      - The switches open in sequence (gate and feeds, then Rf1, then Rf2, then Rth), so each step is stored while the next stage is still a follower.
-     - ``startup``
-     - open
+     - ``startup``; the power-up transient of the whole front end prints the step of each release at ``bb1`` and ``bb2`` (at most 9.2 mV at ``bb1`` and 15 mV at ``bb2``, both at the first and second release)
+     - built; open until ``startup`` passes
    * - S6
      - Two ``MosString`` elements with their gates on two nets share a node that is no supply, so the layout check would take them for a pair.
      - A node that is the diffusion of exactly two devices and nothing else (no gate, tap or label) is the inside of a string, not a shared source. A device is every finger with the same gate and diffusion nets, because with several fingers a string node touches more than two finger terminals.
@@ -272,8 +289,18 @@ Minor cases
      - open
    * - RS1
      - The sized controlled resistors differ from what the chain sizing assumes: Rf1 and Rf2 come out 26% and 36% below its 2.54 and 10.3 GOhm at tt (high-pass corners 2.1 and 2.4 kHz, still inside 1 to 5 kHz), and each vref feed is 0.30 GOhm, so its corner is about 250 Hz rather than 76 Hz, which raises the feed noise that the chain's model carries.
-     - The chain reads ``sizing/data/resistors.json`` and takes every sized value, per corner, for its high-pass corners and noise model. Its chain high-pass moved to 2.93, 2.43 and 3.73 kHz (tt, ss_cold, ff_hot), inside 1 to 5 kHz, and its sensitivity by under 0.02 mV.
+     - The chain reads ``sizing/data/resistors.json`` and takes every sized value, per corner, for its high-pass corners and noise model. With the resistors as finally sized (PMOS feeds, 20-element Rf2) its chain high-pass lies at 2.58, 1.92 and 4.52 kHz (tt, ss_cold, ff_hot), inside 1 to 5 kHz, and its sensitivity moved by under 0.1 mV.
      - ``python3 -m sizing.chain`` after ``python3 -m sizing.resistors``, ``tests/test_chain.py``
      - fixed
+   * - PU4
+     - The ``vref`` settle buffer's input pair kicks ``vref`` when the buffer is disabled. At the second release the kick reached ``bb1`` through the n-well and gates of the ``Rf1`` string (-17 mV at tt), and at the first release it turns the feed strings on hard and pulls the feed nodes (-15 mV at ``bb2`` at ff_hot, still there with the fix).
+     - The buffers are disabled two inverters after the first release and the ``vref`` pair is 2/4 um, which halves the kick. The remaining step relaxes over about 1 ms and is the largest drift after the last release (13 mV at ff_hot). A decoupling MIM on ``vref`` or a softer turn-off would remove it and was not tried.
+     - the power-up transient of the whole front end
+     - open
+   * - PU5
+     - The detector sink and the slicer's bias lines, copied by single lv NMOS at unequal drain voltages, drew 0.82 and 0.55 uA at ff_hot against 0.62 and 0.30 uA, and with silent input the slicer sits near its trip point and draws its starved inverters' current.
+     - Sink devices stacked two in series, the slicer's ``vbn`` line from PMOS units and its ``vbp`` line from stacked nano units. The whole front end still draws 4.74 uA at ff_hot against 4.36 uA for the sum of its blocks (C1).
+     - the power-up transient of the whole front end, ``tests/test_frontend.py`` (supply against an operating point)
+     - open with C1
 
 The probes behind R1 and R2 are described in the controlled-resistor probes document, with what they did not cover.

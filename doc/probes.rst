@@ -194,7 +194,7 @@ Rule for the front end
 
 Rth must be a PMOS element whose gate and n-well follow half the ``bb2`` swing (or the mean of ``bb2`` and ``vth``), biased from a PMOS replica. The sizing must check the settled mean of ``vth`` with a large-signal Manchester input at +/-16, +/-64 and +/-128 mV at every corner, and hold it within 1 mV of the midpoint, together with the time constant of 10 to 40 us.
 
-The review of this rule (S4 in the design review) showed that separate followers cannot hold 1 mV. The rule now asks for one follower on the source and n-well of a diode-connected PMOS replica, and states the limit as 5% of the half swing.
+The review of this rule (S4 in the design review) showed that separate followers cannot hold 1 mV. The rule now asks for one follower on the source and n-well of a diode-connected PMOS replica, and states the limit as 5% of the half swing. The sizing took the other form that the rule allows, a Gm-C filter with an odd transconductor (section "Threshold resistor" of the sizing document), and the ``vref`` feeds became PMOS only after the power-up transient of the whole front end (case PU1).
 
 ``vref`` feeds, start-up and gate current
 -----------------------------------------

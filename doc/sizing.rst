@@ -481,7 +481,7 @@ to 7% (stage 1) and 12 to 16% (stage 2) low, because the mirror pole and the tai
 single-pole model leaves out, widen the band. The model is therefore on the safe side. Every pole is
 at or above 1.2 MHz and the chain's -3 dB frequency is at least 624 kHz at every corner, against our
 550 kHz and the 500 kHz limit. With the sized controlled resistors the high-pass corner of the chain
-lies at 2.4 to 3.7 kHz, inside 1 to 5 kHz.
+lies at 1.9 to 4.5 kHz, inside 1 to 5 kHz.
 
 Review case Z1
 ~~~~~~~~~~~~~~
@@ -557,31 +557,32 @@ The model reads 10% high there, and the test holds it to 25%.
 Threshold and decode margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The threshold target is Rth = 20 MOhm with Cth = 1 pF, 20 us at tt. By the PTAT/RB law and the MIM
-corner it becomes 24.0 us at ss_cold and 16.4 us at ff_hot, inside 10 to 40 us. This spread is an
-estimate. The 0.15/20 um element that the architecture probed read a third of its tt value at
-ff_hot (34 against 105 MOhm), which with the same target would put ff_hot at 6.5 us. The Rth element
-must therefore follow RB much more closely than that probe did.
+The threshold time constant is taken from the Rth sizing (section "Threshold resistor"), 17.5,
+20.9 and 14.8 us at tt, ss_cold and ff_hot, inside 10 to 40 us. The Gm-C filter's tail is a copy of
+the PTAT current, so its time constant follows Cth and n over the corners, not RB.
 
 The worst chip margin at twice the sensitivity is estimated from the on/off step at ``bb2``, with the
 threshold at the midpoint. The least chip-centre level comes from Manchester data (200 random bits)
 through the chain's poles and high-pass corners (``scipy.signal.lsim``). From it we take the noise
 of ``bb2`` less ``vth`` over the full band at three sigma, the slicer offset at three sigma (the
 larger of its hand value and its 40-sample mismatch run, 1.80 mV sigma) with its trip point shift at
-the corner (up to 1.5 mV at ff_hot), both from the slicer sizing, and the 5% of
-the half swing that the Rth sizing may leave. The stage offsets do not enter, because they move
-``bb2`` and ``vth`` together. They are listed with the DC levels and the room at each output.
+the corner (up to 1.5 mV at ff_hot), both from the slicer sizing, and the settled mean of ``vth``
+that the Rth sizing leaves at its worst amplitude (1.3 to 3.0% of the half swing). The Gm-C Rth
+offsets ``vth`` by its own mismatch, 1.76 mV sigma over 20 samples at tt, which adds to the slicer
+offset in quadrature. The stage offsets do not enter, because they move ``bb2`` and ``vth``
+together. They are listed with the DC levels and the room at each output.
 
 .. include:: chain_tables.rst
    :start-after: .. part: margin
    :end-before: .. part: noise-check
 
-The estimate is 0.24 to 0.30, short of the 0.5 that the project's own decode margin row asks for by 0.20 to 0.26. At
+The estimate is 0.19 to 0.28, short of the 0.5 that the project's own decode margin row asks for by 0.22 to 0.31. At
 twice the sensitivity the SNR is fixed by the definition, so the half swing is always 7.96 times the
 500 kHz noise, and the chain's band above 500 kHz adds about a quarter to the noise
 that the decision sees. Noise at three sigma alone then
-takes half the half swing, and the slicer offset with its trip shift takes another 0.10 to 0.19. No sizing of
-the chain changes the first part. The second shrinks with a larger slicer input pair.
+takes half the half swing, and the slicer and Rth offsets with the trip shift take another 0.19 to
+0.24. No sizing of the chain changes the first part. The second shrinks with larger input pairs in
+the slicer and in Rth.
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -590,15 +591,20 @@ Every block is listed at vdd = 1.2 V, as the specification takes the row. The sl
 the mean of its two output states from its own sizing, which runs at the corner's supply; its
 current is set by the bias, so the difference to 1.2 V is small but not simulated. The bias core
 with its vref and vbd replicas is taken from the bias block's sizing in the same way (section "Bias
-block"), and the controlled-resistor replicas from theirs (section "Controlled resistors"). The Rth
-drive and the timer are the plan's budget, scaled by the bias law and named as estimates.
+block"), the controlled-resistor replicas from theirs (section "Controlled resistors"), the Rth
+drive from the Rth sizing and the timer and settle buffers after the last release from the
+power-up sequence. Note that these rows are the currents of ideal copies. The power-up transient
+of the whole front end (section "Power-up of the front end") draws 3.38, 2.31 and 4.74 uA at the
+end of its run, because its copies carry the lv NMOS drain-voltage error and its slicer sits near
+its trip point with silent input. That figure is the ``idd_ua`` of ``sizing/wur_fe.json``.
 
 .. include:: chain_tables.rst
    :start-after: .. part: supply
    :end-before: .. part: margin
 
-The total is 3.28 uA at tt, 2.31 uA at ss_cold and 4.33 uA at ff_hot. That is inside the 5 uA
-limit, but 0.83 uA above our 3.5 uA margin at ff_hot, and 1.28 uA above the 2 uA stretch row at tt.
+The total is 3.26 uA at tt, 2.30 uA at ss_cold and 4.36 uA at ff_hot. That is inside the 5 uA
+limit, but 0.86 uA above our 3.5 uA margin at ff_hot (1.24 uA in the whole front end), and 1.26 uA
+above the 2 uA stretch row at tt.
 Stage 1 takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. Its gain of 20 to 24 at a pole of
 1.22 MHz is a gain-bandwidth of about 28 MHz, which costs gm = 2 pi GBW C_L (C_inn / Cin) whatever A0
 is, and its load is still 144 fF at ss_cold with the small stage-2 capacitors.
@@ -607,25 +613,25 @@ Estimates that are not sized here
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each of these is a named constant in ``sizing/chain.py`` and is listed under ``estimates`` in the
-JSON file, so that the figures can be run again once the block exists.
+JSON file, so that the figures can be run again once the block exists. The plan's budget for the
+replicas, the Rth drive and the timer, and the 5% Rth mean error, are now used only for the options
+of case Z1.
 
 .. list-table::
    :header-rows: 1
 
    * - item
      - value
-   * - Rth drive and timer
-     - 0.03 uA at tt (the plan's budget)
    * - wiring at every signal node, each controlled-resistor end, Rth with its drive at ``bb2``
      - 15 fF, 5 fF, 15 fF
    * - ``Cc``
      - 2.1 pF
-   * - noise peak and Rth mean error in the decode margin
-     - three sigma, 5% of the half swing
+   * - noise peak in the decode margin
+     - three sigma
    * - release step of a minimum switch across Cf (design review S5)
      - 1.0 mV across 100 fF, scaled as 1/Cf
 
-Rf2 is 6.6 GOhm at tt because Cf2 is only 10 fF, so its element is a string of 16 elements. The
+Rf2 is 8.0 GOhm at tt because Cf2 is only 10 fF, so its element is a string of 20 elements. The
 release step across Cf2 scales to about 10 mV at ``bb2``, which is stored while Rth is still
 bypassed.
 
@@ -890,6 +896,12 @@ device the core carries 1.8 pA at ss_cold 20 us after the ramp. Note that the ga
 after start-up, so a supply dip that stops the core does not re-arm it, the same limitation as the
 power-up timer.
 
+A second start-up device, a 0.15/1 um PMOS on the same gate, pulls ``vp`` towards ``vss`` until the
+gate is released. In the whole front end ``vp`` carries over a picofarad of mirror gates (the stage
+tails alone are 50 PMOS units), and the core alone pulled it down at about 30 mV/us at ss_cold, so
+the first release of the power-up timer came 8.5 us later than in the timer's own deck. The bias
+block's own runs start up in 0.84, 1.13 and 0.66 us with it.
+
 ``vref`` and ``vbd`` come from one mirror unit each, so each gets half the core current.
 ``vref`` is the drop of a diode-connected 0.25/40 um NMOS (two 0.25/20 um segments in series on one
 gate) and ``vbd`` that of a diode-connected 0.15/20 um PMOS with its n-well on its source. A stack of
@@ -931,9 +943,9 @@ reads 0.680, 0.679 and 0.663 V, 20 to 37 mV below the 0.7 V that the detector st
 use, and is held to 0.6 to 0.8 V.
 
 From a 1 us ramp of ``vdd`` with every node at 0 V, the core current reaches 90% of its final value
-1.09 us (tt), 2.06 us (ss_cold) and 0.79 us (ff_hot) after the ramp starts, and is settled within 1%
+0.84 us (tt), 1.13 us (ss_cold) and 0.66 us (ff_hot) after the ramp starts, and is settled within 1%
 at 15 us. The transient runs 4000 fixed steps of 5 ns. Afterwards the start-up device draws 0.4 pA,
-0.9 pA and 4.2 pA.
+0.5 pA and 0.8 pA.
 
 Limits
 ~~~~~~
@@ -1016,21 +1028,26 @@ the candidates on the bias block at each corner:
 
 The PMOS units copy within 0.5% at every corner, and units in series divide within 1.5%. The NMOS
 copies on ``vn`` carry the same drain-voltage error as the core (section "Bias block"), and the
-narrow devices spread by a factor of seven, so neither is used. Tails and sinks are whole numbers
-of PMOS units, and nanoamperes come from two lines made in ``sizing/distribution.py``: nine PMOS
-units in series feed an NMOS diode of one 0.5/5 um unit (``vnn``, 5.2 nA at tt), and one NMOS unit
-on ``vnn`` feeds a PMOS diode of the same size (``vpp``). A sink or source is then branches of
-equal 0.5/5 um units in series on one of the lines, chosen as the fewest units within 5% of the
-target.
+narrow devices spread by a factor of seven against the 1/4 um unit, so neither is used. Tails and
+sinks are whole numbers of PMOS units, and nanoamperes come from two lines made in
+``sizing/distribution.py``: nine PMOS units in series feed an NMOS diode of one 0.15/3 um unit
+(``vnn``, 5.2 nA at tt), and one NMOS unit on ``vnn`` feeds a PMOS diode of the same size
+(``vpp``). A sink or source is then branches of equal 0.15/3 um units in series on one of the
+lines, chosen as the fewest units within 5% of the target. The units are narrow and short so that
+``vnn`` carries little gate capacitance. With 0.5/5 um units it needed about 10 us to come up, and
+every replica line had risen to ``vref`` by then (section "Power-up of the front end"). For the
+same reason a 0.15/10 um PMOS on the bias block's start-up gate charges ``vnn`` while the core
+starts.
 
-The probes ``sizing/probes/distribution/nano_lines_<corner>.sp`` ran such copies against a drain 0.2 V from
-the rail. A sink of one branch of ten units reads 0.95, 0.87 and 1.18 times its hand value at
-tt, ss_cold and ff_hot, and two branches of one unit 1.02, 0.95 and 1.25 times. The sources on
-``vpp`` read 1.38, 1.24 and 1.73 times theirs, because the NMOS unit that feeds ``vpp`` works at a
-drain near vdd while the ``vnn`` diode sits at its own gate voltage. The sizing takes the copies as
-the runs give them and reports the currents that each replica carries. ``tests/test_distribution.py``
-holds the choice of copies and runs the ``vnn`` line and a ten-unit sink at tt against their hand
-ratios (within 3% and 15%).
+The probes ``sizing/probes/distribution/nano_lines_<corner>.sp`` ran such copies against a drain
+0.2 V from the rail. A sink of one branch of ten units reads 0.98, 0.93 and 1.37 times its hand
+value at tt, ss_cold and ff_hot, and two branches of one unit 1.00, 0.96 and 1.39 times. The sources
+on ``vpp`` read 1.15, 1.07 and 1.61 times theirs, because the NMOS unit that feeds ``vpp`` works at
+a drain near vdd while the ``vnn`` diode sits at its own gate voltage. The ff_hot error is the lv
+NMOS drain-voltage dependence again, which grows at 85 C. The sizing takes the copies as the runs
+give them and reports the currents that each replica carries. ``tests/test_distribution.py`` holds
+the choice of copies and runs the ``vnn`` line and a ten-unit sink at tt against their hand ratios
+(within 3% and 15%).
 
 Controlled resistors
 --------------------
@@ -1085,30 +1102,34 @@ corner.
      - ``Cf1`` (40 fF)
      - stage 1 input
    * - ``Rf2``
-     - 16 PMOS
+     - 20 PMOS
      - 8 units, 0.5 nA (1/10)
      - ``vref``
      - ``Cf2`` (10.2 fF)
      - stage 2 input
    * - each ``vref`` feed
-     - 64 NMOS and 4 PMOS in parallel
-     - 1 NMOS unit at 4 nA (3/4), 8 PMOS units at 1 nA (1/5)
+     - 4 PMOS
+     - 8 units, 1 nA (1/5)
      - ``vref``
      - 2.1 pF
      - the OTA's non-inverting input
 
-With the two nanoampere lines the replicas draw 27.2 nA at tt, 17.2 nA at ss_cold and 42.9 nA at
-ff_hot in all (the replica currents and the lines as the runs read them). The NMOS feed replicas
-carry 5.5 nA at tt, not 4 nA, because their source line is copied at a high drain (section "Bias
-distribution").
+With the two nanoampere lines the replicas draw 15.1 nA at tt, 9.9 nA at ss_cold and 25.1 nA at
+ff_hot in all (the replica currents and the lines as the runs read them).
 
 The element type follows from the leakage floor. A replica must keep its gate-source voltage above
 about 100 mV at ff_hot. The PMOS element holds that up to about 80 pA a unit at ff_hot (``Rf2``
-reads 102 mV at 82 pA), but the lv NMOS at ``vref`` gave only 12 mV at 160 pA and 66 mV at 2 nA a
-unit at ff_hot in first runs of these decks with other sizes. Its per-element value at a safe current is therefore small (about 7 MOhm
-at 4 nA), so every string with a single element type is PMOS, and the NMOS half of each feed needs
-64 elements to reach 0.41 GOhm. In those first runs an NMOS ``Rf1`` with its replica at 12 mV read
-0.48 GOhm at ff_hot, a third of its hand value.
+reads 115 mV at 117 pA), but the lv NMOS at ``vref`` gave only 12 mV at 160 pA and 66 mV at 2 nA a
+unit at ff_hot in first runs of these decks with other sizes. Its per-element value at a safe
+current is therefore small (about 7 MOhm at 4 nA), so every string is PMOS. The feeds were first
+complementary, as the architecture plans them, with 64 NMOS elements beside the PMOS ones. The
+power-up transient of the whole front end showed two faults of that NMOS half (review case PU1).
+Its elements' gate current (37 pA into the feed node at tt) ramps the feed node after release, and
+stage 1 turns a ramp of its non-inverting input into an output error of Rf1 Cin1 times the slope,
+3.2 ms times 18 mV/ms or about 60 mV at ``bb1``. Its gate line also needed about 40 us to come up
+on its nanoampere copy. The PMOS gate current of the OTA input flows out of the gate, so the node
+sits above ``vref`` at every corner, where the PMOS element conducts, and the shifts stay under
+4 mV (table below).
 
 Each deck measures the value as the small-signal conductance at 0.01 Hz of one copy of the string
 with both ends on the potential, through an AC source in series, so that no DC step and no
@@ -1124,21 +1145,17 @@ Results
 
 .. include:: resistors_table.rst
 
-Every value lies within 22% of its hand value taken with the replica current of the same run
-(``Rf2`` at ff_hot reads 0.92 of it, where its replica is nearest the floor, and the feeds 1.11 to
-1.22 of theirs). The high-pass corners are 1.5 to 2.7 kHz for ``Rf1`` and 1.9 to 3.5 kHz for
-``Rf2``, so both stay inside 1 to 5 kHz at every corner. The chain sized
-its stages for 2.54 GOhm and 10.3 GOhm at tt (about 1.55 kHz). The sized values are lower by 26%
-and 36%, and the chain's figures are taken with them (review case RS1).
+Every value lies within 10% of its hand value taken with the replica current of the same run
+(``Rf2`` at ff_hot reads 0.90 of it, where its replica is nearest the floor). The high-pass
+corners are 1.6 to 3.1 kHz for ``Rf1`` and 1.6 to 3.3 kHz for ``Rf2``, so both stay inside 1 to
+5 kHz at every corner. ``Rf2`` has 20 elements because with 16 the chain's own high-pass corner
+reached 5.01 kHz at ff_hot. The chain sized its stages for 2.54 GOhm and 10.3 GOhm at tt (about
+1.55 kHz), and its figures are taken with the sized values, 1.99 and 8.03 GOhm (review case RS1).
 
-The feeds read 0.26 GOhm at tt, well under the 1 GOhm limit, and set corners of 222 to 426 Hz with
-2.1 pF, not the 76 Hz of the plan. Their node shifts at ff_hot are 17.4 mV (stage 1) and 16.5 mV
-(stage 2), under 25 mV. Note that most of it is the feed's own: with nothing on the node the
-string shifts by 16.4 mV at ff_hot. The likely cause is the gate current of the 64 NMOS elements,
-whose gates sit 0.1 to 0.3 V over their channel, but no run has separated it from the junctions.
-The input device's own part of the shift is at most 1.0 mV. ``Rf1`` shifts its node by 8.3 mV and
-``Rg`` by 4.5 mV at ff_hot, both dominated by the gate current of the device they bias (7.1 pA out
-of the stage 1 input and 8.2 pA out of ``MD``).
+The feeds read 0.83 GOhm at tt, under the 1 GOhm limit, and set corners of 71 to 139 Hz with
+2.1 pF. Their node shifts at ff_hot are 3.5 mV (stage 1) and 0.5 mV (stage 2), against 25 mV.
+``Rf1`` shifts its node by 7.4 mV and ``Rg`` by 4.0 mV at ff_hot, both from the gate current of the
+device they bias (7.2 pA out of the stage 1 input and 8.2 pA out of ``MD``).
 
 Limits
 ~~~~~~
@@ -1340,8 +1357,8 @@ At power-up every node behind a controlled resistor is held by a closed bypass s
 go in four steps: the ``Rg`` bypass and both feed bypasses first, then the ``Rf1`` bypass, the
 ``Rf2`` bypass and, last, the ``Rth`` bypass from ``bb2`` to ``vth``. ``sizing/powerup.py`` holds
 the timer, the two settle buffers and the switches as functions that return SPICE lines
-(``timer_lines``, ``buffer_lines`` and ``switch_lines``), so that the full power-up transient can
-place them later. ``python3 -m sizing.powerup --run build/powerup`` runs one transient per corner
+(``timer_lines``, ``enable_lines``, ``buffer_lines`` and ``switch_lines``), which the power-up
+transient of the whole front end places (section "Power-up of the front end"). ``python3 -m sizing.powerup --run build/powerup`` runs one transient per corner
 from a 1 us ramp of vdd, checks the limits below and writes ``sizing/data/powerup.json`` and the
 table ``doc/powerup_table.rst``. The three runs take about 15 s. Every current comes from the bias
 block of ``sizing.bias.circuit_lines()``, which is in every deck, and the only ideal elements are
@@ -1397,8 +1414,11 @@ Settle buffers and switches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each settle buffer is a five-transistor follower whose tail runs through a switch, so that it draws
-no current once it is disabled and its output then floats. The buffers are disabled at the second
-release, so they still hold their nodes while the first group of switches opens.
+no current once it is disabled and its output then floats. The buffers are disabled at the first
+release, together with the first group of switches. Disabled at the second release, the ``vref``
+buffer's input pair kicked ``vref`` by about 40 mV while ``Rf1`` opened, and in the power-up
+transient of the whole front end the kick reached ``bb1`` through the n-well and gates of the
+``Rf1`` string (section "Power-up of the front end").
 
 .. list-table:: Settle buffers as sized
    :header-rows: 1
@@ -1409,7 +1429,7 @@ release, so they still hold their nodes while the first group of switches opens.
      - tail
      - tail switch
    * - ``vref``
-     - PMOS 4/4 um
+     - PMOS 2/4 um
      - NMOS 1/8 um
      - 6 PMOS 2/1 um on ``vp``
      - PMOS 1/0.13 um, with its own inverter of the enable
@@ -1443,19 +1463,22 @@ the 1 us before it, and the supply after the last release is the mean over the l
 2.6 uA at tt, 1.4 uA at ss_cold and 4.2 uA at ff_hot, which is what slewing 4.2 pF of feed
 capacitance in time needs.
 
-The release times, their spacing and the ``vref`` buffer meet their limits at every corner, with
-the last release 0.9 us inside the limit at ff_hot and 1.5 us inside it at ss_cold. No release line
-crosses back in any run. Three figures miss:
+The release times and their spacing meet their limits at every corner, with the last release
+0.4 us inside the limit at ff_hot and 3.7 us inside it at ss_cold in this deck. The whole front
+end starts later (section "Power-up of the front end"), and there the margins are 0.6 us at both
+ends. No release line crosses back in any run. These figures miss:
 
-* The ``vbd`` buffer holds the detector gate 3.4 mV (ss_cold) and 3.3 mV (ff_hot) from ``vbd``,
-  so that node is never within 1 mV at those corners (0.5 mV at tt). The offset is systematic. The
-  mirror diode sits at vdd less a PMOS Vsg while the output sits at ``vbd``, and that drain-voltage
-  difference moves with vdd. A longer pair (4/8 um) made it worse at ss_cold (4.4 mV), and a wider
-  load traded tt against ff_hot.
-* The timer draws 41 nA after the last release at ff_hot (1.3 nA at tt), all of it NMOS leakage at
-  85 C. That is over our own 5 nA and uses all of the 39 nA that the chain's supply table estimates
-  for the ``Rth`` drive and the timer together at ff_hot.
-* The buffers draw 8.9 nA after the last release at ff_hot, over the same 5 nA.
+* The ``vbd`` buffer holds the detector gate 4.0 mV (ss_cold) and 3.3 mV (ff_hot) from ``vbd``,
+  so that node is within 1 mV only 8.7 us after vdd at ss_cold and never at ff_hot (0.4 mV at tt).
+  The offset is systematic. The mirror diode sits at vdd less a PMOS Vsg while the output sits at
+  ``vbd``, and that drain-voltage difference moves with vdd. A longer pair (4/8 um) made it worse at
+  ss_cold (4.4 mV), and a wider load traded tt against ff_hot.
+* The ``vref`` buffer holds the feed nodes 1.5 mV from ``vref`` at ff_hot. Its pair is 2/4 um
+  rather than the 4/4 um of the first cut, whose gate capacitance kicked ``vref`` by 40 mV or more
+  when the buffer was disabled. With 1/4 um the feed nodes needed 6.5 us at ss_cold.
+* The timer draws 41 nA after the last release at ff_hot (1.4 nA at tt), all of it NMOS leakage at
+  85 C, over our own 5 nA.
+* The buffers draw 13 nA after the last release at ff_hot, over the same 5 nA.
 
 Limits
 ~~~~~~
@@ -1497,8 +1520,116 @@ expected failure with the misses as its reason. The file takes about 10 s.
 Not done
 ~~~~~~~~
 
-The block has only been run on the kit models with its loads as capacitors. The charge-injection
-steps of the releases at ``bb1`` and ``bb2`` and the drift of the bypassed nodes over the following
-230 us need the whole chain, which is later work. There is no layout, extraction, mismatch or
-corner-crossing run, the ``Rth`` element is not yet in the deck, and a supply dip does not re-arm
-the timer, which is a limitation of the block.
+This deck runs the block with its loads as capacitors. The steps of the releases at ``bb1`` and
+``bb2`` and the drift over the following 230 us come from the whole front end (section "Power-up of
+the front end"). There is no layout, extraction, mismatch or corner-crossing run, and a supply dip
+does not re-arm the timer, which is a limitation of the block.
+
+Power-up of the front end
+-------------------------
+
+``sizing/frontend.py`` draws the whole front end as one netlist of kit devices from the sizing
+files: the bias block with its distribution, the detector with its sink and ``Rg``, both stages
+with their capacitors as MIM units, every controlled resistor with its replica, ``Rth`` with
+``Cth``, the slicer with its bias lines, the timer, the settle buffers and the bypass switches.
+Every tail and sink is a whole number of PMOS units of the bias block (44 for stage 1, 6 for
+stage 2), and the detector sink is nine copies of two 2.5/5 um devices in series, fed through a
+diode of the same kind from one PMOS unit. The slicer's ``vbn`` line is fed from five PMOS units in
+series and its ``vbp`` line from four branches of two nano units.
+
+``python3 -m sizing.frontend --run build/frontend`` (part of ``make sizing``, after the power-up
+sequence and before the chain) runs one transient per corner from a 1 us ramp of vdd with ``rf``
+held at 0 V, 270 us long, writes the decks to ``sizing/decks/frontend_powerup_<corner>.sp`` and
+the figures to ``sizing/data/frontend.json`` and ``doc/frontend_table.rst``. The three runs take
+about 80 s. The supply ramp and the silent ``rf`` source are the only ideal elements. The runs use
+``reltol=1e-4``, because with the default ngspice lost its time step on ``vp`` after the last
+release (at ff_hot near 91 us, and at tt near 141 us with the gear method), and the release times
+moved by 0.4 us with the tolerance.
+
+.. include:: frontend_table.rst
+
+Each step is ``bb1`` or ``bb2`` 2 us after a release less its value 100 ns before it. The drift is
+``bb2`` less ``vth`` over the 230 us after the last release, which is what the slicer decides on
+with no signal. The supply is the mean over the last 20 us of the window.
+
+Every release lands inside 10 to 30 us, with 0.6 us to spare at ss_cold (29.4 us) and at ff_hot
+(10.6 us). The timer's spread over the corners is 2.8 against the window's 3. ``bb2`` less ``vth``
+stays within 13 mV at every corner after the last release and ends within 1.4 mV of zero. The
+largest steps come at the first release at ff_hot (-15 mV at ``bb2``, while both stages are still
+followers), when the ``vref`` buffer is disabled and its input pair kicks ``vref``. The feed strings
+conduct hard during the kick and pull the feed nodes with it, and the feed nodes then relax back
+over about 1 ms, which stage 1 turns into the drift. A step stored while the next stage is still a
+follower is removed by that stage's own bypass, as S5 intends, but a drift after the last release is
+not.
+
+The first runs of this deck found five faults of the blocks as they were sized alone, each fixed
+in the block's own sizing and named in the design review (PU1 to PU5):
+
+.. list-table:: Faults found by the power-up transient
+   :header-rows: 1
+
+   * - case
+     - first run
+     - fix
+   * - PU1
+     - the NMOS half of each feed ramped its node with 37 pA of gate current, and ``bb2`` sat at
+       0.05 V from 40 to 80 us at tt
+     - every feed is PMOS only
+   * - PU2
+     - every replica line rose to ``vref`` before its nanoampere copy existed and needed 20 to
+       100 us to come down, so the strings were open at their release
+     - 0.15/3 um nano units and a start-up charge of ``vnn``
+   * - PU3
+     - with a picofarad of mirror gates on ``vp`` the bias block started 8.5 us late at ss_cold, and
+       the last release came at 37 us
+     - a second start-up device pulls ``vp`` down
+   * - PU4
+     - disabled at the second release, the ``vref`` buffer kicked ``vref`` by 40 mV while ``Rf1``
+       opened, and the kick reached ``bb1`` through the string's n-well and gates (-17 mV)
+     - buffers disabled just after the first release, and a 2/4 um pair
+   * - PU5
+     - the detector sink and the slicer lines, copied by single lv NMOS at unequal drain voltages,
+       drew 0.82 uA and 0.55 uA at ff_hot instead of 0.62 and 0.30 uA
+     - stacked sink devices and slicer lines from PMOS units
+
+The corner figures that ``sizing/wur_fe.json`` carries for the whole design are, from the runs
+named in each section:
+
+.. include:: chain_tables.rst
+   :start-after: .. part: corners
+   :end-before: .. part: margin
+
+The settled mean of ``vth`` is at most 3.0% of the half swing (5% allowed), the worst feed shift
+3.5 mV (25 mV allowed) and the last release inside 10 to 30 us at every corner. The supply current
+misses our 3.5 uA at ff_hot by 1.24 uA (review case C1).
+
+The whole front end draws 3.38 uA at tt, 2.31 uA at ss_cold and 4.74 uA at ff_hot at the end of the
+run. The chain's sum of its blocks gives 3.26, 2.30 and 4.36 uA. The difference at ff_hot is the
+detector sink (0.70 against 0.62 uA), the slicer, which sits near its trip point with silent input
+(0.50 against 0.30 uA), and the timer's leakage. Both figures are above our 3.5 uA margin at
+ff_hot and inside the 5 uA limit.
+
+Checks
+~~~~~~
+
+``tests/test_frontend.py`` checks the netlist (whole units for every tail and sink, every string
+at its count, the filter capacitors as 40 fF units, no ``m=``) and refuses a last release at 9.9
+and 30.1 us, a spacing of 1.9 us and releases out of order, both alone and in an evaluation of the
+committed figures, which collects the miss instead when asked to. It picks the worst corner and the
+larger side of the drift with unequal values in both orders, and fails on a missing or garbled
+figure in a run and on missing or garbled input files. Three figures are compared with a second
+source. The stage-1 output error at the end of the tt run (``bb1`` less ``inn1``, 4.7 mV) is held
+within 30% of Rf1 Cin1 times the slope of ``inn1`` less ``vdet`` less the Rf1 node shift of the
+resistor sizing (3.8 mV by hand). The spacing of the releases is held within 10% of the timer's
+own deck at every corner. The supply at tt is held within 10% of an operating point of the same
+netlist with the switches held open by sources (3.23 uA). Each comparison also refuses twice or half
+the value. The file takes about 12 s.
+
+Not done
+~~~~~~~~
+
+The run has silent input, so it shows the drift and the steps but not the decode of the first
+frame, which is the ``startup`` bench's. It has no layout, extraction, mismatch or corner-crossing
+run. The hand check of the stage-1 error holds at tt only: at ss_cold and ff_hot the simulated
+error is 0.34 and 0.64 times the hand value, which leaves out the leakage of the open switches and
+the diffusions on ``inn1``.

@@ -36,6 +36,9 @@ VBD_PMOS = {"w_um": 0.15, "l_um": 20.0, "segments": 1}
 # Start-up: a PMOS from vdd into the diode node, gated by a node that a MIM unit holds at vss during
 # power-up and a mirror unit pulls to vdd once the core runs
 STARTUP_PMOS = {"w_um": 0.15, "l_um": 10.0}
+# The front end hangs over a picofarad of mirror gates on vp, which the core alone pulled down at about
+# 30 mV/us at ss_cold, so a second start-up device pulls vp down until the release device turns on.
+STARTUP_VP_PMOS = {"w_um": 1.0, "l_um": 1.0}
 RELEASE_PMOS = {"w_um": 1.0, "l_um": 4.0}
 HOLD_MIM = {"w_um": 5.11, "l_um": 5.11}
 
@@ -168,6 +171,7 @@ def circuit_lines():
         "* start-up",
         "Vstart vdd startsrc 0",
         device("start", "sg13_lv_pmos", "vn", "hold", "startsrc", "vdd", STARTUP_PMOS),
+        device("startvp", "sg13_lv_pmos", "0", "hold", "vp", "vdd", STARTUP_VP_PMOS),
         device("release", "sg13_lv_pmos", "hold", "vp", "vdd", "vdd", RELEASE_PMOS),
         f"Xhold hold 0 cap_cmim w={HOLD_MIM['w_um']:g}u l={HOLD_MIM['l_um']:g}u",
         "* replicas",
@@ -287,6 +291,7 @@ def sizes():
         "vref_nmos": {"type": "sg13_lv_nmos", **VREF_NMOS, "role": "vref diode, segments in series"},
         "vbd_pmos": {"type": "sg13_lv_pmos", **VBD_PMOS, "role": "vbd diode, n-well on its source"},
         "startup_pmos": {"type": "sg13_lv_pmos", **STARTUP_PMOS, "role": "start-up, vdd into the diode node"},
+        "startup_vp_pmos": {"type": "sg13_lv_pmos", **STARTUP_VP_PMOS, "role": "start-up, pulls vp down"},
         "release_pmos": {"type": "sg13_lv_pmos", **RELEASE_PMOS, "role": "pulls the start-up gate to vdd"},
         "hold_mim": {"type": "cap_cmim", **HOLD_MIM, "role": "holds the start-up gate at vss during power-up"},
     }

@@ -78,10 +78,13 @@ def bias_supply_a(path=bias.JSON_PATH):
         raise ChainError(f"{path} gives no bias supply current per corner: {error}") from None
 
 
-# Blocks that are not sized yet, supply current at tt from the plan's budget (estimates)
+# Supply of the blocks sized after the chain, from the plan's budget at tt, for the options of case Z1
+# only (estimates)
 PLAN_ESTIMATES_A = {
+    "controlled-resistor replicas": 0.05e-6,
     "Rth drive and power-up timer": 0.03e-6,
 }
+DATA_FOLDER = HERE / "data"
 
 SIZED_RESISTORS = ("Rg", "Rf1", "Rf2", "Rfeed1", "Rfeed2")
 
@@ -93,6 +96,8 @@ def resistor_figures(path=resistors.JSON_PATH):
         data = json.loads(Path(path).read_text())
         ohm = {corner: {name: float(data["corners"][name][corner]["r_ohm"]) for name in SIZED_RESISTORS}
                for corner in CORNER_NAMES}
+        shift = {corner: {name: float(data["corners"][name][corner]["shift_v"]) for name in SIZED_RESISTORS}
+                 for corner in CORNER_NAMES}
         supply = {corner: float(data["replica_supply_a"][corner]) for corner in CORNER_NAMES}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ChainError(f"{path} gives no resistor value or replica supply per corner: {error}") from None
@@ -100,7 +105,7 @@ def resistor_figures(path=resistors.JSON_PATH):
         for name, value in row.items():
             if not value > 0:
                 raise ChainError(f"{path}: {name} at {corner} reads {value} Ohm")
-    return {"ohm": ohm, "supply_a": supply}
+    return {"ohm": ohm, "shift_v": shift, "supply_a": supply}
 
 # Node capacitance that no layout gives yet (estimates)
 WIRING_F = 15e-15
@@ -745,6 +750,34 @@ def size_chain(design, corner_set, tables, rb_ohm, run_folder, label=""):
             "rf1_ohm": rf1, "rf2_ohm": rf2, "blocks": blocks, "label": label}
 
 
+def read_figures(path, pick):
+    """pick(data) from a sizing file of a later block, its refusal turned into a ChainError."""
+    try:
+        return pick(json.loads(Path(path).read_text()))
+    except (OSError, ValueError, KeyError, TypeError, IndexError) as error:
+        raise ChainError(f"{path} cannot be read: {error}") from None
+
+
+@functools.cache
+def block_figures(folder=DATA_FOLDER):
+    """Per corner, from the sizing of Rth, the power-up sequence and the whole front end's power-up run."""
+    folder = Path(folder)
+    rth = read_figures(folder / "rth.json", lambda data: {
+        name: {"tau_s": float(data["corners"][name]["tau_us"]) * 1e-6,
+               "supply_a": float(data["corners"][name]["supply_a"]),
+               "offset_pct": float(data["corners"][name]["vth_offset_pct"]),
+               "bb2_load_f": float(data["corners"][name]["bb2_load_f"])} for name in CORNER_NAMES})
+    powerup = read_figures(folder / "powerup.json", lambda data: {
+        name: (float(data["corners"][name]["timer_after_na"]) + float(data["corners"][name]["buffers_after_na"]))
+        * 1e-9 for name in CORNER_NAMES})
+    frontend = read_figures(folder / "frontend.json", lambda data: {
+        name: {"last_release_us": float(data["corners"][name]["release_us"][-1]),
+               "idd_a": float(data["corners"][name]["idd_a"]),
+               "drift_worst_mv": float(data["corners"][name]["drift_worst_mv"])} for name in CORNER_NAMES})
+    rth_sigma = read_figures(folder / "rth.json", lambda data: float(data["mismatch"]["sigma_mv"]) * 1e-3)
+    return {"rth": rth, "rth_sigma_v": rth_sigma, "powerup_static_a": powerup, "frontend": frontend}
+
+
 def use_sized_resistors(design, sized, corner_set, tables, figures):
     """Put the sized controlled resistors in place of the targets that the stages were sized with.
 
@@ -760,18 +793,20 @@ def use_sized_resistors(design, sized, corner_set, tables, figures):
     sized["rf1_ohm"] = figures["ohm"]["tt"]["Rf1"]
     sized["rf2_ohm"] = figures["ohm"]["tt"]["Rf2"]
     sized["resistors"] = figures
+    sized["later"] = block_figures()
     return sized
 
 
 def supply_rows(sized, corner):
     """Supply current of every block at a corner, in A; names ending in (estimate) are not sized here."""
     scale = sized["scale"][corner]
-    rows = {f"{name} (estimate)": value * scale for name, value in PLAN_ESTIMATES_A.items()}
-    if "resistors" in sized:
-        replicas = {"controlled-resistor replicas": sized["resistors"]["supply_a"][corner]}
+    if "later" in sized:
+        later = sized["later"]
+        rows = {"controlled-resistor replicas": sized["resistors"]["supply_a"][corner],
+                "Rth drive": later["rth"][corner]["supply_a"],
+                "power-up timer and buffers after the last release": later["powerup_static_a"][corner]}
     else:
-        replicas = {"controlled-resistor replicas (estimate)": 0.05e-6 * scale}
-    rows = {**replicas, **rows}
+        rows = {f"{name} (estimate)": value * scale for name, value in PLAN_ESTIMATES_A.items()}
     rows = {"bias core with vref and vbd replicas": bias_supply_a()[corner],
             "detector": sized["idet_a"] * scale,
             "stage 1": sized["itail1_a"] * scale,
@@ -809,14 +844,24 @@ def evaluate(design, sized, corner_set, tables, kdet):
         chain = block
         low, high = band_edges(chain)
         noise = noise_model(design, corner, tables, chain)
-        tau = TAU_TH_TT_S * sized["rscale"][name] * block["cap_factor"]
+        if "later" in sized:
+            tau = sized["later"]["rth"][name]["tau_s"]
+        else:
+            tau = TAU_TH_TT_S * sized["rscale"][name] * block["cap_factor"]
         full = noise_model(design, corner, tables, chain, band=FULL_BAND_HZ, threshold_s=tau)["total"]
         gain = block["stage1"]["gain"] * block["stage2"]["gain"]
         sensitivity = sensitivity_v(noise["total"], kdet[name])
         half_swing = 2 * kdet[name] * sensitivity ** 2 * gain
         eye = eye_opening(chain)
-        slicer_share = 3 * slicer_sigma + slicer_figures()["shift_v"][name]
-        margin = eye - (NOISE_PEAK_SIGMAS * full * gain + slicer_share) / half_swing - RTH_MEAN_ERROR
+        if "later" in sized:
+            # The Gm-C Rth offsets vth by its own mismatch, which adds to the slicer's in quadrature
+            rth = sized["later"]["rth"][name]
+            sigma = math.hypot(slicer_sigma, sized["later"]["rth_sigma_v"])
+            mean_error = rth["offset_pct"] / 100
+        else:
+            sigma, mean_error = slicer_sigma, RTH_MEAN_ERROR
+        slicer_share = 3 * sigma + slicer_figures()["shift_v"][name]
+        margin = eye - (NOISE_PEAK_SIGMAS * full * gain + slicer_share) / half_swing - mean_error
         supply = supply_rows(sized, name)
         result[name] = {
             "detector_pole_hz": block["detector"]["pole_hz"],
@@ -837,6 +882,8 @@ def evaluate(design, sized, corner_set, tables, kdet):
             "half_swing_bb2_v": half_swing,
             "eye": eye,
             "slicer_offset_3sigma_v": 3 * slicer_sigma,
+            "threshold_offset_3sigma_v": 3 * sigma,
+            "rth_mean_error": mean_error,
             "slicer_trip_shift_v": slicer_figures()["shift_v"][name],
             "margin": margin,
             "tau_th_s": tau,
@@ -1002,17 +1049,22 @@ def result_json(design, sized, figures, kdet, check, options, rb_ohm, corner_set
         "currents_tt_a": {"detector": sized["idet_a"], "stage1_tail": sized["itail1_a"],
                           "stage2_tail": sized["itail2_a"]},
         "estimates": {
-            **{f"{name} supply at tt (A)": value for name, value in PLAN_ESTIMATES_A.items()},
+            **{f"{name} supply at tt, options of case Z1 only (A)": value
+               for name, value in PLAN_ESTIMATES_A.items()},
             "wiring_per_node_f": WIRING_F, "controlled_resistor_end_f": RF_END_F, "rth_node_f": RTH_NODE_F,
             "rg_tt_ohm": RG_TT_OHM, "cc_f": CC_F, "noise_peak_sigmas": NOISE_PEAK_SIGMAS,
-            "rth_mean_error": RTH_MEAN_ERROR, "release_step_v_at_100f": RELEASE_STEP_V_AT_100F,
+            "rth_mean_error_options_only": RTH_MEAN_ERROR, "release_step_v_at_100f": RELEASE_STEP_V_AT_100F,
         },
         "corners": {name: {
-            "idd_ua": figures[name]["idd_a"] * 1e6,
+            "idd_ua": sized["later"]["frontend"][name]["idd_a"] * 1e6,
             "vrf_sens_mv": figures[name]["sensitivity_v"] * 1e3,
             "f3db_khz": figures[name]["f3db_hz"] / 1e3,
             "fhp_khz": figures[name]["fhp_hz"] / 1e3,
             "tau_th_us": figures[name]["tau_th_s"] * 1e6,
+            "idd_model_ua": figures[name]["idd_a"] * 1e6,
+            "vth_offset_pct": sized["later"]["rth"][name]["offset_pct"],
+            "feed_shift_mv": max(abs(sized["resistors"]["shift_v"][name][feed]) for feed in ("Rfeed1", "Rfeed2")) * 1e3,
+            "release_us": sized["later"]["frontend"][name]["last_release_us"],
         } for name in CORNER_NAMES},
         "figures": figures,
         "simulated": {name: {
@@ -1143,14 +1195,34 @@ def tables_rst(result):
                                                                       for total in totals]]]
     out += list_table("Supply current at vdd = 1.2 V (uA)", corner_heads, rows)
 
+    out.append(".. part: corners")
+    out.append("")
+    keys = result["corners"]
+    out += list_table("Corner figures of sizing/wur_fe.json", corner_heads, [
+        ["supply current, whole front end after power-up (uA)", *[f"{keys[name]['idd_ua']:.3f}" for name in CORNER_NAMES]],
+        ["supply current, sum of the blocks (uA)", *[f"{keys[name]['idd_model_ua']:.3f}" for name in CORNER_NAMES]],
+        ["sensitivity (mV)", *[f"{keys[name]['vrf_sens_mv']:.2f}" for name in CORNER_NAMES]],
+        ["-3 dB frequency (kHz)", *[f"{keys[name]['f3db_khz']:.0f}" for name in CORNER_NAMES]],
+        ["high-pass corner (kHz)", *[f"{keys[name]['fhp_khz']:.2f}" for name in CORNER_NAMES]],
+        ["threshold time constant (us)", *[f"{keys[name]['tau_th_us']:.1f}" for name in CORNER_NAMES]],
+        ["settled mean of vth, worst amplitude (% of the half swing)",
+         *[f"{keys[name]['vth_offset_pct']:.2f}" for name in CORNER_NAMES]],
+        ["worst feed node shift (mV)", *[f"{keys[name]['feed_shift_mv']:.2f}" for name in CORNER_NAMES]],
+        ["last release after vdd at 90% (us)", *[f"{keys[name]['release_us']:.2f}" for name in CORNER_NAMES]],
+    ])
+
     out.append(".. part: margin")
     out.append("")
     out += list_table("Threshold and the decode margin at twice the sensitivity", corner_heads, [
-        ["threshold time constant, estimate (us)", *per_corner(figures, "tau_th_s", "{:.1f}", 1e6)],
+        ["threshold time constant, Rth sizing (us)", *per_corner(figures, "tau_th_s", "{:.1f}", 1e6)],
         ["half swing at bb2 (mV)", *per_corner(figures, "half_swing_bb2_v", "{:.1f}", 1e3)],
         ["least chip-centre level, no noise (of the half swing)", *per_corner(figures, "eye", "{:.3f}")],
         ["noise of bb2 less vth, full band (mV rms)", *per_corner(figures, "decision_noise_bb2_v", "{:.2f}", 1e3)],
         ["slicer offset, 3 sigma (mV)", *per_corner(figures, "slicer_offset_3sigma_v", "{:.1f}", 1e3)],
+        ["slicer and Rth offset together, 3 sigma (mV)",
+         *per_corner(figures, "threshold_offset_3sigma_v", "{:.1f}", 1e3)],
+        ["settled mean of vth, worst case of the Rth sizing (of the half swing)",
+         *per_corner(figures, "rth_mean_error", "{:.3f}")],
         ["slicer trip point shift (mV)", *per_corner(figures, "slicer_trip_shift_v", "{:.1f}", 1e3)],
         ["**worst chip margin, estimate**", *per_corner(figures, "margin", "{:.2f}")],
         [f"room to the {MARGIN_FLOOR:g} of the decode row", *[f"{figures[name]['margin'] - MARGIN_FLOOR:.2f}"

@@ -7,8 +7,12 @@ from .bias import MIRROR_PMOS, device
 # high drain, and 0.15 um wide devices spread by a factor of seven over the corners, so every current
 # here is made of PMOS units on vp, and nanoamperes by putting equal units in series.
 PMOS_UNIT = MIRROR_PMOS
-NANO_UNIT = {"w_um": 0.5, "l_um": 5.0}
+NANO_UNIT = {"w_um": 0.15, "l_um": 3.0}
 NANO_SERIES = 9
+# vnn is charged from vdd while the bias block's start-up gate (hold) is low. Its own 5 nA would
+# bring it up after vref, and every replica line would first rise to vref and then need tens of
+# microseconds to come down on its nanoampere sink.
+KICK_PMOS = {"w_um": 0.15, "l_um": 10.0}
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
@@ -39,6 +43,7 @@ def nano_lines():
     """Two lines at about a ninth of a PMOS unit: vnn for NMOS sinks and vpp for PMOS sources.
 
     One series string of PMOS units feeds the NMOS diode, and an NMOS unit on vnn feeds the PMOS diode.
+    The lines use the bias block's nets vp and hold.
     """
     return [
         "* nanoampere lines, each with a sense source",
@@ -48,6 +53,7 @@ def nano_lines():
         device("nanon", MODELS["nmos"], "ppsense", "vnn", "0", "0", NANO_UNIT),
         "Vppsense vpp ppsense 0",
         device("nanodp", MODELS["pmos"], "vpp", "vpp", "vdd", "vdd", NANO_UNIT),
+        device("nanokick", MODELS["pmos"], "vnn", "hold", "vdd", "vdd", KICK_PMOS),
     ]
 
 

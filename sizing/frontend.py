@@ -1,24 +1,37 @@
-"""The whole front end as one netlist of kit devices, from the sizing files, for the power-up transient."""
+"""The whole front end as one netlist of kit devices, from the sizing files, and its power-up transient."""
 
+import argparse
 import json
+import sys
 from pathlib import Path
 
 from . import bias, distribution, resistors, slicer
 from .bias import MIRROR_PMOS, device
-from .chain_runs import echo, instance, mim_lines
+from .chain_runs import ChainError, corners, echo, instance, mim_lines, run_all
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+DECKS = HERE / "decks"
 CHAIN_JSON = HERE / "wur_fe.json"
+BIAS_JSON = HERE / "data" / "bias.json"
+JSON_PATH = HERE / "data" / "frontend.json"
+TABLE_PATH = ROOT / "doc" / "frontend_table.rst"
+COMMAND = "python3 -m sizing.frontend"
+CORNER_NAMES = ("tt", "ss_cold", "ff_hot")
 
 # Units of 40 fF for the capacitors that the chain gives only as a value
 FILTER_UNIT = "u40"
 FILTER_CAPS = ("Cc", "Cfeed1", "Cfeed2")
 
-# The detector sink is copied from one PMOS unit through a diode of the sink's own size
+# The detector sink is copied from one PMOS unit through a diode of the sink's own size. Diode and
+# copies are two sink devices in series, because a single one read 1.2 times its share at vdet (tt).
 SINK_DIODE_UNITS = 1
+SINK_SERIES = 2
 
-# Slicer lines: 10 nA a unit of its 0.5/1 um devices, from two nano units in parallel
-SLICER_LINE = (2, 1)
+# Slicer lines, 10 nA a unit of its 0.5/1 um devices: vbn from five PMOS units in series on vp, vbp
+# from four branches of two nano units in series, which keeps its drain error small at vbp.
+SLICER_SOURCE_SERIES = 5
+SLICER_SINK = (4, 2)
 
 
 class FrontEndError(ValueError):
@@ -85,12 +98,16 @@ def detector(chain, unit_a):
     """The follower MD, its sink copied from PMOS units through a diode of the sink's size."""
     md, sink = chain["devices"]["MD"], chain["devices"]["MS"]
     copies = unit_count(chain["currents_tt_a"]["detector"], unit_a)
-    lines = [
-        *pmos_units("feed", "diode", SINK_DIODE_UNITS),
-        instance("diode", "sg13_lv_nmos", "diode", "diode", "0", "0", sink),
-        *[instance(f"sink{index + 1}", "sg13_lv_nmos", "vdet", "diode", "0", "0", sink) for index in range(copies)],
-        instance("det", "sg13_lv_nmos", "vdd", "gate", "vdet", "0", md),
-    ]
+
+    def stacked(name, drain):
+        nodes = [drain, f"{name}_mid", "0"]
+        return [instance(f"{name}_{index + 1}", "sg13_lv_nmos", nodes[index], "diode", nodes[index + 1], "0", sink)
+                for index in range(SINK_SERIES)]
+
+    lines = [*pmos_units("feed", "diode", SINK_DIODE_UNITS), *stacked("diode", "diode")]
+    for index in range(copies):
+        lines += stacked(f"sink{index + 1}", "vdet")
+    lines.append(instance("det", "sg13_lv_nmos", "vdd", "gate", "vdet", "0", md))
     return subckt("fe_detector", ("gate", "vdet", "vp", "vdd"), lines)
 
 
@@ -98,10 +115,10 @@ def slicer_lines():
     """The slicer's own netlist, and its two bias diodes fed off the nano lines."""
     text = slicer.netlist_text()
     lines = [line for line in text.splitlines() if not line.startswith("*")]
-    parallel, series = SLICER_LINE
-    feed = subckt("fe_slicer_bias", ("vbp", "vbn", "vnn", "vpp", "vdd"), [
+    parallel, series = SLICER_SINK
+    feed = subckt("fe_slicer_bias", ("vbp", "vbn", "vp", "vnn", "vdd"), [
         *distribution.sink_lines("sink", "vbp", parallel, series),
-        *distribution.source_lines("source", "vbn", parallel, series),
+        *distribution.copy_lines("source", "pmos", "vp", "vdd", "vbn", 1, SLICER_SOURCE_SERIES, MIRROR_PMOS),
         "Xdiodes vbp vbn vdd 0 slicer_bias",
     ])
     return lines + [""] + feed
@@ -139,7 +156,7 @@ def core_lines(chain, unit_a):
         *mim_lines("cfeed2", "pos2", "0", *capacitor_units(chain, "Cfeed2")),
         "Xota2 pos2 inn2 bb2 vp vdd fe_ota2",
         "* slicer",
-        "Xslicebias vbp vbn vnn vpp vdd fe_slicer_bias",
+        "Xslicebias vbp vbn vp vnn vdd fe_slicer_bias",
         "Xslicer bb2 vth dout vbp vbn vdd 0 slicer",
     ]
     return lines
@@ -163,7 +180,15 @@ STOP_S = 270e-6
 STEP_BEFORE_S = 100e-9
 STEP_AFTER_S = 2e-6
 SUPPLY_WINDOW_S = 20e-6
-WATCHED = ("gate", "pos1", "pos2", "inn1", "bb1", "inn2", "bb2", "vth", "vref", "vbd")
+SLOPE_WINDOW_S = 20e-6
+WATCHED = ("gate", "vdet", "pos1", "pos2", "inn1", "bb1", "inn2", "bb2", "vth", "vref", "vbd")
+# With the default reltol, ngspice lost the step on vp after the last release (at ff_hot near 91 us
+# with either method, at tt near 141 us with gear), and the release times moved by 0.4 us with it
+OPTIONS = f"option gmin={resistors.GMIN_S:g} reltol=1e-4"
+
+# Limits the sequence is held to
+LAST_RELEASE_US = (10.0, 30.0)
+LEAST_SPACING_US = 2.0
 
 
 def powerup_lines(chain):
@@ -173,9 +198,10 @@ def powerup_lines(chain):
     units = chain["mim_units"]
     lines = ["* Rth with Cth", *rth.rth_lines("th", "bb2", "vth", units=units),
              "* power-up timer", *powerup.timer_lines("", units["u40"]),
-             "* settle buffers, off at the second release",
-             *powerup.buffer_lines("bufref", "vref", "vrefbuffered", f"hold{powerup.BUFFER_OFF_STAGE}", "pmos"),
-             *powerup.buffer_lines("bufbd", "vbd", "vbdbuffered", f"hold{powerup.BUFFER_OFF_STAGE}", "nmos"),
+             "* settle buffers",
+             *powerup.enable_lines("late"),
+             *powerup.buffer_lines("bufref", "vref", "vrefbuffered", "bufferenable", "pmos"),
+             *powerup.buffer_lines("bufbd", "vbd", "vbdbuffered", "bufferenable", "nmos"),
              "* bypasses"]
     for bypass in powerup.BYPASSES:
         stage = bypass["stage"]
@@ -186,29 +212,37 @@ def powerup_lines(chain):
 
 def measure_lines(corner, stages):
     """Release times, the step that each release puts on bb1 and bb2, the drift of bb2 against vth over
-    DRIFT_S after the last release, the levels at its end and the supply over its last SUPPLY_WINDOW_S."""
+    DRIFT_S after the last release, the levels and slopes at its end and the supply over its last
+    SUPPLY_WINDOW_S."""
     half = corner.vdd / 2
     lines = [f"meas tran t90 when v(vdd)={0.9 * corner.vdd:g} rise=1", echo("t90_s", "t90")]
     for stage in range(1, stages + 1):
         lines += [f"meas tran rise{stage} when v(release{stage})={half:g} rise=1 from=$&t90",
-                  f"let release{stage}_us = (rise{stage} - t90) * 1e6", echo(f"release{stage}_us", f"release{stage}_us")]
+                  f"let release{stage}_us = (rise{stage} - t90) * 1e6",
+                  echo(f"release{stage}_us", f"release{stage}_us"),
+                  f"let at_before{stage} = rise{stage} - {STEP_BEFORE_S:g}",
+                  f"let at_after{stage} = rise{stage} + {STEP_AFTER_S:g}"]
         for node in ("bb1", "bb2"):
-            lines += [f"let at_before{stage} = rise{stage} - {STEP_BEFORE_S:g}",
-                      f"meas tran {node}_b{stage} find v({node}) at=$&at_before{stage}",
-                      f"let at_after{stage} = rise{stage} + {STEP_AFTER_S:g}",
+            lines += [f"meas tran {node}_b{stage} find v({node}) at=$&at_before{stage}",
                       f"meas tran {node}_a{stage} find v({node}) at=$&at_after{stage}",
                       f"let {node}_step{stage} = 1000 * ({node}_a{stage} - {node}_b{stage})",
                       echo(f"{node}_step{stage}_mv", f"{node}_step{stage}")]
     last = f"rise{stages}"
-    lines += [f"let drift_end = {last} + {DRIFT_S:g}",
-              f"meas tran drift_high max v(bb2,vth) from=$&{last} to=$&drift_end",
-              f"meas tran drift_low min v(bb2,vth) from=$&{last} to=$&drift_end",
+    lines += [f"let drift_end = {last} + {DRIFT_S:g}", "let apart = v(bb2) - v(vth)",
+              f"meas tran drift_high max apart from=$&{last} to=$&drift_end",
+              f"meas tran drift_low min apart from=$&{last} to=$&drift_end",
+              f"meas tran drift_final find apart at=$&drift_end",
               "let drift_high_mv = 1000 * drift_high", "let drift_low_mv = 1000 * drift_low",
+              "let drift_final_mv = 1000 * drift_final",
               echo("drift_high_mv", "drift_high_mv"), echo("drift_low_mv", "drift_low_mv"),
-              f"meas tran drift_final find v(bb2,vth) at=$&drift_end",
-              "let drift_final_mv = 1000 * drift_final", echo("drift_final_mv", "drift_final_mv")]
+              echo("drift_final_mv", "drift_final_mv"),
+              f"let slope_from = drift_end - {SLOPE_WINDOW_S:g}"]
     for node in WATCHED:
         lines += [f"meas tran end_{node} find v({node}) at=$&drift_end", echo(f"{node}_end_v", f"end_{node}")]
+    for node in ("inn1", "vdet"):
+        lines += [f"meas tran early_{node} find v({node}) at=$&slope_from",
+                  f"let slope_{node} = (end_{node} - early_{node}) / {SLOPE_WINDOW_S:g}",
+                  echo(f"{node}_slope_v_per_s", f"slope_{node}")]
     lines += [f"let supply_from = drift_end - {SUPPLY_WINDOW_S:g}",
               "meas tran supply avg i(Vdd) from=$&supply_from to=$&drift_end",
               "let idd_a = -supply", echo("idd_a", "idd_a")]
@@ -219,8 +253,17 @@ def figure_names(stages):
     names = ["t90_s"]
     for stage in range(1, stages + 1):
         names += [f"release{stage}_us", f"bb1_step{stage}_mv", f"bb2_step{stage}_mv"]
-    names += ["drift_high_mv", "drift_low_mv", "drift_final_mv", *[f"{node}_end_v" for node in WATCHED], "idd_a"]
+    names += ["drift_high_mv", "drift_low_mv", "drift_final_mv", *[f"{node}_end_v" for node in WATCHED],
+              "inn1_slope_v_per_s", "vdet_slope_v_per_s", "idd_a"]
     return tuple(names)
+
+
+def unit_current(path=BIAS_JSON):
+    """The PMOS unit's current at tt: half the core current of the bias block's run."""
+    try:
+        return float(json.loads(Path(path).read_text())["corners"]["tt"]["core_a"]) / 2
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise FrontEndError(f"{path} gives no core current at tt: {error}") from None
 
 
 def powerup_deck(corner, chain, unit_a):
@@ -235,8 +278,187 @@ def powerup_deck(corner, chain, unit_a):
         *library(chain, unit_a),
         *core_lines(chain, unit_a),
         *powerup_lines(chain),
-        ".control", "set num_threads=1", f"option gmin={resistors.GMIN_S:g}",
+        ".control", "set num_threads=1", OPTIONS,
         f"tran {STEP_S:g} {STOP_S:g} 0 {MOST_STEP_S:g} uic",
         *measure_lines(corner, powerup.STAGES),
         ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# Runs and limits
+
+def simulate(corner_set, run_folder, chain, unit_a, names=CORNER_NAMES, make_deck=None):
+    from . import powerup
+
+    make_deck = make_deck or powerup_deck
+    jobs = [(Path(run_folder) / name, make_deck(corner_set[name], chain, unit_a), figure_names(powerup.STAGES))
+            for name in names]
+    try:
+        return dict(zip(names, run_all(jobs)))
+    except ChainError as error:
+        raise FrontEndError(str(error)) from None
+
+
+def check_releases(name, releases):
+    """Releases in order, the last inside its window, each at least the least spacing after the one before."""
+    for earlier, later in zip(releases, releases[1:]):
+        if later - earlier < LEAST_SPACING_US:
+            raise FrontEndError(f"{name}: releases at {earlier:.2f} and {later:.2f} us are less than "
+                                f"{LEAST_SPACING_US:g} us apart")
+    low, high = LAST_RELEASE_US
+    if not low <= releases[-1] <= high:
+        raise FrontEndError(f"{name}: the last release at {releases[-1]:.2f} us lies outside {low:g} to {high:g} us")
+
+
+def evaluate(results, misses=None):
+    """Per corner: releases, steps, drift, levels and supply, with the release limits checked.
+
+    A miss raises, unless a misses list is given, which then collects it so that the figures can
+    still be written."""
+    from . import powerup
+
+    out = {}
+    for name, values in results.items():
+        releases = [values[f"release{stage}_us"] for stage in range(1, powerup.STAGES + 1)]
+        try:
+            check_releases(name, releases)
+        except FrontEndError as error:
+            if misses is None:
+                raise
+            misses.append(str(error))
+        out[name] = {
+            "release_us": releases,
+            "least_spacing_us": min(later - earlier for earlier, later in zip(releases, releases[1:])),
+            "bb1_step_mv": [values[f"bb1_step{stage}_mv"] for stage in range(1, powerup.STAGES + 1)],
+            "bb2_step_mv": [values[f"bb2_step{stage}_mv"] for stage in range(1, powerup.STAGES + 1)],
+            "drift_high_mv": values["drift_high_mv"],
+            "drift_low_mv": values["drift_low_mv"],
+            "drift_worst_mv": max(abs(values["drift_high_mv"]), abs(values["drift_low_mv"])),
+            "drift_final_mv": values["drift_final_mv"],
+            "end_v": {node: values[f"{node}_end_v"] for node in WATCHED},
+            "slope_v_per_s": {node: values[f"{node}_slope_v_per_s"] for node in ("inn1", "vdet")},
+            "idd_a": values["idd_a"],
+        }
+    return out
+
+
+def worst(corners_figures, key, pick=max):
+    """(corner, value) of the corner whose figure pick chooses."""
+    return pick(((name, figures[key]) for name, figures in corners_figures.items()), key=lambda item: item[1])
+
+
+def sizes(chain, unit_a):
+    return {
+        "pmos_unit_tt_a": unit_a,
+        "tail_units": {f"stage{stage}": unit_count(chain["currents_tt_a"][f"stage{stage}_tail"], unit_a)
+                       for stage in (1, 2)},
+        "detector_sink": {"copies": unit_count(chain["currents_tt_a"]["detector"], unit_a),
+                          "series": SINK_SERIES, "diode_feed_units": SINK_DIODE_UNITS},
+        "slicer_lines": {"vbn_source_series": SLICER_SOURCE_SERIES, "vbp_sink": list(SLICER_SINK)},
+        "capacitors": {name: {"unit": unit["w_um"], "count": count}
+                       for name in ("Cc", "Cin1", "Cf1", "Cin2", "Cf2", "Cfeed1", "Cfeed2")
+                       for unit, count in [capacitor_units(chain, name)]},
+    }
+
+
+def study(run_folder):
+    try:
+        corner_set = corners()
+    except ChainError as error:
+        raise FrontEndError(str(error)) from None
+    chain, unit_a = read_chain(), unit_current()
+    DECKS.mkdir(exist_ok=True)
+    for name in CORNER_NAMES:
+        (DECKS / f"frontend_powerup_{name}.sp").write_text(powerup_deck(corner_set[name], chain, unit_a))
+    misses = []
+    figures = evaluate(simulate(corner_set, run_folder, chain, unit_a), misses)
+    return {
+        "command": f"{COMMAND} --run {run_folder}",
+        "note": "Generated, do not edit. Decks in sizing/decks/frontend_powerup_<corner>.sp, runs in the run "
+                "folder named above. Times are from vdd at 90%, steps from 100 ns before to 2 us after each "
+                "release, drift is bb2 less vth over the 230 us after the last release.",
+        "sizes": sizes(chain, unit_a),
+        "limits": {"last_release_us": list(LAST_RELEASE_US), "least_spacing_us": LEAST_SPACING_US},
+        "corners": figures,
+        "worst": {"last_release_us": {"late": worst({n: {"v": f["release_us"][-1]} for n, f in figures.items()}, "v"),
+                                      "early": worst({n: {"v": f["release_us"][-1]} for n, f in figures.items()}, "v",
+                                                     min)},
+                  "drift_mv": worst(figures, "drift_worst_mv"),
+                  "idd_a": worst(figures, "idd_a")},
+        "misses": misses,
+    }
+
+
+# Table
+
+def table(data, source):
+    from . import powerup
+
+    run = data["command"].split("--run ")[-1]
+    corner_rows = [data["corners"][name] for name in CORNER_NAMES]
+
+    def row(label, values, form):
+        return f"   * - {label}\n" + "".join(f"     - {form.format(value)}\n" for value in values)
+
+    text = (f".. Generated by {data['command']} from {source}. Do not edit.\n\n"
+            f".. list-table:: Power-up of the front end, runs {run}/<corner>\n"
+            "   :header-rows: 1\n\n"
+            "   * - figure\n" + "".join(f"     - {name}\n" for name in CORNER_NAMES))
+    for stage in range(1, powerup.STAGES + 1):
+        text += row(f"release {stage} (us)", [figures["release_us"][stage - 1] for figures in corner_rows], "{:.2f}")
+    text += row("least spacing (us)", [figures["least_spacing_us"] for figures in corner_rows], "{:.2f}")
+    for stage in range(1, powerup.STAGES + 1):
+        text += row(f"step on bb1 at release {stage} (mV)",
+                    [figures["bb1_step_mv"][stage - 1] for figures in corner_rows], "{:.1f}")
+        text += row(f"step on bb2 at release {stage} (mV)",
+                    [figures["bb2_step_mv"][stage - 1] for figures in corner_rows], "{:.1f}")
+    text += row("bb2 less vth, highest after the last release (mV)",
+                [figures["drift_high_mv"] for figures in corner_rows], "{:.1f}")
+    text += row("bb2 less vth, lowest after the last release (mV)",
+                [figures["drift_low_mv"] for figures in corner_rows], "{:.1f}")
+    text += row("bb2 less vth, 230 us after the last release (mV)",
+                [figures["drift_final_mv"] for figures in corner_rows], "{:.2f}")
+    for node in ("gate", "pos1", "bb1", "bb2", "vth", "vref"):
+        text += row(f"{node} at the end (V)", [figures["end_v"][node] for figures in corner_rows], "{:.4f}")
+    text += row("supply current at the end (uA)", [figures["idd_a"] * 1e6 for figures in corner_rows], "{:.3f}")
+    return text
+
+
+def relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def read_json(path=JSON_PATH):
+    try:
+        data = json.loads(Path(path).read_text())
+        for name in CORNER_NAMES:
+            figures = data["corners"][name]
+            for key in ("release_us", "drift_worst_mv", "idd_a"):
+                figures[key]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise FrontEndError(f"{path} cannot be read for releases, drift and supply: {error}") from None
+    return data
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser.add_argument("--run", default="build/frontend", help="run folder for the decks and logs")
+    parser.add_argument("--json", default=str(JSON_PATH))
+    parser.add_argument("--table", default=str(TABLE_PATH))
+    arguments = parser.parse_args(argv)
+    try:
+        data = study(arguments.run)
+        Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
+        Path(arguments.table).write_text(table(read_json(arguments.json), relative(arguments.json)))
+    except FrontEndError as error:
+        print(f"front-end power-up failed: {error}", file=sys.stderr)
+        return 1
+    for miss in data["misses"]:
+        print(f"missed: {miss}", file=sys.stderr)
+    print(f"wrote {arguments.json} and {arguments.table}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -37,7 +37,7 @@ LOGIC_PMOS = {"w_um": 0.3, "l_um": 0.5}
 # runs through a switch. The tails are short, wide copies of the bias mirror, so their current only
 # roughly follows the ratio of sizes; the runs give the real value.
 BUFFERS = {
-    "pmos": {"pair": {"w_um": 4.0, "l_um": 4.0}, "load": {"w_um": 1.0, "l_um": 8.0},
+    "pmos": {"pair": {"w_um": 2.0, "l_um": 4.0}, "load": {"w_um": 1.0, "l_um": 8.0},
              "tail": {"w_um": 2.0, "l_um": 1.0}, "tails": 6, "switch": {"w_um": 1.0, "l_um": 0.13}},
     "nmos": {"pair": {"w_um": 4.0, "l_um": 4.0}, "load": {"w_um": 1.0, "l_um": 4.0},
              "tail": {"w_um": 4.0, "l_um": 1.0}, "tails": 6, "switch": {"w_um": 0.3, "l_um": 4.0}},
@@ -57,7 +57,12 @@ BYPASSES = (
 )
 LOADS = (("Cc", "gate", "0"), ("Cfeed1", "pos1", "0"), ("Cfeed2", "pos2", "0"), ("Cin1", "inn1", "0"),
          ("Cf1", "inn1", "bb1"), ("Cin2", "inn2", "0"), ("Cf2", "inn2", "bb2"), ("Cth", "vth", "0"))
-BUFFER_OFF_STAGE = 2
+# The buffers are disabled just after the first group of switches opens, through two inverters on
+# that hold line. Disabled at the second release, the vref buffer's input pair kicked vref by 40 mV
+# while Rf1 opened, and the kick reached bb1 through the Rf1 string's n-well and gates. Disabled on
+# the same edge as the switches, the buffer output fell before the feed switches were off and pulled
+# the feed nodes down by 20 mV at ff_hot (front-end power-up transient).
+BUFFER_OFF_STAGE = 1
 SETTLED_NODES = {"gate": "vbd", "pos1": "vref", "pos2": "vref"}
 
 # Power-up transient
@@ -173,6 +178,12 @@ def buffer_lines(prefix, input, output, enable, kind="pmos", supply="vdd"):
     return lines
 
 
+def enable_lines(prefix, supply="vdd"):
+    """The buffers' enable: the hold line of their stage, two inverters late."""
+    return [*inverter_lines(f"{prefix}a", f"hold{BUFFER_OFF_STAGE}", f"{prefix}bar", supply),
+            *inverter_lines(f"{prefix}b", f"{prefix}bar", "bufferenable", supply)]
+
+
 def switch_lines(prefix, a, b, gate, gate_bar, kind):
     """Bypass from a to b, closed while gate is high; the complementary kind adds a PMOS on gate_bar."""
     if kind not in ("nmos", "complementary"):
@@ -248,14 +259,17 @@ def measure_lines(corner):
             f"let source{stage} = abs(mean({current} * charging{stage}) / mean(charging{stage}))",
             echo(f"source{stage}_a", f"source{stage}"),
         ]
-    lines.append("let held = (time gt t90) * (time lt rise1)")
+    # The buffers are disabled by the same hold line that opens the first switches, so the nodes are
+    # judged up to the moment that line starts to fall.
+    lines += [f"meas tran open1 when v(hold1)={0.9 * corner.vdd:g} fall=1 from=$&t90",
+              "let held = (time gt t90) * (time lt open1)"]
     for node, source in SETTLED_NODES.items():
         lines += [
             f"let error_{node} = abs(v({node}) - v({source}))",
             f"let out_{node} = held * (error_{node} gt {SETTLE_TOLERANCE_V:g})",
             f"let settle_{node} = vecmax(time * out_{node})",
             echo(f"settle_{node}_s", f"settle_{node}"),
-            f"let last_{node} = vecmax(error_{node} * (time gt (rise1 - 100n)) * (time lt rise1))",
+            f"let last_{node} = vecmax(error_{node} * (time gt (open1 - 100n)) * (time lt open1))",
             echo(f"error_{node}_at_release_v", f"last_{node}"),
         ]
     lines += [
@@ -300,9 +314,10 @@ def deck(corner, inputs):
         "* bias block",
         *bias.circuit_lines(),
         *timer_lines("", unit, "vddtimer"),
-        "* settle buffers, off at the second release",
-        *buffer_lines("bufref", "vref", "vrefbuffered", f"hold{BUFFER_OFF_STAGE}", "pmos", "vddbuffers"),
-        *buffer_lines("bufbd", "vbd", "vbdbuffered", f"hold{BUFFER_OFF_STAGE}", "nmos", "vddbuffers"),
+        "* settle buffers, off at the first release",
+        *enable_lines("late", "vddbuffers"),
+        *buffer_lines("bufref", "vref", "vrefbuffered", "bufferenable", "pmos", "vddbuffers"),
+        *buffer_lines("bufbd", "vbd", "vbdbuffered", "bufferenable", "nmos", "vddbuffers"),
         "* bypasses",
     ]
     for bypass in BYPASSES:

@@ -28,20 +28,20 @@ MOST_ELEMENT_L_UM = 10.0
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 # Per resistor: its branches (elements in series, replica units in parallel, replica current at tt),
-# the potential it works at, its capacitor and the device whose gate it biases. The NMOS elements reach
-# the leakage floor at ff_hot unless each carries about 4 nA, so the feeds take long NMOS strings.
+# the potential it works at, its capacitor and the device whose gate it biases. Every string is PMOS.
+# An NMOS half of a feed needed 64 elements to stay above the leakage floor at ff_hot, and their gate
+# current (37 pA into the node at tt) ramped the feed node after release, which stage 1 turned into
+# tens of millivolts at bb1 (power-up transient, doc/sizing.rst).
 RESISTORS = {
     "Rg": {"branches": {"pmos": {"count": 4, "units": 4, "replica_tt_a": 0.5e-9}},
            "potential": "vbd", "capacitor": "Cc", "neighbour": "MD"},
     "Rf1": {"branches": {"pmos": {"count": 8, "units": 8, "replica_tt_a": 0.9e-9}},
             "potential": "vref", "capacitor": "Cf1", "neighbour": "M1P"},
-    "Rf2": {"branches": {"pmos": {"count": 16, "units": 8, "replica_tt_a": 0.5e-9}},
+    "Rf2": {"branches": {"pmos": {"count": 20, "units": 8, "replica_tt_a": 0.5e-9}},
             "potential": "vref", "capacitor": "Cf2", "neighbour": "M2P"},
-    "Rfeed1": {"branches": {"nmos": {"count": 64, "units": 1, "replica_tt_a": 4e-9},
-                            "pmos": {"count": 4, "units": 8, "replica_tt_a": 1.0e-9}},
+    "Rfeed1": {"branches": {"pmos": {"count": 4, "units": 8, "replica_tt_a": 1.0e-9}},
                "potential": "vref", "capacitor": "Cfeed1", "neighbour": "M1P"},
-    "Rfeed2": {"branches": {"nmos": {"count": 64, "units": 1, "replica_tt_a": 4e-9},
-                            "pmos": {"count": 4, "units": 8, "replica_tt_a": 1.0e-9}},
+    "Rfeed2": {"branches": {"pmos": {"count": 4, "units": 8, "replica_tt_a": 1.0e-9}},
                "potential": "vref", "capacitor": "Cfeed2", "neighbour": "M2P"},
 }
 HIGH_PASS = ("Rf1", "Rf2")

@@ -239,7 +239,8 @@ def test_detector_run_on_the_wrong_operating_point_refused():
 def test_json_names_its_command_and_holds_every_corner(result):
     assert result["generated_by"].startswith("python3 -m sizing.chain")
     for name in chain.CORNER_NAMES:
-        assert set(result["corners"][name]) == {"idd_ua", "vrf_sens_mv", "f3db_khz", "fhp_khz", "tau_th_us"}
+        assert set(result["corners"][name]) == {"idd_ua", "vrf_sens_mv", "f3db_khz", "fhp_khz", "tau_th_us",
+                                                "idd_model_ua", "vth_offset_pct", "feed_shift_mv", "release_us"}
     for part in result["devices"].values():
         assert {"w_um", "l_um", "fingers", "units"} <= set(part)
 
@@ -247,10 +248,42 @@ def test_json_names_its_command_and_holds_every_corner(result):
 def test_corner_figures_match_the_details(result):
     for name in chain.CORNER_NAMES:
         corner, figures = result["corners"][name], result["figures"][name]
-        assert corner["idd_ua"] == pytest.approx(sum(value for key, value in figures["supply_a"].items()
-                                                     if key != "total") * 1e6, rel=1e-4)
+        assert corner["idd_model_ua"] == pytest.approx(sum(value for key, value in figures["supply_a"].items()
+                                                           if key != "total") * 1e6, rel=1e-4)
         assert corner["vrf_sens_mv"] == pytest.approx(
             chain.sensitivity_v(figures["noise_v"]["total"], figures["kdet"]) * 1e3, rel=1e-4)
+
+
+def test_corner_keys_come_from_the_later_sizings(result):
+    rth = json.loads((chain.DATA_FOLDER / "rth.json").read_text())
+    frontend = json.loads((chain.DATA_FOLDER / "frontend.json").read_text())
+    resistor = json.loads((chain.DATA_FOLDER / "resistors.json").read_text())
+    for name in chain.CORNER_NAMES:
+        corner = result["corners"][name]
+        assert corner["idd_ua"] == pytest.approx(frontend["corners"][name]["idd_a"] * 1e6, rel=1e-4)
+        assert corner["release_us"] == pytest.approx(frontend["corners"][name]["release_us"][-1], rel=1e-4)
+        assert corner["vth_offset_pct"] == pytest.approx(rth["corners"][name]["vth_offset_pct"], rel=1e-4)
+        assert corner["tau_th_us"] == pytest.approx(rth["corners"][name]["tau_us"], rel=1e-4)
+        shifts = [abs(resistor["corners"][feed][name]["shift_v"]) * 1e3 for feed in ("Rfeed1", "Rfeed2")]
+        assert corner["feed_shift_mv"] == pytest.approx(max(shifts), rel=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, 5e-3), (5e-3, 1e-3)])
+def test_feed_shift_takes_the_worse_feed_of_either_sign(tmp_path, first, second):
+    data = json.loads((chain.DATA_FOLDER / "resistors.json").read_text())
+    for corner in chain.CORNER_NAMES:
+        data["corners"]["Rfeed1"][corner]["shift_v"] = first
+        data["corners"]["Rfeed2"][corner]["shift_v"] = -second
+    path = tmp_path / "resistors.json"
+    path.write_text(json.dumps(data))
+    figures = chain.resistor_figures.__wrapped__(path)
+    shifts = figures["shift_v"]["tt"]
+    assert max(abs(shifts[feed]) for feed in ("Rfeed1", "Rfeed2")) == pytest.approx(max(first, second))
+
+
+def test_missing_later_sizing_fails(tmp_path):
+    with pytest.raises(chain.ChainError, match="rth.json"):
+        chain.block_figures.__wrapped__(tmp_path)
 
 
 def test_kdet_carries_over_from_the_study(result):

@@ -151,7 +151,7 @@ def test_committed_figures_evaluate_again(data, corner_set, inputs):
     ("Rf2", "ff_hot", "r_ohm", 1 / (2 * 3.14159265 * 5.01e3 * 1.01617e-14), "high-pass"),
     ("Rfeed2", "ff_hot", "shift_v", 0.0251, "25 mV"),
     ("Rfeed1", "tt", "r_ohm", 1.01e9, "over 1e\\+09"),
-    ("Rfeed1", "ff_hot", "vgs_nmos_v", 0.099, "leakage floor"),
+    ("Rfeed1", "ff_hot", "vgs_pmos_v", 0.099, "leakage floor"),
     ("Rg", "tt", "r_ohm", -1e9, "not positive"),
 ])
 def test_evaluate_refuses_a_figure_past_its_limit(data, corner_set, inputs, name, corner, key, value, words):

@@ -51,6 +51,7 @@ Xrb27 rb26 0 0 rppd w=0.5u l=25u
 * start-up
 Vstart vdd startsrc 0
 Xstart vn hold startsrc vdd sg13_lv_pmos w=0.15u l=10u ng=1
+Xstartvp 0 hold vp vdd sg13_lv_pmos w=1u l=1u ng=1
 Xrelease hold vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xhold hold 0 cap_cmim w=5.11u l=5.11u
 * replicas
@@ -122,10 +123,16 @@ Xschmitt4n3b schmitt4n3mid hold4 schmitt4nm 0 sg13_lv_nmos w=0.15u l=1u ng=1
 Xinverter4p release4 hold4 vddtimer vddtimer sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xinverter4n release4 hold4 inverter4mid 0 sg13_lv_nmos w=0.15u l=1u ng=1
 Xinverter4nb inverter4mid hold4 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
-* settle buffers, off at the second release
-Xbufrefenablep bufrefoff hold2 vddbuffers vddbuffers sg13_lv_pmos w=0.3u l=0.5u ng=1
-Xbufrefenablen bufrefoff hold2 bufrefenablemid 0 sg13_lv_nmos w=0.15u l=1u ng=1
-Xbufrefenablenb bufrefenablemid hold2 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+* settle buffers, off at the first release
+Xlateap latebar hold1 vddbuffers vddbuffers sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xlatean latebar hold1 lateamid 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xlateanb lateamid hold1 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xlatebp bufferenable latebar vddbuffers vddbuffers sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xlatebn bufferenable latebar latebmid 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xlatebnb latebmid latebar 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xbufrefenablep bufrefoff bufferenable vddbuffers vddbuffers sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xbufrefenablen bufrefoff bufferenable bufrefenablemid 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xbufrefenablenb bufrefenablemid bufferenable 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
 Xbufreftail1 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
 Xbufreftail2 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
 Xbufreftail3 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
@@ -133,8 +140,8 @@ Xbufreftail4 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
 Xbufreftail5 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
 Xbufreftail6 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
 Xbufrefswitch bufrefcommon bufrefoff bufreffeed vddbuffers sg13_lv_pmos w=1u l=0.13u ng=1
-Xbufrefa bufrefmirror vref bufrefcommon bufrefcommon sg13_lv_pmos w=4u l=4u ng=1
-Xbufrefb vrefbuffered vrefbuffered bufrefcommon bufrefcommon sg13_lv_pmos w=4u l=4u ng=1
+Xbufrefa bufrefmirror vref bufrefcommon bufrefcommon sg13_lv_pmos w=2u l=4u ng=1
+Xbufrefb vrefbuffered vrefbuffered bufrefcommon bufrefcommon sg13_lv_pmos w=2u l=4u ng=1
 Xbufrefm bufrefmirror bufrefmirror 0 0 sg13_lv_nmos w=1u l=8u ng=1
 Xbufrefo vrefbuffered bufrefmirror 0 0 sg13_lv_nmos w=1u l=8u ng=1
 Xbufbdtail1 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
@@ -143,7 +150,7 @@ Xbufbdtail3 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 Xbufbdtail4 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 Xbufbdtail5 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 Xbufbdtail6 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
-Xbufbdswitch bufbdcommon hold2 bufbdfeed 0 sg13_lv_nmos w=0.3u l=4u ng=1
+Xbufbdswitch bufbdcommon bufferenable bufbdfeed 0 sg13_lv_nmos w=0.3u l=4u ng=1
 Xbufbda bufbdmirror vbd bufbdcommon 0 sg13_lv_nmos w=4u l=4u ng=1
 Xbufbdb vbdbuffered vbdbuffered bufbdcommon 0 sg13_lv_nmos w=4u l=4u ng=1
 Xbufbdm bufbdmirror bufbdmirror vddbuffers vddbuffers sg13_lv_pmos w=1u l=4u ng=1
@@ -465,24 +472,25 @@ echo "start4_s = $&start4"
 let charging4 = (time gt start4) * (time lt rise4)
 let source4 = abs(mean(@n.xsource4.nsg13_lv_pmos[ids] * charging4) / mean(charging4))
 echo "source4_a = $&source4"
-let held = (time gt t90) * (time lt rise1)
+meas tran open1 when v(hold1)=1.08 fall=1 from=$&t90
+let held = (time gt t90) * (time lt open1)
 let error_gate = abs(v(gate) - v(vbd))
 let out_gate = held * (error_gate gt 0.001)
 let settle_gate = vecmax(time * out_gate)
 echo "settle_gate_s = $&settle_gate"
-let last_gate = vecmax(error_gate * (time gt (rise1 - 100n)) * (time lt rise1))
+let last_gate = vecmax(error_gate * (time gt (open1 - 100n)) * (time lt open1))
 echo "error_gate_at_release_v = $&last_gate"
 let error_pos1 = abs(v(pos1) - v(vref))
 let out_pos1 = held * (error_pos1 gt 0.001)
 let settle_pos1 = vecmax(time * out_pos1)
 echo "settle_pos1_s = $&settle_pos1"
-let last_pos1 = vecmax(error_pos1 * (time gt (rise1 - 100n)) * (time lt rise1))
+let last_pos1 = vecmax(error_pos1 * (time gt (open1 - 100n)) * (time lt open1))
 echo "error_pos1_at_release_v = $&last_pos1"
 let error_pos2 = abs(v(pos2) - v(vref))
 let out_pos2 = held * (error_pos2 gt 0.001)
 let settle_pos2 = vecmax(time * out_pos2)
 echo "settle_pos2_s = $&settle_pos2"
-let last_pos2 = vecmax(error_pos2 * (time gt (rise1 - 100n)) * (time lt rise1))
+let last_pos2 = vecmax(error_pos2 * (time gt (open1 - 100n)) * (time lt open1))
 echo "error_pos2_at_release_v = $&last_pos2"
 let supply = -i(Vdd)
 let timer = -i(Vtimer)

@@ -48,6 +48,7 @@ Xrb27 rb26 0 0 rppd w=0.5u l=25u
 * start-up
 Vstart vdd startsrc 0
 Xstart vn hold startsrc vdd sg13_lv_pmos w=0.15u l=10u ng=1
+Xstartvp 0 hold vp vdd sg13_lv_pmos w=1u l=1u ng=1
 Xrelease hold vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xhold hold 0 cap_cmim w=5.11u l=5.11u
 * replicas
@@ -67,18 +68,19 @@ Xnanop_1_7 nanop_1_7 vp nanop_1_6 vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnanop_1_8 nanop_1_8 vp nanop_1_7 vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnanop_1_9 nnsense vp nanop_1_8 vdd sg13_lv_pmos w=1u l=4u ng=1
 Vnnsense nnsense vnn 0
-Xnanodn vnn vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xnanon ppsense vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xnanodn vnn vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xnanon ppsense vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
 Vppsense vpp ppsense 0
-Xnanodp vpp vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xnanodp vpp vpp vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xnanokick vnn hold vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 Vpot vref pot 0
 * replicas
-Xcppmos_1_1 cppmos_1_1 vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_2 cppmos_1_2 vnn cppmos_1_1 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_3 cppmos_1_3 vnn cppmos_1_2 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_4 cppmos_1_4 vnn cppmos_1_3 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_5 cppmos_1_5 vnn cppmos_1_4 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_6 ipmos vnn cppmos_1_5 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_1 cppmos_1_1 vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_2 cppmos_1_2 vnn cppmos_1_1 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_3 cppmos_1_3 vnn cppmos_1_2 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_4 cppmos_1_4 vnn cppmos_1_3 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_5 cppmos_1_5 vnn cppmos_1_4 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_6 ipmos vnn cppmos_1_5 0 sg13_lv_nmos w=0.15u l=3u ng=1
 Vreppmos gpmos ipmos 0
 Xreppmos1 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xreppmos2 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1

@@ -1,4 +1,4 @@
-Rf2 at ss_cold on vref: pmos 16 elements from 8 units on 1/10 of a nano line
+Rf2 at ss_cold on vref: pmos 20 elements from 8 units on 1/10 of a nano line
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
@@ -48,6 +48,7 @@ Xrb27 rb26 0 0 rppd w=0.5u l=25u
 * start-up
 Vstart vdd startsrc 0
 Xstart vn hold startsrc vdd sg13_lv_pmos w=0.15u l=10u ng=1
+Xstartvp 0 hold vp vdd sg13_lv_pmos w=1u l=1u ng=1
 Xrelease hold vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xhold hold 0 cap_cmim w=5.11u l=5.11u
 * replicas
@@ -67,22 +68,23 @@ Xnanop_1_7 nanop_1_7 vp nanop_1_6 vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnanop_1_8 nanop_1_8 vp nanop_1_7 vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnanop_1_9 nnsense vp nanop_1_8 vdd sg13_lv_pmos w=1u l=4u ng=1
 Vnnsense nnsense vnn 0
-Xnanodn vnn vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xnanon ppsense vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xnanodn vnn vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xnanon ppsense vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
 Vppsense vpp ppsense 0
-Xnanodp vpp vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xnanodp vpp vpp vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xnanokick vnn hold vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
 Vpot vref pot 0
 * replicas
-Xcppmos_1_1 cppmos_1_1 vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_2 cppmos_1_2 vnn cppmos_1_1 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_3 cppmos_1_3 vnn cppmos_1_2 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_4 cppmos_1_4 vnn cppmos_1_3 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_5 cppmos_1_5 vnn cppmos_1_4 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_6 cppmos_1_6 vnn cppmos_1_5 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_7 cppmos_1_7 vnn cppmos_1_6 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_8 cppmos_1_8 vnn cppmos_1_7 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_9 cppmos_1_9 vnn cppmos_1_8 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xcppmos_1_10 ipmos vnn cppmos_1_9 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xcppmos_1_1 cppmos_1_1 vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_2 cppmos_1_2 vnn cppmos_1_1 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_3 cppmos_1_3 vnn cppmos_1_2 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_4 cppmos_1_4 vnn cppmos_1_3 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_5 cppmos_1_5 vnn cppmos_1_4 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_6 cppmos_1_6 vnn cppmos_1_5 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_7 cppmos_1_7 vnn cppmos_1_6 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_8 cppmos_1_8 vnn cppmos_1_7 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_9 cppmos_1_9 vnn cppmos_1_8 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xcppmos_1_10 ipmos vnn cppmos_1_9 0 sg13_lv_nmos w=0.15u l=3u ng=1
 Vreppmos gpmos ipmos 0
 Xreppmos1 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xreppmos2 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
@@ -108,7 +110,11 @@ Xhpmos12 hpmos_11 gpmos hpmos_12 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos13 hpmos_12 gpmos hpmos_13 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos14 hpmos_13 gpmos hpmos_14 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos15 hpmos_14 gpmos hpmos_15 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xhpmos16 hpmos_15 gpmos hi pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos16 hpmos_15 gpmos hpmos_16 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos17 hpmos_16 gpmos hpmos_17 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos18 hpmos_17 gpmos hpmos_18 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos19 hpmos_18 gpmos hpmos_19 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos20 hpmos_19 gpmos hi pot sg13_lv_pmos w=0.15u l=10u ng=1
 Vtest hi pot dc 0 ac 1
 * the node it biases, and the neighbour's gate current at the potential
 Xspmos1 pot gpmos spmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
@@ -126,7 +132,11 @@ Xspmos12 spmos_11 gpmos spmos_12 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos13 spmos_12 gpmos spmos_13 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos14 spmos_13 gpmos spmos_14 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos15 spmos_14 gpmos spmos_15 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xspmos16 spmos_15 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos16 spmos_15 gpmos spmos_16 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos17 spmos_16 gpmos spmos_17 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos18 spmos_17 gpmos spmos_18 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos19 spmos_18 gpmos spmos_19 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos20 spmos_19 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
 * the same strings with nothing on their node, for their own share of the shift
 Xbpmos1 pot gpmos bpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos2 bpmos_1 gpmos bpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
@@ -143,7 +153,11 @@ Xbpmos12 bpmos_11 gpmos bpmos_12 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos13 bpmos_12 gpmos bpmos_13 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos14 bpmos_13 gpmos bpmos_14 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos15 bpmos_14 gpmos bpmos_15 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xbpmos16 bpmos_15 gpmos bare pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos16 bpmos_15 gpmos bpmos_16 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos17 bpmos_16 gpmos bpmos_17 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos18 bpmos_17 gpmos bpmos_18 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos19 bpmos_18 gpmos bpmos_19 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos20 bpmos_19 gpmos bare pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xnb_tail_1_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnb_tail_2_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnb_tail_3_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1

@@ -48,6 +48,7 @@ Xrb27 rb26 0 0 rppd w=0.5u l=25u
 * start-up
 Vstart vdd startsrc 0
 Xstart vn hold startsrc vdd sg13_lv_pmos w=0.15u l=10u ng=1
+Xstartvp 0 hold vp vdd sg13_lv_pmos w=1u l=1u ng=1
 Xrelease hold vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xhold hold 0 cap_cmim w=5.11u l=5.11u
 * replicas

@@ -48,6 +48,7 @@ Xrb27 rb26 0 0 rppd w=0.5u l=25u
 * start-up
 Vstart vdd startsrc 0
 Xstart vn hold startsrc vdd sg13_lv_pmos w=0.15u l=10u ng=1
+Xstartvp 0 hold vp vdd sg13_lv_pmos w=1u l=1u ng=1
 Xrelease hold vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xhold hold 0 cap_cmim w=5.11u l=5.11u
 * replicas
@@ -67,54 +68,55 @@ Xnanop_1_7 nanop_1_7 vp nanop_1_6 vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnanop_1_8 nanop_1_8 vp nanop_1_7 vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnanop_1_9 nnsense vp nanop_1_8 vdd sg13_lv_pmos w=1u l=4u ng=1
 Vnnsense nnsense vnn 0
-Xnanodn vnn vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xnanon ppsense vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xnanodn vnn vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xnanon ppsense vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
 Vppsense vpp ppsense 0
-Xnanodp vpp vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Xs_1_10_1_1 s_1_10_1_1 vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_10_1_2 s_1_10_1_2 vnn s_1_10_1_1 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_10_1_3 s_1_10_1_3 vnn s_1_10_1_2 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_10_1_4 s_1_10_1_4 vnn s_1_10_1_3 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_10_1_5 s_1_10_1_5 vnn s_1_10_1_4 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_10_1_6 s_1_10_1_6 vnn s_1_10_1_5 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_10_1_7 s_1_10_1_7 vnn s_1_10_1_6 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_10_1_8 s_1_10_1_8 vnn s_1_10_1_7 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_10_1_9 s_1_10_1_9 vnn s_1_10_1_8 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_10_1_10 os_1_10 vnn s_1_10_1_9 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xnanodp vpp vpp vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xnanokick vnn hold vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
+Xs_1_10_1_1 s_1_10_1_1 vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_10_1_2 s_1_10_1_2 vnn s_1_10_1_1 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_10_1_3 s_1_10_1_3 vnn s_1_10_1_2 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_10_1_4 s_1_10_1_4 vnn s_1_10_1_3 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_10_1_5 s_1_10_1_5 vnn s_1_10_1_4 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_10_1_6 s_1_10_1_6 vnn s_1_10_1_5 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_10_1_7 s_1_10_1_7 vnn s_1_10_1_6 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_10_1_8 s_1_10_1_8 vnn s_1_10_1_7 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_10_1_9 s_1_10_1_9 vnn s_1_10_1_8 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_10_1_10 os_1_10 vnn s_1_10_1_9 0 sg13_lv_nmos w=0.15u l=3u ng=1
 Vs_1_10 os_1_10 0 dc 0.2
-Xs_1_6_1_1 s_1_6_1_1 vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_6_1_2 s_1_6_1_2 vnn s_1_6_1_1 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_6_1_3 s_1_6_1_3 vnn s_1_6_1_2 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_6_1_4 s_1_6_1_4 vnn s_1_6_1_3 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_6_1_5 s_1_6_1_5 vnn s_1_6_1_4 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_6_1_6 os_1_6 vnn s_1_6_1_5 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xs_1_6_1_1 s_1_6_1_1 vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_6_1_2 s_1_6_1_2 vnn s_1_6_1_1 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_6_1_3 s_1_6_1_3 vnn s_1_6_1_2 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_6_1_4 s_1_6_1_4 vnn s_1_6_1_3 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_6_1_5 s_1_6_1_5 vnn s_1_6_1_4 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_6_1_6 os_1_6 vnn s_1_6_1_5 0 sg13_lv_nmos w=0.15u l=3u ng=1
 Vs_1_6 os_1_6 0 dc 0.2
-Xs_1_5_1_1 s_1_5_1_1 vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_5_1_2 s_1_5_1_2 vnn s_1_5_1_1 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_5_1_3 s_1_5_1_3 vnn s_1_5_1_2 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_5_1_4 s_1_5_1_4 vnn s_1_5_1_3 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_1_5_1_5 os_1_5 vnn s_1_5_1_4 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xs_1_5_1_1 s_1_5_1_1 vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_5_1_2 s_1_5_1_2 vnn s_1_5_1_1 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_5_1_3 s_1_5_1_3 vnn s_1_5_1_2 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_5_1_4 s_1_5_1_4 vnn s_1_5_1_3 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_1_5_1_5 os_1_5 vnn s_1_5_1_4 0 sg13_lv_nmos w=0.15u l=3u ng=1
 Vs_1_5 os_1_5 0 dc 0.2
-Xs_2_1_1_1 os_2_1 vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
-Xs_2_1_2_1 os_2_1 vnn 0 0 sg13_lv_nmos w=0.5u l=5u ng=1
+Xs_2_1_1_1 os_2_1 vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
+Xs_2_1_2_1 os_2_1 vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
 Vs_2_1 os_2_1 0 dc 0.2
-Xp_3_4_1_1 p_3_4_1_1 vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Xp_3_4_1_2 p_3_4_1_2 vpp p_3_4_1_1 vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Xp_3_4_1_3 p_3_4_1_3 vpp p_3_4_1_2 vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Xp_3_4_1_4 op_3_4 vpp p_3_4_1_3 vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Xp_3_4_2_1 p_3_4_2_1 vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Xp_3_4_2_2 p_3_4_2_2 vpp p_3_4_2_1 vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Xp_3_4_2_3 p_3_4_2_3 vpp p_3_4_2_2 vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Xp_3_4_2_4 op_3_4 vpp p_3_4_2_3 vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Xp_3_4_3_1 p_3_4_3_1 vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Xp_3_4_3_2 p_3_4_3_2 vpp p_3_4_3_1 vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Xp_3_4_3_3 p_3_4_3_3 vpp p_3_4_3_2 vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Xp_3_4_3_4 op_3_4 vpp p_3_4_3_3 vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xp_3_4_1_1 p_3_4_1_1 vpp vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xp_3_4_1_2 p_3_4_1_2 vpp p_3_4_1_1 vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xp_3_4_1_3 p_3_4_1_3 vpp p_3_4_1_2 vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xp_3_4_1_4 op_3_4 vpp p_3_4_1_3 vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xp_3_4_2_1 p_3_4_2_1 vpp vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xp_3_4_2_2 p_3_4_2_2 vpp p_3_4_2_1 vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xp_3_4_2_3 p_3_4_2_3 vpp p_3_4_2_2 vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xp_3_4_2_4 op_3_4 vpp p_3_4_2_3 vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xp_3_4_3_1 p_3_4_3_1 vpp vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xp_3_4_3_2 p_3_4_3_2 vpp p_3_4_3_1 vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xp_3_4_3_3 p_3_4_3_3 vpp p_3_4_3_2 vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xp_3_4_3_4 op_3_4 vpp p_3_4_3_3 vdd sg13_lv_pmos w=0.15u l=3u ng=1
 Vp_3_4 op_3_4 0 dc 1
-Xp_2_1_1_1 op_2_1 vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
-Xp_2_1_2_1 op_2_1 vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xp_2_1_1_1 op_2_1 vpp vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1
+Xp_2_1_2_1 op_2_1 vpp vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1
 Vp_2_1 op_2_1 0 dc 1
-Xp_1_1_1_1 op_1_1 vpp vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1
+Xp_1_1_1_1 op_1_1 vpp vdd vdd sg13_lv_pmos w=0.15u l=3u ng=1
 Vp_1_1 op_1_1 0 dc 1
 .control
 set num_threads=1

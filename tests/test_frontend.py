@@ -1,0 +1,216 @@
+import copy
+import json
+
+import pytest
+
+from sizing import frontend, powerup, resistors
+from sizing.chain_runs import corners, echo, run
+from sizing.frontend import FrontEndError
+
+
+@pytest.fixture(scope="module")
+def data():
+    return frontend.read_json()
+
+
+@pytest.fixture(scope="module")
+def chain():
+    return frontend.read_chain()
+
+
+@pytest.fixture(scope="module")
+def unit_a():
+    return frontend.unit_current()
+
+
+# Netlist
+
+def test_unit_count_rounds_to_whole_units():
+    assert frontend.unit_count(2.05e-6, 47e-9) == 44
+    assert frontend.unit_count(285e-9, 47e-9) == 6
+    with pytest.raises(FrontEndError, match="half a PMOS unit"):
+        frontend.unit_count(20e-9, 47e-9)
+
+
+def test_tails_and_sink_are_whole_units(chain, unit_a):
+    lines = frontend.library(chain, unit_a)
+    text = "\n".join(lines)
+
+    def block(name):
+        start = lines.index(f".subckt {name}" + next(line for line in lines if line.startswith(f".subckt {name} "))
+                            [len(f".subckt {name}"):])
+        return lines[start:lines.index(f".ends {name}", start)]
+
+    tails = {stage: sum(1 for line in block(f"fe_ota{stage}") if line.startswith("Xtail_")) for stage in (1, 2)}
+    assert tails == {stage: frontend.unit_count(chain["currents_tt_a"][f"stage{stage}_tail"], unit_a)
+                     for stage in (1, 2)}
+    sinks = [line for line in block("fe_detector") if line.startswith("Xsink")]
+    assert len(sinks) == frontend.SINK_SERIES * frontend.unit_count(chain["currents_tt_a"]["detector"], unit_a)
+    assert " m=" not in text
+
+
+def test_every_resistor_string_has_its_count(chain, unit_a):
+    lines = frontend.library(chain, unit_a)
+    for name, spec in resistors.RESISTORS.items():
+        start = next(index for index, line in enumerate(lines) if line.startswith(f".subckt fe_{name.lower()} "))
+        body = lines[start:lines.index(f".ends fe_{name.lower()}", start)]
+        for kind, branch in spec["branches"].items():
+            assert sum(1 for line in body if line.startswith(f"Xr{kind}")) == branch["count"], name
+
+
+def test_filter_capacitors_in_40_ff_units(chain):
+    unit, count = frontend.capacitor_units(chain, "Cc")
+    assert count * unit["c_tt_f"] == pytest.approx(chain["caps"]["Cc"]["c_tt_f"], rel=0.02)
+    unit, count = frontend.capacitor_units(chain, "Cin1")
+    assert count == chain["caps"]["Cin1"]["units"]
+
+
+def test_missing_or_garbled_inputs_fail(tmp_path):
+    with pytest.raises(FrontEndError):
+        frontend.read_chain(tmp_path / "none.json")
+    garbled = tmp_path / "bias.json"
+    garbled.write_text('{"corners": {"tt": {}}}')
+    with pytest.raises(FrontEndError, match="core current"):
+        frontend.unit_current(garbled)
+    with pytest.raises(FrontEndError):
+        frontend.read_json(tmp_path / "none.json")
+
+
+# Limits
+
+@pytest.mark.parametrize("releases", [[2.0, 5.0, 8.0, 10.0], [10.0, 15.0, 22.0, 30.0]])
+def test_releases_inside_pass(releases):
+    frontend.check_releases("case", releases)
+
+
+@pytest.mark.parametrize("releases, words", [
+    ([2.0, 5.0, 7.0, 9.9], "outside"),
+    ([10.0, 15.0, 22.0, 30.1], "outside"),
+    ([5.0, 8.0, 9.9, 12.0], "apart"),
+    ([5.0, 10.0, 8.0, 14.0], "apart"),
+])
+def test_releases_past_a_limit_refused(releases, words):
+    with pytest.raises(FrontEndError, match=words):
+        frontend.check_releases("case", releases)
+
+
+def run_figures(data):
+    """Run figures as the runs print them, rebuilt from the committed JSON."""
+    out = {}
+    for name, figures in data["corners"].items():
+        values = {"t90_s": 1e-6, "drift_high_mv": figures["drift_high_mv"], "drift_low_mv": figures["drift_low_mv"],
+                  "drift_final_mv": figures["drift_final_mv"], "idd_a": figures["idd_a"]}
+        for stage in range(1, powerup.STAGES + 1):
+            values[f"release{stage}_us"] = figures["release_us"][stage - 1]
+            values[f"bb1_step{stage}_mv"] = figures["bb1_step_mv"][stage - 1]
+            values[f"bb2_step{stage}_mv"] = figures["bb2_step_mv"][stage - 1]
+        values.update({f"{node}_end_v": value for node, value in figures["end_v"].items()})
+        values.update({f"{node}_slope_v_per_s": value for node, value in figures["slope_v_per_s"].items()})
+        out[name] = values
+    return out
+
+
+def test_committed_figures_evaluate_again(data):
+    again = frontend.evaluate(run_figures(data))
+    assert again["ff_hot"]["release_us"] == data["corners"]["ff_hot"]["release_us"]
+    assert again["tt"]["drift_worst_mv"] == pytest.approx(data["corners"]["tt"]["drift_worst_mv"])
+
+
+def test_a_late_release_is_a_miss_or_a_refusal(data):
+    figures = run_figures(data)
+    figures["ss_cold"]["release4_us"] = 30.1
+    with pytest.raises(FrontEndError, match="ss_cold"):
+        frontend.evaluate(copy.deepcopy(figures))
+    misses = []
+    frontend.evaluate(figures, misses)
+    assert len(misses) == 1 and "30.10" in misses[0]
+
+
+def test_drift_takes_the_larger_side():
+    assert frontend.evaluate({"x": {**run_figures(frontend.read_json())["tt"], "drift_high_mv": 3.0,
+                                    "drift_low_mv": -7.0}})["x"]["drift_worst_mv"] == 7.0
+    assert frontend.evaluate({"x": {**run_figures(frontend.read_json())["tt"], "drift_high_mv": 7.0,
+                                    "drift_low_mv": -3.0}})["x"]["drift_worst_mv"] == 7.0
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 5.0), (5.0, 3.0)])
+def test_worst_corner_in_either_order(first, second):
+    figures = {"a": {"v": first}, "b": {"v": second}}
+    assert frontend.worst(figures, "v") == ("b" if second > first else "a", 5.0)
+    assert frontend.worst(figures, "v", min) == ("a" if first < second else "b", 3.0)
+
+
+def test_committed_releases_inside(data):
+    low, high = frontend.LAST_RELEASE_US
+    for name, figures in data["corners"].items():
+        frontend.check_releases(name, figures["release_us"])
+        assert low <= figures["release_us"][-1] <= high
+    assert data["misses"] == []
+
+
+# Missing or garbled run output
+
+def test_missing_run_output_fails(tmp_path, chain, unit_a):
+    def short(corner, chain, unit_a):
+        return "\n".join(["Only the supply ramp", "Vdd vdd 0 1", "R1 vdd 0 1k", ".control", "op", 'echo "t90_s = 1e-06"', ".endc", ".end", ""])
+
+    with pytest.raises(FrontEndError, match="release1_us"):
+        frontend.simulate(corners(), tmp_path, chain, unit_a, names=("tt",), make_deck=short)
+
+
+def test_garbled_run_output_fails(tmp_path, chain, unit_a):
+    def garbled(corner, chain, unit_a):
+        lines = [f'echo "{name} = 1"' for name in frontend.figure_names(powerup.STAGES)]
+        lines[3] = 'echo "bb1_step1_mv = none"'
+        return "\n".join(["Every figure printed, one garbled", "Vdd vdd 0 1", "R1 vdd 0 1k", ".control", "op", *lines, ".endc", ".end", ""])
+
+    with pytest.raises(FrontEndError, match="bb1_step1_mv"):
+        frontend.simulate(corners(), tmp_path, chain, unit_a, names=("tt",), make_deck=garbled)
+
+
+# Against hand values and a second simulation
+
+def test_stage_1_error_against_its_input_slope(data):
+    # bb1 less inn1 carries Rf1 times the current that Cin1 passes, less the Rf1 share of the input
+    # device's gate current (the Rf1 node shift of the resistor sizing)
+    rf1 = resistors.read_json(resistors.JSON_PATH)["corners"]["Rf1"]["tt"]
+    chain_data = json.loads(frontend.CHAIN_JSON.read_text())
+    cin1 = chain_data["caps"]["Cin1"]["c_tt_f"]
+    figures = data["corners"]["tt"]
+    slope = figures["slope_v_per_s"]["inn1"] - figures["slope_v_per_s"]["vdet"]
+    hand = rf1["r_ohm"] * cin1 * slope - rf1["shift_v"]
+    simulated = figures["end_v"]["bb1"] - figures["end_v"]["inn1"]
+    assert simulated == pytest.approx(hand, rel=0.3)
+    assert simulated != pytest.approx(2 * hand, rel=0.3)
+    assert simulated != pytest.approx(hand / 2, rel=0.3)
+
+
+def test_release_spacing_against_the_timer_deck(data):
+    # After the first release the stages run on a settled bias, so the spacings repeat those of the
+    # timer's own deck, whose loads are the capacitors alone
+    timer = powerup.read_json(powerup.JSON_PATH)
+    for name in frontend.CORNER_NAMES:
+        ours = data["corners"][name]["release_us"]
+        theirs = timer["corners"][name]["release_us"]
+        for stage in range(1, powerup.STAGES):
+            spacing, reference = ours[stage] - ours[stage - 1], theirs[stage] - theirs[stage - 1]
+            assert spacing == pytest.approx(reference, rel=0.1), (name, stage)
+
+
+def test_supply_against_an_operating_point(tmp_path, data, chain, unit_a):
+    # The whole netlist at tt with the switches held open by sources and the timer left out
+    corner = corners()["tt"]
+    timer = set(powerup.timer_lines("", chain["mim_units"]["u40"]))
+    lines = [
+        "Front end at tt after the last release, operating point", corner.libraries(),
+        f"Vdd vdd 0 dc {corner.vdd:g}", "Vrf rf 0 dc 0",
+        *[f"Vhold{stage} hold{stage} 0 0" for stage in range(1, powerup.STAGES + 1)],
+        *[f"Vrelease{stage} release{stage} 0 {corner.vdd:g}" for stage in range(1, powerup.STAGES + 1)],
+        *frontend.library(chain, unit_a), *frontend.core_lines(chain, unit_a),
+        *[line for line in frontend.powerup_lines(chain) if line not in timer],
+        ".control", "set num_threads=1", frontend.OPTIONS, "op", "let supply = -i(Vdd)", echo("idd_a", "supply"),
+        ".endc", ".end", ""]
+    value = run(tmp_path, "\n".join(lines), ("idd_a",))["idd_a"]
+    simulated = data["corners"]["tt"]["idd_a"]
+    assert simulated == pytest.approx(value, rel=0.1)
+    assert simulated != pytest.approx(2 * value, rel=0.1)
