@@ -1,5 +1,15 @@
 PYTHON ?= python3
 BUILD := build
+
+# The kit is found through PDK_ROOT alone
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; set it to the folder that holds ihp-sg13g2)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no ihp-sg13g2)
+endif
+endif
 # Included parts (limits, generated goals) are no configurations of their own
 CONFIGS := $(filter-out %.limits.toml %.area.toml,$(wildcard signoff/*.toml))
 

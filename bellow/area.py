@@ -8,8 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import cli
 from . import layout as placing
 from . import tech
+from .errors import Refusal
 from .testcells import CELLS
 
 TABLE = "area_table.rst"
@@ -18,7 +20,7 @@ COMMITTED = {TABLE: Path("doc"), GOALS: Path("signoff")}
 WRITTEN_BY = "Written by make area (python3 -m bellow.area) from the test cells and their GDS. Do not edit."
 
 
-class AreaError(ValueError):
+class AreaError(Refusal):
     """A test cell or primitive whose area cannot be reported."""
 
 
@@ -184,11 +186,7 @@ def main(argv=None):
                         help=f"write the committed copies too, {COMMITTED[TABLE] / TABLE} and {COMMITTED[GOALS] / GOALS}")
     args = parser.parse_args(argv)
 
-    try:
-        primitives, cells = measure(CELLS, args.out / "gds")
-    except AreaError as error:
-        print(f"area: {error}", file=sys.stderr)
-        return 1
+    primitives, cells = measure(CELLS, args.out / "gds")
     texts = {TABLE: table_text(primitives, cells), GOALS: goals_text(cells)}
     folder = args.out / "area"
     folder.mkdir(parents=True, exist_ok=True)
@@ -200,4 +198,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("bellow.area", main))

@@ -7,8 +7,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import cli
 from . import layout as placing
 from . import tech
+from .errors import Refusal
 
 # Rows of one cluster may lie this far apart, across or along the rows. MosArray puts its Metal2
 # buses between rows, 2.9 um for a pair and 4.5 um for four devices in tc_mos_array.
@@ -23,7 +25,7 @@ TAP_OF = {"nmos": "ptap", "pmos": "ntap"}
 RING_WORDS = {"ptap": "substrate-tap", "ntap": "n-well tap"}
 
 
-class CheckError(Exception):
+class CheckError(Refusal):
     """A layout that the check cannot read, so it cannot judge it."""
 
 
@@ -386,19 +388,11 @@ def main(argv=None):
     parser.add_argument("gds", nargs="*", type=Path)
     args = parser.parse_args(argv)
     if not args.gds:
-        print("check-layout: no GDS file given", file=sys.stderr)
-        return 2
+        raise CheckError("no GDS file given")
     failed = False
     for path in args.gds:
-        try:
-            layout, top = read(path)
-            lines, count = check_top(layout, top)
-        except (CheckError, tech.TechError) as error:
-            print(f"check-layout: {error}", file=sys.stderr)
-            return 2
-        except Exception as error:
-            print(f"check-layout: {path}: the check crashed ({type(error).__name__}: {error})", file=sys.stderr)
-            return 2
+        layout, top = read(path)
+        lines, count = check_top(layout, top)
         for line in lines:
             print(line)
         failed |= bool(lines)
@@ -407,4 +401,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("check-layout", main))

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import tech
+from .errors import Refusal
 
 PIN_LAYERS = {
     "metal1": ("metal1_pin", "metal1_text"),
@@ -34,7 +35,7 @@ def recording():
         _records[:] = [other for other in _records if other is not placed]
 
 
-class GdsError(ValueError):
+class GdsError(Refusal):
     """A file that cannot be read as a layout."""
 
 

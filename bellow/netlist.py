@@ -2,10 +2,12 @@
 
 import re
 
+from .errors import Refusal
+
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
-class NetlistError(ValueError):
+class NetlistError(Refusal):
     pass
 
 

@@ -4,6 +4,8 @@ import os
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from .errors import Refusal
+
 KIT = "ihp-sg13g2"
 GRID_NM = 5
 DBU_UM = 0.001
@@ -144,7 +146,7 @@ LAYER_NAMES = {
 }
 
 
-class TechError(ValueError):
+class TechError(Refusal):
     """A kit, a layer or a value that the technology cannot give."""
 
 
@@ -153,10 +155,10 @@ def kit_root(kit=KIT):
         raise TechError(f"unknown kit {kit!r}: bellow draws for {KIT} only")
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise TechError("PDK_ROOT is not set, so the kit cannot be found")
+        raise TechError(f"PDK_ROOT is not set; set it to the folder that holds {kit}")
     folder = Path(root) / kit
     if not folder.is_dir():
-        raise TechError(f"{folder} does not exist")
+        raise TechError(f"PDK_ROOT is {root}, which holds no {kit}")
     return folder
 
 

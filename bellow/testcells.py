@@ -6,12 +6,14 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import cli
 from . import layout as placing
 from . import tech
 from .devices.cmim import Cmim
 from .devices.mos import Mos
 from .devices.rppd import Rppd
 from .devices.tap import Tap
+from .errors import Refusal
 from .netlist import Subckt, deck
 from .structures.matched import DiffPair, Mirror, Ringed
 from .structures.mim_array import MimArray
@@ -345,11 +347,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     unknown = [name for name in args.cells if name not in CELLS]
     if unknown:
-        parser.error(f"unknown test cells {unknown}; known: {sorted(CELLS)}")
+        raise Refusal(f"unknown test cells {unknown}; known: {sorted(CELLS)}")
     for name in args.cells:
         build(name, args.out)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("bellow.testcells", main))

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-from . import tech
+from . import cli, tech
+from .errors import Refusal
 
 
 def render(gds, png, width=1400, height=500):
@@ -29,14 +30,14 @@ def main(argv=None):
     try:
         width, height = (int(part) for part in args.size.split("x"))
     except ValueError:
-        parser.error(f"--size {args.size!r} is not WIDTHxHEIGHT")
+        raise Refusal(f"--size {args.size!r} is not WIDTHxHEIGHT") from None
     for name in args.cells:
         gds = args.gds / f"{name}.gds"
         if not gds.is_file():
-            parser.error(f"{gds} does not exist; run make first")
+            raise Refusal(f"{gds} does not exist; run make first")
         render(gds, args.out / f"{name}.png", width, height)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("bellow.views", main))

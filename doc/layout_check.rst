@@ -84,8 +84,9 @@ cell name, for example::
 
 Every file ends with a line giving its number of groups and findings. The exit code is 1 when any
 file has a finding. A missing file, a file that is no layout, a file with more or less than one
-top cell, an empty top cell or a crash of the extraction ends the run with exit code 2 and one line
-on stderr, so the check never passes a file it could not read.
+top cell or an empty top cell ends the run with exit code 2 and one line on stderr, so the check
+never passes a file it could not read. A crash of the check itself is a bug and ends the run with
+its traceback and exit code 1, which fails as well.
 
 A dummy is recognised only by its diffusions being one net. A dummy whose gate is tied off but
 whose diffusions join two different nets is reported as a missing dummy. Our own arrays never draw

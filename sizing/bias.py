@@ -9,6 +9,9 @@ from pathlib import Path
 from .chain_runs import (BOLTZMANN, CHARGE, RB_SEGMENT_L_UM, RB_SEGMENT_W_UM, RB_SEGMENTS, ChainError, corners,
                          echo, run_all)
 
+from bellow import cli
+from bellow.errors import Refusal
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 DECKS = HERE / "decks"
@@ -61,7 +64,7 @@ FIGURES = ("core_a", "rb_v", "vn_v", "vp_v", "vc_v", "drain2_v", "vref_v", "vbd_
            "tran_final_a", "tran_settled_a", "tran_t90_s", "tran_startup_a", "tran_vref_v", "tran_vbd_v")
 
 
-class BiasError(ValueError):
+class BiasError(Refusal):
     """A bias sizing that cannot be run or read, or that misses a limit it enforces."""
 
 
@@ -368,17 +371,14 @@ def main(argv=None):
     parser.add_argument("--json", default=str(JSON_PATH))
     parser.add_argument("--table", default=str(TABLE_PATH))
     arguments = parser.parse_args(argv)
-    try:
-        data = study(arguments.run)
-        Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
-        Path(arguments.table).write_text(table(read_json(arguments.json), relative(arguments.json)))
-    except BiasError as error:
-        print(f"bias sizing failed: {error}", file=sys.stderr)
-        return 1
+    cli.outputs(arguments.json, arguments.table)
+    data = study(arguments.run)
+    Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
+    Path(arguments.table).write_text(table(read_json(arguments.json), relative(arguments.json)))
     print(f"wrote {arguments.json} and {arguments.table}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("sizing.bias", main))

@@ -13,6 +13,8 @@ from scipy import integrate, optimize, signal
 
 import functools
 
+from bellow import cli
+
 from . import bias, detector, resistors, slicer
 from .chain_runs import (BOLTZMANN, BUILD, DETECTOR_AC, MOST_RUNS, NOISE, NOISE_BAND_HZ, STAGE_AC, STAGE_OP,
                          ChainError, corners, detector_ac_deck, detector_kdet_deck, noise_deck, rb_deck, run, run_all,
@@ -1270,14 +1272,11 @@ def main(argv=None):
     parser.add_argument("--table", default=str(TABLE_PATH))
     parser.add_argument("--table-only", action="store_true", help="rewrite the documentation tables from the JSON")
     arguments = parser.parse_args(argv)
-    try:
-        if not arguments.table_only:
-            result = design_chain(Path(arguments.run))
-            Path(arguments.json).write_text(json.dumps(result, indent=1) + "\n")
-        Path(arguments.table).write_text(tables_rst(read_json(arguments.json)))
-    except ChainError as error:
-        print(f"chain sizing failed: {error}", file=sys.stderr)
-        return 1
+    cli.outputs(arguments.json, arguments.table)
+    if not arguments.table_only:
+        result = design_chain(Path(arguments.run))
+        Path(arguments.json).write_text(json.dumps(result, indent=1) + "\n")
+    Path(arguments.table).write_text(tables_rst(read_json(arguments.json)))
     print(f"wrote {arguments.table}" if arguments.table_only else f"wrote {arguments.json} and {arguments.table}")
     return 0
 
@@ -1301,9 +1300,6 @@ def read_json(path=JSON_PATH):
     return result
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
 
 def design_from_json(result):
     """The design part of the committed sizing, in the form the decks take."""
@@ -1323,3 +1319,7 @@ def design_from_json(result):
         }
     except (KeyError, TypeError) as error:
         raise ChainError(f"the sizing lacks {error}") from None
+
+
+if __name__ == "__main__":
+    sys.exit(cli.run("sizing.chain", main))

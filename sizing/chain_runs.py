@@ -3,10 +3,11 @@
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from bellow.errors import Refusal
 from bellow.report import ReportError, bench_values
 
 from . import detector, tables
-from .tables import MODELS, TableError, run_ngspice
+from .tables import TableError, models_folder, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "wur_fe.limits.toml"
@@ -28,7 +29,7 @@ NOISE_BAND_HZ = (10.0, 500e3)
 MID_BAND_HZ = 50e3
 
 
-class ChainError(ValueError):
+class ChainError(Refusal):
     """A chain sizing that cannot be made, run or read, or that misses a limit it enforces."""
 
 
@@ -42,9 +43,10 @@ class Corner(tables.Corner):
         return BOLTZMANN * self.kelvin / CHARGE
 
     def libraries(self):
-        return (f".lib {MODELS / 'cornerMOSlv.lib'} mos_{self.process}\n"
-                f".lib {MODELS / 'cornerRES.lib'} res_{self.res}\n"
-                f".lib {MODELS / 'cornerCAP.lib'} cap_{self.cap}\n"
+        models = models_folder()
+        return (f".lib {models / 'cornerMOSlv.lib'} mos_{self.process}\n"
+                f".lib {models / 'cornerRES.lib'} res_{self.res}\n"
+                f".lib {models / 'cornerCAP.lib'} cap_{self.cap}\n"
                 f".temp {self.temp:g}\n")
 
 

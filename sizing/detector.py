@@ -11,14 +11,17 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from bellow import cli
+from bellow.errors import Refusal
 from bellow.report import ReportError, bench_values
+
+from .tables import kit
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 DECKS = HERE / "decks"
 CSV_PATH = HERE / "data" / "detector.csv"
 TABLE_PATH = ROOT / "doc" / "detector_table.rst"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 COMMAND = "python3 -m sizing.detector"
 
 CORNERS = {
@@ -66,7 +69,7 @@ COLUMNS = ("detector", "corner", "run", "id_na", "n", "gm_us", "gout_us", "vgate
 OPTIONAL = {"servo_hz": {"follower"}}
 
 
-class DetectorError(ValueError):
+class DetectorError(Refusal):
     pass
 
 
@@ -107,7 +110,7 @@ def sensitivity(noise, kdet, snr=SNR):
 def deck_text(detector, corner, options):
     section, celsius, vdd = CORNERS[corner]
     title, body = (DECKS / f"detector_{detector}.sp").read_text().split("\n", 1)
-    models = KIT / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    models = kit() / "libs.tech/ngspice/models/cornerMOSlv.lib"
     prefix = f".lib {models} {section}\n.temp {celsius}\n.param vdd={vdd}\n"
     if options:
         prefix += options + "\n"
@@ -118,8 +121,8 @@ def run_deck(text, folder):
     """Run one deck in its own folder and return its log, or fail naming the folder."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent), "OMP_NUM_THREADS": "1"}
+    shutil.copy(kit() / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(kit().parent), "OMP_NUM_THREADS": "1"}
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=environment)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
@@ -310,17 +313,14 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--table-only", action="store_true", help="rewrite the table from the CSV alone")
     arguments = parser.parse_args(argv)
-    try:
-        if not arguments.table_only:
-            rows = study(arguments.run, arguments.jobs)
-            write_csv(rows, arguments.csv, arguments.run)
-        Path(arguments.table).write_text(table(read_csv(arguments.csv), arguments.csv))
-    except DetectorError as error:
-        print(f"detector study failed: {error}", file=sys.stderr)
-        return 1
+    cli.outputs(arguments.csv, arguments.table)
+    if not arguments.table_only:
+        rows = study(arguments.run, arguments.jobs)
+        write_csv(rows, arguments.csv, arguments.run)
+    Path(arguments.table).write_text(table(read_csv(arguments.csv), arguments.csv))
     print(f"wrote {arguments.csv} and {arguments.table}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("sizing.detector", main))

@@ -2,6 +2,8 @@
 
 from .bias import MIRROR_PMOS, device
 
+from bellow.errors import Refusal
+
 # The PMOS unit on vp carries half the sensed core current at every corner (0.4987 to 0.5024 in
 # sizing/probes/distribution/). NMOS copies on vn read 1.6 to 1.8 times the core current at a
 # high drain, and 0.15 um wide devices spread by a factor of seven over the corners, so every current
@@ -17,7 +19,7 @@ KICK_PMOS = {"w_um": 0.15, "l_um": 10.0}
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 
-class DistributionError(ValueError):
+class DistributionError(Refusal):
     """A copy that cannot be drawn from the units."""
 
 

@@ -9,6 +9,9 @@ from . import bias, distribution, resistors, slicer
 from .bias import MIRROR_PMOS, device
 from .chain_runs import ChainError, corners, echo, instance, mim_lines, run_all
 
+from bellow import cli
+from bellow.errors import Refusal
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 DECKS = HERE / "decks"
@@ -34,7 +37,7 @@ SLICER_SOURCE_SERIES = 5
 SLICER_SINK = (4, 2)
 
 
-class FrontEndError(ValueError):
+class FrontEndError(Refusal):
     """A sizing file that cannot give the netlist."""
 
 
@@ -447,13 +450,10 @@ def main(argv=None):
     parser.add_argument("--json", default=str(JSON_PATH))
     parser.add_argument("--table", default=str(TABLE_PATH))
     arguments = parser.parse_args(argv)
-    try:
-        data = study(arguments.run)
-        Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
-        Path(arguments.table).write_text(table(read_json(arguments.json), relative(arguments.json)))
-    except FrontEndError as error:
-        print(f"front-end power-up failed: {error}", file=sys.stderr)
-        return 1
+    cli.outputs(arguments.json, arguments.table)
+    data = study(arguments.run)
+    Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
+    Path(arguments.table).write_text(table(read_json(arguments.json), relative(arguments.json)))
     for miss in data["misses"]:
         print(f"missed: {miss}", file=sys.stderr)
     print(f"wrote {arguments.json} and {arguments.table}")
@@ -461,4 +461,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("sizing.frontend", main))

@@ -11,6 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from bellow import cli  # noqa: E402
+
 from . import tables  # noqa: E402
 from .tables import DATA, ROOT, TableError, load_table, lookup  # noqa: E402
 
@@ -147,13 +149,9 @@ def main(argv=None):
     parser.add_argument("--data", type=Path, default=DATA)
     parser.add_argument("--doc", type=Path, default=ROOT / "doc")
     args = parser.parse_args(argv)
-    try:
-        loaded = all_tables(args.data)
-        text = figures_text(loaded)
-        written = plots(loaded, args.doc / "img")
-    except TableError as error:
-        print(f"sizing.plots: {error}", file=sys.stderr)
-        return 1
+    loaded = all_tables(args.data)
+    text = figures_text(loaded)
+    written = plots(loaded, args.doc / "img")
     (args.doc / FIGURES).write_text(text)
     for path in [*written, args.doc / FIGURES]:
         print(f"wrote {path}")
@@ -161,4 +159,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("sizing.plots", main))

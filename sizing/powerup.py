@@ -9,6 +9,9 @@ from pathlib import Path
 from . import bias
 from .chain_runs import ChainError, corners, echo, run_all
 
+from bellow import cli
+from bellow.errors import Refusal
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 DECKS = HERE / "decks"
@@ -83,7 +86,7 @@ STATIC_MOST_A = 5e-9
 ROUNDING_S = 1e-12
 
 
-class PowerupError(ValueError):
+class PowerupError(Refusal):
     """A power-up sizing that cannot be run or read, or that misses a limit it enforces."""
 
 
@@ -577,17 +580,14 @@ def main(argv=None):
     parser.add_argument("--json", default=str(JSON_PATH))
     parser.add_argument("--table", default=str(TABLE_PATH))
     arguments = parser.parse_args(argv)
-    try:
-        data = study(arguments.run)
-        Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
-        Path(arguments.table).write_text(table(read_json(arguments.json), relative(arguments.json)))
-    except PowerupError as error:
-        print(f"power-up sizing failed: {error}", file=sys.stderr)
-        return 1
+    cli.outputs(arguments.json, arguments.table)
+    data = study(arguments.run)
+    Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
+    Path(arguments.table).write_text(table(read_json(arguments.json), relative(arguments.json)))
     print(f"wrote {arguments.json} and {arguments.table}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("sizing.powerup", main))

@@ -6,6 +6,8 @@ import math
 import sys
 from pathlib import Path
 
+from bellow import cli
+from bellow.errors import Refusal
 from bellow.structures.mos_string import MosString, MosStringError
 
 from . import bias, distribution
@@ -59,7 +61,7 @@ NEIGHBOUR_LOAD = {"MD": "MS", "M1P": "M1N", "M2P": "M2N"}
 GMIN_S = 1e-18
 
 
-class ResistorError(ValueError):
+class ResistorError(Refusal):
     """A controlled resistor that cannot be run or read, or that misses a limit it enforces."""
 
 
@@ -411,17 +413,14 @@ def main(argv=None):
     parser.add_argument("--json", default=str(JSON_PATH))
     parser.add_argument("--table", default=str(TABLE_PATH))
     arguments = parser.parse_args(argv)
-    try:
-        data = study(arguments.run)
-        Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
-        Path(arguments.table).write_text(table(read_json(arguments.json), relative(arguments.json)))
-    except ResistorError as error:
-        print(f"resistor sizing failed: {error}", file=sys.stderr)
-        return 1
+    cli.outputs(arguments.json, arguments.table)
+    data = study(arguments.run)
+    Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
+    Path(arguments.table).write_text(table(read_json(arguments.json), relative(arguments.json)))
     print(f"wrote {arguments.json} and {arguments.table}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("sizing.resistors", main))

@@ -10,6 +10,9 @@ from . import bias
 from .chain_runs import ChainError, corners, echo, mim_lines, run, run_all
 from .tables import TableError, load_table, lookup
 
+from bellow import cli
+from bellow.errors import Refusal
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 DECKS = HERE / "decks"
@@ -68,7 +71,7 @@ FIRST_SEED = 1
 FIGURES = ("itail_a", "gm_s", "ioffset_a", "cth_f", "bb2_load_f", "supply_a", "vtail_v", "vmirror_v", "input_cgg_f")
 
 
-class RthError(ValueError):
+class RthError(Refusal):
     """An Rth sizing that cannot be made, run or read, or that misses a limit it enforces."""
 
 
@@ -566,14 +569,11 @@ def main(argv=None):
     parser.add_argument("--json", default=str(JSON_PATH))
     parser.add_argument("--table", default=str(TABLE_PATH))
     arguments = parser.parse_args(argv)
-    try:
-        data = study(arguments.run)
-        Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
-        Path(arguments.table).write_text(table(read_json(arguments.json), relative(arguments.json)))
-    except RthError as error:
-        print(f"Rth sizing failed: {error}", file=sys.stderr)
-        return 1
+    cli.outputs(arguments.json, arguments.table)
+    data = study(arguments.run)
+    Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
+    Path(arguments.table).write_text(table(read_json(arguments.json), relative(arguments.json)))
     print(f"wrote {arguments.json} and {arguments.table}")
     for miss in data["misses"]:
         print(f"missed: {miss}", file=sys.stderr)
@@ -581,4 +581,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("sizing.rth", main))

@@ -13,8 +13,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from bellow import cli
+from bellow.errors import Refusal
 from bellow.report import ReportError, bench_values
-from sizing.tables import TableError, load_table, lookup, read_corners
+from sizing.tables import TableError, kit, load_table, lookup, models_folder, read_corners
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -23,8 +25,6 @@ JSON_PATH = HERE / "data" / "slicer.json"
 TABLE_PATH = ROOT / "doc" / "slicer_table.rst"
 NETLIST_PATH = DECKS / "slicer.spice"
 LIMITS = ROOT / "signoff" / "wur_fe.limits.toml"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
 COMMAND = "python3 -m sizing.slicer"
 
 # Decode margin. Every value here is an estimate that the chain sizing will settle, except kdet,
@@ -60,7 +60,7 @@ BENCH_FIGURES = ("offset_mv", "idd_low_na", "idd_high_na", "idd_peak_na", "dout_
                  "vbp_kick_mv", "vbn_kick_mv")
 
 
-class SlicerError(ValueError):
+class SlicerError(Refusal):
     pass
 
 
@@ -188,7 +188,7 @@ PARAM = re.compile(r"^\.param\s+sg13g2_lv_(nmos|pmos)_(delvto|factuo|dw|dl)_mm\s
 def mismatch_parameters(text=None):
     """The kit's one-sigma values per device: delvto (V um), factuo (um), dw and dl (m)."""
     if text is None:
-        path = MODELS / "sg13g2_moslv_mismatch.lib"
+        path = models_folder() / "sg13g2_moslv_mismatch.lib"
         if not path.is_file():
             raise SlicerError(f"{path} is missing, so the offset cannot be predicted")
         text = path.read_text()
@@ -248,11 +248,11 @@ def run_deck(text, folder, netlist=None):
     (folder / "deck.sp").write_text(text)
     if netlist is not None:
         (folder / "slicer.spice").write_text(netlist)
-    spiceinit = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    spiceinit = kit() / "libs.tech" / "ngspice" / ".spiceinit"
     if not spiceinit.is_file():
         raise SlicerError(f"{spiceinit} is missing, so the kit's models cannot be loaded")
     shutil.copy(spiceinit, folder / ".spiceinit")
-    environment = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent), "OMP_NUM_THREADS": "1"}
+    environment = {**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(kit().parent), "OMP_NUM_THREADS": "1"}
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                                 env=environment, timeout=300)
@@ -525,19 +525,16 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=MAX_JOBS)
     parser.add_argument("--table-only", action="store_true", help="rewrite the netlist and table from the JSON alone")
     arguments = parser.parse_args(argv)
-    try:
-        NETLIST_PATH.write_text(netlist_text())
-        if not arguments.table_only:
-            data = study(arguments.run, arguments.jobs)
-            Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
-            Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
-        Path(arguments.table).write_text(table(read_json(arguments.json), arguments.json))
-    except SlicerError as error:
-        print(f"slicer sizing failed: {error}", file=sys.stderr)
-        return 1
+    cli.outputs(arguments.json, arguments.table)
+    NETLIST_PATH.write_text(netlist_text())
+    if not arguments.table_only:
+        data = study(arguments.run, arguments.jobs)
+        Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
+    Path(arguments.table).write_text(table(read_json(arguments.json), arguments.json))
     print(f"wrote {NETLIST_PATH}, {arguments.json} and {arguments.table}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("sizing.slicer", main))

@@ -5,10 +5,14 @@ Communication and Sensing Systems", Sect. 2.4.1: the LNA gains with an active in
 resistive load, the RC tank of Table 2.2, and the bias splits of eq. (2.4) and eq. (2.6).
 """
 
+import argparse
 import sys
 from dataclasses import dataclass
 
 import sympy as sp
+
+from bellow import cli
+from bellow.errors import Refusal
 
 # Parameter set of Sect. 2.4.1
 F_RF_HZ = 2.5e9
@@ -22,7 +26,7 @@ id1, id2, id3, itot = sp.symbols("I_d1 I_d2 I_d3 I_tot", positive=True)
 v0, vrf, q, k, t, bandwidth, cd = sp.symbols("V_0 V_RF Q_L k T B_BB C_d", positive=True)
 
 
-class ThesisError(ValueError):
+class ThesisError(Refusal):
     """A derivation that gives no single answer, or a split that is no minimum."""
 
 
@@ -125,15 +129,23 @@ def results():
     ]
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sizing.thesis",
+                                     description="the thesis results of Sect. 2.4.1, derived again")
+    parser.add_argument("--within", type=float, default=TOLERANCE * 100,
+                        help="percent by which a result may differ from the thesis")
+    arguments = parser.parse_args(argv)
+    if not 0 < arguments.within < 100:
+        raise ThesisError(f"--within {arguments.within:g} is no percentage between 0 and 100")
     failed = False
     for result in results():
-        mark = "agrees" if result.agrees else "DIFFERS"
+        close = agrees(result.value, result.thesis, arguments.within / 100)
+        mark = "agrees" if close else "DIFFERS"
         print(f"{result.name}: {result.value:.4g} {result.unit} (thesis {result.thesis:.4g}, "
               f"{result.error * 100:+.2f} %, {mark})")
-        failed |= not result.agrees
+        failed |= not close
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run("sizing.thesis", main))

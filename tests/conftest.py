@@ -7,11 +7,21 @@ from pathlib import Path
 
 import pytest
 
-from bellow import testcells
+from bellow import tech, testcells
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+# Checked by the kit fixture before any test runs
+KIT = Path(os.environ.get("PDK_ROOT", "")) / tech.KIT
+
+
+@pytest.fixture(scope="session", autouse=True)
+def kit():
+    """The kit from PDK_ROOT; without it the session stops at once with one line."""
+    try:
+        return tech.kit_root()
+    except tech.TechError as error:
+        pytest.exit(f"the tests need the kit: {error}", returncode=2)
 
 
 @pytest.fixture(scope="session")

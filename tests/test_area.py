@@ -4,7 +4,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from bellow import area, tech, testcells
+from bellow import area, cli, tech, testcells
 from bellow import layout as placing
 from bellow.area import AreaError
 from bellow.devices.cmim import Cmim
@@ -139,7 +139,7 @@ def test_make_area_names_the_primitive_without_device_area(tmp_path, monkeypatch
     build = builder("tc_bare", [(Bare(), 0, 0)])
     write(tmp_path / "gds", "tc_bare", build)
     monkeypatch.setattr(area, "CELLS", {"tc_bare": build})
-    assert area.main(["--out", str(tmp_path)]) == 1
+    assert cli.run("bellow.area", area.main, ["--out", str(tmp_path)]) == 2
     assert "Bare bare has no device_area_um2" in capsys.readouterr().err
     assert not (tmp_path / "area").exists()
 
@@ -173,7 +173,7 @@ def test_missing_gds_fails(tmp_path):
 
 
 def test_missing_gds_fails_make_area(tmp_path, capsys):
-    assert area.main(["--out", str(tmp_path)]) == 1
+    assert cli.run("bellow.area", area.main, ["--out", str(tmp_path)]) == 2
     assert "is missing" in capsys.readouterr().err
 
 

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from bellow import check
+from bellow import check, cli
 from conftest import CASES, ROOT
 
 spec = importlib.util.spec_from_file_location("layout_cases", CASES / "layout_cases.py")
@@ -18,7 +18,7 @@ GROUPS = {"tc_diff_pair": 2, "tc_mirror": 2, "tc_mos_array": 2}
 
 
 def run(paths, capsys):
-    code = check.main([str(path) for path in paths])
+    code = cli.run("check-layout", check.main, [str(path) for path in paths])
     out, err = capsys.readouterr()
     return code, out, err
 

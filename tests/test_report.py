@@ -1,6 +1,7 @@
 import pytest
 
-from bellow import report
+from bellow import cli, report
+from bellow.errors import Refusal
 from bellow.report import ReportError
 from bellow.testcells import CMIM_SIZES, MOS_SIZES, RPPD_SIZES
 
@@ -49,7 +50,7 @@ def test_missing_value_fails(tmp_path):
 
 
 def test_cli_fails_without_run(tmp_path, capsys):
-    assert report.main(["--run", str(tmp_path), "--doc", str(tmp_path)]) == 1
+    assert cli.run("bellow.report", report.main, ["--run", str(tmp_path), "--doc", str(tmp_path)]) == 2
     assert not list(tmp_path.glob("*.rst"))
 
 
@@ -81,13 +82,13 @@ def test_rppd_empty_figure_fails(tmp_path):
 
 def test_cli_writes_only_after_every_table(tmp_path):
     write_logs(tmp_path, "rppd", rppd_lines())
-    assert report.main(["--run", str(tmp_path), "--doc", str(tmp_path)]) == 1
+    assert cli.run("bellow.report", report.main, ["--run", str(tmp_path), "--doc", str(tmp_path)]) == 2
     assert report.main(["--run", str(tmp_path), "--doc", str(tmp_path), "rppd"]) == 0
     assert [path.name for path in tmp_path.glob("*.rst")] == ["rppd_figures.rst"]
 
 
 def test_cli_refuses_unknown_table(tmp_path):
-    with pytest.raises(SystemExit):
+    with pytest.raises(Refusal, match="cmos"):
         report.main(["--run", str(tmp_path), "--doc", str(tmp_path), "cmos"])
 
 

@@ -7,6 +7,7 @@ import matplotlib
 import numpy as np
 import pytest
 
+from bellow import cli
 from bellow.report import bench_values
 from conftest import CASES, KIT, ROOT
 from sizing import plots, tables
@@ -77,7 +78,7 @@ def check_run(device, corner_name, length, vgs, folder):
     corner = tables.corner_named(corner_name)
     sign = tables.DEVICES[device]
     deck = CHECK.format(device=device, corner=corner.name, length=length, vgs=vgs, process=corner.process,
-                        temp=corner.temp, models=tables.MODELS, vd=sign * corner.vdd / 2, vg=sign * vgs)
+                        temp=corner.temp, models=tables.models_folder(), vd=sign * corner.vdd / 2, vg=sign * vgs)
     found = bench_values(ngspice(deck, folder), CHECKED, 1, "ngspice")
     return {name: values[0] for name, values in found.items()}
 
@@ -152,10 +153,10 @@ def test_failed_run_stops_the_tool(tmp_path):
 
 
 def test_main_reports_a_failed_run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(tables, "MODELS", tmp_path / "nokit")
-    code = tables.main(["--out", str(tmp_path / "out"), "--build", str(tmp_path / "run"), "--corners", "tt",
-                        "--devices", "sg13_lv_pmos", "--lengths", "1"])
-    assert code == 1
+    monkeypatch.setattr(tables, "models_folder", lambda: tmp_path / "nokit")
+    code = cli.run("sizing.tables", tables.main, ["--out", str(tmp_path / "out"), "--build", str(tmp_path / "run"),
+                                                  "--corners", "tt", "--devices", "sg13_lv_pmos", "--lengths", "1"])
+    assert code == 2
     assert "ngspice failed" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
 
@@ -367,7 +368,7 @@ echo "gm_over_id_1ua = $&high"
 def test_key_gm_over_id_against_a_wide_device(tmp_path, device, corner):
     spec = tables.corner_named(corner)
     sign = tables.DEVICES[device]
-    deck = WIDE.format(device=device, corner=corner, models=tables.MODELS, process=spec.process, temp=spec.temp,
+    deck = WIDE.format(device=device, corner=corner, models=tables.models_folder(), process=spec.process, temp=spec.temp,
                        vd=sign * spec.vdd / 2, start=sign * -0.2, stop=sign * 0.8, step=sign * 0.001)
     found = bench_values(ngspice(deck, tmp_path), ("gm_over_id_10na", "gm_over_id_1ua"), 1, "ngspice")
     rows = {(label, row_device): values for label, row_device, values in plots.key_rows(plots.all_tables(tables.DATA))}
@@ -387,5 +388,5 @@ def test_plots_run_headless_and_figures_are_current(tmp_path):
 
 
 def test_plots_refuse_a_missing_table(tmp_path, capsys):
-    assert plots.main(["--data", str(tmp_path), "--doc", str(tmp_path / "doc")]) == 1
+    assert cli.run("sizing.plots", plots.main, ["--data", str(tmp_path), "--doc", str(tmp_path / "doc")]) == 2
     assert "missing" in capsys.readouterr().err

@@ -47,7 +47,7 @@ def test_missing_pdk_root_refused(monkeypatch):
 
 def test_pdk_root_without_kit_refused(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(tech.TechError):
+    with pytest.raises(tech.TechError, match="holds no ihp-sg13g2"):
         tech.kit_root()
 
 

@@ -3,6 +3,7 @@ import pytest
 
 from bellow import layout as placing
 from bellow import tech, testcells
+from bellow.errors import Refusal
 
 
 def subckt_ports(netlist):
@@ -47,6 +48,5 @@ def test_every_port_labelled_on_its_pin(name, built):
 
 
 def test_unknown_cell_refused(tmp_path):
-    with pytest.raises(SystemExit) as refusal:
+    with pytest.raises(Refusal, match="tc_nothing"):
         testcells.main(["--out", str(tmp_path), "tc_nothing"])
-    assert refusal.value.code != 0

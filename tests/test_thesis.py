@@ -71,6 +71,13 @@ def test_tolerance_edges(factor, expected):
 
 
 def test_command_line_reports_agreement(capsys):
-    assert thesis.main() == 0
+    assert thesis.main([]) == 0
     out = capsys.readouterr().out
     assert out.count("agrees") == 5 and "DIFFERS" not in out
+
+
+def test_command_line_with_a_tighter_tolerance(capsys):
+    # Gm is 0.65 % below the thesis, so 0.5 % makes that one result differ
+    assert thesis.main(["--within", "0.5"]) == 1
+    out = capsys.readouterr().out
+    assert out.count("DIFFERS") == 1

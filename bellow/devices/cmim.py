@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from .. import tech
+from ..errors import Refusal
 from ..netlist import Instance, um
 from ..tech import rule_nm, snap_down
 from .primitive import Primitive, centred_row, length_nm
@@ -10,7 +11,7 @@ from .primitive import Primitive, centred_row, length_nm
 DEVICE = "cap_cmim"
 
 
-class CmimError(ValueError):
+class CmimError(Refusal):
     """Parameters that cannot make a legal capacitor."""
 
 

@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from .. import tech
+from ..errors import Refusal
 from ..netlist import Instance, um
 from ..tech import rule_nm, snap_down, snap_up
 from .primitive import Primitive, centred_row, length_nm
@@ -12,7 +13,7 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 GATE_SIDES = ("top", "both")
 
 
-class MosError(ValueError):
+class MosError(Refusal):
     """Parameters that cannot make a legal device."""
 
 

@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from .. import tech
+from ..errors import Refusal
 from ..netlist import Instance, um
 from ..tech import rule_nm
 from .primitive import Primitive, centred_row, length_nm
@@ -60,7 +61,7 @@ def draw_strips(primitive, w, l, count):
     return pitch, lefts, rows
 
 
-class RppdError(ValueError):
+class RppdError(Refusal):
     """Parameters that cannot make a legal rppd."""
 
 

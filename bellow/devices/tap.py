@@ -3,13 +3,14 @@
 import klayout.db as db
 
 from .. import tech
+from ..errors import Refusal
 from ..tech import rule_nm, snap_up
 from .primitive import Primitive, centred_row, length_nm
 
 KINDS = ("substrate", "well")
 
 
-class TapError(ValueError):
+class TapError(Refusal):
     """A tap box that the rules cannot hold."""
 
 

@@ -4,12 +4,13 @@ import klayout.db as db
 
 from .. import tech
 from ..devices.primitive import Primitive, length_nm
+from ..errors import Refusal
 from ..tech import GRID_NM, rule_nm, snap_down, snap_up
 
 KINDS = ("substrate", "well")
 
 
-class GuardRingError(ValueError):
+class GuardRingError(Refusal):
     """A ring that the rules cannot hold."""
 
 

@@ -5,6 +5,7 @@ import klayout.db as db
 from .. import tech
 from ..devices.cmim import Cmim, CmimError
 from ..devices.primitive import Primitive
+from ..errors import Refusal
 from ..netlist import NAME, Instance, um
 from ..tech import rule_nm, snap_down
 from .mos_array import common_centroid
@@ -13,7 +14,7 @@ from .mos_array import common_centroid
 BUS_DROP_NM = 2000
 
 
-class MimArrayError(ValueError):
+class MimArrayError(Refusal):
     """An array that the rules, the centroid or the netlist cannot hold."""
 
 

@@ -7,11 +7,12 @@ import klayout.db as db
 from .. import tech
 from ..devices.mos import DEVICES
 from ..devices.primitive import Primitive, centred_row, length_nm
+from ..errors import Refusal
 from ..netlist import NAME, Instance, um
 from ..tech import rule_nm
 
 
-class MosArrayError(ValueError):
+class MosArrayError(Refusal):
     """An array that the rules or the netlist cannot hold."""
 
 

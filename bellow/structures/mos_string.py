@@ -5,6 +5,7 @@ import klayout.db as db
 from .. import tech
 from ..devices.mos import DEVICES, contact_pad, place_tap_under
 from ..devices.primitive import Primitive, centred_row, length_nm
+from ..errors import Refusal
 from ..netlist import NAME, Instance, um
 from ..tech import rule_nm, snap_down, snap_up
 
@@ -12,7 +13,7 @@ from ..tech import rule_nm, snap_down, snap_up
 FIXED_PORTS = ("a", "b", "w", "sub")
 
 
-class MosStringError(ValueError):
+class MosStringError(Refusal):
     """A string that the rules or the model cannot hold."""
 
 

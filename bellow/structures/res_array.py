@@ -5,13 +5,14 @@ import klayout.db as db
 from .. import tech
 from ..devices.primitive import Primitive, length_nm
 from ..devices.rppd import DEVICE, draw_strips
+from ..errors import Refusal
 from ..netlist import Instance, NetlistError, um
 from ..tech import rule_nm
 from .guard_ring import GuardRing
 from .mos_array import common_centroid
 
 
-class ResArrayError(ValueError):
+class ResArrayError(Refusal):
     """An array that the rules or a common centroid cannot hold."""
 
 

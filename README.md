@@ -22,6 +22,18 @@ They are described with their test cells and figures in `doc/primitives.rst`. Th
 
 ## Setting up and running
 
+The kit is found through the environment variable `PDK_ROOT` alone, which must name the folder that
+holds `ihp-sg13g2` (the IHP SG13G2 open PDK), for example:
+
+```
+export PDK_ROOT=/opt/pdk      # the folder with ihp-sg13g2 in it, on the design machines /opt/pdk
+```
+
+Without it, or when it holds no `ihp-sg13g2`, `make`, `.ci/run`, the tests and every command below
+stop at once with one line that says so. Every command also turns any other refusal of ours (an
+unknown cell, a parameter out of range, a missing input file) into one line on stderr and exit
+status 2. A traceback therefore always means a bug.
+
 ```
 make          # builds every layout and netlist into build/
 make area     # rewrites the area overhead table doc/area_table.rst and the goals signoff/primitives.area.toml
@@ -31,7 +43,7 @@ make check-layout   # guard rings and dummies of every matched MOS group in buil
 
 The layout check is described in `doc/layout_check.rst`.
 
-`make sizing` runs the sizing: it derives the thesis results again in sympy (`python3 -m sizing.thesis`), characterises both MOS devices at every corner into `sizing/data/` and draws their plots (`make tables`, a few seconds), runs the detector study on the kit models (`python3 -m sizing.detector`, twelve ngspice runs two at a time, about two minutes), which rewrites `sizing/data/detector.csv` and `doc/detector_table.rst`, and sizes the signal chain (`python3 -m sizing.chain`, about 45 s), which rewrites `sizing/wur_fe.json` and `doc/chain_tables.rst`. All of it is described in `doc/sizing.rst`, and the generated files are committed.
+`make sizing` runs the sizing: it derives the thesis results again in sympy (`python3 -m sizing.thesis`), characterises both MOS devices at every corner into `sizing/data/` and draws their plots (`make tables`), runs the detector study on the kit models (`python3 -m sizing.detector`), sizes the slicer, the bias block, the controlled resistors, Rth and the power-up sequence (`sizing.slicer`, `sizing.bias`, `sizing.resistors`, `sizing.rth`, `sizing.powerup`), runs the power-up transient of the whole front end (`python3 -m sizing.frontend`, about 80 s), and sizes the signal chain (`python3 -m sizing.chain`), which rewrites `sizing/wur_fe.json` and `doc/chain_tables.rst`. All of it is described in `doc/sizing.rst`, and the generated files are committed. The whole run takes about ten minutes on two cores.
 
 `make` uses `python3` unless `PYTHON` names another interpreter. The Python packages are pinned in `pyproject.toml` (`pip install -e ".[test]"`). CI runs `.ci/run`, which installs them into a fresh environment, runs `make test` with an empty `HOME` and prints `signoff/pending`.
 
