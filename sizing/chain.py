@@ -2,6 +2,7 @@
 
 import argparse
 import copy
+import functools
 import json
 import math
 import sys
@@ -10,8 +11,6 @@ from pathlib import Path
 
 import numpy as np
 from scipy import integrate, optimize, signal
-
-import functools
 
 from bellow import cli
 

@@ -1,8 +1,8 @@
 """Copies of the bias block's unit current for tails, sinks and the nanoampere replica lines."""
 
-from .bias import MIRROR_PMOS, device
-
 from bellow.errors import Refusal
+
+from .bias import MIRROR_PMOS, device
 
 # The PMOS unit on vp carries half the sensed core current at every corner (0.4987 to 0.5024 in
 # sizing/probes/distribution/). NMOS copies on vn read 1.6 to 1.8 times the core current at a

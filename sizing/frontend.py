@@ -1,16 +1,15 @@
 """The whole front end as one netlist of kit devices, from the sizing files, and its power-up transient."""
 
-import argparse
 import json
 import sys
 from pathlib import Path
 
-from . import bias, distribution, resistors, slicer
-from .bias import MIRROR_PMOS, device
-from .chain_runs import ChainError, corners, echo, instance, mim_lines, run_all
-
 from bellow import cli
 from bellow.errors import Refusal
+
+from . import bias, command, distribution, resistors, slicer
+from .bias import MIRROR_PMOS, device
+from .chain_runs import ChainError, corners, echo, instance, mim_lines, run_all
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -427,11 +426,6 @@ def table(data, source):
     return text
 
 
-def relative(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
 def read_json(path=JSON_PATH):
     try:
         data = json.loads(Path(path).read_text())
@@ -445,19 +439,8 @@ def read_json(path=JSON_PATH):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
-    parser.add_argument("--run", default="build/frontend", help="run folder for the decks and logs")
-    parser.add_argument("--json", default=str(JSON_PATH))
-    parser.add_argument("--table", default=str(TABLE_PATH))
-    arguments = parser.parse_args(argv)
-    cli.outputs(arguments.json, arguments.table)
-    data = study(arguments.run)
-    Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
-    Path(arguments.table).write_text(table(read_json(arguments.json), relative(arguments.json)))
-    for miss in data["misses"]:
-        print(f"missed: {miss}", file=sys.stderr)
-    print(f"wrote {arguments.json} and {arguments.table}")
-    return 0
+    return command.study_main(argv, command=COMMAND, description=__doc__, run="build/frontend", json_path=JSON_PATH,
+                              table_path=TABLE_PATH, study=study, table=table, read=read_json)
 
 
 if __name__ == "__main__":

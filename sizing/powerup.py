@@ -1,16 +1,15 @@
 """Power-up timer, settle buffers and bypass switches: the release sequence at three corners."""
 
-import argparse
 import json
 import math
 import sys
 from pathlib import Path
 
-from . import bias
-from .chain_runs import ChainError, corners, echo, run_all
-
 from bellow import cli
 from bellow.errors import Refusal
+
+from . import bias, command
+from .chain_runs import ChainError, corners, echo, run_all
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -562,31 +561,13 @@ def table(data, source):
     return text
 
 
-def relative(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
 def read_json(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise PowerupError(f"{path} cannot be read: {error}") from None
+    return command.read_json(path, PowerupError)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
-    parser.add_argument("--run", default="build/powerup", help="run folder for the decks and logs")
-    parser.add_argument("--json", default=str(JSON_PATH))
-    parser.add_argument("--table", default=str(TABLE_PATH))
-    arguments = parser.parse_args(argv)
-    cli.outputs(arguments.json, arguments.table)
-    data = study(arguments.run)
-    Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
-    Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
-    Path(arguments.table).write_text(table(read_json(arguments.json), relative(arguments.json)))
-    print(f"wrote {arguments.json} and {arguments.table}")
-    return 0
+    return command.study_main(argv, command=COMMAND, description=__doc__, run="build/powerup", json_path=JSON_PATH,
+                              table_path=TABLE_PATH, study=study, table=table, read=read_json)
 
 
 if __name__ == "__main__":

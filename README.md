@@ -43,7 +43,7 @@ make check-layout   # guard rings and dummies of every matched MOS group in buil
 
 The layout check is described in `doc/layout_check.rst`.
 
-`make sizing` runs the sizing: it derives the thesis results again in sympy (`python3 -m sizing.thesis`), characterises both MOS devices at every corner into `sizing/data/` and draws their plots (`make tables`), runs the detector study on the kit models (`python3 -m sizing.detector`), sizes the slicer, the bias block, the controlled resistors, Rth and the power-up sequence (`sizing.slicer`, `sizing.bias`, `sizing.resistors`, `sizing.rth`, `sizing.powerup`), runs the power-up transient of the whole front end (`python3 -m sizing.frontend`, about 80 s), and sizes the signal chain (`python3 -m sizing.chain`), which rewrites `sizing/wur_fe.json` and `doc/chain_tables.rst`. All of it is described in `doc/sizing.rst`, and the generated files are committed. The whole run takes about ten minutes on two cores.
+`make sizing` runs the sizing: it derives the thesis results again in sympy (`python3 -m sizing.thesis`), characterises both MOS devices at every corner into `sizing/data/` and draws their plots (`make tables`), runs the detector study on the kit models (`python3 -m sizing.detector`), sizes the slicer, the bias block, the controlled resistors, Rth and the power-up sequence (`sizing.slicer`, `sizing.bias`, `sizing.resistors`, `sizing.rth`, `sizing.powerup`), runs the power-up transient of the whole front end (`python3 -m sizing.frontend`, about 80 s), and sizes the signal chain (`python3 -m sizing.chain`), which rewrites `sizing/wur_fe.json` and `doc/chain_tables.rst`. All of it is described in `doc/sizing.rst`, and the generated files are committed.
 
 `make` uses `python3` unless `PYTHON` names another interpreter. The Python packages are pinned in `pyproject.toml` (`pip install -e ".[test]"`). CI runs `.ci/run`, which installs them into a fresh environment, runs `make test` with an empty `HOME` and prints `signoff/pending`.
 
