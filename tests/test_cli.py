@@ -95,7 +95,9 @@ def test_output_folder_must_exist(tmp_path):
 @pytest.mark.parametrize("command", [["make", "-n"], ["bash", ".ci/run"]])
 @pytest.mark.parametrize("pdk_root, words", [(None, "PDK_ROOT is not set"), ("{empty}", "holds no ihp-sg13g2")])
 def test_make_and_ci_stop_at_once(command, pdk_root, words, tmp_path):
-    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    # Under make test the parent's flags would add directory lines to the inner make's output
+    environment = {key: value for key, value in os.environ.items()
+                   if key not in ("PDK_ROOT", "MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
     if pdk_root is not None:
         environment["PDK_ROOT"] = str(tmp_path)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment, timeout=60)
