@@ -294,7 +294,7 @@ Minor cases
      - fixed
    * - PU4
      - The ``vref`` settle buffer's input pair kicks ``vref`` when the buffer is disabled. At the second release the kick reached ``bb1`` through the n-well and gates of the ``Rf1`` string (-17 mV at tt), and at the first release it turns the feed strings on hard and pulls the feed nodes (-15 mV at ``bb2`` at ff_hot, still there with the fix).
-     - The buffers are disabled two inverters after the first release and the ``vref`` pair is 2/4 um, which halves the kick. The remaining step relaxes over about 1 ms and is the largest drift after the last release (13 mV at ff_hot). A softer turn-off was tried (the tail switch gate pulled up over about 2 us by a starved PMOS onto one MIM unit, then tied at the second release). It removed the step (-0.5 mV at ``bb1`` at ff_hot) but raised the worst drift after the last release to 19.7 mV at tt (from 11.4 mV), so it was not kept. A decoupling MIM on ``vref`` was not tried.
+     - The buffers are disabled two inverters after the first release and the ``vref`` pair is 2/4 um, which halves the kick. The remaining step relaxes over about 1 ms and is the largest drift after the last release (13 mV at ff_hot). A softer turn-off was tried (the tail switch gate pulled up over about 2 us by a starved PMOS onto one MIM unit, then tied at the second release). It removed the step (-0.5 mV at ``bb1`` at ff_hot) but raised the worst drift after the last release to 19.7 mV at tt (from 11.4 mV), so it was not kept. A decoupling MIM on ``vref`` was not tried, because by hand 0.5 pF charged by the 47 nA of the ``vref`` diode needs about 4 us for 0.4 V, later than the first release at ff_hot (3.1 us).
      - the power-up transient of the whole front end
      - open
    * - PU5
