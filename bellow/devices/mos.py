@@ -68,29 +68,15 @@ class Mos(Primitive):
 
         # Diffusion and contact columns
         cont_gate, pad_y0, pad_y1 = contact_pad(w)
-        pad = pad_y1 - pad_y0
-        narrow = pad > w
         pitch = cont + 2 * cont_gate + l
         columns = [act_cont + index * pitch for index in range(nf + 1)]
         gates = [column + cont + cont_gate for column in columns[:-1]]
-        x_end = columns[-1] + cont + act_cont
-        self._add("activ", db.Box(0, 0, x_end, w))
-        if narrow:
-            for column in columns:
-                self._add("activ", db.Box(column - act_cont, pad_y0, column + cont + act_cont, pad_y1))
-        count, first = centred_row(pad, cont, cont_space, act_cont)
-        first += pad_y0
-        rows = [first + index * (cont + cont_space) for index in range(count)]
-        for column in columns:
-            for row in rows:
-                self._add("cont", db.Box(column, row, column + cont, row + cont))
+        x_end, rows = contact_columns(self, columns, w, pad_y0, pad_y1)
 
         # Source and drain straps
         strap = via + 2 * via_m1
         strap_x = [column + cont // 2 - strap // 2 for column in columns]
-        # Straps reach to Cnt.c - M1.c1 from the pad edges, so both buses fit over fingers of 0.74 um
-        strap_bottom = min(rows[0] - m1_cap, pad_y0 + act_cont - m1_cap)
-        strap_top = max(rows[-1] + cont + m1_cap, pad_y1 - act_cont + m1_cap)
+        strap_bottom, strap_top = strap_span(rows, pad_y0, pad_y1)
         span_y = strap_top - strap_bottom
         bus_edge = via_m1_cap - rule_nm("M2.c")
         if span_y >= 2 * bus_edge + 2 * m2_width + m2_space:
@@ -206,6 +192,35 @@ def place_tap_under(primitive, device_box):
             if box is tap.ports["tap"]:
                 port = moved
     return well, port
+
+
+def contact_columns(primitive, columns, w, pad_y0, pad_y1):
+    """The diffusion strip under contact columns (left edges), widened to the pad where w is narrower,
+    with the contacts of every column: (right end of the strip, contact rows)."""
+    cont, cont_space, act_cont = rule_nm("Cnt.a"), rule_nm("Cnt.b"), rule_nm("Cnt.c")
+    pad = pad_y1 - pad_y0
+    x_end = columns[-1] + cont + act_cont
+    primitive._add("activ", db.Box(0, 0, x_end, w))
+    if pad > w:
+        for column in columns:
+            primitive._add("activ", db.Box(column - act_cont, pad_y0, column + cont + act_cont, pad_y1))
+    count, first = centred_row(pad, cont, cont_space, act_cont)
+    rows = [pad_y0 + first + index * (cont + cont_space) for index in range(count)]
+    for column in columns:
+        for row in rows:
+            primitive._add("cont", db.Box(column, row, column + cont, row + cont))
+    return x_end, rows
+
+
+def strap_span(rows, pad_y0, pad_y1):
+    """Bottom and top of a Metal1 strap over a contact column.
+
+    It covers every contact and reaches to Cnt.c - M1.c1 from the pad edges, so that both buses of a
+    Mos fit over fingers of 0.74 um.
+    """
+    cont, act_cont, m1_cap = rule_nm("Cnt.a"), rule_nm("Cnt.c"), rule_nm("M1.c1")
+    return (min(rows[0] - m1_cap, pad_y0 + act_cont - m1_cap),
+            max(rows[-1] + cont + m1_cap, pad_y1 - act_cont + m1_cap))
 
 
 def contact_pad(w):

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from .. import tech
-from ..devices.mos import DEVICES, contact_pad, place_tap_under
+from ..devices.mos import DEVICES, contact_columns, contact_pad, place_tap_under, strap_span
 from ..devices.primitive import Primitive, centred_row, length_nm
 from ..errors import Refusal
 from ..netlist import NAME, Instance, um
@@ -90,28 +90,16 @@ class MosString(Primitive):
 
         # Strip, end contacts and gates
         cont_gate, pad_y0, pad_y1 = contact_pad(w)
-        pad = pad_y1 - pad_y0
-        narrow = pad > w
         overhang = snap_up(max(0, head - l + 1) // 2)
         gap = rule_nm("Gat.b") + 2 * overhang
         first_gate = act_cont + cont + cont_gate
         gate_x = [first_gate + index * (l + gap) for index in range(self.count)]
         columns = [act_cont, gate_x[-1] + l + cont_gate]
-        x_end = columns[-1] + cont + act_cont
-        self._add("activ", db.Box(0, 0, x_end, w))
-        if narrow:
-            for column in columns:
-                self._add("activ", db.Box(column - act_cont, pad_y0, column + cont + act_cont, pad_y1))
-        count, first = centred_row(pad, cont, cont_space, act_cont)
-        rows = [pad_y0 + first + index * (cont + cont_space) for index in range(count)]
-        for column in columns:
-            for row in rows:
-                self._add("cont", db.Box(column, row, column + cont, row + cont))
+        x_end, rows = contact_columns(self, columns, w, pad_y0, pad_y1)
 
         # End straps, ports a and b, grown downward to the least Metal1 area
         strap = via + 2 * via_m1
-        strap_bottom = min(rows[0] - rule_nm("M1.c1"), pad_y0 + act_cont - rule_nm("M1.c1"))
-        strap_top = max(rows[-1] + cont + rule_nm("M1.c1"), pad_y1 - act_cont + rule_nm("M1.c1"))
+        strap_bottom, strap_top = strap_span(rows, pad_y0, pad_y1)
         least_strap = snap_up(-(-round(tech.rule("M1.d") * 1e6) // strap))
         strap_bottom = min(strap_bottom, strap_top - least_strap)
         for port, column in zip("ab", columns):
