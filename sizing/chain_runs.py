@@ -107,25 +107,34 @@ def rb_deck(corner):
 
 # Detector: the follower of the detector study, with its sink servo, at a given current and load
 
-def detector_ac_deck(corner, design, current, load, sink_gate):
+def follower_lines(corner, design, out, load_line, current, sink_gate):
+    """MD from the gate, driven from vbd with an AC source, into out with its load, and the sink on the
+    study's servo, an ideal integrator of the sink current error that holds it at current."""
     md, sink = design["devices"]["MD"], design["devices"]["MS"]
-    lines = [
-        f"Detector alone at {corner.name}: {md['w_um']:g}/{md['l_um']:g} um follower at {current * 1e9:.4g} nA "
-        f"into {load * 1e15:.4g} fF, op and AC from the gate",
-        corner.libraries(),
-        "* The sink gate sits on an ideal integrator of the sink current error, as in the detector study.",
-        f"Vdd vdd 0 {corner.vdd:g}",
+    return [
         f"Vbd bias 0 {design['vbd_v']:g}",
         "Vrf gate bias dc 0 ac 1",
-        instance("det", "sg13_lv_nmos", "vdd", "gate", "out", "0", md),
-        f"Cload out 0 {load:.6g}",
-        "Vsense out sink 0",
+        instance("det", "sg13_lv_nmos", "vdd", "gate", out, "0", md),
+        load_line,
+        f"Vsense {out} sink 0",
         instance("sink", "sg13_lv_nmos", "sink", "sinkgate", "0", "0", sink),
         f"Bservo servo 0 i=1m*(i(Vsense)-{current:.6g})",
         "Cservo servo 0 100n",
         "Rservo servo 0 1e15 noisy=0",
         f"Bsink sinkgate 0 v=max(0, min(v(servo), {corner.vdd:g}))",
         f".nodeset v(servo)={sink_gate:.4g}",
+    ]
+
+
+def detector_ac_deck(corner, design, current, load, sink_gate):
+    md = design["devices"]["MD"]
+    lines = [
+        f"Detector alone at {corner.name}: {md['w_um']:g}/{md['l_um']:g} um follower at {current * 1e9:.4g} nA "
+        f"into {load * 1e15:.4g} fF, op and AC from the gate",
+        corner.libraries(),
+        "* The sink gate sits on an ideal integrator of the sink current error, as in the detector study.",
+        f"Vdd vdd 0 {corner.vdd:g}",
+        *follower_lines(corner, design, "out", f"Cload out 0 {load:.6g}", current, sink_gate),
         ".control", "set num_threads=1",
         "* The first op from the nodeset can land on the clamped servo; a second one from there does not.",
         "op", "op",
@@ -302,8 +311,6 @@ def noise_deck(corner, design, values):
     values holds the detector current and the stage-1 tail current at the corner, Rf1, the feed and
     the ideal parts of the loads.
     """
-    parts = design["devices"]
-    md, sink = parts["MD"], parts["MS"]
     cin, cf = design["caps"]["Cin1"], design["caps"]["Cf1"]
     low, high = NOISE_BAND_HZ
     lines = [
@@ -312,17 +319,8 @@ def noise_deck(corner, design, values):
         "* Ideal and noiseless: supply, vbd, vref, the tail reference current and the sink servo.",
         "* Ideal with their thermal noise: Rf1 and the vref feed.",
         f"Vdd vdd 0 {corner.vdd:g}",
-        f"Vbd bias 0 {design['vbd_v']:g}",
-        "Vrf gate bias dc 0 ac 1",
-        instance("det", "sg13_lv_nmos", "vdd", "gate", "vdet", "0", md),
-        f"Cvdet vdet 0 {values['vdet_load_f']:.6g}",
-        "Vsense vdet sink 0",
-        instance("sink", "sg13_lv_nmos", "sink", "sinkgate", "0", "0", sink),
-        f"Bservo servo 0 i=1m*(i(Vsense)-{values['idet_a']:.6g})",
-        "Cservo servo 0 100n",
-        "Rservo servo 0 1e15 noisy=0",
-        f"Bsink sinkgate 0 v=max(0, min(v(servo), {corner.vdd:g}))",
-        f".nodeset v(servo)={values['sink_gate_v']:.4g}",
+        *follower_lines(corner, design, "vdet", f"Cvdet vdet 0 {values['vdet_load_f']:.6g}", values["idet_a"],
+                        values["sink_gate_v"]),
         f"Vref ref 0 {design['vref_v']:g}",
         *mim_lines("cin", "vdet", "inn", design["mim_units"][cin["unit"]], cin["units"]),
         *mim_lines("cf", "inn", "bb1", design["mim_units"][cf["unit"]], cf["units"]),
