@@ -1,13 +1,14 @@
 """ngspice decks of the signal chain: the bias resistor, the detector, each stage alone, and the noise check."""
 
-from concurrent.futures import ThreadPoolExecutor
+import os
 from pathlib import Path
 
 from bellow.errors import Refusal
 from bellow.report import ReportError, bench_values
 
 from . import detector, tables
-from .tables import TableError, models_folder, run_ngspice
+from .command import pool_map
+from .tables import TableError, library, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "wur_fe.limits.toml"
@@ -43,10 +44,9 @@ class Corner(tables.Corner):
         return BOLTZMANN * self.kelvin / CHARGE
 
     def libraries(self):
-        models = models_folder()
-        return (f".lib {models / 'cornerMOSlv.lib'} mos_{self.process}\n"
-                f".lib {models / 'cornerRES.lib'} res_{self.res}\n"
-                f".lib {models / 'cornerCAP.lib'} cap_{self.cap}\n"
+        return (f".lib {library('cornerMOSlv.lib')} mos_{self.process}\n"
+                f".lib {library('cornerRES.lib')} res_{self.res}\n"
+                f".lib {library('cornerCAP.lib')} cap_{self.cap}\n"
                 f".temp {self.temp:g}\n")
 
 
@@ -74,8 +74,9 @@ def run(folder, text, names):
 
 def run_all(jobs, most=MOST_RUNS):
     """[(folder, text, names)] at most two at a time, results in order."""
-    with ThreadPoolExecutor(max_workers=most) as pool:
-        return list(pool.map(lambda job: run(*job), jobs))
+    jobs = list(jobs)
+    label = os.path.commonpath([Path(folder).as_posix() for folder, _, _ in jobs]) if jobs else "no runs"
+    return pool_map(lambda job: run(*job), jobs, most, label)
 
 
 def echo(name, expression):

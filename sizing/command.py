@@ -3,16 +3,49 @@
 import argparse
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from bellow import cli
 
 ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "sizing" / "decks"
 
 
 def relative(path):
     path = Path(path).resolve()
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def rounded(value):
+    """Every float to six significant digits, which is what ngspice prints, so that the last bits of
+    the arithmetic behind a figure cannot change a written file from one run to the next."""
+    if isinstance(value, float):
+        return float(f"{value:.6g}")
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item) for item in value]
+    return value
+
+
+def write_json(path, data):
+    Path(path).write_text(json.dumps(rounded(data), indent=1) + "\n")
+
+
+def pool_map(function, items, most, label):
+    """function over items, at most `most` at a time, results in the order of items.
+
+    One line goes to stderr as each item ends, so that no long step is silent.
+    """
+    items = list(items)
+    results = [None] * len(items)
+    with ThreadPoolExecutor(max_workers=most) as pool:
+        futures = {pool.submit(function, item): index for index, item in enumerate(items)}
+        for done, future in enumerate(as_completed(futures), start=1):
+            results[futures[future]] = future.result()
+            print(f"{label}: {done} of {len(items)} ngspice runs done", file=sys.stderr, flush=True)
+    return results
 
 
 def read_json(path, error):
@@ -24,7 +57,7 @@ def read_json(path, error):
 
 
 def study_main(argv, *, command, description, run, json_path, table_path, study, table, read):
-    """Parse --run, --json and --table, refuse a missing output folder, then study, write and report.
+    """Parse --run, --decks, --json and --table, refuse a missing output folder, then study, write and report.
 
     The table is made from the JSON file as written, so that it shows what was committed. Misses
     that a study records are printed after it, and they are in both files.
@@ -33,10 +66,12 @@ def study_main(argv, *, command, description, run, json_path, table_path, study,
     parser.add_argument("--run", default=run, help="run folder for the decks and logs")
     parser.add_argument("--json", default=str(json_path))
     parser.add_argument("--table", default=str(table_path))
+    parser.add_argument("--decks", default=str(DECKS), help="folder for the decks that are committed")
     arguments = parser.parse_args(argv)
     cli.outputs(arguments.json, arguments.table)
-    data = study(arguments.run)
-    Path(arguments.json).write_text(json.dumps(data, indent=1) + "\n")
+    cli.folders(arguments.decks)
+    data = study(arguments.run, arguments.decks)
+    write_json(arguments.json, data)
     Path(arguments.table).write_text(table(read(arguments.json), relative(arguments.json)))
     print(f"wrote {arguments.json} and {arguments.table}")
     for miss in data.get("misses", []):

@@ -8,7 +8,6 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +16,8 @@ import numpy as np
 from bellow import cli
 from bellow import tech
 from bellow.errors import Refusal
+
+from .command import pool_map
 
 ROOT = Path(__file__).resolve().parent.parent
 DATA = Path(__file__).resolve().parent / "data"
@@ -59,6 +60,12 @@ def kit():
 
 def models_folder():
     return kit() / "libs.tech" / "ngspice" / "models"
+
+
+def library(name, models=None):
+    """A model library for a .lib line: its bare name, which the sourcepath of the kit's .spiceinit
+    resolves in the run folder, so that a written deck holds no path of this machine."""
+    return str(Path(models) / name) if models else name
 
 
 @dataclass(frozen=True)
@@ -149,10 +156,9 @@ def deck(device, corner, lengths, models=None):
     at Vgs = 0, and its weak-inversion plateau lies below that.
     """
     sign = check_device(device)
-    models = Path(models or models_folder())
     lines = [
         f"* {device} at {corner.name}: op values against Vgs for the device tables",
-        f".lib {models / 'cornerMOSlv.lib'} {corner.section}",
+        f".lib {library('cornerMOSlv.lib', models)} {corner.section}",
         f".temp {corner.temp:g}",
         "",
     ]
@@ -418,10 +424,9 @@ def main(argv=None):
     runs = [(device, corner) for corner in names for device in args.devices]
 
     # Every run finishes before any table is written, so a failed run leaves the old ones whole
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {run: pool.submit(characterise, run[0], run[1], args.build / f"{run[0]}_{run[1]}",
-                                    args.lengths) for run in runs}
-        results = {run: future.result() for run, future in futures.items()}
+    found = pool_map(lambda run: characterise(run[0], run[1], args.build / f"{run[0]}_{run[1]}", args.lengths),
+                     runs, args.jobs, args.build.as_posix())
+    results = dict(zip(runs, found))
     texts = {run: table_text(results[run], run[0], run[1], command) for run in runs}
 
     args.out.mkdir(parents=True, exist_ok=True)

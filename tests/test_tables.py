@@ -153,7 +153,7 @@ def test_failed_run_stops_the_tool(tmp_path):
 
 
 def test_main_reports_a_failed_run(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(tables, "models_folder", lambda: tmp_path / "nokit")
+    monkeypatch.setattr(tables, "library", lambda name, models=None: str(tmp_path / "nokit" / name))
     code = cli.run("sizing.tables", tables.main, ["--out", str(tmp_path / "out"), "--build", str(tmp_path / "run"),
                                                   "--corners", "tt", "--devices", "sg13_lv_pmos", "--lengths", "1"])
     assert code == 2

@@ -1,8 +1,8 @@
 Power-up probe at ss_cold: the sizing deck of sizing.powerup, waveforms of the ramps, release lines and buffered nodes
 * Shows the two risks of the block: the Schmitt threshold near vdd and the vbd buffer's offset on the gate.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
 .temp -40
 
 * Ideal: the supply, and zero-volt sources that sense the timer's and the buffers' supply.

@@ -1,7 +1,7 @@
 Rth Gm-C probe at ss_cold: pair 1 x 0.3/10.0 in series, tail 6 units, Cth 25 x 40 fF
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
 .temp -40
 
 * Ideal: the supply and the bb2 square waves.

@@ -1,7 +1,7 @@
 Rth as a Gm-C filter at ss_cold: PMOS pair with its n-well on vdd, NMOS mirror of 3 stacked diodes, tail from the bias block
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
 .temp -40
 
 * Ideal: the supply and the bb2 square waves.

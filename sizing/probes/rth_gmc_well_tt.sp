@@ -1,7 +1,7 @@
 Rth as a Gm-C filter at tt: PMOS pair with its n-well on vdd, NMOS mirror of 3 stacked diodes, tail from the bias block
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .temp 27
 
 * Ideal: the supply and the bb2 square waves.

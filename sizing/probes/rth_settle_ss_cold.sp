@@ -1,7 +1,7 @@
 Rth settling at ss_cold, +/-128 mV only, 8 frames: Gm-C follower, 9-unit tail on vp, 25 x u40 Cth, 8 Manchester frames with 561 ns edges
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
 .temp -40
 
 * Ideal: the supply, the bb2 stimuli and the 1 mV test levels.

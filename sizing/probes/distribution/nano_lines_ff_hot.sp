@@ -1,7 +1,7 @@
 Nanoampere lines at ff_hot: sinks and sources off vnn and vpp against the PMOS unit
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
+.lib cornerMOSlv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
 .temp 85
 
 * Ideal: the supply and the sense sources at 0.2 V from either rail.

@@ -1,7 +1,7 @@
 Nanoampere lines at ss_cold: sinks and sources off vnn and vpp against the PMOS unit
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
+.lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs
 .temp -40
 
 * Ideal: the supply and the sense sources at 0.2 V from either rail.

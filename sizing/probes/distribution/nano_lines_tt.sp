@@ -1,7 +1,7 @@
 Nanoampere lines at tt: sinks and sources off vnn and vpp against the PMOS unit
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .temp 27
 
 * Ideal: the supply and the sense sources at 0.2 V from either rail.
