@@ -25,3 +25,10 @@ def outputs(*paths):
         folder = Path(path).parent
         if not folder.is_dir():
             raise Refusal(f"{path} cannot be written: the folder {folder} does not exist")
+
+
+def folders(*paths):
+    """Refuse an output folder that does not exist, before anything is run."""
+    for path in paths:
+        if not Path(path).is_dir():
+            raise Refusal(f"{path} cannot be written into: it is no folder")

@@ -300,12 +300,11 @@ def sizes():
     }
 
 
-def study(run_folder):
+def study(run_folder, decks=DECKS):
     corner_set = corners()
     chain = read_chain()
-    DECKS.mkdir(exist_ok=True)
     for name in CORNER_NAMES:
-        (DECKS / f"bias_{name}.sp").write_text(deck(corner_set[name]))
+        (Path(decks) / f"bias_{name}.sp").write_text(deck(corner_set[name]))
     results = simulate(corner_set, run_folder)
     figures = evaluate(results, corner_set, chain)
     spread = max(figures[name]["core_a"] for name in CORNER_NAMES) / min(figures[name]["core_a"]

@@ -6,7 +6,6 @@ import functools
 import json
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +14,7 @@ from scipy import integrate, optimize, signal
 from bellow import cli
 
 from . import bias, detector, resistors, slicer
+from .command import pool_map, rounded, write_json
 from .chain_runs import (BOLTZMANN, BUILD, DETECTOR_AC, MOST_RUNS, NOISE, NOISE_BAND_HZ, STAGE_AC, STAGE_OP,
                          ChainError, corners, detector_ac_deck, detector_kdet_deck, noise_deck, rb_deck, run, run_all,
                          stage_deck)
@@ -486,8 +486,7 @@ def kdet_runs(design, corner_set, tables, scale, current_tt, run_folder):
         return name, {"kdet": kdet[0], "kdet_5mv": kdet[1], "run": f"build/chain/kdet_{name}",
                       "f_high_hz": values["f_high_hz"], "vdet_v": values["vout_v"]}
 
-    with ThreadPoolExecutor(max_workers=MOST_RUNS) as pool:
-        return dict(pool.map(one, jobs))
+    return dict(pool_map(one, jobs, MOST_RUNS, f"{Path(run_folder).as_posix()}/kdet"))
 
 
 # Noise
@@ -998,16 +997,6 @@ def design_chain(run_folder=BUILD, tables_folder=DATA, options=True):
     return result_json(design, sized, figures, kdet, check, rows, rb_ohm, corner_set, run_folder)
 
 
-def rounded(value):
-    if isinstance(value, float):
-        return float(f"{value:.6g}")
-    if isinstance(value, dict):
-        return {key: rounded(item) for key, item in value.items()}
-    if isinstance(value, (list, tuple)):
-        return [rounded(item) for item in value]
-    return value
-
-
 def result_json(design, sized, figures, kdet, check, options, rb_ohm, corner_set, run_folder):
     tt = corner_set["tt"]
     folder = Path(run_folder).resolve()
@@ -1274,10 +1263,17 @@ def main(argv=None):
     cli.outputs(arguments.json, arguments.table)
     if not arguments.table_only:
         result = design_chain(Path(arguments.run))
-        Path(arguments.json).write_text(json.dumps(result, indent=1) + "\n")
-    Path(arguments.table).write_text(tables_rst(read_json(arguments.json)))
+        write_json(arguments.json, result)
+    Path(arguments.table).write_text(table_from_json(arguments.json))
     print(f"wrote {arguments.table}" if arguments.table_only else f"wrote {arguments.json} and {arguments.table}")
     return 0
+
+
+# What the tables and the decks read from the sizing file, by kind
+PARTS = {"vref_v": float, "vbd_v": float, "rb_ohm": dict, "current_scale": dict, "resistance_scale": dict,
+         "devices": dict, "mim_units": dict, "caps": dict, "resistors_tt_ohm": dict, "corners": dict,
+         "figures": dict, "simulated": dict, "noise_check_tt": dict, "options_z1": list}
+TABLES_OF_PARTS = ("devices", "mim_units", "caps", "corners", "figures", "simulated")
 
 
 def read_json(path=JSON_PATH):
@@ -1291,12 +1287,34 @@ def read_json(path=JSON_PATH):
         raise ChainError(f"{path}: {error}") from None
     if not isinstance(result, dict) or not str(result.get("generated_by", "")).startswith(COMMAND):
         raise ChainError(f"{path} does not say that {COMMAND} wrote it")
+    for key, kind in PARTS.items():
+        found = result.get(key)
+        if kind is float:
+            if not is_number(found):
+                raise ChainError(f"{path}: {key} is no number")
+        elif not isinstance(found, kind):
+            raise ChainError(f"{path}: {key} is missing or no {kind.__name__}")
+        elif key in TABLES_OF_PARTS and not all(isinstance(entry, dict) for entry in found.values()):
+            raise ChainError(f"{path}: every entry of {key} must be a table of its own")
     for name in CORNER_NAMES:
         entry = result.get("corners", {}).get(name, {})
         for key in ("idd_ua", "vrf_sens_mv", "f3db_khz", "fhp_khz", "tau_th_us"):
-            if not isinstance(entry.get(key), (int, float)) or not math.isfinite(entry[key]):
+            if not is_number(entry.get(key)):
                 raise ChainError(f"{path}: corners.{name}.{key} is no number")
     return result
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def table_from_json(path):
+    """The tables of a sizing file; a part that read_json cannot see into and that is missing or of
+    the wrong kind is refused here."""
+    try:
+        return tables_rst(read_json(path))
+    except (KeyError, TypeError, AttributeError) as error:
+        raise ChainError(f"{path} cannot be tabled: {type(error).__name__} {error}") from None
 
 
 

@@ -363,15 +363,14 @@ def sizes(chain, unit_a):
     }
 
 
-def study(run_folder):
+def study(run_folder, decks=DECKS):
     try:
         corner_set = corners()
     except ChainError as error:
         raise FrontEndError(str(error)) from None
     chain, unit_a = read_chain(), unit_current()
-    DECKS.mkdir(exist_ok=True)
     for name in CORNER_NAMES:
-        (DECKS / f"frontend_powerup_{name}.sp").write_text(powerup_deck(corner_set[name], chain, unit_a))
+        (Path(decks) / f"frontend_powerup_{name}.sp").write_text(powerup_deck(corner_set[name], chain, unit_a))
     misses = []
     figures = evaluate(simulate(corner_set, run_folder, chain, unit_a), misses)
     return {

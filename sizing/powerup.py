@@ -496,15 +496,14 @@ def sizes(inputs):
     }
 
 
-def study(run_folder):
+def study(run_folder, decks=DECKS):
     try:
         corner_set = corners()
     except ChainError as error:
         raise PowerupError(str(error)) from None
     inputs = read_caps()
-    DECKS.mkdir(exist_ok=True)
     for name in CORNER_NAMES:
-        (DECKS / f"powerup_{name}.sp").write_text(deck(corner_set[name], inputs))
+        (Path(decks) / f"powerup_{name}.sp").write_text(deck(corner_set[name], inputs))
     results = simulate(corner_set, run_folder, inputs)
     misses = []
     figures = evaluate(results, corner_set, misses)

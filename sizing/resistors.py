@@ -335,16 +335,15 @@ def replica_supply(data):
             + data["corners"][next(iter(RESISTORS))][corner]["nano_a"] for corner in CORNER_NAMES}
 
 
-def study(run_folder):
+def study(run_folder, decks=DECKS):
     try:
         corner_set = corners()
     except ChainError as error:
         raise ResistorError(str(error)) from None
     inputs = read_inputs()
-    DECKS.mkdir(exist_ok=True)
     for name, spec in RESISTORS.items():
         for corner in CORNER_NAMES:
-            (DECKS / f"resistor_{name}_{corner}.sp").write_text(deck(corner_set[corner], name, spec, inputs))
+            (Path(decks) / f"resistor_{name}_{corner}.sp").write_text(deck(corner_set[corner], name, spec, inputs))
     figures = evaluate(simulate(corner_set, run_folder, inputs), corner_set, inputs)
     data = {
         "command": f"{COMMAND} --run {run_folder}",

@@ -463,15 +463,14 @@ def sizes(inputs):
                     "c_tt_f": CTH_COUNT * inputs["units"][CTH_UNIT]["c_tt_f"]}}
 
 
-def study(run_folder, samples=SAMPLES):
+def study(run_folder, decks=DECKS, samples=SAMPLES):
     try:
         corner_set = corners()
     except ChainError as error:
         raise RthError(str(error)) from None
     inputs = read_inputs()
-    DECKS.mkdir(exist_ok=True)
     for name in CORNER_NAMES:
-        (DECKS / f"rth_{name}.sp").write_text(deck(corner_set[name], inputs))
+        (Path(decks) / f"rth_{name}.sp").write_text(deck(corner_set[name], inputs))
     figures, misses = evaluate(simulate(corner_set, run_folder, inputs), corner_set, inputs)
     offsets = mismatch(run_folder, inputs, samples)
     tt = figures["tt"]
