@@ -37,11 +37,11 @@ let ratio4 = -imag(i(vt4)) / omega / model
 let ratio5 = -imag(i(vt5)) / omega / model
 let femto = model * 1e15
 echo "c_model_ff = $&femto"
-echo "c_ratio = $&ratio1"
-echo "c_ratio = $&ratio2"
-echo "c_ratio = $&ratio3"
-echo "c_ratio = $&ratio4"
-echo "c_ratio = $&ratio5"
+echo "c_ratio_least = $&ratio1"
+echo "c_ratio_least = $&ratio2"
+echo "c_ratio_least = $&ratio3"
+echo "c_ratio_least = $&ratio4"
+echo "c_ratio_least = $&ratio5"
 .endc
 
 .end
