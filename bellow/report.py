@@ -92,7 +92,7 @@ def rppd_table(run_folder, config):
 
 
 def cmim_table(run_folder, config):
-    rows = bench_rows(run_folder, "cmim", ("c_model_ff", "c_ratio"), len(CMIM_SIZES))
+    rows = bench_rows(run_folder, "cmim", ("c_model_ff", "c_ratio_size"), len(CMIM_SIZES))
     sizes = [f"{w:g} x {l:g}" for w, l in CMIM_SIZES]
     lines = [HEADER.format(config=config), ""]
     lines += table("tc_cmim: kit model capacitance and drawn over model ratio", "w x l (um)", "fF",

@@ -8,6 +8,10 @@
 * plates move together, so a capacitance between two of them would not count either, and the test
 * cell keeps its capacitors 10 um apart, beyond Magic's coupling halo, so that none is extracted.
 
+* The first capacitor is the least that can be drawn and has a row of its own (c_ratio_least).
+* c_ratio is the worst of the others, the one with the least room to the nearer limit of its row,
+* and c_ratio_size lists every size in order for the figure tables.
+
 * drawn capacitors
 Xdut t1 b1 t2 b2 t3 b3 tc_cmim
 Vt1 t1 0 dc {vdd} ac 1
@@ -38,15 +42,36 @@ let model3 = -imag(i(vr3)) / omega
 let ratio1 = drawn1 / model1
 let ratio2 = drawn2 / model2
 let ratio3 = drawn3 / model3
+
+* limits of cmim_value
+let low = 0.98
+let high = 1.05
+
+* room to the nearer limit, negative outside
+let room2 = ratio2 - low
+if high - ratio2 < room2
+  let room2 = high - ratio2
+end
+let room3 = ratio3 - low
+if high - ratio3 < room3
+  let room3 = high - ratio3
+end
+let worst = ratio2
+if room3 < room2
+  let worst = ratio3
+end
+
 let femto1 = model1 * 1e15
 let femto2 = model2 * 1e15
 let femto3 = model3 * 1e15
 echo "c_model_ff = $&femto1"
 echo "c_model_ff = $&femto2"
 echo "c_model_ff = $&femto3"
-echo "c_ratio = $&ratio1"
-echo "c_ratio = $&ratio2"
-echo "c_ratio = $&ratio3"
+echo "c_ratio_size = $&ratio1"
+echo "c_ratio_size = $&ratio2"
+echo "c_ratio_size = $&ratio3"
+echo "c_ratio_least = $&ratio1"
+echo "c_ratio = $&worst"
 .endc
 
 .end

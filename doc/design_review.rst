@@ -203,10 +203,10 @@ Minor cases
      - layout-check cases with such a string (``cascode_of_two_fingers``, and ``nmos_string_two_gates`` and ``pmos_string_two_gates`` drawn by ``MosString``, each of which gives a false group without the rule), the clean ``wur_fe`` case
      - built; open until the clean ``wur_fe`` layout is a case
    * - P2
-     - The least MIM (1.14 by 1.145 um) reads 1.16 to 1.19 of the kit model with its wiring, against the 1.05 of ``cmim_value``. TM1.a forces a 1.64 um TopMetal1 square over it, whose overhang on the Metal5 ring and whose edges add 0.38 fF to 2.14 fF.
-     - None found. No TopMetal1 that the rules allow has less area or edge, and the plate-to-plate part alone is 6.5% at tt. Three other drawings were run (off centre, wide Metal5, turned by 45 degrees), the best at 1.18 at ff_hot (``sizing/probes/cmim_least/``). The size stays in ``tc_cmim`` and the row stays on the pending list. The front end uses MIM capacitors of 100 fF and more, where the wiring adds 1 to 4%.
-     - ``cmim_value`` on ``tc_cmim`` at three corners
-     - open, listed
+     - The least MIM (1.14 by 1.145 um) reads 1.16 to 1.19 of the kit model with its wiring, against the 1.05 of ``cmim_value_least``. TM1.a forces a 1.64 um TopMetal1 square over it, whose overhang on the Metal5 ring and whose edges add 0.38 fF to 2.14 fF.
+     - None found. No TopMetal1 that the rules allow has less area or edge, and the plate-to-plate part alone is 6.5% at tt. Three other drawings were run (off centre, wide Metal5, turned by 45 degrees), the best at 1.18 at ff_hot, each recorded under ``sizing/probes/cmim_least/``. The size stays in ``tc_cmim`` under its own row, which names the three records as out of reach and stays on the pending list with the best figure, while ``cmim_value`` holds every other size. The front end uses MIM capacitors of 100 fF and more, where the wiring adds 1 to 4%.
+     - ``cmim_value_least`` and ``cmim_value`` on ``tc_cmim`` at three corners
+     - out of reach, listed
    * - P3
      - With wire resistance extracted (``parasitics = "rc"``), the 0.5/0.5 um rppd reads 1.025 to 1.036, because Magic adds 15 Ohm for each single-contact head while the model's post-layout mode takes only 9 Ohm out of its own head term.
      - None in the primitive. Every test cell is extracted with capacitance only, as configured, and the document says that a short resistor whose value matters to a few percent should be wider.

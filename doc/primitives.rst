@@ -1278,16 +1278,20 @@ The bench ``cmim`` (``bench/cmim.sp``) drives every top plate of the extracted `
 its own 1 V AC source at a DC level of vdd, and holds every bottom plate at 0 V. The substrate is
 at ground as well. Beside the test cell, a kit model of each size is driven in the same way. One AC
 run at 1 MHz gives each capacitance as the imaginary part of its source current over 2 pi f. The
-bench prints ``c_model_ff``, the kit model's capacitance, and ``c_ratio``, the drawn capacitor's
-over the model's, once per capacitor.
+bench prints ``c_model_ff``, the kit model's capacitance, and ``c_ratio_size``, the drawn
+capacitor's over the model's, once per capacitor for the figure tables. The least capacitor has a
+row of its own, ``cmim_value_least``, which reads ``c_ratio_least``. For the other sizes the bench
+prints one ``c_ratio``, the ratio with the least room to the nearer limit of ``cmim_value``. Note
+that this is not the ratio farthest from 1, because the window is not centred on 1. A ratio of
+1.045 passes while one of 0.978 fails.
 
 The ratio therefore includes the MIM and every capacitance of the top plate and its TopMetal1, to
 the bottom plate and to the substrate. The bottom plate's own capacitance to the substrate is
 shorted and does not count. All top plates move together, so a capacitance between two of them
 would not count either, which is why the capacitors stand apart. We drive the top plate because
 it is the one users put on the sensitive node, and because its parasitic capacitance is the
-smaller one. The row ``cmim_value`` holds every ratio between 0.98 and 1.05 at tt, ss_cold and
-ff_hot.
+smaller one. The rows ``cmim_value`` and ``cmim_value_least`` hold their ratios between 0.98 and
+1.05 at tt, ss_cold and ff_hot.
 
 The kit model is an area term of 1.5 fF/um2 (scaled by 0.9 at bcs and 1.1 at wcs) and a perimeter
 term of 0.04 fF/um. The probe ``sizing/probes/cmim_model_tt.sp`` ran it alone at tt for five
@@ -1295,14 +1299,15 @@ sizes, and every value equals the hand figure 1.5 w l + 0.08 (w + l) in fF. The 
 of the least capacitor (2.141 fF) and 2.1% of a 5 um square. A test runs the bench on the
 generated netlist at tt, where every ratio is 1, and compares ``c_model_ff`` with the same hand
 figure within 2%. Other tests run it on netlists in ``tests/cases/`` with a capacitor too large,
-too small or missing, and with known wiring capacitances, which count or do not count as stated
+too small or missing, just past each limit for both rows, with the worst of the two other sizes
+first and then second, and with known wiring capacitances, which count or do not count as stated
 above.
 
 Results
 ~~~~~~~
 
-The square and the long capacitor meet the row at every corner, and the least one misses it at
-every corner by 16 to 19%.
+The square and the long capacitor meet ``cmim_value`` at every corner, and the least one misses
+``cmim_value_least`` at every corner by 16 to 19%.
 
 .. include:: cmim_figures.rst
 
@@ -1329,9 +1334,10 @@ passed drc and lvs: the square off centre (1.1936 at ff_hot), Metal5 reaching 8 
 square (1.2990) and the square turned by 45 degrees about its via (1.1817, the best). A plate
 with cut corners would read 1.1446, but the kit's deck refuses it under TM1.a, and no plate that
 the deck accepts has less edge than the square. The drawings, the scratch configuration and their
-figures are in ``sizing/probes/cmim_least/``. The product keeps the square, because the diamond
-gains only 1% and part of that comes from the lower capacitance that Magic gives a 45 degree edge.
-The row stays on the pending list with this reason.
+figures are in ``sizing/probes/cmim_least/``, one record for each attempt. The product keeps the
+square, because the diamond gains only 1% and part of that comes from the lower capacitance that
+Magic gives a 45 degree edge. The row ``cmim_value_least`` names the three records as its
+out-of-reach attempts and stays on the pending list with the best figure.
 
 The same scratch extraction, with the model figures added by hand rather than simulated, shows
 where the row starts to hold. At ff_hot a 2 um square reads about 1.062, 2.5 and 3 um squares

@@ -96,7 +96,7 @@ def test_cli_refuses_unknown_table(tmp_path):
 def cmim_lines(ratio="1.01"):
     count = len(CMIM_SIZES)
     return ["Circuit: * run at tt"] + [f"c_model_ff = {2 * (index + 1)}" for index in range(count)] + \
-        [f"c_ratio = {ratio}"] * count
+        [f"c_ratio_size = {ratio}"] * count + ["c_ratio_least = 1.17", "c_ratio = 1.0126"]
 
 
 def test_cmim_table_lists_every_size_and_corner(tmp_path):
@@ -113,13 +113,13 @@ def test_cmim_missing_log_fails(tmp_path):
 
 
 @pytest.mark.parametrize("lines", [
-    cmim_lines()[:-1],
+    cmim_lines()[:-3],
     cmim_lines()[:5],
     cmim_lines()[:2],
-    cmim_lines() + ["c_ratio = 1"],
-    cmim_lines()[:-1] + ["c_ratio = $&ratio3"],
-    cmim_lines()[:-1] + ["c_ratio = nan"],
-    cmim_lines()[:-1] + ["c_ratio = inf"],
+    cmim_lines() + ["c_ratio_size = 1"],
+    cmim_lines()[:-3] + ["c_ratio_size = $&ratio3"],
+    cmim_lines()[:-3] + ["c_ratio_size = nan"],
+    cmim_lines()[:-3] + ["c_ratio_size = inf"],
 ])
 def test_cmim_garbled_or_truncated_log_fails(tmp_path, lines):
     write_logs(tmp_path, "cmim", lines)
