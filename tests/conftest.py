@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -15,13 +16,19 @@ CASES = Path(__file__).resolve().parent / "cases"
 KIT = Path(os.environ.get("PDK_ROOT", "")) / tech.KIT
 
 
+def pytest_sessionstart(session):
+    """Without the kit the session stops before collection, with one line."""
+    try:
+        tech.kit_root()
+    except tech.TechError as error:
+        # pytest.exit would frame the line in a header and a summary
+        print(f"the tests need the kit: {error}", file=sys.stderr, flush=True)
+        os._exit(2)
+
+
 @pytest.fixture(scope="session", autouse=True)
 def kit():
-    """The kit from PDK_ROOT; without it the session stops at once with one line."""
-    try:
-        return tech.kit_root()
-    except tech.TechError as error:
-        pytest.exit(f"the tests need the kit: {error}", returncode=2)
+    return tech.kit_root()
 
 
 @pytest.fixture(scope="session")

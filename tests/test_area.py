@@ -83,21 +83,26 @@ def test_tc_cmim_by_hand(built):
     assert cell.device_um2 == pytest.approx(device) == pytest.approx(141.3053)
 
 
-@pytest.mark.parametrize("primitive, expected", [
-    (Mos("sg13_lv_nmos", 2.0, 0.13, nf=8, gate="both"), 8 * 2.0 * 0.13),
-    (Mos("sg13_lv_pmos", 0.15, 10.0), 0.15 * 10.0),
-    (Rppd(0.5, 10.0, 4), 4 * 0.5 * 10.0),
-    (Cmim(2.0, 20.0), 40.0),
-    (MosArray("sg13_lv_nmos", 1.0, 0.5, ["AB"], {"A": {"d": "da", "g": "ga"}, "B": {"d": "db", "g": "gb"}}), 2 * 2 * 0.5),
-    (Ringed("sg13_lv_pmos", 0.5, 0.13, ["AB"], {"A": {"d": "da", "g": "ga"}, "B": {"d": "db", "g": "gb"}}, 4), 2 * 4 * 0.065),
-    (DiffPair("sg13_lv_nmos", 2.0, 1.0, 4, rows=2), 8 * 2 * 2.0),
-    (Mirror("sg13_lv_nmos", 1.0, 2.0, 4), 5 * 2 * 2.0),
-    (Tap("substrate", 1.0, 0.3), 0.0),
-    (GuardRing("substrate", db.Box(0, 0, 560, 560)), 0.0),
-], ids=lambda value: type(value).__name__ if isinstance(value, Primitive) else "")
-def test_device_area_by_hand(primitive, expected):
+# Made in the test, so that collection needs no kit
+@pytest.mark.parametrize("make, expected", [
+    pytest.param(lambda: Mos("sg13_lv_nmos", 2.0, 0.13, nf=8, gate="both"), 8 * 2.0 * 0.13, id="Mos-nmos"),
+    pytest.param(lambda: Mos("sg13_lv_pmos", 0.15, 10.0), 0.15 * 10.0, id="Mos-pmos"),
+    pytest.param(lambda: Rppd(0.5, 10.0, 4), 4 * 0.5 * 10.0, id="Rppd"),
+    pytest.param(lambda: Cmim(2.0, 20.0), 40.0, id="Cmim"),
+    pytest.param(lambda: MosArray("sg13_lv_nmos", 1.0, 0.5, ["AB"], {"A": {"d": "da", "g": "ga"},
+                                                                     "B": {"d": "db", "g": "gb"}}),
+                 2 * 2 * 0.5, id="MosArray"),
+    pytest.param(lambda: Ringed("sg13_lv_pmos", 0.5, 0.13, ["AB"], {"A": {"d": "da", "g": "ga"},
+                                                                   "B": {"d": "db", "g": "gb"}}, 4),
+                 2 * 4 * 0.065, id="Ringed"),
+    pytest.param(lambda: DiffPair("sg13_lv_nmos", 2.0, 1.0, 4, rows=2), 8 * 2 * 2.0, id="DiffPair"),
+    pytest.param(lambda: Mirror("sg13_lv_nmos", 1.0, 2.0, 4), 5 * 2 * 2.0, id="Mirror"),
+    pytest.param(lambda: Tap("substrate", 1.0, 0.3), 0.0, id="Tap"),
+    pytest.param(lambda: GuardRing("substrate", db.Box(0, 0, 560, 560)), 0.0, id="GuardRing"),
+])
+def test_device_area_by_hand(make, expected):
     # Units only: the dummy gates at the row ends are left out
-    assert primitive.device_area_um2 == pytest.approx(expected)
+    assert make().device_area_um2 == pytest.approx(expected)
 
 
 # Rings and taps

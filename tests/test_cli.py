@@ -104,3 +104,15 @@ def test_make_and_ci_stop_at_once(command, pdk_root, words, tmp_path):
     lines = (result.stdout + result.stderr).strip().splitlines()
     assert result.returncode != 0
     assert len(lines) == 1 and words in lines[0], lines
+
+
+@pytest.mark.parametrize("pdk_root, words", [(None, "PDK_ROOT is not set"), ("{empty}", "holds no ihp-sg13g2")])
+def test_pytest_stops_at_once_without_the_kit(pdk_root, words, tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    if pdk_root is not None:
+        environment["PDK_ROOT"] = str(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "pytest", "-p", "no:cacheprovider", "tests"], cwd=ROOT,
+                            capture_output=True, text=True, env=environment, timeout=120)
+    lines = (result.stdout + result.stderr).strip().splitlines()
+    assert result.returncode == 2
+    assert len(lines) == 1 and words in lines[0], lines

@@ -340,23 +340,25 @@ def breaks(ring, shapes):
     return found
 
 
+# (ring kind, id, device); the devices are made in the test, so that collection needs no kit
 ENCLOSED = [
-    ("substrate", lambda size=size: Mos("sg13_lv_nmos", *size[1:4], gate=size[4], tap=False))
+    ("substrate", "nmos-{}x{}-nf{}-{}".format(*size[1:5]),
+     lambda size=size: Mos("sg13_lv_nmos", *size[1:4], gate=size[4], tap=False))
     for size in testcells.RING_SIZES if size[0] == "sg13_lv_nmos"
 ] + [
-    ("well", lambda: Mos("sg13_lv_pmos", 1.0, 0.5, nf=2, tap=False)),
-    ("well", lambda: Mos("sg13_lv_pmos", 0.15, 0.13, tap=False)),
-    ("well", lambda: Mos("sg13_lv_pmos", 2.0, 0.13, nf=8, gate="both", tap=False)),
-    ("substrate", lambda: Mos("sg13_lv_nmos", 0.15, 10.0, tap=False)),
-    ("substrate", lambda: Mos("sg13_lv_nmos", 1.0, 0.5, nf=2)),
-    ("substrate", lambda: Rppd(0.5, 2.0, 2)),
-    ("substrate", lambda: Mos("sg13_lv_pmos", 1.0, 0.5, nf=2, tap=False)),
+    ("well", "pmos-1x0.5-nf2", lambda: Mos("sg13_lv_pmos", 1.0, 0.5, nf=2, tap=False)),
+    ("well", "pmos-0.15x0.13", lambda: Mos("sg13_lv_pmos", 0.15, 0.13, tap=False)),
+    ("well", "pmos-2x0.13-nf8-both", lambda: Mos("sg13_lv_pmos", 2.0, 0.13, nf=8, gate="both", tap=False)),
+    ("substrate", "nmos-0.15x10", lambda: Mos("sg13_lv_nmos", 0.15, 10.0, tap=False)),
+    ("substrate", "nmos-1x0.5-nf2-tap", lambda: Mos("sg13_lv_nmos", 1.0, 0.5, nf=2)),
+    ("substrate", "rppd-0.5x2-s2", lambda: Rppd(0.5, 2.0, 2)),
+    ("substrate", "pmos-1x0.5-nf2", lambda: Mos("sg13_lv_pmos", 1.0, 0.5, nf=2, tap=False)),
 ]
 
 
-@pytest.fixture(params=range(len(ENCLOSED)), ids=lambda index: f"{ENCLOSED[index][0]}-{ENCLOSED[index][1]().name}")
+@pytest.fixture(params=range(len(ENCLOSED)), ids=lambda index: f"{ENCLOSED[index][0]}-{ENCLOSED[index][1]}")
 def enclosed(request):
-    kind, make = ENCLOSED[request.param]
+    kind, _, make = ENCLOSED[request.param]
     return kind, make()
 
 
