@@ -4,6 +4,7 @@ import shutil
 
 import pytest
 
+from bellow import cli
 from sizing import chain, chain_runs, detector
 from sizing.chain import ChainError, check_limits
 from sizing.chain_runs import (DETECTOR_AC, NOISE, STAGE_AC, STAGE_OP, corners, detector_ac_deck, noise_deck,
@@ -310,6 +311,36 @@ def test_garbled_json_refused(tmp_path, edit):
     path.write_text(json.dumps(data))
     with pytest.raises(ChainError):
         chain.read_json(path)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda data: data.pop("caps"), "caps is missing"),
+    (lambda data: data.update(devices="MD MS"), "devices is missing or no dict"),
+    (lambda data: data.update(vref_v=None), "vref_v is no number"),
+    (lambda data: data.update(vbd_v=True), "vbd_v is no number"),
+    (lambda data: data["caps"].update(Cin1=2e-12), "every entry of caps"),
+    (lambda data: data["devices"]["MD"].pop("role"), "cannot be tabled: KeyError 'role'"),
+    (lambda data: data["rb_ohm"].update(tt=None), "cannot be tabled: TypeError"),
+])
+def test_table_only_refuses_a_sizing_file_that_lacks_a_part(tmp_path, capsys, edit, words):
+    data = json.loads(chain.JSON_PATH.read_text())
+    edit(data)
+    path = tmp_path / "wur_fe.json"
+    path.write_text(json.dumps(data))
+    table = tmp_path / "chain_tables.rst"
+    assert cli.run("sizing.chain", chain.main, ["--table-only", "--json", str(path), "--table", str(table)]) == 2
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1 and words in error, error
+    assert not table.exists()
+
+
+def test_table_only_from_a_file_outside_the_checkout(tmp_path, capsys):
+    path = tmp_path / "wur_fe.json"
+    path.write_text(chain.JSON_PATH.read_text())
+    table = tmp_path / "chain_tables.rst"
+    assert cli.run("sizing.chain", chain.main, ["--table-only", "--json", str(path), "--table", str(table)]) == 0
+    assert table.read_text() == chain.TABLE_PATH.read_text()
+    assert capsys.readouterr().out == f"wrote {table}\n"
 
 
 def test_truncated_json_refused(tmp_path):
