@@ -114,6 +114,7 @@ RPPD_RANGE = {"w": (RULES["Rppd.a"], 1000.0), "l": (RULES["Rppd.e"], 1000.0)}
 LAYER_NAMES = {
     "activ": "Activ.drawing",
     "gatpoly": "GatPoly.drawing",
+    "polyres": "PolyRes.drawing",
     "cont": "Cont.drawing",
     "psd": "pSD.drawing",
     "salblock": "SalBlock.drawing",

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from bellow import tech, testcells
@@ -44,3 +45,25 @@ def run_bench(bench, library, section, dut, folder):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=30,
                             env={**os.environ, "PDK": "ihp-sg13g2", "PDK_ROOT": str(KIT.parent)})
     return result.returncode, result.stdout
+
+
+def polyres_misses(poly, salblock, markers, count):
+    """How PolyRes differs from the rppd bodies (GatPoly under SalBlock), which it must cover one box each.
+
+    Each layer is a Region or a list of boxes.
+    """
+    poly, salblock, markers = (shapes if isinstance(shapes, db.Region) else db.Region(shapes)
+                               for shapes in (poly, salblock, markers))
+    bodies = (poly & salblock).merged()
+    misses = []
+    if markers.count() != count:
+        misses.append(f"{markers.count()} PolyRes shapes for {count} bodies")
+    if bodies.count() != count:
+        misses.append(f"{bodies.count()} bodies for {count}")
+    uncovered = bodies - markers
+    if not uncovered.is_empty():
+        misses.append(f"body outside PolyRes in {uncovered.bbox()}")
+    beyond = markers - bodies
+    if not beyond.is_empty():
+        misses.append(f"PolyRes past the bodies in {beyond.bbox()}")
+    return misses

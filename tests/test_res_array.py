@@ -8,6 +8,7 @@ from bellow.devices.rppd import Rppd
 from bellow.netlist import NetlistError
 from bellow.structures.res_array import ResArray, ResArrayError, centroid_pattern, spread
 from bellow.testcells import RES_ARRAY_SIZES
+from conftest import polyres_misses
 
 PATTERNS = ["BBABB", "ABBA", "BAB", "ABCCBA", "AABBAA", "ABBAABBA", "A"]
 
@@ -95,6 +96,35 @@ def test_units_drawn_as_rppd_draws_its_segments(array):
         assert ((region(array, key) & inside) ^ region(resistor, key)).is_empty(), key
     for key in ("psd", "extblock"):
         assert (region(resistor, key) - region(array, key)).is_empty(), key
+
+
+def marker_misses(shapes, units):
+    return polyres_misses(shapes["gatpoly"], shapes["salblock"], shapes.get("polyres", []), units)
+
+
+def test_polyres_is_exactly_each_unit_dummies_included(array):
+    assert marker_misses(array.shapes, len(array.pattern) + 2) == []
+    assert sorted(array.shapes["polyres"], key=lambda box: box.left) == array.bodies
+
+
+@pytest.mark.parametrize("column", [0, 1, -1])
+def test_polyres_comparison_refuses_a_unit_without_marker(column):
+    array = ResArray(0.5, 10.0, ratio=(1, 4))
+    markers = sorted(array.shapes["polyres"], key=lambda box: box.left)
+    del markers[column]
+    assert any("body outside PolyRes" in miss for miss in marker_misses({**array.shapes, "polyres": markers}, 7))
+
+
+@pytest.mark.parametrize("side", ["top", "bottom"])
+def test_polyres_comparison_refuses_a_shortened_marker(side):
+    array = ResArray(1.0, 10.0, ratio=(1, 4))
+    markers = sorted(array.shapes["polyres"], key=lambda box: box.left)
+    first = markers[3]
+    if side == "top":
+        markers[3] = db.Box(first.left, first.bottom, first.right, first.top - tech.GRID_NM)
+    else:
+        markers[3] = db.Box(first.left, first.bottom + tech.GRID_NM, first.right, first.top)
+    assert any("body outside PolyRes" in miss for miss in marker_misses({**array.shapes, "polyres": markers}, 7))
 
 
 def test_dummies_at_both_ends_tied_to_the_ring(array):
@@ -293,6 +323,17 @@ def test_centroid_check_sees_a_moved_unit(drawn):
     a, b = drawn[frozenset({"aa1", "ab1"})], drawn[frozenset({"ba1", "bb1"})]
     moved = [a[0].moved(680, 0)]
     assert abs(centroid(moved)[0] - centroid(b)[0]) > 1
+
+
+def test_drawn_cell_has_polyres_on_every_unit(built):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "tc_res_array.gds"))
+    top = layout.cell("tc_res_array")
+
+    def flat(key):
+        return db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(key))))
+
+    assert polyres_misses(flat("gatpoly"), flat("salblock"), flat("polyres"), 14) == []
 
 
 def test_drawn_netlist(built):

@@ -8,7 +8,7 @@ from bellow import tech
 from bellow.devices.rppd import Rppd, RppdError
 from bellow.netlist import Subckt
 from bellow.testcells import RPPD_SIZES, RPPD_SWEEP, rppd_cell
-from conftest import KIT
+from conftest import KIT, polyres_misses
 
 
 def region(resistor, key):
@@ -106,6 +106,59 @@ def test_body_length_between_heads_is_l(resistor):
         gap = contact.bottom - resistor.l if contact.bottom > 0 else -contact.top
         assert gap == tech.rule_nm("Rppd.c")
         assert (db.Region(contact) & body(resistor)).is_empty()
+
+
+def marker_misses(shapes, segments):
+    return polyres_misses(shapes["gatpoly"], shapes["salblock"], shapes.get("polyres", []), segments)
+
+
+def test_polyres_is_exactly_each_body(resistor):
+    assert marker_misses(resistor.shapes, resistor.segments) == []
+    assert all(box.height() == resistor.l and box.width() == resistor.w for box in resistor.shapes["polyres"])
+
+
+def remove_first(boxes):
+    return boxes[1:]
+
+
+def remove_all(boxes):
+    return []
+
+
+def shorten_top(boxes):
+    return [db.Box(boxes[0].left, boxes[0].bottom, boxes[0].right, boxes[0].top - tech.GRID_NM)] + boxes[1:]
+
+
+def shorten_bottom(boxes):
+    return boxes[:-1] + [db.Box(boxes[-1].left, boxes[-1].bottom + tech.GRID_NM, boxes[-1].right, boxes[-1].top)]
+
+
+def narrow(boxes):
+    return [db.Box(boxes[0].left + tech.GRID_NM, boxes[0].bottom, boxes[0].right, boxes[0].top)] + boxes[1:]
+
+
+def into_head(boxes):
+    return [db.Box(boxes[0].left, boxes[0].bottom, boxes[0].right, boxes[0].top + tech.GRID_NM)] + boxes[1:]
+
+
+def doubled(boxes):
+    return boxes + boxes[:1]
+
+
+@pytest.mark.parametrize("size", [(0.5, 0.5, 1), (0.5, 10.0, 4), (2.0, 0.5, 6)], ids=str)
+@pytest.mark.parametrize("change, miss", [
+    (remove_first, "body outside PolyRes"),
+    (remove_all, "0 PolyRes shapes"),
+    (shorten_top, "body outside PolyRes"),
+    (shorten_bottom, "body outside PolyRes"),
+    (narrow, "body outside PolyRes"),
+    (into_head, "PolyRes past the bodies"),
+    (doubled, "PolyRes shapes for"),
+])
+def test_polyres_comparison_refuses_a_changed_marker(size, change, miss):
+    resistor = Rppd(*size)
+    shapes = {**resistor.shapes, "polyres": change(list(resistor.shapes["polyres"]))}
+    assert any(miss in found for found in marker_misses(shapes, resistor.segments))
 
 
 def test_head_contacts_sit_in_poly_under_metal(resistor):
@@ -240,6 +293,21 @@ def test_nominal_resistance_by_hand():
 
 
 # Test cell
+@pytest.mark.parametrize("name, bodies", [("tc_rppd", 9), ("tc_rppd_sweep", 17)])
+def test_drawn_cell_has_polyres_on_every_body(built, name, bodies):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / f"{name}.gds"))
+    top = layout.cell(name)
+
+    def flat(key):
+        return db.Region(top.begin_shapes_rec(layout.layer(*tech.layer(key))))
+
+    assert tech.layer("polyres") == (128, 0)
+    assert polyres_misses(flat("gatpoly"), flat("salblock"), flat("polyres"), bodies) == []
+    lines = (built / "netlist" / f"{name}.spice").read_text().splitlines()
+    assert sum(" rppd " in line for line in lines) == bodies
+
+
 def test_cell_has_one_tap_as_the_only_substrate_net():
     layout, subckt = rppd_cell("tc_rppd")
     top = layout.top_cell()

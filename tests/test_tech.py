@@ -15,6 +15,7 @@ from conftest import CASES, KIT
     ("TopMetal1.drawing", (126, 0)),
     ("TopMetal1.pin", (126, 2)),
     ("GatPoly.drawing", (5, 0)),
+    ("PolyRes.drawing", (128, 0)),
     ("Metal1.pin", (8, 2)),
     ("Metal1.text", (8, 25)),
     ("Metal2.drawing", (10, 0)),

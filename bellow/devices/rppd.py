@@ -16,7 +16,7 @@ HEAD_OHM_UM = 35.0
 
 
 def draw_strips(primitive, w, l, count):
-    """GatPoly strips with contacted heads under one SalBlock, pSD and EXTBlock, in nm.
+    """GatPoly strips with contacted heads under one SalBlock, pSD and EXTBlock, a PolyRes per body, in nm.
 
     Returns the strip pitch, the left edge of every strip and the bottom of the top and bottom
     contact rows. Head metal is left to the caller.
@@ -52,6 +52,9 @@ def draw_strips(primitive, w, l, count):
     sal_over = rule_nm("Sal.c")
     right = lefts[-1] + w
     primitive._add("salblock", db.Box(-sal_over, 0, right + sal_over, l))
+    # The kit's LVS deck finds an rppd only under PolyRes, so every body gets its own marker
+    for x in lefts:
+        primitive._add("polyres", db.Box(x, 0, x + w, l))
     # pSD and EXTBlock reach over the SalBlock overhang at the sides too
     margin_x = max(rule_nm("Rppd.b"), rule_nm("Rppd.d"), sal_over)
     margin_y = max(rule_nm("Rppd.b"), rule_nm("Rppd.d"))
