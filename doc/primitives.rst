@@ -791,11 +791,19 @@ first at the top, then at the bottom, and so on, so the current never turns insi
 bend enters the extracted length, and the drawn resistor is the plain sum of its segments.
 
 Magic recognises the resistor body as GatPoly under EXTBlock, SalBlock and pSD, without nSD, and
-takes the poly outside that region as the terminals. The generator therefore draws SalBlock over
-the body alone, from y = 0 to y = l, and the head poly beyond it stays salicided. One SalBlock
-covers the bodies of all segments, and one pSD and one EXTBlock box covers the whole resistor. The
-bulk is the substrate under the resistor, which the caller names in the netlist and ties with a
-substrate tap of its own.
+takes the poly outside that region as the terminals. The kit's KLayout LVS deck asks for the
+PolyRes marker (128/0) over that region as well and finds no rppd without it. The generator
+therefore draws SalBlock over the body alone, from y = 0 to y = l, and the head poly beyond it
+stays salicided. Each segment gets its own PolyRes box over exactly its body, w by l, which is
+where the kit's rppd PCell puts the marker too. The marker must not reach into a head, because
+Magic's GDS input rules take PolyRes out of the terminal poly and count it as resistor only under
+SalBlock. One SalBlock covers the bodies of all segments, and one pSD and one EXTBlock box covers
+the whole resistor. The bulk is the substrate under the resistor, which the caller names in the
+netlist and ties with a substrate tap of its own.
+
+``tests/test_rppd.py`` holds the PolyRes boxes to the bodies (GatPoly under SalBlock), one box
+each, for every test size, and the same comparison refuses a resistor whose marker was removed,
+shortened or narrowed by one grid step, lengthened into a head, or drawn twice.
 
 Each head is 0.43 um long. Its contacts sit 0.20 um from the body (Rppd.c, which is both a
 minimum and a maximum), the poly reaches Cnt.d (0.07 um) past them, and as many contacts as fit
@@ -920,6 +928,15 @@ segments.
 
 The view is written by ``make doc``.
 
+The kit's KLayout LVS deck (``run_lvs.py`` in the kit's ``libs.tech/klayout/tech/lvs``) was run
+once as a probe on ``tc_rppd``, ``tc_rppd_sweep`` and ``tc_res_array``, before and after PolyRes was
+added, with ``python3 run_lvs.py --layout=CELL.gds --netlist=CELL.spice --topcell=CELL``. Before, its
+extracted netlists held no rppd at all, and after, they held 4, 5 and 4, one per resistor or array
+device once the deck had merged the segments in series (9, 17 and 10 with ``--no_simplify
+--no_series_res --no_parallel_res``, where only the four dummies of ``tc_res_array``, shorted to
+``vss``, are missing). Its comparison did not match for other reasons, and the deck is no part of
+our sign-off.
+
 Bench
 ~~~~~
 
@@ -959,10 +976,11 @@ Resistor array
 ``ResArray`` (``bellow/structures/res_array.py``) places equal rppd units side by side in one row,
 for resistors whose ratio must hold. A unit is one straight strip w by l, drawn exactly as ``Rppd``
 draws its segments, and the whole row shares one SalBlock, one pSD and one EXTBlock as the segments
-of an ``Rppd`` do. The order of the units is a string with one capital letter per unit, one letter
-per device, and it must be common-centroid, so that the mean position of every device's units is the
-same. A dummy unit stands at both ends of the row, so every unit has a strip on both sides at the
-same pitch. The ratio is set by the unit count only, and every unit has the same w and l.
+of an ``Rppd`` do. Every unit, the dummies included, has its own PolyRes box over its body. The
+order of the units is a string with one capital letter per unit, one letter per device, and it must
+be common-centroid, so that the mean position of every device's units is the same. A dummy unit
+stands at both ends of the row, so every unit has a strip on both sides at the same pitch. The ratio
+is set by the unit count only, and every unit has the same w and l.
 
 For a ratio a:b the order can be left to the generator with ``ratio=(a, b)``. It mirrors the order
 about the middle of the row, so ``ratio=(1, 4)`` gives BBABB and ``ratio=(2, 2)`` gives BAAB. Two odd
@@ -1105,11 +1123,13 @@ ABCCBA and ABCDDCBA with three and four devices, BAB, AABBAA, ABBAABBA, a single
 0.505, 0.64, 2 and 10 um. All passed.
 
 ``tests/test_res_array.py`` checks from the drawn shapes that the units are equal straight bodies at
-one pitch, drawn as ``Rppd`` draws them, that every unit head has one contact row and one Via1, that
-no metal lies over a body, and the metal widths, spaces and areas. From the GDS of the test cell it
-follows the drawn wiring with ``klayout.db`` from the labels to the bodies and checks that A has one
-unit and B four, that the dummies at both ends of each row are on ``vss``, and that the centroids of A
-and B agree within 1 nm. Moving one unit by a pitch breaks the agreement.
+one pitch, drawn as ``Rppd`` draws them, that PolyRes covers exactly every body, dummies included (a
+unit whose marker was removed or shortened by one grid step is refused), that every unit head has
+one contact row and one Via1, that no metal lies over a body, and the metal widths, spaces and
+areas. From the GDS of the test cell it follows the drawn wiring with ``klayout.db`` from the labels
+to the bodies and checks that A has one unit and B four, that the dummies at both ends of each row
+are on ``vss``, and that the centroids of A and B agree within 1 nm. Moving one unit by a pitch
+breaks the agreement.
 
 Bench
 ~~~~~
