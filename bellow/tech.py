@@ -80,6 +80,7 @@ RULES = {
     "pSD.k": 0.25,   # pSD area, um2
     "pSD.l": 0.25,   # pSD enclosed area, um2
     "NW.a": 0.62,    # NWell width
+    "NW.b1": 1.80,   # NWell space between regions on different nets (PWell width)
     "NW.c": 0.31,    # NWell enclosure of P+Activ
     "NW.d": 0.31,    # NWell space to external N+Activ
     "NW.e": 0.24,    # NWell enclosure of NWell tie

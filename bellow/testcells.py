@@ -296,9 +296,6 @@ def res_array_cell(name, sizes=RES_ARRAY_SIZES):
     return layout, subckt
 
 
-STRING_GAP_NM = 2000
-
-
 def mos_string_cell(name):
     """An NMOS string of four 0.15/10 um elements on one gate, PMOS strings of three 0.15/5 um and 1/0.13 um on two.
 
@@ -310,8 +307,8 @@ def mos_string_cell(name):
                (MosString("sg13_lv_pmos", 1.0, 0.13, 3, gates=["ga", "gb", "gb"]),
                 {"a": "a3", "b": "b3", "ga": "g3a", "gb": "g3b", "w": "w3"})]
     ports = [net for _, nets in strings for net in nets.values()]
-    # The PMOS wells are on different nets, which NW.b1 wants 1.8 um apart
-    return structure_cell(name, ports, strings, STRING_GAP_NM)
+    # The PMOS wells are on different nets
+    return structure_cell(name, ports, strings, tech.rule_nm("NW.b1"))
 
 
 CELLS = {

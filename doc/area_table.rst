@@ -469,6 +469,6 @@
      - 1125
      - 2.89
    * - ``tc_mos_string``
-     - 205.726
+     - 204.448
      - 8.64
-     - 23.81
+     - 23.66

@@ -116,6 +116,14 @@ def test_contacts_only_at_the_ends(built, name):
     assert len(left) + len(right) == on_strip.count()
 
 
+def test_wells_of_the_two_pmos_strings_stand_nw_b1_apart(built):
+    layout, _ = string_cells(built)
+    wells = region(layout, layout.top_cell(), "nwell")
+    assert wells.count() == 2
+    assert wells.space_check(tech.rule_nm("NW.b1")).is_empty()
+    assert not wells.space_check(tech.rule_nm("NW.b1") + tech.GRID_NM).is_empty()
+
+
 def test_series_and_gate_nets_by_extraction():
     layout = placing.new_layout()
     top = layout.create_cell("string_top")
