@@ -80,6 +80,7 @@ RULES = {
     "pSD.k": 0.25,   # pSD area, um2
     "pSD.l": 0.25,   # pSD enclosed area, um2
     "NW.a": 0.62,    # NWell width
+    "NW.b1": 1.80,   # NWell space between regions on different nets (PWell width)
     "NW.c": 0.31,    # NWell enclosure of P+Activ
     "NW.d": 0.31,    # NWell space to external N+Activ
     "NW.e": 0.24,    # NWell enclosure of NWell tie
@@ -114,6 +115,7 @@ RPPD_RANGE = {"w": (RULES["Rppd.a"], 1000.0), "l": (RULES["Rppd.e"], 1000.0)}
 LAYER_NAMES = {
     "activ": "Activ.drawing",
     "gatpoly": "GatPoly.drawing",
+    "polyres": "PolyRes.drawing",
     "cont": "Cont.drawing",
     "psd": "pSD.drawing",
     "salblock": "SalBlock.drawing",
