@@ -1,7 +1,7 @@
 Bias block at ff_hot: op, then power-up from a 1 us ramp of vdd
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
+.lib cornerMOSlv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
 .temp 85
 
 * Ideal: the supply alone.

@@ -1,7 +1,7 @@
 Front end at ff_hot: power-up from a 1 us ramp of vdd with rf silent
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
+.lib cornerMOSlv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
 .temp 85
 
 * Ideal: the supply ramp and the silent rf input.

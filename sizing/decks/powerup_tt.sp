@@ -1,7 +1,7 @@
 Power-up at tt: bias block, timer, settle buffers and bypasses from a 1 us ramp of vdd
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .temp 27
 
 * Ideal: the supply, and zero-volt sources that sense the timer's and the buffers' supply.

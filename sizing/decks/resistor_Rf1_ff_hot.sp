@@ -1,7 +1,7 @@
 Rf1 at ff_hot on vref: pmos 8 elements from 8 units on 1/6 of a nano line
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_bcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_bcs
+.lib cornerMOSlv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
 .temp 85
 
 * Ideal: the supply, and the AC test source in series with one string.
