@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from sizing import slicer
+from sizing import command, slicer
 from sizing.slicer import (BENCH_FIGURES, DELAY_LIMIT_NS, JSON_PATH, SIZES, SlicerError, check_offset,
                            corner_figures, margin, mismatch_figures, mismatch_parameters, offset_terms, read_json,
                            run_deck, values_of, worst_edge)
@@ -102,7 +102,7 @@ def test_hand_gm_over_id_near_the_bench(data, kit):
 
 
 def test_committed_hand_value_is_current(data, kit):
-    assert data["offset"]["hand"]["sigma_mv"] == pytest.approx(offset_terms(kit)["sigma_mv"], rel=1e-9)
+    assert data["offset"]["hand"]["sigma_mv"] == command.rounded(offset_terms(kit)["sigma_mv"])
     assert data["offset"]["hand"]["sigma_mv"] <= data["margin"]["sigma_allowed_mv"]
 
 
@@ -218,7 +218,8 @@ def test_rb_against_sheet_resistance_and_temperature(data):
 def test_supply_current_near_the_tail(data, corner):
     row = data["corners"][corner]
     assert row["idd_low_na"] == pytest.approx(row["tail_na"], rel=0.03)
-    assert row["tail_na"] == pytest.approx(SIZES["tail"].count * 10 * row["reference_scale"])
+    # Both figures hold six digits
+    assert row["tail_na"] == pytest.approx(SIZES["tail"].count * 10 * row["reference_scale"], rel=1e-5)
 
 
 def test_supply_current_at_ff_hot_holds_the_first_switch_leakage(data):
