@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``MosString``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing, RS1 in the controlled-resistor sizing, and PU1 to PU5 in the power-up transient of the whole front end.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``MosString``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing, RS1 in the controlled-resistor sizing, PU1 to PU5 in the power-up transient of the whole front end, and P7 when the kit's own LVS deck was run on the resistor test cells.
 
 Serious cases
 -------------
@@ -139,6 +139,12 @@ Serious cases
      - A second start-up device (PMOS 1/1 um on the start-up gate) pulls ``vp`` down until the core runs. The last release is now 29.4 us at ss_cold and 10.6 us at ff_hot, 0.6 us inside the window at either end, because the timer spreads 2.8 times over the corners against the window's 3.
      - the power-up transient of the whole front end, ``tests/test_frontend.py``, ``tests/test_bias.py``
      - fixed; the thin margin stays open until the corner crossings are run
+   * - P7
+     - ``Rppd`` and ``ResArray`` drew no PolyRes (128/0), and the kit's KLayout LVS deck finds an rppd only under that marker. Its extraction of ``tc_rppd``, ``tc_rppd_sweep`` and ``tc_res_array`` held no resistor (0 of 9, 17 and 14), although Magic, and so signoff's LVS, found every one. A user who runs the kit's LVS on a chip with our resistors gets a mismatch.
+     - serious
+     - One PolyRes box over exactly each body, under the SalBlock, as the kit's rppd PCell draws it, on every ``ResArray`` unit and dummy as well. Magic's extraction is unchanged. One run of the kit's deck after the fix found 9, 17 and 10 rppd with its series and parallel merging off (the four dummies of the array have both heads on ``vss``).
+     - the PolyRes tests in ``tests/test_rppd.py`` and ``tests/test_res_array.py``, signoff ``drc``, ``lvs`` and ``pex`` on every test cell, ``rppd_value`` and ``res_array_ratio``
+     - fixed
 
 Minor cases
 -----------

@@ -6,6 +6,17 @@ reference design's closed-form results again, so that we know its expressions ar
 then characterises the kit's devices, studies the detector on the kit models and sizes the signal
 chain from the detector to the slicer input. ``make sizing`` runs every step.
 
+Every step writes its decks, its JSON file and its table into the checkout by default, and
+``--decks``, ``--json`` and ``--table`` (``--netlist`` for the slicer netlist, ``--csv`` for the
+detector study) put them elsewhere. A deck names the kit's model libraries without a path, for
+example ``.lib cornerMOSlv.lib mos_tt``, and every run folder gets the kit's ``.spiceinit``, whose
+``sourcepath`` finds them under ``$PDK_ROOT``. A committed deck or probe is therefore the same on
+every machine, and a probe runs in any folder that holds that ``.spiceinit`` with
+``PDK=ihp-sg13g2`` set. Each step prints one line to stderr as each ngspice run ends
+(``build/rth/mismatch: 12 of 20 ngspice runs done``). The JSON files hold every figure to six
+significant digits, as ngspice prints them, so that the last bits of the arithmetic cannot change a
+committed file from one run to the next.
+
 Thesis results
 --------------
 
