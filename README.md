@@ -18,15 +18,15 @@ The device primitives and the seven structures of Release 1 are built:
 | `ResArray` | equal `rppd` units in one common-centroid row with a dummy at both ends, series joins on Metal2, inside a substrate ring | unit width and length, unit order or a ratio a:b |
 | `MimArray` | equal `cap_cmim` units in a common-centroid grid on one TopMetal1 top plate, optional dummy ring, a structure | unit w and l, unit order per row, dummy ring |
 
-They are described with their test cells and figures in `doc/primitives.rst`. The least capacitor that `Cmim` draws (1.14 by 1.145 um) does not meet the specification's 5% limit on capacitance with its wiring, because the least TopMetal1 width adds 16 to 19%, so that row stays on the pending list.
+They are described with their test cells and figures in `doc/primitives.rst`. The least capacitor that `Cmim` draws (1.14 by 1.145 um) has a row of its own in the primitives specification, `cmim_value_least`, and misses its 5% limit on capacitance with the wiring, because the least TopMetal1 width adds 16 to 19%. Three other layouts of it, each recorded under `sizing/probes/cmim_least/`, came no closer than 1.18 at ff_hot, so that row stays on the pending list as out of reach. Every other size meets `cmim_value`.
 
-## Setting up and running
+## Setting up
 
 The kit is found through the environment variable `PDK_ROOT` alone, which must name the folder that
-holds `ihp-sg13g2` (the IHP SG13G2 open PDK), for example:
+holds `ihp-sg13g2` (the IHP SG13G2 open PDK):
 
 ```
-export PDK_ROOT=/opt/pdk      # the folder with ihp-sg13g2 in it, on the design machines /opt/pdk
+export PDK_ROOT=/path/to/pdks      # the folder with ihp-sg13g2 in it
 ```
 
 Without it, or when it holds no `ihp-sg13g2`, `make`, `.ci/run`, the tests and every command below
@@ -34,24 +34,64 @@ stop at once with one line that says so. Every command also turns any other refu
 unknown cell, a parameter out of range, a missing input file) into one line on stderr and exit
 status 2. A traceback therefore always means a bug.
 
+ngspice, Magic, netgen, KLayout and `signoff` must be on the `PATH` (versions below). The clone must
+sit beside the folder `shared`, which holds the locked specification in `shared/lock/signoff/`:
+
 ```
-make          # builds every layout and netlist into build/
-make area     # rewrites the area overhead table doc/area_table.rst and the goals signoff/primitives.area.toml
-make test     # runs pytest, the layout check, then signoff on every configuration in signoff/
+work/
+  shared/lock/signoff/    the locked specification: limits files and the pending list
+  bellow-cells/           this clone
+```
+
+Our `signoff/*.limits.toml` are copies of the locked limits files, and `signoff/pending` may only
+drop or narrow the locked list's rows. Every `signoff run` compares them with `../shared/lock` in
+its `lock` check, which fails when a copy differs. Without `../shared` it compares nothing and
+reports the check as not applicable, so such a run says nothing about the copies.
+
+The Python packages are pinned in `pyproject.toml`. Install them into a virtual environment in the
+clone, whose `python3` the Makefile then uses:
+
+```
+python3 -m venv build/venv
+. build/venv/bin/activate
+pip install -e ".[test]"
+```
+
+## Running
+
+```
+make test           # every layout and netlist, pytest, the layout check, then signoff on every configuration
+make                # builds every layout and netlist into build/
+make area           # rewrites the area overhead table doc/area_table.rst and the goals signoff/primitives.area.toml
 make check-layout   # guard rings and dummies of every matched MOS group in build/gds
+make sizing         # the whole sizing, which rewrites the committed files under sizing/ and doc/
 ```
 
-The layout check is described in `doc/layout_check.rst`.
+The layout check is described in `doc/layout_check.rst`. `make` uses `python3` unless `PYTHON`
+names another interpreter. CI runs `.ci/run`, which installs the packages into a fresh environment,
+runs `make test` with an empty `HOME` and prints `signoff/pending`.
 
-`make sizing` runs the sizing: it derives the thesis results again in sympy (`python3 -m sizing.thesis`), characterises both MOS devices at every corner into `sizing/data/` and draws their plots (`make tables`), runs the detector study on the kit models (`python3 -m sizing.detector`), sizes the slicer, the bias block, the controlled resistors, Rth and the power-up sequence (`sizing.slicer`, `sizing.bias`, `sizing.resistors`, `sizing.rth`, `sizing.powerup`), runs the power-up transient of the whole front end (`python3 -m sizing.frontend`, about 80 s), and sizes the signal chain (`python3 -m sizing.chain`), which rewrites `sizing/wur_fe.json` and `doc/chain_tables.rst`. All of it is described in `doc/sizing.rst`, and the generated files are committed.
+On an 8-core design machine, `.ci/run` took 175 s from a fresh clone, of which pytest took about
+2 minutes and `signoff run signoff/primitives.toml` about 20 s. `make sizing` took 627 s, summed
+over the steps below, on a clean clone. Its steps run at most two ngspice runs at a time, so more
+cores do not shorten it, and each step prints one line to stderr as each of its ngspice runs ends.
 
-`make` uses `python3` unless `PYTHON` names another interpreter. The Python packages are pinned in `pyproject.toml` (`pip install -e ".[test]"`). CI runs `.ci/run`, which installs them into a fresh environment, runs `make test` with an empty `HOME` and prints `signoff/pending`.
+| step | run time |
+|---|---|
+| `sizing.rth` | 271 s |
+| `sizing.detector` | 94 s |
+| `sizing.slicer` | 86 s |
+| `sizing.frontend` | 82 s |
+| `sizing.chain` | 64 s |
+| `sizing.tables`, `sizing.plots`, `sizing.thesis`, `sizing.bias`, `sizing.resistors`, `sizing.powerup` | 29 s together |
+
+`make sizing` derives the thesis results again in sympy (`python3 -m sizing.thesis`), characterises both MOS devices at every corner into `sizing/data/` and draws their plots (`make tables`), runs the detector study on the kit models (`python3 -m sizing.detector`), sizes the slicer, the bias block, the controlled resistors, Rth and the power-up sequence (`sizing.slicer`, `sizing.bias`, `sizing.resistors`, `sizing.rth`, `sizing.powerup`), runs the power-up transient of the whole front end (`python3 -m sizing.frontend`), and sizes the signal chain (`python3 -m sizing.chain`), which rewrites `sizing/wur_fe.json` and `doc/chain_tables.rst`. All of it is described in `doc/sizing.rst`, and the generated files are committed. A second run on a clean clone leaves no difference in any of them.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the design machines and is not part of this repository. It runs the kit's KLayout DRC deck, LVS (Magic extraction matched by netgen against our generated netlists), parasitic extraction and the specification benches on the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, and a design in that state is not signed off.
 
-We run no LVS of our own. The architecture asks for LVS through the kit's KLayout deck as well, and that is not done, because signoff's LVS is the project's sign-off (finding D8 in `doc/design_review.rst`).
+We run no LVS of our own. The architecture asks for LVS through the kit's KLayout deck as well, and that is not part of the flow, because signoff's LVS is the project's sign-off (finding D8 in `doc/design_review.rst`). The kit's deck was run once on the resistor test cells, to show that it finds every rppd body under its PolyRes marker (section "Poly resistor" of `doc/primitives.rst`).
 
 The specification's limits are copied unchanged from the locked specification into `signoff/*.limits.toml`, and `signoff run` compares them with the lock.
 
