@@ -13,7 +13,7 @@ from scipy import integrate, optimize, signal
 
 from bellow import cli
 
-from . import bias, detector, resistors, slicer
+from . import bias, detector, mim, resistors, slicer
 from .command import pool_map, rounded, write_json
 from .chain_runs import (BOLTZMANN, BUILD, DETECTOR_AC, MOST_RUNS, NOISE, NOISE_BAND_HZ, STAGE_AC, STAGE_OP,
                          ChainError, corners, detector_ac_deck, detector_kdet_deck, noise_deck, rb_deck, run, run_all,
@@ -24,13 +24,13 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 JSON_PATH = HERE / "wur_fe.json"
 TABLE_PATH = ROOT / "doc" / "chain_tables.rst"
+PLOT_PATH = ROOT / "doc" / "img" / "chain_sweep.png"
 COMMAND = "python3 -m sizing.chain"
 CORNER_NAMES = ("tt", "ss_cold", "ff_hot")
 
 # Limits the sizing enforces
-POLE_FLOOR_HZ = 1.2e6
 F3DB_FLOOR_HZ = 550e3
-GAIN_WINDOWS = {1: (20.0, 30.0), 2: (3.0, 5.0)}
+CHAIN_GAIN_FLOOR = 82.0
 TAU_WINDOW_S = (10e-6, 40e-6)
 FHP_WINDOW_HZ = (1e3, 5e3)
 SENSITIVITY_LIMIT_V = 10e-3
@@ -42,9 +42,9 @@ IDD_MARGIN_A = 3.5e-6
 IDD_STRETCH_A = 2e-6
 MARGIN_FLOOR = 0.5
 
-# Design targets
+# Design targets. Three equal poles at 1.22 MHz set the bandwidth that every split of the poles
+# keeps at ss_cold, and the chain's gain floor is that of the first sizing (20.5 x 4.0).
 POLE_TARGET_HZ = 1.22e6
-GAIN_TARGETS = {1: 20.5, 2: 4.0}
 FHP_STAGE_TT_HZ = {1: 1.3e3, 2: 1.3e3}
 TAU_TH_TT_S = 20e-6
 SNR = 10 ** (12 / 20)
@@ -87,7 +87,7 @@ PLAN_ESTIMATES_A = {
 }
 DATA_FOLDER = HERE / "data"
 
-SIZED_RESISTORS = ("Rg", "Rf1", "Rf2", "Rfeed1", "Rfeed2")
+SIZED_RESISTORS = ("Rg", "Rf1", "Rf2", "Rfeed")
 
 
 @functools.cache
@@ -100,13 +100,14 @@ def resistor_figures(path=resistors.JSON_PATH):
         shift = {corner: {name: float(data["corners"][name][corner]["shift_v"]) for name in SIZED_RESISTORS}
                  for corner in CORNER_NAMES}
         supply = {corner: float(data["replica_supply_a"][corner]) for corner in CORNER_NAMES}
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise ChainError(f"{path} gives no resistor value or replica supply per corner: {error}") from None
+        capacitors = {name: float(value) for name, value in data["capacitors_f"].items()}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ChainError(f"{path} gives no resistor value, replica supply or capacitor per corner: {error}") from None
     for corner, row in ohm.items():
         for name, value in row.items():
             if not value > 0:
                 raise ChainError(f"{path}: {name} at {corner} reads {value} Ohm")
-    return {"ohm": ohm, "shift_v": shift, "supply_a": supply}
+    return {"ohm": ohm, "shift_v": shift, "supply_a": supply, "capacitors_f": capacitors}
 
 # Node capacitance that no layout gives yet (estimates)
 WIRING_F = 15e-15
@@ -115,7 +116,19 @@ RTH_NODE_F = 15e-15
 
 # Detector gate bias and coupling, not sized here (estimates)
 RG_TT_OHM = 1e9
-CC_F = 2.1e-12
+
+# Cc and Cfeed are single plates, each the smallest that keeps its resistor's noise from raising
+# the rest of the noise at vdet by more than CAP_NOISE_RISE at any corner
+CAP_NOISE_RISE = 0.05
+PLATE_STEP_UM = 0.5
+PLATE_RANGE_UM = (2.0, 60.0)
+
+# The sweep of the gain split and the stage loads at the equal poles, then of the stage-1 pole at
+# the best split with the detector and stage 2 raised to keep the bandwidth
+SWEEP_STAGE1_GAINS = (7.5, 10.0, 12.5, 15.0, 17.5, 20.5, 25.0)
+SWEEP_CF2_UNITS_UM = (1.8, 2.55, 3.6)
+SWEEP_STAGE1_POLES_HZ = (0.7e6, 0.8e6, 0.9e6, 1.0e6, 1.1e6, 1.22e6)
+MOST_FINAL_TRIES = 3
 
 # Decode margin terms: a noise peak of three sigma, and the Rth mean error that its sizing must hold
 NOISE_PEAK_SIGMAS = 3.0
@@ -143,11 +156,14 @@ DESIGN = {
     "vref_v": 0.4,
     "vbd_v": 0.7,
     "feed_tt_ohm": 1e9,
-    "feed_f": 2.1e-12,
+    "feed_f": 1e-12,
+    "cc_f": 2.1e-12,
     "cth_f": 1e-12,
+    "targets": {"gain": {1: 20.5, 2: 4.0},
+                "pole_hz": {"detector": POLE_TARGET_HZ, 1: POLE_TARGET_HZ, 2: POLE_TARGET_HZ}},
     "mim_units": {
         "u40": {"w_um": 5.11, "l_um": 5.11},
-        "u10": {"w_um": 2.55, "l_um": 2.55},
+        "stage2": {"w_um": 2.55, "l_um": 2.55},
     },
     "devices": {
         "MD": {"type": "sg13_lv_nmos", "w_um": 10.0, "l_um": 0.5, "fingers": 1, "units": 1},
@@ -162,8 +178,8 @@ DESIGN = {
     "caps": {
         "Cf1": {"unit": "u40", "units": 1},
         "Cin1": {"unit": "u40", "units": None},
-        "Cf2": {"unit": "u10", "units": 1},
-        "Cin2": {"unit": "u10", "units": None},
+        "Cf2": {"unit": "stage2", "units": 1},
+        "Cin2": {"unit": "stage2", "units": None},
     },
 }
 
@@ -363,10 +379,11 @@ def size_stage(design, stage, corner_set, tables, scale, rscale, run_folder, lab
                                rf_tt * rscale[name])
 
         units = 1
-        while min(model(name, itail_tt, units)["gain"] for name in CORNER_NAMES) < GAIN_TARGETS[stage]:
+        gain_target, pole_target = design["targets"]["gain"][stage], design["targets"]["pole_hz"][stage]
+        while min(model(name, itail_tt, units)["gain"] for name in CORNER_NAMES) < gain_target:
             units += 1
             if units > 200:
-                raise ChainError(f"stage {stage} cannot reach a gain of {GAIN_TARGETS[stage]} with {unit} units")
+                raise ChainError(f"stage {stage} cannot reach a gain of {gain_target} with {unit} units")
         design["caps"][f"Cin{stage}"]["units"] = units
 
         # Output conductance and capacitance per op; gm from the tables at each trial current
@@ -378,13 +395,13 @@ def size_stage(design, stage, corner_set, tables, scale, rscale, run_folder, lab
             op["gds_mirror_s"] *= ratio
             figures = stage_model(design, stage, corner_set[name], tables, current_tt * scale[name], op,
                                   rf_tt * rscale[name])
-            return figures["pole_hz"] - POLE_TARGET_HZ
+            return figures["pole_hz"] - pole_target
 
         try:
             found = optimize.brentq(pole_error, itail_tt / 6, itail_tt * 6, xtol=1e-12)
         except ValueError:
             raise ChainError(f"stage {stage}: no tail current within a factor of 6 of {itail_tt:.3g} A "
-                             f"puts its pole at {POLE_TARGET_HZ:g} Hz") from None
+                             f"puts its pole at {pole_target:g} Hz") from None
         # Half a step at a time, because the op values follow the current
         found = math.sqrt(found * itail_tt)
         tt = stage_model(design, stage, corner_set["tt"], tables, found, ops["tt"], rf_tt)
@@ -444,13 +461,14 @@ def size_detector(design, corner_set, tables, scale, run_folder, label="detector
     """Detector current for its pole at ss_cold, starting from the study's output conductance per current."""
     study = detector.read_csv()["follower", "ss_cold"]
     ss = corner_set["ss_cold"]
-    guess = 2 * math.pi * POLE_TARGET_HZ * (detector_load_f(design, ss) + 10e-15) / (study["gout_us"] / study["id_na"]
+    target = design["targets"]["pole_hz"]["detector"]
+    guess = 2 * math.pi * target * (detector_load_f(design, ss) + 10e-15) / (study["gout_us"] / study["id_na"]
                                                                                       * 1e3) / scale["ss_cold"]
     current_tt = guess
     for _ in range(6):
         ops = detector_ops(design, corner_set, tables, scale, current_tt, run_folder, label)
         figures = detector_model(design, ss, tables, current_tt * scale["ss_cold"], ops["ss_cold"])
-        found = current_tt * POLE_TARGET_HZ / figures["pole_hz"]
+        found = current_tt * target / figures["pole_hz"]
         settled = abs(found / current_tt - 1) < 0.01
         current_tt = found
         if settled:
@@ -491,6 +509,28 @@ def kdet_runs(design, corner_set, tables, scale, current_tt, run_folder):
 
 # Noise
 
+def _loss(stage):
+    return stage["a0"] * stage["beta"] / (1 + stage["a0"] * stage["beta"])
+
+
+def signal_gain(stage, f):
+    """From the stage's input capacitor to its output."""
+    highpass = (1j * f / stage["hp_hz"]) / (1 + 1j * f / stage["hp_hz"])
+    return -stage["cin_f"] / stage["cf_eff_f"] * _loss(stage) * highpass / (1 + 1j * f / stage["pole_hz"])
+
+
+def noise_gain(stage, f):
+    """From the stage's non-inverting input to its output."""
+    highpass = (1j * f / stage["hp_hz"]) / (1 + 1j * f / stage["hp_hz"])
+    grounded = stage["inn_f"] - stage["cf_eff_f"]
+    return (1 + grounded / stage["cf_eff_f"] * highpass) * _loss(stage) / (1 + 1j * f / stage["pole_hz"])
+
+
+def feed_to_bb2(one, two, f):
+    """The feed node drives both non-inverting inputs, so its two paths to bb2 add as phasors."""
+    return noise_gain(one, f) * signal_gain(two, f) + noise_gain(two, f)
+
+
 def psd_functions(design, corner, tables, chain):
     """Every noise term as (density at its source in V²/Hz or A²/Hz, transfer to bb2), at one corner."""
     kt = BOLTZMANN * corner.kelvin
@@ -502,33 +542,16 @@ def psd_functions(design, corner, tables, chain):
     mirror1 = operating_point(tables, design["devices"]["M1N"], corner.name, chain["itail1_a"] / 2)
     pair2 = two["pair"]
     mirror2 = operating_point(tables, design["devices"]["M2N"], corner.name, chain["itail2_a"] / 2)
-    feed1_ohm, feed2_ohm = chain["feed1_ohm"], chain["feed2_ohm"]
-
-    def feed_density(ohm):
-        pole = 1 / (2 * math.pi * ohm * design["feed_f"] * chain["cap_factor"])
-        return lambda f: 4 * kt * ohm * abs(lp(f, pole)) ** 2
-
+    feed_ohm = chain["feed_ohm"]
+    feed_pole = 1 / (2 * math.pi * feed_ohm * design["feed_f"] * chain["cap_factor"])
     rg_ohm = chain["rg_ohm"]
-    gate_pole = 1 / (2 * math.pi * rg_ohm * (CC_F * chain["cap_factor"] + det["cgate_f"]))
+    gate_pole = 1 / (2 * math.pi * rg_ohm * (design["cc_f"] * chain["cap_factor"] + det["cgate_f"]))
 
     def lp(f, pole):
         return 1 / (1 + 1j * f / pole)
 
-    def hp(f, corner_hz):
-        return (1j * f / corner_hz) / (1 + 1j * f / corner_hz)
-
-    def loss(stage):
-        return stage["a0"] * stage["beta"] / (1 + stage["a0"] * stage["beta"])
-
-    def signal_gain(stage, f):
-        return -stage["cin_f"] / stage["cf_eff_f"] * loss(stage) * hp(f, stage["hp_hz"]) * lp(f, stage["pole_hz"])
-
-    def noise_gain(stage, f):
-        grounded = stage["inn_f"] - stage["cf_eff_f"]
-        return (1 + grounded / stage["cf_eff_f"] * hp(f, stage["hp_hz"])) * loss(stage) * lp(f, stage["pole_hz"])
-
     def transimpedance(stage, f):
-        return stage["rf_ohm"] / (1 + 1j * f * 2 * math.pi * stage["rf_ohm"] * stage["cf_eff_f"]) * loss(stage) \
+        return stage["rf_ohm"] / (1 + 1j * f * 2 * math.pi * stage["rf_ohm"] * stage["cf_eff_f"]) * _loss(stage) \
             * lp(f, stage["pole_hz"])
 
     def vdet_to_bb2(f):
@@ -559,20 +582,19 @@ def psd_functions(design, corner, tables, chain):
         "Rf1": (
             lambda f: 4 * kt / one["rf_ohm"],
             lambda f: transimpedance(one, f) * signal_gain(two, f)),
-        "vref feed of stage 1": (
-            feed_density(feed1_ohm),
-            lambda f: noise_gain(one, f) * signal_gain(two, f)),
+        "vref feed": (
+            lambda f: 4 * kt * feed_ohm * abs(lp(f, feed_pole)) ** 2,
+            lambda f: feed_to_bb2(one, two, f)),
         "stage 2": (
             lambda f: ota(pair2, mirror2, f),
             lambda f: noise_gain(two, f)),
         "Rf2": (
             lambda f: 4 * kt / two["rf_ohm"],
             lambda f: transimpedance(two, f)),
-        "vref feed of stage 2": (
-            feed_density(feed2_ohm),
-            lambda f: noise_gain(two, f)),
     }
-    return terms, vdet_to_bb2
+    # Paths of the stage-1 terms to bb1 alone, for the check against a run of detector and stage 1
+    to_bb1 = {"vref feed": lambda f: noise_gain(one, f)}
+    return terms, to_bb1
 
 
 def integrate_term(density, transfer, band):
@@ -596,7 +618,7 @@ def noise_model(design, corner, tables, chain, band=BAND_HZ, until="bb2", thresh
 
     With threshold_s, the noise is that of bb2 less vth, which follows bb2 with that time constant.
     """
-    terms, _ = psd_functions(design, corner, tables, chain)
+    terms, to_bb1 = psd_functions(design, corner, tables, chain)
     if threshold_s:
         corner_hz = 1 / (2 * math.pi * threshold_s)
         terms = {name: (density, (lambda transfer: lambda f: transfer(f) * (1j * f / corner_hz)
@@ -607,10 +629,13 @@ def noise_model(design, corner, tables, chain, band=BAND_HZ, until="bb2", thresh
         gain = one["gain"]
         chosen = {}
         for name in ("detector and sink, white", "detector and sink, flicker", "stage 1, white", "stage 1, flicker",
-                     "Rf1", "vref feed of stage 1"):
+                     "Rf1", "vref feed"):
             density, transfer = terms[name]
+            if name in to_bb1:
+                chosen[name] = (density, to_bb1[name])
+                continue
             # Stage 2's signal gain divided out again, so the term ends at bb1
-            chosen[name] = (density, (lambda transfer: lambda f: transfer(f) / _stage_gain(two, f))(transfer))
+            chosen[name] = (density, (lambda transfer: lambda f: transfer(f) / signal_gain(two, f))(transfer))
         terms = chosen
     else:
         gain = one["gain"] * two["gain"]
@@ -618,12 +643,6 @@ def noise_model(design, corner, tables, chain, band=BAND_HZ, until="bb2", thresh
                 for name, (density, transfer) in terms.items()}
     referred["total"] = math.sqrt(sum(value ** 2 for value in referred.values()))
     return referred
-
-
-def _stage_gain(stage, f):
-    loss = stage["a0"] * stage["beta"] / (1 + stage["a0"] * stage["beta"])
-    highpass = (1j * f / stage["hp_hz"]) / (1 + 1j * f / stage["hp_hz"])
-    return -stage["cin_f"] / stage["cf_eff_f"] * loss * highpass / (1 + 1j * f / stage["pole_hz"])
 
 
 def sensitivity_v(noise_v, kdet):
@@ -635,7 +654,7 @@ def sensitivity_v(noise_v, kdet):
 
 def chain_response(chain, f):
     det, one, two = chain["detector"], chain["stage1"], chain["stage2"]
-    return det["gain"] / (1 + 1j * f / det["pole_hz"]) * _stage_gain(one, f) * _stage_gain(two, f)
+    return det["gain"] / (1 + 1j * f / det["pole_hz"]) * signal_gain(one, f) * signal_gain(two, f)
 
 
 def band_edges(chain):
@@ -697,13 +716,9 @@ def check_limits(corners_figures):
     """Refuse a sizing that misses a limit it enforces: {corner: figures}."""
     problems = []
     for name, figures in corners_figures.items():
-        for pole in ("detector_pole_hz", "stage1_pole_hz", "stage2_pole_hz"):
-            if figures[pole] < POLE_FLOOR_HZ:
-                problems.append(f"{name}: {pole} = {figures[pole]:.4g} Hz is below {POLE_FLOOR_HZ:g} Hz")
-        for stage, (low, high) in GAIN_WINDOWS.items():
-            gain = figures[f"stage{stage}_gain"]
-            if not low <= gain <= high:
-                problems.append(f"{name}: stage {stage} gain {gain:.4g} lies outside {low:g} to {high:g}")
+        gain = figures["stage1_gain"] * figures["stage2_gain"]
+        if gain < CHAIN_GAIN_FLOOR:
+            problems.append(f"{name}: chain gain {gain:.4g} is below {CHAIN_GAIN_FLOOR:g}")
         if figures["f3db_hz"] < F3DB_FLOOR_HZ:
             problems.append(f"{name}: -3 dB frequency {figures['f3db_hz']:.4g} Hz is below {F3DB_FLOOR_HZ:g} Hz")
         low, high = FHP_WINDOW_HZ
@@ -740,14 +755,156 @@ def size_chain(design, corner_set, tables, rb_ohm, run_folder, label=""):
             "detector": detector_model(design, corner, tables, idet * scale[name], detector_values[name]),
             "stage1": stage_model(design, 1, corner, tables, itail1 * scale[name], ops1[name], rf1 * rscale[name]),
             "stage2": stage_model(design, 2, corner, tables, itail2 * scale[name], ops2[name], rf2 * rscale[name]),
-            "feed1_ohm": design["feed_tt_ohm"] * rscale[name],
-            "feed2_ohm": design["feed_tt_ohm"] * rscale[name],
+            "feed_ohm": design["feed_tt_ohm"] * rscale[name],
             "rg_ohm": RG_TT_OHM * rscale[name],
             "cap_factor": MIM_AREA_F_PER_UM2[corner.cap] / MIM_AREA_F_PER_UM2["typ"],
             "ops": {"stage1": ops1[name], "stage2": ops2[name], "detector": detector_values[name]},
         }
     return {"scale": scale, "rscale": rscale, "idet_a": idet, "itail1_a": itail1, "itail2_a": itail2,
-            "rf1_ohm": rf1, "rf2_ohm": rf2, "blocks": blocks, "label": label}
+            "rf1_ohm": rf1, "rf2_ohm": rf2, "rf1_target_ohm": rf1, "rf2_target_ohm": rf2, "blocks": blocks,
+            "label": label}
+
+
+# Gain split, stage loads and poles
+
+def split_poles(stage1_hz, equal_hz=POLE_TARGET_HZ):
+    """The detector and stage-2 pole that, with stage 1 at stage1_hz, keep the -3 dB frequency of three
+    equal poles at equal_hz."""
+    edge = equal_hz * math.sqrt(2 ** (1 / 3) - 1)
+    if not stage1_hz > edge:
+        raise ChainError(f"a stage-1 pole of {stage1_hz:g} Hz lies at or below the band edge of {edge:.4g} Hz")
+    first = 1 + (edge / stage1_hz) ** 2
+    return edge / math.sqrt(math.sqrt(2 / first) - 1)
+
+
+def point_design(base, stage1_gain, unit_um, stage1_pole_hz=POLE_TARGET_HZ):
+    """base with a stage-1 gain target, the chain's floor left to stage 2, a stage-2 unit and a pole split."""
+    design = copy.deepcopy(base)
+    design["mim_units"]["stage2"] = {"w_um": unit_um, "l_um": unit_um}
+    other = split_poles(stage1_pole_hz)
+    design["targets"] = {"gain": {1: stage1_gain, 2: CHAIN_GAIN_FLOOR / stage1_gain},
+                         "pole_hz": {"detector": other, 1: stage1_pole_hz, 2: other}}
+    design["caps"]["Cin1"]["units"] = design["caps"]["Cin2"]["units"] = None
+    return design
+
+
+def plate_f(w_um, corner):
+    return mim_unit_f({"w_um": w_um, "l_um": w_um}, corner)
+
+
+PLATES = {"Cc": ("cc_f", "Rg at the gate"), "Cfeed": ("feed_f", "vref feed")}
+
+
+def noise_rise(design, sized, corner_set, tables, term):
+    """The largest over the corners of a term's rms over the rms of all other terms, at vdet."""
+    worst = 0.0
+    for name in CORNER_NAMES:
+        noise = noise_model(design, corner_set[name], tables, sized["blocks"][name])
+        rest = math.sqrt(max(noise["total"] ** 2 - noise[term] ** 2, 0.0))
+        if not rest > 0:
+            raise ChainError(f"{name}: {term} is the only noise term")
+        worst = max(worst, noise[term] / rest)
+    return worst
+
+
+def size_plates(design, sized, corner_set, tables):
+    """Cc and Cfeed, each the smallest square plate whose resistor raises the other noise by at most
+    CAP_NOISE_RISE at every corner; each sizing moves the other's rest, so both run until neither moves."""
+    allowed = math.sqrt((1 + CAP_NOISE_RISE) ** 2 - 1)
+    tt = corner_set["tt"]
+    low_um, high_um = PLATE_RANGE_UM
+    steps = [low_um + index * PLATE_STEP_UM for index in range(int(round((high_um - low_um) / PLATE_STEP_UM)) + 1)]
+    plates = design.setdefault("plates_um", {})
+    for _ in range(6):
+        before = dict(plates)
+        for cap, (key, term) in PLATES.items():
+            def fits(w_um):
+                trial = {**design, key: plate_f(w_um, tt)}
+                return noise_rise(trial, sized, corner_set, tables, term) <= allowed
+
+            if not fits(steps[-1]):
+                raise ChainError(f"{cap}: even a plate of {steps[-1]:g} um leaves {term} above "
+                                 f"{CAP_NOISE_RISE:.0%} of the other noise")
+            low, high = 0, len(steps) - 1
+            while low < high:
+                middle = (low + high) // 2
+                if fits(steps[middle]):
+                    high = middle
+                else:
+                    low = middle + 1
+            plates[cap] = steps[low]
+            design[key] = plate_f(steps[low], tt)
+        if plates == before:
+            return plates
+    raise ChainError(f"Cc and Cfeed did not settle in 6 rounds: {plates}")
+
+
+def size_point(design, corner_set, tables, rb_ohm, run_folder, label, kdet):
+    """Size a design with the Rf targets, the other resistors as sized and its plates, and evaluate it."""
+    sized = size_chain(design, corner_set, tables, rb_ohm, run_folder, label)
+    use_sized_resistors(design, sized, corner_set, tables, resistor_figures())
+    size_plates(design, sized, corner_set, tables)
+    return sized, evaluate(design, sized, corner_set, tables, kdet)
+
+
+def sweep_row(design, sized, figures):
+    targets = design["targets"]
+    return {
+        "stage1_gain_target": targets["gain"][1],
+        "stage2_gain_target": targets["gain"][2],
+        "stage2_unit_um": design["mim_units"]["stage2"]["w_um"],
+        "poles_ss_cold_mhz": {"detector": targets["pole_hz"]["detector"] / 1e6, "stage1": targets["pole_hz"][1] / 1e6,
+                              "stage2": targets["pole_hz"][2] / 1e6},
+        "idet_na": sized["idet_a"] * 1e9,
+        "itail1_ua": sized["itail1_a"] * 1e6,
+        "itail2_ua": sized["itail2_a"] * 1e6,
+        "cin1_units": design["caps"]["Cin1"]["units"],
+        "cin2_units": design["caps"]["Cin2"]["units"],
+        "plates_um": dict(design["plates_um"]),
+        "idd_ua": {name: figures[name]["idd_a"] * 1e6 for name in CORNER_NAMES},
+        "sens_mv": {name: figures[name]["sensitivity_v"] * 1e3 for name in CORNER_NAMES},
+        "f3db_khz": {name: figures[name]["f3db_hz"] / 1e3 for name in CORNER_NAMES},
+        "gain": {name: figures[name]["stage1_gain"] * figures[name]["stage2_gain"] for name in CORNER_NAMES},
+    }
+
+
+def meets_margins(row):
+    """Our sensitivity and bandwidth margins and the gain floor, at every corner."""
+    return all(row["sens_mv"][name] <= SENSITIVITY_MARGIN_V * 1e3 and row["f3db_khz"][name] >= F3DB_FLOOR_HZ / 1e3
+               and row["gain"][name] >= CHAIN_GAIN_FLOOR for name in CORNER_NAMES)
+
+
+def ranked_points(rows):
+    """Indices of the rows that meet our margins, least ff_hot supply first, the earlier row on a tie."""
+    eligible = [index for index, row in enumerate(rows) if meets_margins(row)]
+    if not eligible:
+        raise ChainError(f"no point of the {len(rows)} meets {SENSITIVITY_MARGIN_V * 1e3:g} mV and "
+                         f"{F3DB_FLOOR_HZ / 1e3:g} kHz at every corner")
+    return sorted(eligible, key=lambda index: rows[index]["idd_ua"]["ff_hot"])
+
+
+def best_point(rows):
+    return ranked_points(rows)[0]
+
+
+def sweep_chain(base, corner_set, tables, rb_ohm, run_folder, kdet):
+    """The gain split and stage-2 unit at the equal poles, then the stage-1 pole at the best of them."""
+    splits = []
+    for gain in SWEEP_STAGE1_GAINS:
+        for unit in SWEEP_CF2_UNITS_UM:
+            design = point_design(base, gain, unit)
+            sized, figures = size_point(design, corner_set, tables, rb_ohm, run_folder, f"sweep_g{gain:g}_u{unit:g}_",
+                                        kdet)
+            splits.append(sweep_row(design, sized, figures))
+    split = splits[best_point(splits)]
+    poles = []
+    for pole in SWEEP_STAGE1_POLES_HZ:
+        design = point_design(base, split["stage1_gain_target"], split["stage2_unit_um"], pole)
+        sized, figures = size_point(design, corner_set, tables, rb_ohm, run_folder, f"sweep_p{pole / 1e6:g}_", kdet)
+        poles.append(sweep_row(design, sized, figures))
+    return {"splits": splits, "split": best_point(splits), "poles": poles, "ranked": ranked_points(poles),
+            "designs": [point_design(base, split["stage1_gain_target"], split["stage2_unit_um"], pole)
+                        for pole in SWEEP_STAGE1_POLES_HZ]}
 
 
 def read_figures(path, pick):
@@ -775,11 +932,24 @@ def block_figures(folder=DATA_FOLDER):
                "idd_a": float(data["corners"][name]["idd_a"]),
                "drift_worst_mv": float(data["corners"][name]["drift_worst_mv"])} for name in CORNER_NAMES})
     rth_sigma = read_figures(folder / "rth.json", lambda data: float(data["mismatch"]["sigma_mv"]) * 1e-3)
-    return {"rth": rth, "rth_sigma_v": rth_sigma, "powerup_static_a": powerup, "frontend": frontend}
+    cth = read_figures(folder / "rth.json", lambda data: (str(data["sizes"]["cth"]["unit"]),
+                                                          int(data["sizes"]["cth"]["count"])))
+    timer = read_figures(folder / "powerup.json", lambda data: (
+        {key: float(data["sizes"]["timer"]["ramp_unit"][key]) for key in ("w_um", "l_um")},
+        [int(count) for count in data["sizes"]["timer"]["ramp_units_u40"]]))
+    return {"rth": rth, "rth_sigma_v": rth_sigma, "powerup_static_a": powerup, "frontend": frontend,
+            "cth": cth, "timer": timer}
 
 
-def use_sized_resistors(design, sized, corner_set, tables, figures):
-    """Put the sized controlled resistors in place of the targets that the stages were sized with.
+def stale_high_pass(design, figures, tt):
+    """The Rf whose resistor sizing was run with another Cf than the design's."""
+    return [f"Rf{stage}" for stage in (1, 2)
+            if abs(figures["capacitors_f"].get(f"Cf{stage}", 0.0) / cap_f(design, f"Cf{stage}", tt) - 1) > 1e-3]
+
+
+def use_sized_resistors(design, sized, corner_set, tables, figures, targets=("Rf1", "Rf2")):
+    """Put the sized controlled resistors in place of the targets that the stages were sized with,
+    except those named in targets, which keep their target value scaled as RB.
 
     Only the high-pass corners and the noise terms change. The stage ops were run with the targets,
     which moves their DC levels by the gate current over the difference, well under a millivolt.
@@ -787,11 +957,15 @@ def use_sized_resistors(design, sized, corner_set, tables, figures):
     for name in CORNER_NAMES:
         corner, block, ohm = corner_set[name], sized["blocks"][name], figures["ohm"][name]
         for stage in (1, 2):
+            key = f"Rf{stage}"
+            rf = sized[f"rf{stage}_target_ohm"] * sized["rscale"][name] if key in targets else ohm[key]
             block[f"stage{stage}"] = stage_model(design, stage, corner, tables, block[f"itail{stage}_a"],
-                                                 block["ops"][f"stage{stage}"], ohm[f"Rf{stage}"])
-        block["feed1_ohm"], block["feed2_ohm"], block["rg_ohm"] = ohm["Rfeed1"], ohm["Rfeed2"], ohm["Rg"]
-    sized["rf1_ohm"] = figures["ohm"]["tt"]["Rf1"]
-    sized["rf2_ohm"] = figures["ohm"]["tt"]["Rf2"]
+                                                 block["ops"][f"stage{stage}"], rf)
+        block["feed_ohm"], block["rg_ohm"] = ohm["Rfeed"], ohm["Rg"]
+    for stage in (1, 2):
+        key = f"Rf{stage}"
+        sized[f"rf{stage}_ohm"] = sized[f"rf{stage}_target_ohm"] if key in targets else figures["ohm"]["tt"][key]
+    sized["rf_from_targets"] = sorted(targets)
     sized["resistors"] = figures
     sized["later"] = block_figures()
     return sized
@@ -900,8 +1074,7 @@ def evaluate(design, sized, corner_set, tables, kdet):
             "stage2_pair_inversion": block["stage2"]["pair"]["inversion"],
             "rf1_ohm": block["stage1"]["rf_ohm"],
             "rf2_ohm": block["stage2"]["rf_ohm"],
-            "feed1_ohm": block["feed1_ohm"],
-            "feed2_ohm": block["feed2_ohm"],
+            "feed_ohm": block["feed_ohm"],
             "rg_ohm": block["rg_ohm"],
             "vdet_v": block["ops"]["detector"]["vdet_v"],
             "detector_gate_current_a": block["detector"]["ig_a"],
@@ -913,7 +1086,7 @@ def noise_check(design, sized, corner_set, tables, run_folder):
     """The noise of detector and stage 1 at tt, model against .noise, each referred to vdet."""
     corner, block = corner_set["tt"], sized["blocks"]["tt"]
     stage1_values = stage_values(design, 1, "tt", tables, block["itail1_a"], block["stage1"]["rf_ohm"],
-                                 block["feed1_ohm"])
+                                 block["feed_ohm"])
     values = {**stage1_values, "idet_a": block["idet_a"], "itail_a": block["itail1_a"],
               "vdet_load_f": WIRING_F, "sink_gate_v": sink_gate_v(design, "tt", block["idet_a"], tables)}
     folder = Path(run_folder) / "noise_tt"
@@ -940,7 +1113,7 @@ def variants(design):
     small["mim_units"]["u40"] = {"w_um": 4.42, "l_um": 4.42}
     found.append(("Cf1 30 fF", small))
     stage2 = copy.deepcopy(design)
-    stage2["mim_units"]["u10"] = {"w_um": 5.11, "l_um": 5.11}
+    stage2["mim_units"]["stage2"] = {"w_um": 5.11, "l_um": 5.11}
     found.append(("Cf2 40 fF units in stage 2", stage2))
     cascode = copy.deepcopy(design)
     cascode["devices"]["M1C"] = {"type": "sg13_lv_nmos", "w_um": 1.0, "l_um": 0.5, "fingers": 2, "units": 1}
@@ -970,6 +1143,45 @@ def option_row(name, design, sized, figures, tt):
 
 # Runs, the JSON file and the documentation tables
 
+RATIO_PLATES = {"Cin1": ("vdet", "inn1"), "Cf1": ("bb1", "inn1"), "Cin2": ("bb1", "inn2"), "Cf2": ("bb2", "inn2")}
+PLATE_NETS = {"Cc": ("gate", "rf"), "Cfeed": ("pos", "vss")}
+
+
+def capacitor_list(design, later, tt):
+    """Every MIM capacitor of the front end: its units, plates (top first, as cap_cmim takes them),
+    footprint and the step that sized it. Units in parallel share their plates, and the units of a
+    ratio have a Metal5 plate each."""
+    caps = {}
+    for name, plates in RATIO_PLATES.items():
+        cap = design["caps"][name]
+        unit = design["mim_units"][cap["unit"]]
+        caps[name] = {"unit": cap["unit"], "units": cap["units"], "w_um": unit["w_um"], "l_um": unit["l_um"],
+                      "c_tt_f": cap_f(design, name, tt), "plates": list(plates),
+                      "footprint_um2": mim.array_um2(unit["w_um"], unit["l_um"], cap["units"]),
+                      "sized_by": "sizing.chain, gain split and stage loads"}
+    for name, plates in PLATE_NETS.items():
+        side = design["plates_um"][name]
+        caps[name] = {"units": 1, "w_um": side, "l_um": side, "c_tt_f": plate_f(side, tt), "plates": list(plates),
+                      "footprint_um2": mim.block_um2(side, side, 1),
+                      "sized_by": f"sizing.chain, noise of {PLATES[name][1]}"}
+
+    def parallel(name, unit, units, plates, sized_by):
+        caps[name] = {"units": units, "w_um": unit["w_um"], "l_um": unit["l_um"],
+                      "c_tt_f": units * mim_unit_f(unit, tt), "plates": list(plates),
+                      "footprint_um2": mim.block_um2(unit["w_um"], unit["l_um"], units), "sized_by": sized_by}
+
+    unit_name, count = later["cth"]
+    parallel("Cth", design["mim_units"][unit_name], count, ("vth", "vss"), "sizing.rth, time constant")
+    side_w, side_l = slicer.DECOUPLING_UM
+    decoupling = {"w_um": float(side_w), "l_um": float(side_l)}
+    parallel("Cbp", decoupling, 1, ("vdd", "vbp"), "sizing.slicer, kick of vbp")
+    parallel("Cbn", decoupling, 1, ("vbn", "vss"), "sizing.slicer, kick of vbn")
+    ramp, counts = later["timer"]
+    for stage, units in enumerate(counts, start=1):
+        parallel(f"Ct{stage}", ramp, units, (f"ramp{stage}", "vss"), "sizing.powerup, release times")
+    return caps
+
+
 def rb_runs(corner_set, run_folder):
     jobs = [(Path(run_folder) / f"rb_{name}", rb_deck(corner_set[name]), ("rb_ohm",)) for name in CORNER_NAMES]
     return {name: values["rb_ohm"] for name, values in zip(CORNER_NAMES, run_all(jobs))}
@@ -979,25 +1191,44 @@ def design_chain(run_folder=BUILD, tables_folder=DATA, options=True):
     corner_set = corners()
     tables = device_tables(tables_folder)
     rb_ohm = rb_runs(corner_set, run_folder)
-    design = copy.deepcopy(DESIGN)
-    sized = size_chain(design, corner_set, tables, rb_ohm, run_folder)
-    use_sized_resistors(design, sized, corner_set, tables, resistor_figures())
-    kdet = kdet_runs(design, corner_set, tables, sized["scale"], sized["idet_a"], run_folder)
-    figures = evaluate(design, sized, corner_set, tables, {name: kdet[name]["kdet"] for name in CORNER_NAMES})
+    study = detector.read_csv()
+    study_kdet = {name: study["follower", name]["kdet"] for name in CORNER_NAMES}
+    sweep = sweep_chain(DESIGN, corner_set, tables, rb_ohm, run_folder, study_kdet)
+
+    # The best point again with its sized resistors and with kdet simulated at its own detector current
+    # and load; should that miss a margin, the next point in order of supply is taken
+    designs = sweep.pop("designs")
+    for tried, index in enumerate(sweep["ranked"][:MOST_FINAL_TRIES], start=1):
+        design = designs[index]
+        sized = size_chain(design, corner_set, tables, rb_ohm, run_folder)
+        stale = stale_high_pass(design, resistor_figures(), corner_set["tt"])
+        if stale:
+            print(f"{COMMAND}: {', '.join(stale)} sized for another Cf, so their targets are used; run the "
+                  "resistor sizing and this step again", file=sys.stderr)
+        use_sized_resistors(design, sized, corner_set, tables, resistor_figures(), targets=stale)
+        size_plates(design, sized, corner_set, tables)
+        kdet = kdet_runs(design, corner_set, tables, sized["scale"], sized["idet_a"], run_folder)
+        figures = evaluate(design, sized, corner_set, tables, {name: kdet[name]["kdet"] for name in CORNER_NAMES})
+        final = sweep_row(design, sized, figures)
+        if meets_margins(final):
+            break
+        print(f"{COMMAND}: point {index} of the pole sweep misses a margin once sized, so the next is taken",
+              file=sys.stderr)
+    else:
+        raise ChainError(f"none of the {tried} best points of the pole sweep meets our margins once sized")
+    sweep["pole"], sweep["final"] = index, final
     check_limits(figures)
     check = noise_check(design, sized, corner_set, tables, run_folder)
     rows = []
     if options:
-        study = detector.read_csv()
-        study_kdet = {name: study["follower", name]["kdet"] for name in CORNER_NAMES}
         for index, (name, variant) in enumerate(variants(DESIGN)):
             trial = size_chain(variant, corner_set, tables, rb_ohm, run_folder, f"option{index}_")
             rows.append(option_row(name, variant, trial, evaluate(variant, trial, corner_set, tables, study_kdet),
                                    corner_set["tt"]))
-    return result_json(design, sized, figures, kdet, check, rows, rb_ohm, corner_set, run_folder)
+    return result_json(design, sized, figures, kdet, check, rows, rb_ohm, corner_set, run_folder, sweep)
 
 
-def result_json(design, sized, figures, kdet, check, options, rb_ohm, corner_set, run_folder):
+def result_json(design, sized, figures, kdet, check, options, rb_ohm, corner_set, run_folder, sweep):
     tt = corner_set["tt"]
     folder = Path(run_folder).resolve()
     try:
@@ -1013,15 +1244,11 @@ def result_json(design, sized, figures, kdet, check, options, rb_ohm, corner_set
              "M2N": "stage 2 mirror load, each side", "M2T": "stage 2 tail"}
     for name, part in design["devices"].items():
         devices[name] = {**part, "w_total_um": width(part), "role": roles[name], "current_tt_a": currents[name]}
-    caps = {name: {**cap, **design["mim_units"][cap["unit"]], "c_tt_f": cap_f(design, name, tt)}
-            for name, cap in design["caps"].items()}
-    caps["Cth"] = {"c_tt_f": design["cth_f"], "note": "target, sized with Rth later"}
-    caps["Cfeed1"] = caps["Cfeed2"] = {"c_tt_f": design["feed_f"], "note": "vref feed filter, as planned"}
-    caps["Cc"] = {"c_tt_f": CC_F, "note": "estimate, not sized here"}
+    caps = capacitor_list(design, sized["later"], tt)
     block = sized["blocks"]["tt"]
     resistors = {
-        "Rf1": sized["rf1_ohm"], "Rf2": sized["rf2_ohm"], "Rfeed1": block["feed1_ohm"],
-        "Rfeed2": block["feed2_ohm"], "Rth": TAU_TH_TT_S / design["cth_f"], "Rg": block["rg_ohm"],
+        "Rf1": sized["rf1_ohm"], "Rf2": sized["rf2_ohm"], "Rfeed": block["feed_ohm"],
+        "Rth": TAU_TH_TT_S / design["cth_f"], "Rg": block["rg_ohm"],
     }
     return rounded({
         "generated_by": f"{COMMAND} --run {shown}",
@@ -1035,14 +1262,23 @@ def result_json(design, sized, figures, kdet, check, options, rb_ohm, corner_set
         "devices": devices,
         "mim_units": {name: {**unit, "c_tt_f": mim_unit_f(unit, tt)} for name, unit in design["mim_units"].items()},
         "caps": caps,
+        "mim_total": {"c_tt_f": sum(cap["c_tt_f"] for cap in caps.values()),
+                      "footprint_um2": sum(cap["footprint_um2"] for cap in caps.values())},
+        "targets": {"gain": {"stage1": design["targets"]["gain"][1], "stage2": design["targets"]["gain"][2]},
+                    "pole_ss_cold_hz": {"detector": design["targets"]["pole_hz"]["detector"],
+                                        "stage1": design["targets"]["pole_hz"][1],
+                                        "stage2": design["targets"]["pole_hz"][2]}},
+        "sweep": sweep,
         "resistors_tt_ohm": resistors,
+        "rf_target_tt_ohm": {"Rf1": sized["rf1_target_ohm"], "Rf2": sized["rf2_target_ohm"]},
+        "rf_from_targets": sized["rf_from_targets"],
         "currents_tt_a": {"detector": sized["idet_a"], "stage1_tail": sized["itail1_a"],
                           "stage2_tail": sized["itail2_a"]},
         "estimates": {
             **{f"{name} supply at tt, options of case Z1 only (A)": value
                for name, value in PLAN_ESTIMATES_A.items()},
             "wiring_per_node_f": WIRING_F, "controlled_resistor_end_f": RF_END_F, "rth_node_f": RTH_NODE_F,
-            "rg_tt_ohm": RG_TT_OHM, "cc_f": CC_F, "noise_peak_sigmas": NOISE_PEAK_SIGMAS,
+            "rg_tt_ohm": RG_TT_OHM, "noise_peak_sigmas": NOISE_PEAK_SIGMAS,
             "rth_mean_error_options_only": RTH_MEAN_ERROR, "release_step_v_at_100f": RELEASE_STEP_V_AT_100F,
         },
         "corners": {name: {
@@ -1053,7 +1289,7 @@ def result_json(design, sized, figures, kdet, check, options, rb_ohm, corner_set
             "tau_th_us": figures[name]["tau_th_s"] * 1e6,
             "idd_model_ua": figures[name]["idd_a"] * 1e6,
             "vth_offset_pct": sized["later"]["rth"][name]["offset_pct"],
-            "feed_shift_mv": max(abs(sized["resistors"]["shift_v"][name][feed]) for feed in ("Rfeed1", "Rfeed2")) * 1e3,
+            "feed_shift_mv": abs(sized["resistors"]["shift_v"][name]["Rfeed"]) * 1e3,
             "release_us": sized["later"]["frontend"][name]["last_release_us"],
         } for name in CORNER_NAMES},
         "figures": figures,
@@ -1112,23 +1348,24 @@ def tables_rst(result):
                       rows, widths=[8, 34, 8, 16, 16, 10])
 
     rows = []
-    for name in ("Cin1", "Cf1", "Cin2", "Cf2"):
-        cap = result["caps"][name]
-        rows.append([name, f"{cap['units']} x {cap['w_um']:g} by {cap['l_um']:g} um", f"{cap['c_tt_f'] * 1e15:.1f}"])
-    for name, text in (("Cth", "target"), ("Cfeed1", "vref feed, as planned"), ("Cfeed2", "vref feed, as planned"),
-                       ("Cc", "estimate")):
-        rows.append([name, text, f"{result['caps'][name]['c_tt_f'] * 1e15:.0f}"])
+    for name, cap in result["caps"].items():
+        made = f"{cap['units']} x {cap['w_um']:g} by {cap['l_um']:g} um"
+        rows.append([name, f"``{cap['plates'][0]}``, ``{cap['plates'][1]}``", made, f"{cap['c_tt_f'] * 1e15:.1f}",
+                     f"{cap['footprint_um2']:.0f}", cap["sized_by"]])
+    total = result["mim_total"]
+    rows.append(["**total**", "", "", f"{total['c_tt_f'] * 1e15:.0f}", f"{total['footprint_um2']:.0f}", ""])
     ohms = result["resistors_tt_ohm"]
     out.append(".. part: capacitors")
     out.append("")
-    out += list_table("Capacitors (MIM) at tt", ["capacitor", "made of", "C (fF)"], rows)
+    out += list_table("Capacitors (MIM) at tt, plates top first, footprint with MIM.b, MIM.c and the Metal5 space",
+                      ["capacitor", "plates", "made of", "C (fF)", "footprint (um2)", "sized by"], rows,
+                      widths=[10, 18, 20, 10, 12, 30])
     out.append(".. part: resistors")
     out.append("")
     out += list_table("Controlled resistors at tt, as sized (Rth a target)", ["resistor", "R (MOhm)", "sets"], [
         ["Rf1", f"{ohms['Rf1'] / 1e6:.0f}", "stage 1 high-pass with Cf1"],
         ["Rf2", f"{ohms['Rf2'] / 1e6:.0f}", "stage 2 high-pass with Cf2"],
-        ["Rfeed1", f"{ohms['Rfeed1'] / 1e6:.0f}", "vref feed corner of stage 1 with 2.1 pF"],
-        ["Rfeed2", f"{ohms['Rfeed2'] / 1e6:.0f}", "vref feed corner of stage 2 with 2.1 pF"],
+        ["Rfeed", f"{ohms['Rfeed'] / 1e6:.0f}", "vref feed corner of both stages with Cfeed"],
         ["Rth (target)", f"{ohms['Rth'] / 1e6:.0f}", "threshold time constant with Cth"],
         ["Rg", f"{ohms['Rg'] / 1e6:.0f}", "detector gate bias with Cc"],
     ])
@@ -1229,6 +1466,41 @@ def tables_rst(result):
                                            for name in CORNER_NAMES]],
     ])
 
+    sweep = result["sweep"]
+
+    def sweep_rows(rows, chosen, first):
+        found = []
+        for index, row in enumerate(rows):
+            mark = " (best)" if index == chosen else ""
+            found.append([f"{first(row)}{mark}", f"{row['cin1_units']}, {row['cin2_units']}",
+                          f"{row['idet_na']:.0f}, {row['itail1_ua']:.3f}, {row['itail2_ua']:.3f}",
+                          f"{row['plates_um']['Cc']:g}, {row['plates_um']['Cfeed']:g}",
+                          *[f"{row['idd_ua'][name]:.2f}" for name in ("tt", "ff_hot")],
+                          ", ".join(f"{row['sens_mv'][name]:.2f}" for name in CORNER_NAMES),
+                          ", ".join(f"{row['f3db_khz'][name]:.0f}" for name in CORNER_NAMES),
+                          "yes" if meets_margins(row) else "no"])
+        return found
+
+    head = ["units of Cin1, Cin2", "detector (nA), tails (uA)", "Cc, Cfeed side (um)", "supply tt (uA)",
+            "supply ff_hot (uA)", "sensitivity (mV)", "-3 dB (kHz)", "margins met"]
+    out.append(".. part: sweep-split")
+    out.append("")
+    out += list_table("Gain split and stage-2 unit at three equal poles of 1.22 MHz at ss_cold, sum of the blocks, "
+                      "runs build/chain/sweep_g<gain>_u<unit>_*, kdet of the detector study",
+                      ["stage-1 gain, stage-2 unit (um)", *head],
+                      sweep_rows(sweep["splits"], sweep["split"],
+                                 lambda row: f"{row['stage1_gain_target']:g}, {row['stage2_unit_um']:g}"),
+                      widths=[14, 9, 14, 9, 8, 8, 14, 12, 7])
+    out.append(".. part: sweep-poles")
+    out.append("")
+    out += list_table("Stage-1 pole at the best split, detector and stage 2 raised to keep the bandwidth of the "
+                      "equal poles, runs build/chain/sweep_p<pole>_*",
+                      ["poles at ss_cold, detector, stage 1, stage 2 (MHz)", *head],
+                      sweep_rows(sweep["poles"], sweep["pole"],
+                                 lambda row: ", ".join(f"{row['poles_ss_cold_mhz'][key]:.2f}"
+                                                       for key in ("detector", "stage1", "stage2"))),
+                      widths=[14, 9, 14, 9, 8, 8, 14, 12, 7])
+
     check = result["noise_check_tt"]
     out.append(".. part: noise-check")
     out.append("")
@@ -1253,26 +1525,67 @@ def tables_rst(result):
     return "\n".join(out)
 
 
+def plot_sweep(result, path):
+    """Supply at ff_hot over the gain split for each stage-2 unit, and over the stage-1 pole, with the
+    worst sensitivity; an open marker misses a margin."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    sweep = result["sweep"]
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
+    for unit in sorted({row["stage2_unit_um"] for row in sweep["splits"]}):
+        rows = [row for row in sweep["splits"] if row["stage2_unit_um"] == unit]
+        line, = left.plot([row["stage1_gain_target"] for row in rows], [row["idd_ua"]["ff_hot"] for row in rows],
+                          "-", label=f"stage-2 unit {unit:g} um")
+        for row in rows:
+            left.plot(row["stage1_gain_target"], row["idd_ua"]["ff_hot"], "o", color=line.get_color(),
+                      fillstyle="full" if meets_margins(row) else "none")
+    left.set_xlabel("stage-1 gain target")
+    left.set_ylabel("supply at ff_hot, sum of blocks (uA)")
+    left.legend(fontsize=8)
+    left.grid(alpha=0.3)
+    poles = sweep["poles"]
+    pole_mhz = [row["poles_ss_cold_mhz"]["stage1"] for row in poles]
+    right.plot(pole_mhz, [row["idd_ua"]["ff_hot"] for row in poles], "o-", color="tab:red", label="supply at ff_hot")
+    right.set_xlabel("stage-1 pole at ss_cold (MHz)")
+    right.grid(alpha=0.3)
+    sensitivity = right.twinx()
+    sensitivity.plot(pole_mhz, [max(row["sens_mv"].values()) for row in poles], "s--", color="tab:gray",
+                     label="worst sensitivity")
+    sensitivity.set_ylabel("worst sensitivity (mV)")
+    figure.legend(loc="lower right", fontsize=8, bbox_to_anchor=(0.88, 0.18))
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="size the signal chain into sizing/wur_fe.json")
     parser.add_argument("--run", default="build/chain", help="run folder")
     parser.add_argument("--json", default=str(JSON_PATH))
     parser.add_argument("--table", default=str(TABLE_PATH))
-    parser.add_argument("--table-only", action="store_true", help="rewrite the documentation tables from the JSON")
+    parser.add_argument("--plot", default=str(PLOT_PATH))
+    parser.add_argument("--table-only", action="store_true",
+                        help="rewrite the documentation tables and the plot from the JSON")
     arguments = parser.parse_args(argv)
-    cli.outputs(arguments.json, arguments.table)
+    cli.outputs(arguments.json, arguments.table, arguments.plot)
     if not arguments.table_only:
         result = design_chain(Path(arguments.run))
         write_json(arguments.json, result)
     Path(arguments.table).write_text(table_from_json(arguments.json))
-    print(f"wrote {arguments.table}" if arguments.table_only else f"wrote {arguments.json} and {arguments.table}")
+    plot_sweep(read_json(arguments.json), arguments.plot)
+    written = f"{arguments.table} and {arguments.plot}"
+    print(f"wrote {written}" if arguments.table_only else f"wrote {arguments.json}, {written}")
     return 0
 
 
 # What the tables and the decks read from the sizing file, by kind
 PARTS = {"vref_v": float, "vbd_v": float, "rb_ohm": dict, "current_scale": dict, "resistance_scale": dict,
-         "devices": dict, "mim_units": dict, "caps": dict, "resistors_tt_ohm": dict, "corners": dict,
-         "figures": dict, "simulated": dict, "noise_check_tt": dict, "options_z1": list}
+         "devices": dict, "mim_units": dict, "caps": dict, "mim_total": dict, "targets": dict, "sweep": dict,
+         "resistors_tt_ohm": dict, "corners": dict, "figures": dict, "simulated": dict, "noise_check_tt": dict,
+         "options_z1": list}
 TABLES_OF_PARTS = ("devices", "mim_units", "caps", "corners", "figures", "simulated")
 
 
@@ -1324,9 +1637,15 @@ def design_from_json(result):
         return {
             "vref_v": result["vref_v"],
             "vbd_v": result["vbd_v"],
-            "feed_f": result["caps"]["Cfeed1"]["c_tt_f"],
-            "feed_tt_ohm": result["resistors_tt_ohm"]["Rfeed1"],
+            "feed_f": result["caps"]["Cfeed"]["c_tt_f"],
+            "cc_f": result["caps"]["Cc"]["c_tt_f"],
+            "plates_um": {name: result["caps"][name]["w_um"] for name in PLATE_NETS},
+            "feed_tt_ohm": result["resistors_tt_ohm"]["Rfeed"],
             "cth_f": result["caps"]["Cth"]["c_tt_f"],
+            "targets": {"gain": {1: result["targets"]["gain"]["stage1"], 2: result["targets"]["gain"]["stage2"]},
+                        "pole_hz": {"detector": result["targets"]["pole_ss_cold_hz"]["detector"],
+                                    1: result["targets"]["pole_ss_cold_hz"]["stage1"],
+                                    2: result["targets"]["pole_ss_cold_hz"]["stage2"]}},
             "mim_units": {name: {"w_um": unit["w_um"], "l_um": unit["l_um"]}
                           for name, unit in result["mim_units"].items()},
             "devices": {name: {key: part[key] for key in ("type", "w_um", "l_um", "fingers", "units")}

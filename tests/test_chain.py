@@ -43,7 +43,7 @@ def test_stage_pole_and_gain_against_ac(tmp_path, result, design, tables, corner
     figures = result["figures"]["ss_cold"]
     itail = at(result, "ss_cold", f"stage{stage}_tail")
     values = chain.stage_values(design, stage, "ss_cold", tables, itail, figures[f"rf{stage}_ohm"],
-                                figures["feed1_ohm"])
+                                figures["feed_ohm"])
     simulated = run(tmp_path / "stage", stage_deck(corner_set["ss_cold"], stage, design, itail, values),
                     STAGE_OP + STAGE_AC)
     assert figures[f"stage{stage}_gain"] == pytest.approx(simulated["gain_mid"], rel=0.03)
@@ -67,7 +67,7 @@ def test_detector_pole_against_ac(tmp_path, result, design, tables, corner_set):
 def test_noise_model_against_noise_run(tmp_path, result, design, tables, corner_set):
     figures = result["figures"]["tt"]
     idet, itail = at(result, "tt", "detector"), at(result, "tt", "stage1_tail")
-    values = {**chain.stage_values(design, 1, "tt", tables, itail, figures["rf1_ohm"], figures["feed1_ohm"]),
+    values = {**chain.stage_values(design, 1, "tt", tables, itail, figures["rf1_ohm"], figures["feed_ohm"]),
               "idet_a": idet, "itail_a": itail, "vdet_load_f": chain.WIRING_F,
               "sink_gate_v": chain.sink_gate_v(design, "tt", idet, tables)}
     simulated = run(tmp_path / "noise", noise_deck(corner_set["tt"], design, values), NOISE)
@@ -166,8 +166,7 @@ def test_passing_case_kept():
 
 
 @pytest.mark.parametrize("changes", [
-    {"detector_pole_hz": 1.19e6}, {"stage1_pole_hz": 1.19e6}, {"stage2_pole_hz": 1.19e6},
-    {"stage1_gain": 19.0}, {"stage1_gain": 31.0}, {"stage2_gain": 2.9}, {"stage2_gain": 5.1},
+    {"stage1_gain": 20.49}, {"stage2_gain": 3.72},
     {"tau_th_s": 41e-6}, {"tau_th_s": 9.9e-6}, {"f3db_hz": 549e3}, {"fhp_hz": 0.99e3}, {"fhp_hz": 5.01e3},
     {"sensitivity_v": 10.01e-3}, {"idd_a": 5.01e-6},
 ])
@@ -177,17 +176,17 @@ def test_just_past_a_limit_refused(changes):
 
 
 @pytest.mark.parametrize("changes", [
-    {"stage1_pole_hz": 1.2e6}, {"stage1_gain": 20.0}, {"stage1_gain": 30.0}, {"tau_th_s": 39e-6},
+    {"stage1_gain": 20.5}, {"stage1_gain": 8.2, "stage2_gain": 10.0}, {"tau_th_s": 39e-6},
     {"tau_th_s": 10e-6}, {"f3db_hz": 550e3},
 ])
 def test_at_a_limit_kept(changes):
     check_limits(case(**changes))
 
 
-@pytest.mark.parametrize("first, last", [(1.19e6, 1.3e6), (1.3e6, 1.19e6)])
-def test_low_pole_found_in_either_corner(first, last):
-    figures = {"tt": {**PASSING, "stage2_pole_hz": first}, "ss_cold": dict(PASSING),
-               "ff_hot": {**PASSING, "stage2_pole_hz": last}}
+@pytest.mark.parametrize("first, last", [(549e3, 600e3), (600e3, 549e3)])
+def test_narrow_band_found_in_either_corner(first, last):
+    figures = {"tt": {**PASSING, "f3db_hz": first}, "ss_cold": dict(PASSING),
+               "ff_hot": {**PASSING, "f3db_hz": last}}
     with pytest.raises(ChainError, match="tt" if first < last else "ff_hot"):
         check_limits(figures)
 
@@ -265,21 +264,17 @@ def test_corner_keys_come_from_the_later_sizings(result):
         assert corner["release_us"] == pytest.approx(frontend["corners"][name]["release_us"][-1], rel=1e-4)
         assert corner["vth_offset_pct"] == pytest.approx(rth["corners"][name]["vth_offset_pct"], rel=1e-4)
         assert corner["tau_th_us"] == pytest.approx(rth["corners"][name]["tau_us"], rel=1e-4)
-        shifts = [abs(resistor["corners"][feed][name]["shift_v"]) * 1e3 for feed in ("Rfeed1", "Rfeed2")]
-        assert corner["feed_shift_mv"] == pytest.approx(max(shifts), rel=1e-4)
+        shift = abs(resistor["corners"]["Rfeed"][name]["shift_v"]) * 1e3
+        assert corner["feed_shift_mv"] == pytest.approx(shift, rel=1e-4)
 
 
-@pytest.mark.parametrize("first, second", [(1e-3, 5e-3), (5e-3, 1e-3)])
-def test_feed_shift_takes_the_worse_feed_of_either_sign(tmp_path, first, second):
+def test_resistor_sizing_without_its_capacitors_refused(tmp_path):
     data = json.loads((chain.DATA_FOLDER / "resistors.json").read_text())
-    for corner in chain.CORNER_NAMES:
-        data["corners"]["Rfeed1"][corner]["shift_v"] = first
-        data["corners"]["Rfeed2"][corner]["shift_v"] = -second
+    del data["capacitors_f"]
     path = tmp_path / "resistors.json"
     path.write_text(json.dumps(data))
-    figures = chain.resistor_figures.__wrapped__(path)
-    shifts = figures["shift_v"]["tt"]
-    assert max(abs(shifts[feed]) for feed in ("Rfeed1", "Rfeed2")) == pytest.approx(max(first, second))
+    with pytest.raises(ChainError, match="capacitor"):
+        chain.resistor_figures.__wrapped__(path)
 
 
 def test_missing_later_sizing_fails(tmp_path):
