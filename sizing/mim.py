@@ -49,3 +49,37 @@ def array_unit_um2(w_um, l_um):
 def array_um2(w_um, l_um, units):
     _checked(w_um, l_um, units)
     return units * array_unit_um2(w_um, l_um)
+
+
+# Capacitors of the sizing file
+
+RATIO_UNITS = ("u40", "u10")
+
+
+def capacitor(name, part, mim_units):
+    """A cap of wur_fe.json as units instances of one cap_cmim of w_um by l_um, its plates as (top, bottom).
+
+    A ratio cap names its unit, whose size it must have. The top plate is cap_cmim's first pin.
+    """
+    try:
+        w_um, l_um = _checked(part["w_um"], part["l_um"], part["units"])
+        farad = part["c_tt_f"]
+        plates = part["plates"]
+        unit = part.get("unit")
+    except (KeyError, TypeError, AttributeError, MimError) as error:
+        raise MimError(f"{name}: no cap_cmim size, count and plates ({error})") from None
+    if not (isinstance(farad, (int, float)) and math.isfinite(farad) and farad > 0):
+        raise MimError(f"{name}: c_tt_f = {farad!r} is no positive capacitance")
+    if not (isinstance(plates, list) and len(plates) == 2 and all(isinstance(net, str) and net for net in plates)
+            and plates[0] != plates[1]):
+        raise MimError(f"{name}: plates must be two different nets, top plate first, not {plates!r}")
+    out = {"w_um": w_um, "l_um": l_um, "units": part["units"], "c_tt_f": float(farad), "plates": tuple(plates)}
+    if unit is not None:
+        if unit not in RATIO_UNITS or unit not in mim_units:
+            raise MimError(f"{name}: unit {unit!r} is not one of the ratio units {', '.join(RATIO_UNITS)}")
+        size = mim_units[unit]
+        if abs(size["w_um"] - w_um) > 1e-6 or abs(size["l_um"] - l_um) > 1e-6:
+            raise MimError(f"{name}: {w_um:g} x {l_um:g} um is not the size of its unit {unit} "
+                           f"({size['w_um']:g} x {size['l_um']:g} um)")
+        out["unit"] = unit
+    return out

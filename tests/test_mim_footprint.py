@@ -46,3 +46,41 @@ def test_garbled_count_fails(units):
 def test_garbled_size_fails(value):
     with pytest.raises(mim.MimError):
         mim.block_um2(value, 5.0, 1)
+
+
+# Caps of the sizing file
+
+UNITS = {"u40": {"w_um": 5.11, "l_um": 5.11}, "u10": {"w_um": 2.55, "l_um": 2.55}}
+PLATE = {"w_um": 25.0, "l_um": 25.0, "units": 1, "c_tt_f": 9.415e-13, "plates": ["pos", "vss"]}
+RATIO = {"unit": "u40", "w_um": 5.11, "l_um": 5.11, "units": 40, "c_tt_f": 1.59943e-12, "plates": ["vdet", "inn1"]}
+
+
+def test_one_plate_and_ratio_caps_read():
+    assert mim.capacitor("Cfeed", PLATE, UNITS) == {"w_um": 25.0, "l_um": 25.0, "units": 1, "c_tt_f": 9.415e-13,
+                                                    "plates": ("pos", "vss")}
+    assert mim.capacitor("Cin1", RATIO, UNITS)["unit"] == "u40"
+    assert mim.capacitor("Cin1", RATIO, UNITS)["plates"][0] == "vdet"
+
+
+@pytest.mark.parametrize("name, changes, words", [
+    ("Cfeed", {"units": 0}, "units"),
+    ("Cfeed", {"w_um": 1.135}, "MIM.a"),
+    ("Cfeed", {"c_tt_f": 0.0}, "no positive capacitance"),
+    ("Cfeed", {"c_tt_f": "1p"}, "no positive capacitance"),
+    ("Cfeed", {"plates": ["pos"]}, "two different nets"),
+    ("Cfeed", {"plates": ["pos", "pos"]}, "two different nets"),
+    ("Cfeed", {"plates": "pos vss"}, "two different nets"),
+    ("Cin1", {"l_um": 5.12}, "not the size of its unit"),
+    ("Cin1", {"unit": "u20"}, "ratio units"),
+])
+def test_cap_past_a_rule_or_garbled_fails(name, changes, words):
+    part = {**(PLATE if name == "Cfeed" else RATIO), **changes}
+    with pytest.raises(mim.MimError, match=f"{name}: .*{words}"):
+        mim.capacitor(name, part, UNITS)
+
+
+@pytest.mark.parametrize("missing", ["w_um", "l_um", "units", "c_tt_f", "plates"])
+def test_cap_given_in_part_fails(missing):
+    part = {key: value for key, value in PLATE.items() if key != missing}
+    with pytest.raises(mim.MimError, match="Cfeed"):
+        mim.capacitor("Cfeed", part, UNITS)
