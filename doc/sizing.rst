@@ -1076,7 +1076,7 @@ current does.
 chain) writes one deck per resistor and corner to ``sizing/decks/resistor_<name>_<corner>.sp``,
 runs them in ``build/resistors/<name>_<corner>`` (one thread each, two at a time, operating
 points only), checks the limits below and writes ``sizing/data/resistors.json`` and the table
-``doc/resistors_table.rst``. The 15 runs take about 18 s. Every deck holds the bias block of
+``doc/resistors_table.rst``. The 12 runs take about 7 s. Every deck holds the bias block of
 section "Bias block" and the distribution of section "Bias distribution", so the potential, the
 replica currents and the bias of the neighbouring device come from real devices. The supply and
 the AC test source are the only ideal sources.
@@ -1104,7 +1104,7 @@ corner.
      - 4 PMOS
      - 4 units, 0.5 nA (1/10 of a line)
      - ``vbd``
-     - ``Cc`` (2.1 pF, estimate)
+     - ``Cc``
      - ``MD`` gate
    * - ``Rf1``
      - 8 PMOS
@@ -1118,15 +1118,19 @@ corner.
      - ``vref``
      - ``Cf2`` (10.2 fF)
      - stage 2 input
-   * - each ``vref`` feed
+   * - ``Rfeed``
      - 4 PMOS
      - 8 units, 1 nA (1/5)
      - ``vref``
-     - 2.1 pF
-     - the OTA's non-inverting input
+     - ``Cfeed``
+     - both non-inverting inputs (node ``pos``)
 
-With the two nanoampere lines the replicas draw 15.1 nA at tt, 9.9 nA at ss_cold and 25.1 nA at
-ff_hot in all (the replica currents and the lines as the runs read them).
+One feed serves both stages. Its node ``pos`` carries the non-inverting inputs of stage 1 and
+stage 2 and the one capacitor ``Cfeed`` to vss. The capacitors are read from
+``sizing/wur_fe.json``, where each is a number of ``cap_cmim`` instances of one size. The runs
+quoted in this section had ``Cc`` and ``Cfeed`` as one 25 um plate each (0.94 pF). With the two
+nanoampere lines the replicas draw 14.1 nA at tt, 9.3 nA at ss_cold and 23.2 nA at ff_hot in all
+(the replica currents and the lines as the runs read them).
 
 The element type follows from the leakage floor. A replica must keep its gate-source voltage above
 about 100 mV at ff_hot. The PMOS element holds that up to about 80 pA a unit at ff_hot (``Rf2``
@@ -1138,17 +1142,19 @@ power-up transient of the whole front end showed two faults of that NMOS half (r
 Its elements' gate current (37 pA into the feed node at tt) ramps the feed node after release, and
 stage 1 turns a ramp of its non-inverting input into an output error of Rf1 Cin1 times the slope,
 3.2 ms times 18 mV/ms or about 60 mV at ``bb1``. Its gate line also needed about 40 us to come up
-on its nanoampere copy. The PMOS gate current of the OTA input flows out of the gate, so the node
-sits above ``vref`` at every corner, where the PMOS element conducts, and the shifts stay under
-4 mV (table below).
+on its nanoampere copy. The PMOS gate current of the OTA inputs flows out of the gates, so the feed
+node sits above ``vref`` at every corner, where the PMOS element conducts, and its shift stays at
+4.1 mV or less (table below).
 
 Each deck measures the value as the small-signal conductance at 0.01 Hz of one copy of the string
 with both ends on the potential, through an AC source in series, so that no DC step and no
 junction leakage enters it. The node shift is the settled level of a second copy whose far end
 carries the gate of the neighbouring device less the potential. That device is the stage's PMOS
 input (``M1P`` or ``M2P``) on a tail of PMOS units of the bias block, with a diode of its stage's
-mirror load as drain, or the detector ``MD`` on a sink of its own size copied from PMOS units. A
-third copy with nothing on its node gives the string's own share of the shift. Every deck lowers ``gmin`` to 1e-18 S, because the default would swamp the
+mirror load as drain, or the detector ``MD`` on a sink of its own size copied from PMOS units.
+The ``Rfeed`` deck places both inputs on its node, each with its own tail and load, and its gate
+current is the sum of the two. A third copy with nothing on its node gives the string's own share
+of the shift. Every deck lowers ``gmin`` to 1e-18 S, because the default would swamp the
 picoampere currents.
 
 Results
@@ -1163,10 +1169,12 @@ corners are 1.6 to 3.1 kHz for ``Rf1`` and 1.6 to 3.3 kHz for ``Rf2``, so both s
 reached 5.01 kHz at ff_hot. The chain sized its stages for 2.54 GOhm and 10.3 GOhm at tt (about
 1.55 kHz), and its figures are taken with the sized values, 1.99 and 8.03 GOhm (review case RS1).
 
-The feeds read 0.83 GOhm at tt, under the 1 GOhm limit, and set corners of 71 to 139 Hz with
-2.1 pF. Their node shifts at ff_hot are 3.5 mV (stage 1) and 0.5 mV (stage 2), against 25 mV.
-``Rf1`` shifts its node by 7.4 mV and ``Rg`` by 4.0 mV at ff_hot, both from the gate current of the
-device they bias (7.2 pA out of the stage 1 input and 8.2 pA out of ``MD``).
+``Rfeed`` reads 0.835 GOhm at tt, under the 1 GOhm limit, and 1.06 and 0.544 GOhm at ss_cold and
+ff_hot. With the 0.94 pF plate of ``Cfeed`` its corner lies at 159 to 311 Hz. Its node shift at
+ff_hot is 4.1 mV against 25 mV, from 8.4 pA out of the two input gates together. ``Rf1`` shifts
+its node by 7.4 mV and ``Rg`` by 4.0 mV at ff_hot, both from the gate current of the device they
+bias (7.2 pA out of the stage 1 input and 8.2 pA out of ``MD``). The ``Rf2`` deck reads 1.2 pA for
+the stage 2 input, and the two inputs together account for the 8.4 pA of the feed.
 
 Limits
 ~~~~~~
@@ -1182,7 +1190,7 @@ The sizing refuses a result that misses any of these, at every corner unless nam
      - 1 to 5 kHz
    * - feed value at tt
      - at most 1 GOhm
-   * - feed node shift from gate current, either sign
+   * - feed node shift from the gate current of both inputs, either sign
      - at most 25 mV
    * - replica gate-source voltage
      - at least 100 mV
@@ -1197,11 +1205,14 @@ value N U_T P / I (0.8 to 1.25), and refuses twice or half the value. The commit
 held to their hand values the same way at every corner, and their corner frequencies to 1/(2 pi R C).
 A second pair of ff_hot runs of ``Rf1``, one without the input device, holds the device's part of
 the shift to its gate current times the value (0.7 to 1.4), and the run without the device to the
-deck's own figure for the bare string. The tests refuse a corner of 0.99 or 5.01 kHz, a shift of
-25.1 mV of either sign, a feed of 1.001 GOhm, a replica at 99 mV and an element of 10.01 um, both
-alone and inside a full evaluation, and a missing or garbled figure in a run and a missing or
-partial input file. The tt run also holds the replica current of ``Rf1`` within 15% of its target.
-The file takes about 5 s.
+deck's own figure for the bare string. A pair of ff_hot runs of ``Rfeed``, with and without its two
+inputs, holds the shift to their summed gate current times the value in the same way, and the
+``Rfeed`` deck must place ``M1P`` and ``M2P`` on the node and again at the potential. The tests
+refuse a corner of 0.99 or 5.01 kHz, a shift of 25.1 mV of either sign, a feed of 1.001 GOhm, a
+replica at 99 mV and an element of 10.01 um, both alone and inside a full evaluation, and a missing
+or garbled figure in a run and a missing or partial input file. A capacitor of the chain that is
+missing, given by value alone, of no whole count or not of its unit's size is refused too. The tt
+run also holds the replica current of ``Rf1`` within 15% of its target. The file takes about 6 s.
 
 Not done
 ~~~~~~~~
@@ -1365,13 +1376,13 @@ Power-up sequence
 -----------------
 
 At power-up every node behind a controlled resistor is held by a closed bypass switch and then let
-go in four steps: the ``Rg`` bypass and both feed bypasses first, then the ``Rf1`` bypass, the
+go in four steps: the ``Rg`` bypass and the feed bypass first, then the ``Rf1`` bypass, the
 ``Rf2`` bypass and, last, the ``Rth`` bypass from ``bb2`` to ``vth``. ``sizing/powerup.py`` holds
 the timer, the two settle buffers and the switches as functions that return SPICE lines
 (``timer_lines``, ``enable_lines``, ``buffer_lines`` and ``switch_lines``), which the power-up
 transient of the whole front end places (section "Power-up of the front end"). ``python3 -m sizing.powerup --run build/powerup`` runs one transient per corner
 from a 1 us ramp of vdd, checks the limits below and writes ``sizing/data/powerup.json`` and the
-table ``doc/powerup_table.rst``. The three runs take about 15 s. Every current comes from the bias
+table ``doc/powerup_table.rst``. The three runs take about 12 s. Every current comes from the bias
 block of ``sizing.bias.circuit_lines()``, which is in every deck, and the only ideal elements are
 the supply ramp and two zero-volt sources that sense the supply of the timer and of the buffers.
 
@@ -1451,15 +1462,18 @@ transient of the whole front end the kick reached ``bb1`` through the n-well and
      - NMOS 0.3/4 um
 
 The ``vbd`` buffer has an NMOS pair because ``vbd`` (about 0.68 V) leaves a PMOS tail no room at
-ss_cold. The ``vref`` buffer drives both feed nodes and the ``vbd`` buffer drives the detector
-gate. Every switch is a minimum NMOS (0.15/0.13 um) on ``hold<k>``, and the ``Rg`` bypass adds a
-minimum PMOS on ``release1`` because ``vbd`` sits above vdd/2.
+ss_cold. The ``vref`` buffer drives the feed node ``pos`` and the ``vbd`` buffer drives the
+detector gate. Every switch is a minimum NMOS (0.15/0.13 um) on ``hold<k>``, and the ``Rg``
+bypass adds a minimum PMOS on ``release1`` because ``vbd`` sits above vdd/2.
 
-The loads are the caps of ``wur_fe.json`` as MIM units: ``Cc``, ``Cfeed1`` and ``Cfeed2`` (2.1 pF
-each, 53 units), ``Cin1`` and ``Cf1`` on the ``Rf1`` bypass, ``Cin2`` and ``Cf2`` on the ``Rf2``
-bypass, and ``Cth`` (1 pF, 25 units) on the ``Rth`` bypass. The stages themselves are not in the
-deck, so the ``Rf1``, ``Rf2`` and ``Rth`` bypasses carry only their capacitors and serve here as
-the load of the release lines.
+The loads are the caps of ``wur_fe.json``: ``Cc`` on the detector gate, ``Cfeed`` on ``pos``,
+``Cin1`` and ``Cf1`` on the ``Rf1`` bypass, ``Cin2`` and ``Cf2`` on the ``Rf2`` bypass, and ``Cth``
+on the ``Rth`` bypass. Each is placed as its count of ``cap_cmim`` instances of its own size, with
+the first net of its ``plates`` on the first pin (the top plate). ``rf`` and ``vdet`` are driven
+from outside this deck, so a plate on either of them is tied to vss. In the runs quoted below
+``Cc`` and ``Cfeed`` were one 25 um plate each (0.94 pF) and ``Cth`` 25 units of 5.11 um (1 pF).
+The stages themselves are not in the deck, so the ``Rf1``, ``Rf2`` and ``Rth`` bypasses carry only
+their capacitors and serve here as the load of the release lines.
 
 Results
 ~~~~~~~
@@ -1471,25 +1485,26 @@ Times are measured from vdd at 90%. A node counts as settled from the last time 
 the 1 us before it, and the supply after the last release is the mean over the last 2 us of the
 45 us run. After the last release the supply is the bias block's own (0.281 uA at tt in
 ``doc/bias_table.rst``) plus the timer's and buffers' leakage. While the buffers run they draw
-2.6 uA at tt, 1.4 uA at ss_cold and 4.2 uA at ff_hot, which is what slewing 4.2 pF of feed
-capacitance in time needs.
+2.8 uA at tt, 1.4 uA at ss_cold and 4.5 uA at ff_hot. They were sized to slew the 4.2 pF of two
+feed filters in time. With one feed plate ``pos`` is within 1 mV of ``vref`` 1.4, 1.9 and 1.9 us
+after vdd at tt, ss_cold and ff_hot and 0.31, 0.18 and 0.90 mV from it at the first release, so
+the ``vref`` buffer now has room to spare. Its pair is 2/4 um rather than the 4/4 um of the first
+cut, whose gate capacitance kicked ``vref`` by 40 mV or more when the buffer was disabled.
 
 The release times and their spacing meet their limits at every corner, with the last release
-0.4 us inside the limit at ff_hot and 3.7 us inside it at ss_cold in this deck. The whole front
-end starts later (section "Power-up of the front end"), and there the margins are 0.6 us at both
-ends. No release line crosses back in any run. These figures miss:
+0.37 us inside the limit at ff_hot (10.37 us) and 3.7 us inside it at ss_cold (26.28 us) in this
+deck. The whole front end starts later (section "Power-up of the front end"), and there the
+margins are 0.48 us at ff_hot and 0.70 us at ss_cold. No release line crosses back in any run.
+These figures miss:
 
-* The ``vbd`` buffer holds the detector gate 4.0 mV (ss_cold) and 3.3 mV (ff_hot) from ``vbd``,
-  so that node is within 1 mV only 8.7 us after vdd at ss_cold and never at ff_hot (0.4 mV at tt).
-  The offset is systematic. The mirror diode sits at vdd less a PMOS Vsg while the output sits at
-  ``vbd``, and that drain-voltage difference moves with vdd. A longer pair (4/8 um) made it worse at
-  ss_cold (4.4 mV), and a wider load traded tt against ff_hot.
-* The ``vref`` buffer holds the feed nodes 1.5 mV from ``vref`` at ff_hot. Its pair is 2/4 um
-  rather than the 4/4 um of the first cut, whose gate capacitance kicked ``vref`` by 40 mV or more
-  when the buffer was disabled. With 1/4 um the feed nodes needed 6.5 us at ss_cold.
+* The ``vbd`` buffer holds the detector gate 3.0 mV (ss_cold) and 3.3 mV (ff_hot) from ``vbd``,
+  so that node is within 1 mV only 8.6 us after vdd at ss_cold and never at ff_hot (0.45 mV at
+  tt). The offset is systematic. The mirror diode sits at vdd less a PMOS Vsg while the output
+  sits at ``vbd``, and that drain-voltage difference moves with vdd. A longer pair (4/8 um) made it
+  worse at ss_cold (4.4 mV), and a wider load traded tt against ff_hot.
 * The timer draws 41 nA after the last release at ff_hot (1.4 nA at tt), all of it NMOS leakage at
   85 C, over our own 5 nA.
-* The buffers draw 13 nA after the last release at ff_hot, over the same 5 nA.
+* The buffers draw 11 nA after the last release at ff_hot, over the same 5 nA.
 
 Limits
 ~~~~~~
@@ -1525,8 +1540,12 @@ the value. The tests refuse a last release at 9.9 and 30.1 us, a spacing of 1.9 
 order swapped either way and a release line that crosses back, both alone and in a full evaluation
 of the committed runs. They pick the least spacing and the worst corner with unequal values in both
 orders, and fail on a missing or garbled figure in a run and on a missing or partial input file.
-The committed runs evaluate again to the same misses, and the test that they meet every limit is an
-expected failure with the misses as its reason. The file takes about 10 s.
+The deck must have one feed bypass, from the ``vref`` buffer to ``pos`` at the first release, and
+every load as its count of ``cap_cmim`` instances of its own size on its own plates, top plate
+first. A load that is missing, given by value alone, of a size that is not its unit's, or with a
+plate on a net the deck does not hold is refused. The committed runs evaluate again to the same
+misses, and the test that they meet every limit is an expected failure with the misses as its
+reason. The file takes about 6 s.
 
 Not done
 ~~~~~~~~
@@ -1541,8 +1560,14 @@ Power-up of the front end
 
 ``sizing/frontend.py`` draws the whole front end as one netlist of kit devices from the sizing
 files: the bias block with its distribution, the detector with its sink and ``Rg``, both stages
-with their capacitors as MIM units, every controlled resistor with its replica, ``Rth`` with
-``Cth``, the slicer with its bias lines, the timer, the settle buffers and the bypass switches.
+with their capacitors, every controlled resistor with its replica, the one ``vref`` feed, ``Rth``
+with ``Cth``, the slicer with its bias lines, the timer, the settle buffers and the bypass
+switches. The feed string ``Xfeed`` runs from ``vref`` to ``pos``, which holds ``Cfeed`` and the
+non-inverting inputs of both ``Xota1`` and ``Xota2``. Every capacitor that the netlist places by
+name (``Cc``, ``Cin1``, ``Cf1``, ``Cin2``, ``Cf2``, ``Cfeed`` and ``Cth``) is its count of
+``cap_cmim`` instances of the size that ``sizing/wur_fe.json`` gives, with the first of its
+``plates`` on the first pin. The timer ramps and the slicer's bias capacitors come with the lines
+of their own blocks.
 Every tail and sink is a whole number of PMOS units of the bias block (44 for stage 1, 6 for
 stage 2), and the detector sink is nine copies of two 2.5/5 um devices in series, fed through a
 diode of the same kind from one PMOS unit. The slicer's ``vbn`` line is fed from five PMOS units in
@@ -1552,7 +1577,7 @@ series and its ``vbp`` line from four branches of two nano units.
 sequence and before the chain) runs one transient per corner from a 1 us ramp of vdd with ``rf``
 held at 0 V, 270 us long, writes the decks to ``sizing/decks/frontend_powerup_<corner>.sp`` and
 the figures to ``sizing/data/frontend.json`` and ``doc/frontend_table.rst``. The three runs take
-about 80 s. The supply ramp and the silent ``rf`` source are the only ideal elements. The runs use
+about 75 s. The supply ramp and the silent ``rf`` source are the only ideal elements. The runs use
 ``reltol=1e-4``, because with the default ngspice lost its time step on ``vp`` after the last
 release (at ff_hot near 91 us, and at tt near 141 us with the gear method), and the release times
 moved by 0.4 us with the tolerance.
@@ -1563,15 +1588,26 @@ Each step is ``bb1`` or ``bb2`` 2 us after a release less its value 100 ns befor
 ``bb2`` less ``vth`` over the 230 us after the last release, which is what the slicer decides on
 with no signal. The supply is the mean over the last 20 us of the window.
 
-Every release lands inside 10 to 30 us, with 0.6 us to spare at ss_cold (29.4 us) and at ff_hot
-(10.6 us). The timer's spread over the corners is 2.8 against the window's 3. ``bb2`` less ``vth``
-stays within 13 mV at every corner after the last release and ends within 1.4 mV of zero. The
-largest steps come at the first release at ff_hot (-15 mV at ``bb2``, while both stages are still
-followers), when the ``vref`` buffer is disabled and its input pair kicks ``vref``. The feed strings
-conduct hard during the kick and pull the feed nodes with it, and the feed nodes then relax back
-over about 1 ms, which stage 1 turns into the drift. A step stored while the next stage is still a
-follower is removed by that stage's own bypass, as S5 intends, but a drift after the last release is
-not.
+The runs quoted here had ``Cc`` and ``Cfeed`` as one 25 um plate each (0.94 pF). Every release
+lands inside 10 to 30 us, with 0.70 us to spare at ss_cold (29.30 us) and 0.48 us at ff_hot
+(10.48 us). The timer's spread over the corners is 2.8 against the window's 3.
+
+The largest steps come at the first release, while both stages are still followers: -60 mV at
+``bb1`` and -61 mV at ``bb2`` at ff_hot, -21 mV at tt and -2.7 mV at ss_cold. When the ``vref``
+buffer is disabled its input pair kicks ``vref`` down for about 1 us (from 0.354 to 0.170 V at
+ff_hot). The feed string conducts hard during the kick and pulls ``pos`` with it. At ff_hot that
+is about 56 fC on the 0.94 pF of ``Cfeed`` (by hand from the step), as much as the two 2.1 pF feeds
+of the earlier netlist took together with 15 mV on each. ``pos`` then relaxes back with
+Rfeed Cfeed (0.79 ms at tt and 0.51 ms at ff_hot by hand), and at the end of the run it is still
+18 mV (tt) and 39 mV (ff_hot) below ``vref``. Stage 1 turns the slope into an output error of
+Rf1 Cin1 times the slope (``bb1`` less ``inn1`` is 40 mV at tt and 89 mV at ff_hot at the end of
+the run), and stage 2 passes the changes of ``bb1`` on with its gain. ``bb2`` less ``vth`` therefore
+reaches -20 mV at tt (10 us after the last release) and -70 mV at ff_hot (17 us after it), where
+the two 2.1 pF feeds stayed within 13 mV at every corner, and it ends at 2.7, -1.2 and 6.9 mV at
+tt, ss_cold and ff_hot. A step stored while the next stage is still a follower is removed by that
+stage's own bypass, as S5 intends, but a drift after the last release is not. This run holds no
+limit on the drift. Whether the first frame still decodes is for the worst chip margin of the
+``startup`` bench (review case S3).
 
 The first runs of this deck found five faults of the blocks as they were sized alone, each fixed
 in the block's own sizing and named in the design review (PU1 to PU5):
@@ -1611,10 +1647,10 @@ named in each section:
    :end-before: .. part: margin
 
 The settled mean of ``vth`` is at most 3.0% of the half swing (5% allowed), the worst feed shift
-3.5 mV (25 mV allowed) and the last release inside 10 to 30 us at every corner. The supply current
+4.1 mV (25 mV allowed) and the last release inside 10 to 30 us at every corner. The supply current
 misses our 3.5 uA at ff_hot by 1.24 uA (review case C1).
 
-The whole front end draws 3.38 uA at tt, 2.31 uA at ss_cold and 4.74 uA at ff_hot at the end of the
+The whole front end draws 3.43 uA at tt, 2.31 uA at ss_cold and 4.74 uA at ff_hot at the end of the
 run. The chain's sum of its blocks gives 3.26, 2.30 and 4.36 uA. The difference at ff_hot is the
 detector sink (0.70 against 0.62 uA), the slicer, which sits near its trip point with silent input
 (0.50 against 0.30 uA), and the timer's leakage. Both figures are above our 3.5 uA margin at
@@ -1624,23 +1660,25 @@ Checks
 ~~~~~~
 
 ``tests/test_frontend.py`` checks the netlist (whole units for every tail and sink, every string
-at its count, the filter capacitors as 40 fF units, no ``m=``) and refuses a last release at 9.9
-and 30.1 us, a spacing of 1.9 us and releases out of order, both alone and in an evaluation of the
-committed figures, which collects the miss instead when asked to. It picks the worst corner and the
+at its count, every capacitor as its count of ``cap_cmim`` instances of its own size on its own
+plates, one feed string and one ``Cfeed`` on ``pos`` with both OTAs, no ``m=``). It refuses a last
+release at 9.9 and 30.1 us, a spacing of 1.9 us and releases out of order, both alone and in an
+evaluation of the committed figures, which collects the miss instead when asked to. It picks the worst corner and the
 larger side of the drift with unequal values in both orders, and fails on a missing or garbled
-figure in a run and on missing or garbled input files. Three figures are compared with a second
-source. The stage-1 output error at the end of the tt run (``bb1`` less ``inn1``, 4.7 mV) is held
-within 30% of Rf1 Cin1 times the slope of ``inn1`` less ``vdet`` less the Rf1 node shift of the
-resistor sizing (3.8 mV by hand). The spacing of the releases is held within 10% of the timer's
-own deck at every corner. The supply at tt is held within 10% of an operating point of the same
-netlist with the switches held open by sources (3.23 uA). Each comparison also refuses twice or half
-the value. The file takes about 12 s.
+figure in a run and on missing or garbled input files. A capacitor that is missing, given by value
+alone, of no whole count, not of its unit's size, or with a plate on a net the front end does not
+have is refused. Three figures are compared with a second source. The stage-1 output error at the
+end of the tt run (``bb1`` less ``inn1``, 39.9 mV) is held within 30% of Rf1 Cin1 times the slope
+of ``inn1`` less ``vdet`` less the Rf1 node shift of the resistor sizing (45.6 mV by hand). The
+spacing of the releases is held within 10% of the timer's own deck at every corner. The supply at
+tt is held within 10% of an operating point of the same netlist with the switches held open by
+sources (3.47 uA). Each comparison also refuses twice or half the value. The file takes about 6 s.
 
 Not done
 ~~~~~~~~
 
 The run has silent input, so it shows the drift and the steps but not the decode of the first
 frame, which is the ``startup`` bench's. It has no layout, extraction, mismatch or corner-crossing
-run. The hand check of the stage-1 error holds at tt only: at ss_cold and ff_hot the simulated
-error is 0.34 and 0.64 times the hand value, which leaves out the leakage of the open switches and
-the diffusions on ``inn1``.
+run. The hand check of the stage-1 error holds at tt only. At ss_cold and ff_hot the simulated
+error is 2.4 and 0.62 times the hand value, which leaves out the leakage of the open switches and
+the diffusions on ``inn1``. At ss_cold both figures are small (2.6 mV simulated, 1.1 mV by hand).

@@ -10,6 +10,7 @@ from bellow.errors import Refusal
 from . import bias, command, distribution, resistors, slicer
 from .bias import MIRROR_PMOS, device
 from .chain_runs import ChainError, corners, echo, instance, mim_lines, run_all
+from .mim import capacitor
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -21,9 +22,11 @@ TABLE_PATH = ROOT / "doc" / "frontend_table.rst"
 COMMAND = "python3 -m sizing.frontend"
 CORNER_NAMES = ("tt", "ss_cold", "ff_hot")
 
-# Units of 40 fF for the capacitors that the chain gives only as a value
-FILTER_UNIT = "u40"
-FILTER_CAPS = ("Cc", "Cfeed1", "Cfeed2")
+# The caps of wur_fe.json that the netlist places by name, and the nets their plates may sit on.
+# The timer ramps and the slicer's bias caps come with their blocks' own lines.
+CAPS = ("Cc", "Cin1", "Cf1", "Cin2", "Cf2", "Cfeed", "Cth")
+CAP_NETS = {"rf": "rf", "gate": "gate", "vdet": "vdet", "inn1": "inn1", "bb1": "bb1", "inn2": "inn2", "bb2": "bb2",
+            "pos": "pos", "vth": "vth", "vss": "0"}
 
 # The detector sink is copied from one PMOS unit through a diode of the sink's own size. Diode and
 # copies are two sink devices in series, because a single one read 1.2 times its share at vdet (tt).
@@ -43,10 +46,16 @@ class FrontEndError(Refusal):
 def read_chain(path=CHAIN_JSON):
     try:
         result = json.loads(Path(path).read_text())
-        return {"devices": result["devices"], "caps": result["caps"], "mim_units": result["mim_units"],
-                "currents_tt_a": result["currents_tt_a"]}
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        chain = {"devices": result["devices"], "mim_units": result["mim_units"],
+                 "currents_tt_a": result["currents_tt_a"]}
+        chain["caps"] = {name: capacitor(name, result["caps"][name], chain["mim_units"]) for name in CAPS}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise FrontEndError(f"{path} gives no devices, caps and currents: {error}") from None
+    for name, cap in chain["caps"].items():
+        for net in cap["plates"]:
+            if net not in CAP_NETS:
+                raise FrontEndError(f"{path}: {name} has a plate on {net}, which is no net of the front end")
+    return chain
 
 
 def unit_count(current_a, unit_a):
@@ -126,13 +135,11 @@ def slicer_lines():
     return lines + [""] + feed
 
 
-def capacitor_units(chain, name):
-    """(unit, count) of a capacitor: the chain's own units, or 40 fF units for a given value."""
+def capacitor_lines(chain, name):
+    """units cap_cmim instances of the cap's own size, the top plate on the first pin."""
     cap = chain["caps"][name]
-    if "unit" in cap:
-        return chain["mim_units"][cap["unit"]], int(cap["units"])
-    unit = chain["mim_units"][FILTER_UNIT]
-    return unit, max(1, round(cap["c_tt_f"] / unit["c_tt_f"]))
+    top, bottom = (CAP_NETS[net] for net in cap["plates"])
+    return mim_lines(name.lower(), top, bottom, cap, cap["units"])
 
 
 def core_lines(chain, unit_a):
@@ -142,21 +149,20 @@ def core_lines(chain, unit_a):
         "* detector and its gate bias",
         "Xdet gate vdet vp vdd fe_detector",
         "Xrg vbd gate vbd vnn vpp vdd fe_rg",
-        *mim_lines("cc", "rf", "gate", *capacitor_units(chain, "Cc")),
+        *capacitor_lines(chain, "Cc"),
+        "* vref feed of both stages",
+        "Xfeed vref pos vref vnn vpp vdd fe_rfeed",
+        *capacitor_lines(chain, "Cfeed"),
         "* stage 1",
-        *mim_lines("cin1", "vdet", "inn1", *capacitor_units(chain, "Cin1")),
-        *mim_lines("cf1", "inn1", "bb1", *capacitor_units(chain, "Cf1")),
+        *capacitor_lines(chain, "Cin1"),
+        *capacitor_lines(chain, "Cf1"),
         "Xrf1 inn1 bb1 vref vnn vpp vdd fe_rf1",
-        "Xfeed1 vref pos1 vref vnn vpp vdd fe_rfeed1",
-        *mim_lines("cfeed1", "pos1", "0", *capacitor_units(chain, "Cfeed1")),
-        "Xota1 pos1 inn1 bb1 vp vdd fe_ota1",
+        "Xota1 pos inn1 bb1 vp vdd fe_ota1",
         "* stage 2",
-        *mim_lines("cin2", "bb1", "inn2", *capacitor_units(chain, "Cin2")),
-        *mim_lines("cf2", "inn2", "bb2", *capacitor_units(chain, "Cf2")),
+        *capacitor_lines(chain, "Cin2"),
+        *capacitor_lines(chain, "Cf2"),
         "Xrf2 inn2 bb2 vref vnn vpp vdd fe_rf2",
-        "Xfeed2 vref pos2 vref vnn vpp vdd fe_rfeed2",
-        *mim_lines("cfeed2", "pos2", "0", *capacitor_units(chain, "Cfeed2")),
-        "Xota2 pos2 inn2 bb2 vp vdd fe_ota2",
+        "Xota2 pos inn2 bb2 vp vdd fe_ota2",
         "* slicer",
         "Xslicebias vbp vbn vp vnn vdd fe_slicer_bias",
         "Xslicer bb2 vth dout vbp vbn vdd 0 slicer",
@@ -183,7 +189,7 @@ STEP_BEFORE_S = 100e-9
 STEP_AFTER_S = 2e-6
 SUPPLY_WINDOW_S = 20e-6
 SLOPE_WINDOW_S = 20e-6
-WATCHED = ("gate", "vdet", "pos1", "pos2", "inn1", "bb1", "inn2", "bb2", "vth", "vref", "vbd")
+WATCHED = ("gate", "vdet", "pos", "inn1", "bb1", "inn2", "bb2", "vth", "vref", "vbd")
 # With the default reltol, ngspice lost the step on vp after the last release (at ff_hot near 91 us
 # with either method, at tt near 141 us with gear), and the release times moved by 0.4 us with it
 OPTIONS = f"option gmin={resistors.GMIN_S:g} reltol=1e-4"
@@ -198,7 +204,7 @@ def powerup_lines(chain):
     from . import powerup, rth
 
     units = chain["mim_units"]
-    lines = ["* Rth with Cth", *rth.rth_lines("th", "bb2", "vth", units=units),
+    lines = ["* Rth with Cth", *rth.rth_lines("th", "bb2", "vth"), *capacitor_lines(chain, "Cth"),
              "* power-up timer", *powerup.timer_lines("", units["u40"]),
              "* settle buffers",
              *powerup.enable_lines("late"),
@@ -357,9 +363,8 @@ def sizes(chain, unit_a):
         "detector_sink": {"copies": unit_count(chain["currents_tt_a"]["detector"], unit_a),
                           "series": SINK_SERIES, "diode_feed_units": SINK_DIODE_UNITS},
         "slicer_lines": {"vbn_source_series": SLICER_SOURCE_SERIES, "vbp_sink": list(SLICER_SINK)},
-        "capacitors": {name: {"unit": unit["w_um"], "count": count}
-                       for name in ("Cc", "Cin1", "Cf1", "Cin2", "Cf2", "Cfeed1", "Cfeed2")
-                       for unit, count in [capacitor_units(chain, name)]},
+        "capacitors": {name: {"w_um": cap["w_um"], "l_um": cap["l_um"], "units": cap["units"],
+                              "plates": list(cap["plates"])} for name, cap in chain["caps"].items()},
     }
 
 
@@ -413,7 +418,7 @@ def table(data, source):
                 [figures["drift_low_mv"] for figures in corner_rows], "{:.1f}")
     text += row("bb2 less vth, 230 us after the last release (mV)",
                 [figures["drift_final_mv"] for figures in corner_rows], "{:.2f}")
-    for node in ("gate", "pos1", "bb1", "bb2", "vth", "vref"):
+    for node in ("gate", "pos", "bb1", "bb2", "vth", "vref"):
         text += row(f"{node} at the end (V)", [figures["end_v"][node] for figures in corner_rows], "{:.4f}")
     text += row("supply current at the end (uA)", [figures["idd_a"] * 1e6 for figures in corner_rows], "{:.3f}")
     return text

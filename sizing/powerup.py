@@ -1,7 +1,6 @@
 """Power-up timer, settle buffers and bypass switches: the release sequence at three corners."""
 
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ from bellow.errors import Refusal
 
 from . import bias, command
 from .chain_runs import ChainError, corners, echo, run_all
+from .mim import capacitor
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -48,24 +48,26 @@ SWITCH_NMOS = {"w_um": 0.15, "l_um": 0.13}
 SWITCH_PMOS = {"w_um": 0.15, "l_um": 0.13}
 
 # Bypasses: ends, kind and the timer stage that opens them. The buffered vbd and vref nodes are the
-# buffer outputs, and the loads are the caps of wur_fe.json.
+# buffer outputs.
 BYPASSES = (
     {"name": "rg", "a": "vbdbuffered", "b": "gate", "kind": "complementary", "stage": 1},
-    {"name": "feed1", "a": "vrefbuffered", "b": "pos1", "kind": "nmos", "stage": 1},
-    {"name": "feed2", "a": "vrefbuffered", "b": "pos2", "kind": "nmos", "stage": 1},
+    {"name": "feed", "a": "vrefbuffered", "b": "pos", "kind": "nmos", "stage": 1},
     {"name": "rf1", "a": "inn1", "b": "bb1", "kind": "nmos", "stage": 2},
     {"name": "rf2", "a": "inn2", "b": "bb2", "kind": "nmos", "stage": 3},
     {"name": "rth", "a": "bb2", "b": "vth", "kind": "nmos", "stage": 4},
 )
-LOADS = (("Cc", "gate", "0"), ("Cfeed1", "pos1", "0"), ("Cfeed2", "pos2", "0"), ("Cin1", "inn1", "0"),
-         ("Cf1", "inn1", "bb1"), ("Cin2", "inn2", "0"), ("Cf2", "inn2", "bb2"), ("Cth", "vth", "0"))
+# Loads: the caps of wur_fe.json on their own plates. rf and vdet are driven from outside this deck,
+# so a plate on either sits on vss here.
+LOADS = ("Cc", "Cfeed", "Cin1", "Cf1", "Cin2", "Cf2", "Cth")
+LOAD_NETS = {"gate": "gate", "pos": "pos", "inn1": "inn1", "bb1": "bb1", "inn2": "inn2", "bb2": "bb2",
+             "vth": "vth", "vss": "0", "rf": "0", "vdet": "0"}
 # The buffers are disabled just after the first group of switches opens, through two inverters on
 # that hold line. Disabled at the second release, the vref buffer's input pair kicked vref by 40 mV
 # while Rf1 opened, and the kick reached bb1 through the Rf1 string's n-well and gates. Disabled on
 # the same edge as the switches, the buffer output fell before the feed switches were off and pulled
 # the feed nodes down by 20 mV at ff_hot (front-end power-up transient).
 BUFFER_OFF_STAGE = 1
-SETTLED_NODES = {"gate": "vbd", "pos1": "vref", "pos2": "vref"}
+SETTLED_NODES = {"gate": "vbd", "pos": "vref"}
 
 # Power-up transient
 RAMP_S = 1e-6
@@ -199,30 +201,20 @@ def switch_lines(prefix, a, b, gate, gate_bar, kind):
 # Inputs
 
 def read_caps(path=CHAIN_JSON):
-    """{name: (unit, count)} of the loads and the timer's unit; a cap given by value alone takes u40 units."""
+    """The MIM units, of which the timer takes u40, and every load as wur_fe.json gives it."""
     try:
         chain = json.loads(Path(path).read_text())
         units = {name: {"w_um": float(unit["w_um"]), "l_um": float(unit["l_um"]), "c_tt_f": float(unit["c_tt_f"])}
                  for name, unit in chain["mim_units"].items()}
-        caps = {}
-        for name, _, _ in LOADS:
-            part = chain["caps"][name]
-            if "unit" in part:
-                caps[name] = (part["unit"], int(part["units"]))
-            else:
-                caps[name] = ("u40", max(1, math.ceil(float(part["c_tt_f"]) / units["u40"]["c_tt_f"] - 1e-6)))
-        for unit, count in caps.values():
-            units[unit]
-            if count < 1:
-                raise ValueError(f"{count} units")
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        units["u40"]
+        caps = {name: capacitor(name, chain["caps"][name], units) for name in LOADS}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
         raise PowerupError(f"{path} cannot be read for the MIM units and loads: {error}") from None
+    for name, cap in caps.items():
+        for net in cap["plates"]:
+            if net not in LOAD_NETS:
+                raise PowerupError(f"{path}: {name} has a plate on {net}, which the power-up deck does not hold")
     return {"units": units, "caps": caps}
-
-
-def farads(inputs, name):
-    unit, count = inputs["caps"][name]
-    return count * inputs["units"][unit]["c_tt_f"]
 
 
 # Deck
@@ -327,9 +319,10 @@ def deck(corner, inputs):
         lines += switch_lines(f"sw{bypass['name']}", bypass["a"], bypass["b"], f"hold{stage}", f"release{stage}",
                               bypass["kind"])
     lines.append("* loads")
-    for name, plus, minus in LOADS:
-        unit_name, count = inputs["caps"][name]
-        lines += mim(f"c{name.lower()}", plus, minus, inputs["units"][unit_name], count)
+    for name in LOADS:
+        cap = inputs["caps"][name]
+        top, bottom = (LOAD_NETS[net] for net in cap["plates"])
+        lines += mim(f"c{name.lower()}", top, bottom, cap, cap["units"])
     saved = " ".join(f"@n.xsource{stage}.nsg13_lv_pmos[ids]" for stage in range(2, STAGES + 1))
     lines += [".control", "set num_threads=1", f"save all {saved}",
               f"tran {STEP_S:g} {STOP_S:g} 0 {STEP_S:g} uic",
@@ -492,7 +485,8 @@ def sizes(inputs):
         "switches": {"nmos": SWITCH_NMOS, "pmos": SWITCH_PMOS,
                      "bypasses": {bypass["name"]: {"kind": bypass["kind"], "release": bypass["stage"]}
                                   for bypass in BYPASSES}},
-        "loads_u": {name: {"unit": unit_name, "units": count} for name, (unit_name, count) in inputs["caps"].items()},
+        "loads": {name: {key: list(value) if key == "plates" else value for key, value in cap.items()}
+                  for name, cap in inputs["caps"].items()},
     }
 
 

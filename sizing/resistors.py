@@ -1,4 +1,4 @@
-"""Controlled resistors Rg, Rf1, Rf2 and the vref feeds: replica-biased MOS strings at three corners."""
+"""Controlled resistors Rg, Rf1, Rf2 and the vref feed: replica-biased MOS strings at three corners."""
 
 import json
 import math
@@ -9,7 +9,7 @@ from bellow import cli
 from bellow.errors import Refusal
 from bellow.structures.mos_string import MosString, MosStringError
 
-from . import bias, command, distribution
+from . import bias, command, distribution, mim
 from .chain_runs import ChainError, corners, echo, instance, run_all
 
 HERE = Path(__file__).resolve().parent
@@ -29,24 +29,22 @@ MOST_ELEMENT_L_UM = 10.0
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 # Per resistor: its branches (elements in series, replica units in parallel, replica current at tt),
-# the potential it works at, its capacitor and the device whose gate it biases. Every string is PMOS.
-# An NMOS half of a feed needed 64 elements to stay above the leakage floor at ff_hot, and their gate
-# current (37 pA into the node at tt) ramped the feed node after release, which stage 1 turned into
-# tens of millivolts at bb1 (power-up transient, doc/sizing.rst).
+# the potential it works at, its capacitor and the devices whose gates sit on its node. Every string
+# is PMOS. An NMOS half of a feed needed 64 elements to stay above the leakage floor at ff_hot, and
+# their gate current (37 pA into the node at tt) ramped the feed node after release, which stage 1
+# turned into tens of millivolts at bb1 (power-up transient, doc/sizing.rst).
 RESISTORS = {
     "Rg": {"branches": {"pmos": {"count": 4, "units": 4, "replica_tt_a": 0.5e-9}},
-           "potential": "vbd", "capacitor": "Cc", "neighbour": "MD"},
+           "potential": "vbd", "capacitor": "Cc", "neighbours": ("MD",)},
     "Rf1": {"branches": {"pmos": {"count": 8, "units": 8, "replica_tt_a": 0.9e-9}},
-            "potential": "vref", "capacitor": "Cf1", "neighbour": "M1P"},
+            "potential": "vref", "capacitor": "Cf1", "neighbours": ("M1P",)},
     "Rf2": {"branches": {"pmos": {"count": 20, "units": 8, "replica_tt_a": 0.5e-9}},
-            "potential": "vref", "capacitor": "Cf2", "neighbour": "M2P"},
-    "Rfeed1": {"branches": {"pmos": {"count": 4, "units": 8, "replica_tt_a": 1.0e-9}},
-               "potential": "vref", "capacitor": "Cfeed1", "neighbour": "M1P"},
-    "Rfeed2": {"branches": {"pmos": {"count": 4, "units": 8, "replica_tt_a": 1.0e-9}},
-               "potential": "vref", "capacitor": "Cfeed2", "neighbour": "M2P"},
+            "potential": "vref", "capacitor": "Cf2", "neighbours": ("M2P",)},
+    "Rfeed": {"branches": {"pmos": {"count": 4, "units": 8, "replica_tt_a": 1.0e-9}},
+              "potential": "vref", "capacitor": "Cfeed", "neighbours": ("M1P", "M2P")},
 }
 HIGH_PASS = ("Rf1", "Rf2")
-FEEDS = ("Rfeed1", "Rfeed2")
+FEEDS = ("Rfeed",)
 
 # Limits the sizing holds itself to
 HIGH_PASS_HZ = (1e3, 5e3)
@@ -122,7 +120,8 @@ def read_inputs(chain_path=CHAIN_JSON, bias_path=BIAS_JSON):
     try:
         chain = json.loads(Path(chain_path).read_text())
         bias = json.loads(Path(bias_path).read_text())
-        farads = {name: float(part["c_tt_f"]) for name, part in chain["caps"].items()}
+        farads = {spec["capacitor"]: mim.capacitor(spec["capacitor"], chain["caps"][spec["capacitor"]],
+                                                   chain["mim_units"])["c_tt_f"] for spec in RESISTORS.values()}
         devices = {name: dict(chain["devices"][name]) for name in ("MD", "MS", "M1P", "M1N", "M2P", "M2N")}
         for part in devices.values():
             float(part["current_tt_a"])
@@ -131,8 +130,6 @@ def read_inputs(chain_path=CHAIN_JSON, bias_path=BIAS_JSON):
                              "vref": float(bias["corners"][name]["vref_v"]),
                              "vbd": float(bias["corners"][name]["vbd_v"]),
                              "scale": float(bias["chain"]["current_scale"][name])} for name in CORNER_NAMES}
-        for name in RESISTORS.values():
-            farads[name["capacitor"]]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ResistorError(f"{chain_path} or {bias_path} cannot be read for caps, devices and bias: {error}") \
             from None
@@ -198,12 +195,19 @@ def figure_names(spec):
         + tuple(f"vgs_{kind}_v" for kind in spec["branches"]) + tuple(f"irep_{kind}_a" for kind in spec["branches"])
 
 
+def neighbours_on(node, prefix, spec, inputs, corner):
+    """Every device whose gate sits on the resistor's node, each with its own tail or sink."""
+    unit_a = inputs["corners"][corner.name]["core_a"] / 2
+    lines = []
+    for device in spec["neighbours"]:
+        part, load = inputs["devices"][device], inputs["devices"][NEIGHBOUR_LOAD[device]]
+        current = part["current_tt_a"] * inputs["corners"][corner.name]["scale"]
+        lines += neighbour_lines(f"{prefix}{device.lower()}", part, node, current, load, unit_a)
+    return lines
+
+
 def deck(corner, name, spec, inputs):
     bias_tt = inputs["corners"]["tt"]
-    part = inputs["devices"][spec["neighbour"]]
-    load = inputs["devices"][NEIGHBOUR_LOAD[spec["neighbour"]]]
-    unit_a = inputs["corners"][corner.name]["core_a"] / 2
-    device_current = part["current_tt_a"] * inputs["corners"][corner.name]["scale"]
     branches = spec["branches"]
     copies = {kind: copy_of(branch, bias_tt) for kind, branch in branches.items()}
     summary = ", ".join(f"{kind} {branch['count']} elements from {branch['units']} units on {copies[kind][0]}/"
@@ -223,14 +227,15 @@ def deck(corner, name, spec, inputs):
     for kind, branch in branches.items():
         lines += string_lines(f"h{kind}", kind, "pot", "hi", "pot", branch["count"])
     lines.append("Vtest hi pot dc 0 ac 1")
-    lines.append("* the node it biases, and the neighbour's gate current at the potential")
+    lines.append("* the node it biases")
     for kind, branch in branches.items():
         lines += string_lines(f"s{kind}", kind, "pot", "node", "pot", branch["count"])
+    lines += neighbours_on("node", "nb", spec, inputs, corner)
     lines.append("* the same strings with nothing on their node, for their own share of the shift")
     for kind, branch in branches.items():
         lines += string_lines(f"b{kind}", kind, "pot", "bare", "pot", branch["count"])
-    lines += neighbour_lines("nb", part, "node", device_current, load, unit_a)
-    lines += ["Vgate gate pot dc 0", *neighbour_lines("ng", part, "gate", device_current, load, unit_a)]
+    lines.append("* the same devices at the potential, for their gate current")
+    lines += ["Vgate gate pot dc 0", *neighbours_on("gate", "ng", spec, inputs, corner)]
     lines += [".control", "set num_threads=1", f"option gmin={GMIN_S:g}", "op",
               "let shift = v(node) - v(pot)",
               echo("shift_v", "shift"),
@@ -325,7 +330,8 @@ def sizes(inputs):
                               "replica_unit_cell": unit.name,
                               "gate_area_um2": string.device_area_um2 + branch["units"] * unit.device_area_um2}
         out[name] = {"element_w_um": ELEMENT["w_um"], "element_l_um": ELEMENT["l_um"], "branches": branches,
-                     "potential": spec["potential"], "capacitor": spec["capacitor"], "neighbour": spec["neighbour"]}
+                     "potential": spec["potential"], "capacitor": spec["capacitor"],
+                     "neighbours": list(spec["neighbours"])}
     return out
 
 
@@ -376,7 +382,8 @@ def table(data, source):
         text += row(f"{name}, node shift (mV)", [figure["shift_v"] * 1e3 for figure in figures], "{:.2f}")
         text += row(f"{name}, shift with nothing on the node (mV)", [figure["own_shift_v"] * 1e3 for figure in figures],
                     "{:.2f}")
-        text += row(f"{name}, current into the {spec['neighbour']} gate (pA)",
+        gates = " and ".join(spec["neighbours"]) + (" gates" if len(spec["neighbours"]) > 1 else " gate")
+        text += row(f"{name}, current into the {gates} (pA)",
                     [figure["ig_a"] * 1e12 for figure in figures], "{:.2f}")
         for kind in spec["branches"]:
             text += row(f"{name}, {kind} replica current (nA)",

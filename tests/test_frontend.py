@@ -58,11 +58,30 @@ def test_every_resistor_string_has_its_count(chain, unit_a):
             assert sum(1 for line in body if line.startswith(f"Xr{kind}")) == branch["count"], name
 
 
-def test_filter_capacitors_in_40_ff_units(chain):
-    unit, count = frontend.capacitor_units(chain, "Cc")
-    assert count * unit["c_tt_f"] == pytest.approx(chain["caps"]["Cc"]["c_tt_f"], rel=0.02)
-    unit, count = frontend.capacitor_units(chain, "Cin1")
-    assert count == chain["caps"]["Cin1"]["units"]
+def test_every_capacitor_is_its_units_on_its_plates(chain, unit_a):
+    lines = frontend.core_lines(chain, unit_a) + frontend.powerup_lines(chain)
+    for name in frontend.CAPS:
+        cap = chain["caps"][name]
+        top, bottom = (frontend.CAP_NETS[net] for net in cap["plates"])
+        placed = [line.split() for line in lines if line.startswith(f"X{name.lower()}_")]
+        assert len(placed) == cap["units"], name
+        for fields in placed:
+            assert fields[1:] == [top, bottom, "cap_cmim", f"w={cap['w_um']:g}u", f"l={cap['l_um']:g}u"], name
+    # Cc has its top plate on the detector gate, and the feed its bottom plate on vss
+    assert chain["caps"]["Cc"]["plates"] == ("gate", "rf")
+    assert chain["caps"]["Cfeed"]["plates"] == ("pos", "vss")
+    assert not any(line.startswith("Xthcth") for line in lines)
+
+
+def test_one_feed_for_both_stages(chain, unit_a):
+    text = "\n".join(frontend.core_lines(chain, unit_a))
+    instances = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("X")}
+    assert instances["Xfeed"] == ["vref", "pos", "vref", "vnn", "vpp", "vdd", "fe_rfeed"]
+    assert instances["Xota1"][:3] == ["pos", "inn1", "bb1"]
+    assert instances["Xota2"][:3] == ["pos", "inn2", "bb2"]
+    assert sum(1 for line in text.splitlines() if line.startswith("Xcfeed_")) == chain["caps"]["Cfeed"]["units"]
+    assert "pos1" not in text and "pos2" not in text and "fe_rfeed1" not in text
+    assert "pos" in frontend.WATCHED and "pos1" not in frontend.WATCHED
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path):
@@ -74,6 +93,29 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         frontend.unit_current(garbled)
     with pytest.raises(FrontEndError):
         frontend.read_json(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("name, part, words", [
+    ("Cfeed", None, "Cfeed"),
+    ("Cc", {"c_tt_f": 2.1e-12, "note": "estimate, not sized here"}, "Cc"),
+    ("Cfeed", {"w_um": 25.0, "l_um": 25.0, "units": 1, "c_tt_f": 9.4e-13, "plates": ["pos2", "vss"]}, "pos2"),
+    ("Cth", {"w_um": 5.11, "l_um": 5.11, "units": 25, "c_tt_f": 1e-12, "plates": ["vth", "vth"]}, "two different"),
+    ("Cf1", {"unit": "u10", "w_um": 5.11, "l_um": 5.11, "units": 1, "c_tt_f": 4e-14, "plates": ["inn1", "bb1"]},
+     "not the size of its unit"),
+    ("Cin1", {"unit": "u20", "w_um": 5.11, "l_um": 5.11, "units": 40, "c_tt_f": 1.6e-12, "plates": ["vdet", "inn1"]},
+     "ratio units"),
+    ("Cfeed", {"w_um": 25.0, "l_um": 25.0, "units": 1.5, "c_tt_f": 9.4e-13, "plates": ["pos", "vss"]}, "units"),
+])
+def test_a_cap_missing_or_in_another_form_fails(tmp_path, name, part, words):
+    chain = json.loads(frontend.CHAIN_JSON.read_text())
+    if part is None:
+        del chain["caps"][name]
+    else:
+        chain["caps"][name] = part
+    path = tmp_path / "chain.json"
+    path.write_text(json.dumps(chain))
+    with pytest.raises(FrontEndError, match=words):
+        frontend.read_chain(path)
 
 
 # Limits

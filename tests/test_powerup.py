@@ -64,7 +64,7 @@ def test_tt_run_repeats_the_committed_figures(tt_run, data, corner_set, inputs):
     figures = powerup.evaluate(tt_run, corner_set)["tt"]
     committed = data["corners"]["tt"]
     assert figures["release_us"] == pytest.approx(committed["release_us"], rel=1e-3)
-    assert figures["settle_us"]["pos1"] == pytest.approx(committed["settle_us"]["pos1"], abs=0.05)
+    assert figures["settle_us"]["pos"] == pytest.approx(committed["settle_us"]["pos"], abs=0.05)
     for stage in range(2, powerup.STAGES + 1):
         measured = figures["ramp_us"][stage - 2]
         assert 0.7 <= measured / stage_hand_us(figures, inputs, stage) <= 1.4
@@ -98,10 +98,10 @@ def test_release_order_swapped_refused(releases):
 
 
 def test_settle_just_past_5_us_at_ss_cold_refused():
-    powerup.check_settle("ss_cold", "pos1", 4.9e-6)
-    powerup.check_settle("tt", "pos1", 5.1e-6)
+    powerup.check_settle("ss_cold", "pos", 4.9e-6)
+    powerup.check_settle("tt", "pos", 5.1e-6)
     with pytest.raises(PowerupError, match="5 us"):
-        powerup.check_settle("ss_cold", "pos1", 5.1e-6)
+        powerup.check_settle("ss_cold", "pos", 5.1e-6)
 
 
 def test_settled_at_release():
@@ -171,9 +171,9 @@ def test_committed_runs_evaluate_again(data, corner_set):
         assert again[corner]["release_us"] == pytest.approx(data["corners"][corner]["release_us"])
 
 
-@pytest.mark.xfail(strict=True, reason="the vbd settle buffer holds the detector gate 3.4 mV (ss_cold) and 3.3 mV "
-                                       "(ff_hot) from vbd, and at ff_hot the timer and buffers leak 41 nA and 9 nA "
-                                       "after the last release")
+@pytest.mark.xfail(strict=True, reason="the vbd settle buffer holds the detector gate about 3 mV from vbd at ss_cold "
+                                       "and ff_hot, and at ff_hot the timer and buffers leak over 5 nA each after "
+                                       "the last release")
 def test_committed_runs_meet_every_limit(data, corner_set):
     powerup.evaluate(data["runs"], corner_set)
 
@@ -219,6 +219,28 @@ def test_deck_holds_kit_devices_only(corner_set, inputs):
     assert [line.split()[0] for line in ideal] == ["Vdd", "Vtimer", "Vbuffers", "Vstart"]
 
 
+def test_one_feed_bypass_and_load(corner_set, inputs):
+    text = powerup.deck(corner_set["tt"], inputs)
+    feeds = [bypass for bypass in powerup.BYPASSES if bypass["b"] == "pos"]
+    assert [(bypass["a"], bypass["stage"]) for bypass in feeds] == [("vrefbuffered", 1)]
+    assert "pos1" not in text and "pos2" not in text
+    assert set(powerup.SETTLED_NODES) == {"gate", "pos"}
+
+
+def test_loads_are_their_units_on_their_plates(corner_set, inputs):
+    lines = powerup.deck(corner_set["tt"], inputs).splitlines()
+    for name in powerup.LOADS:
+        cap = inputs["caps"][name]
+        placed = [line.split() for line in lines if line.startswith(f"Xc{name.lower()}_")]
+        top, bottom = (powerup.LOAD_NETS[net] for net in cap["plates"])
+        assert len(placed) == cap["units"], name
+        for fields in placed:
+            assert fields[1:] == [top, bottom, "cap_cmim", f"w={cap['w_um']:g}u", f"l={cap['l_um']:g}u"], name
+    # one plate each of Cc and Cfeed, their top plates on the nodes the buffers hold
+    assert inputs["caps"]["Cc"]["units"] == inputs["caps"]["Cfeed"]["units"] == 1
+    assert inputs["caps"]["Cc"]["plates"][0] == "gate" and inputs["caps"]["Cfeed"]["plates"][0] == "pos"
+
+
 # Missing or garbled run output and inputs
 
 def short_deck(lines):
@@ -253,6 +275,30 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
     garbled.write_text('{"mim_units": ')
     with pytest.raises(PowerupError):
         powerup.read_caps(garbled)
+
+
+@pytest.mark.parametrize("name, part, words", [
+    ("Cfeed", None, "Cfeed"),
+    ("Cfeed", {"c_tt_f": 2.1e-12, "note": "vref feed filter, as planned"}, "Cfeed"),
+    ("Cfeed", {"w_um": 25.0, "l_um": 25.0, "units": 1, "c_tt_f": 9.4e-13, "plates": ["pos1", "vss"]}, "pos1"),
+    ("Cfeed", {"w_um": 25.0, "l_um": 25.0, "units": 1, "c_tt_f": 9.4e-13, "plates": ["pos"]}, "two different nets"),
+    ("Cc", {"w_um": 25.0, "l_um": 25.0, "units": 0, "c_tt_f": 9.4e-13, "plates": ["gate", "rf"]}, "units"),
+    ("Cin2", {"unit": "u40", "w_um": 2.55, "l_um": 2.55, "units": 6, "c_tt_f": 6.1e-14, "plates": ["bb1", "inn2"]},
+     "not the size of its unit"),
+])
+def test_a_load_missing_or_in_another_form_fails(tmp_path, name, part, words):
+    chain = json.loads(powerup.CHAIN_JSON.read_text())
+    if part is None:
+        del chain["caps"][name]
+    else:
+        chain["caps"][name] = part
+    path = tmp_path / "chain.json"
+    path.write_text(json.dumps(chain))
+    with pytest.raises(PowerupError, match=words):
+        powerup.read_caps(path)
+
+
+def test_missing_committed_json_fails(tmp_path):
     with pytest.raises(PowerupError):
         powerup.read_json(tmp_path / "powerup.json")
 

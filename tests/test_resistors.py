@@ -87,6 +87,37 @@ def test_shift_against_gate_current_times_value(tmp_path, corner_set, inputs):
     assert without["Rf1"]["ff_hot"]["shift_v"] == pytest.approx(values["own_shift_v"], abs=1e-5)
 
 
+def test_feed_deck_holds_both_inputs(corner_set, inputs):
+    text = resistors.deck(corner_set["ff_hot"], "Rfeed", resistors.RESISTORS["Rfeed"], inputs)
+    gates = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith(("Xnbm", "Xngm")) and "_" not in fields[0]:
+            gates[fields[0]] = (fields[2], fields[5])
+    assert gates == {"Xnbm1p": ("node", "sg13_lv_pmos"), "Xnbm2p": ("node", "sg13_lv_pmos"),
+                     "Xngm1p": ("gate", "sg13_lv_pmos"), "Xngm2p": ("gate", "sg13_lv_pmos")}
+    single = resistors.deck(corner_set["ff_hot"], "Rf1", resistors.RESISTORS["Rf1"], inputs)
+    assert "Xnbm2p " not in single and "Xnbm1p " in single
+
+
+def test_feed_shift_against_both_gate_currents(tmp_path, corner_set, inputs):
+    # Both inputs draw from the one node, so the shift is their summed gate current times the value
+    def without_inputs(corner, name, spec, values):
+        return "\n".join(line for line in resistors.deck(corner, name, spec, values).splitlines()
+                         if not line.startswith(("Xnb", "Itailnb")))
+
+    both = resistors.simulate(corner_set, tmp_path / "both", inputs, names=("Rfeed",), corner_names=("ff_hot",))
+    bare = resistors.simulate(corner_set, tmp_path / "bare", inputs, names=("Rfeed",), corner_names=("ff_hot",),
+                              make_deck=without_inputs)
+    values = both["Rfeed"]["ff_hot"]
+    part = values["shift_v"] - bare["Rfeed"]["ff_hot"]["shift_v"]
+    hand = -values["ig_a"] * values["r_ohm"]
+    assert hand > 1e-3
+    assert 0.7 <= part / hand <= 1.4
+    assert not 0.7 <= part / (2 * hand) <= 1.4
+    assert not 0.7 <= 2 * part / hand <= 1.4
+
+
 # Limits just past each edge
 
 @pytest.mark.parametrize("hz", [1e3, 2.2e3, 5e3])
@@ -102,19 +133,19 @@ def test_high_pass_just_outside_refused(hz):
 
 @pytest.mark.parametrize("volts", [0.0249, -0.0249])
 def test_shift_inside_passes(volts):
-    resistors.check_shift("Rfeed1", "ff_hot", volts)
+    resistors.check_shift("Rfeed", "ff_hot", volts)
 
 
 @pytest.mark.parametrize("volts", [0.0251, -0.0251])
 def test_shift_just_past_refused(volts):
     with pytest.raises(ResistorError, match="25 mV"):
-        resistors.check_shift("Rfeed1", "ff_hot", volts)
+        resistors.check_shift("Rfeed", "ff_hot", volts)
 
 
 def test_feed_over_1_gohm_refused():
-    resistors.check_feed_value("Rfeed1", 1.0e9)
-    with pytest.raises(ResistorError, match="Rfeed1"):
-        resistors.check_feed_value("Rfeed1", 1.001e9)
+    resistors.check_feed_value("Rfeed", 1.0e9)
+    with pytest.raises(ResistorError, match="Rfeed"):
+        resistors.check_feed_value("Rfeed", 1.001e9)
 
 
 def test_replica_in_leakage_floor_refused():
@@ -143,15 +174,34 @@ def results_from(data):
 
 def test_committed_figures_evaluate_again(data, corner_set, inputs):
     again = resistors.evaluate(results_from(data), corner_set, inputs)
-    assert again["Rf2"]["ss_cold"]["corner_hz"] == pytest.approx(data["corners"]["Rf2"]["ss_cold"]["corner_hz"])
+    # The JSON holds six digits, so a figure made again from them agrees to about 1e-5
+    assert again["Rf2"]["ss_cold"]["corner_hz"] == pytest.approx(data["corners"]["Rf2"]["ss_cold"]["corner_hz"],
+                                                                  rel=1e-5)
+    assert again["Rfeed"]["ff_hot"]["shift_v"] == data["corners"]["Rfeed"]["ff_hot"]["shift_v"]
+
+
+def test_committed_feed_within_its_limits(data):
+    assert set(data["corners"]) == {"Rg", "Rf1", "Rf2", "Rfeed"}
+    assert data["capacitors_f"]["Cfeed"] > 0
+    assert data["corners"]["Rfeed"]["tt"]["r_ohm"] <= resistors.FEED_MOST_TT_OHM
+    for corner in resistors.CORNER_NAMES:
+        assert abs(data["corners"]["Rfeed"][corner]["shift_v"]) <= resistors.FEED_MOST_SHIFT_V
+
+
+def test_committed_replica_supply_sums_every_replica(data):
+    for corner in resistors.CORNER_NAMES:
+        replicas = sum(data["corners"][name][corner]["replica_a"]["pmos"] for name in resistors.RESISTORS)
+        lines = data["corners"]["Rg"][corner]["nano_a"]
+        assert data["replica_supply_a"][corner] == pytest.approx(replicas + lines, rel=1e-5)
 
 
 @pytest.mark.parametrize("name, corner, key, value, words", [
     ("Rf1", "ss_cold", "r_ohm", 1 / (2 * 3.14159265 * 0.99e3 * 3.99858e-14), "high-pass"),
     ("Rf2", "ff_hot", "r_ohm", 1 / (2 * 3.14159265 * 5.01e3 * 1.01617e-14), "high-pass"),
-    ("Rfeed2", "ff_hot", "shift_v", 0.0251, "25 mV"),
-    ("Rfeed1", "tt", "r_ohm", 1.01e9, "over 1e\\+09"),
-    ("Rfeed1", "ff_hot", "vgs_pmos_v", 0.099, "leakage floor"),
+    ("Rfeed", "ff_hot", "shift_v", 0.0251, "25 mV"),
+    ("Rfeed", "ff_hot", "shift_v", -0.0251, "25 mV"),
+    ("Rfeed", "tt", "r_ohm", 1.01e9, "over 1e\\+09"),
+    ("Rfeed", "ff_hot", "vgs_pmos_v", 0.099, "leakage floor"),
     ("Rg", "tt", "r_ohm", -1e9, "not positive"),
 ])
 def test_evaluate_refuses_a_figure_past_its_limit(data, corner_set, inputs, name, corner, key, value, words):
@@ -205,6 +255,28 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
     garbled.write_text("{\"corners\": ")
     with pytest.raises(ResistorError):
         resistors.read_inputs(bias_path=garbled)
+
+
+@pytest.mark.parametrize("caps, words", [
+    ({"Cfeed": None}, "Cfeed"),
+    ({"Cfeed": {"c_tt_f": 2.1e-12}}, "Cfeed"),
+    ({"Cfeed": None, "Cfeed1": {"w_um": 25.0, "l_um": 25.0, "units": 1, "c_tt_f": 9.4e-13,
+                                "plates": ["pos1", "vss"]}}, "Cfeed"),
+    ({"Cc": {"w_um": 25.0, "l_um": 25.0, "units": 0, "c_tt_f": 9.4e-13, "plates": ["gate", "rf"]}}, "units"),
+    ({"Cf1": {"unit": "u40", "w_um": 5.0, "l_um": 5.11, "units": 1, "c_tt_f": 4e-14,
+              "plates": ["inn1", "bb1"]}}, "u40"),
+])
+def test_feed_cap_in_the_old_or_a_garbled_form_fails(tmp_path, caps, words):
+    chain = json.loads(resistors.CHAIN_JSON.read_text())
+    for name, part in caps.items():
+        if part is None:
+            del chain["caps"][name]
+        else:
+            chain["caps"][name] = part
+    path = tmp_path / "chain.json"
+    path.write_text(json.dumps(chain))
+    with pytest.raises(ResistorError, match=words):
+        resistors.read_inputs(chain_path=path)
 
 
 def test_missing_committed_json_fails(tmp_path):
