@@ -53,7 +53,7 @@ def array_um2(w_um, l_um, units):
 
 # Capacitors of the sizing file
 
-RATIO_UNITS = ("u40", "u10")
+RATIO_UNITS = ("u40", "stage2")
 
 
 def capacitor(name, part, mim_units):

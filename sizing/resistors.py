@@ -30,15 +30,15 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 # Per resistor: its branches (elements in series, replica units in parallel, replica current at tt),
 # the potential it works at, its capacitor and the devices whose gates sit on its node. Every string
-# is PMOS. An NMOS half of a feed needed 64 elements to stay above the leakage floor at ff_hot, and
+# is PMOS. The high-pass strings are as long as the chain's Rf targets need (rf_target_tt_ohm). An NMOS half of a feed needed 64 elements to stay above the leakage floor at ff_hot, and
 # their gate current (37 pA into the node at tt) ramped the feed node after release, which stage 1
 # turned into tens of millivolts at bb1 (power-up transient, doc/sizing.rst).
 RESISTORS = {
     "Rg": {"branches": {"pmos": {"count": 4, "units": 4, "replica_tt_a": 0.5e-9}},
            "potential": "vbd", "capacitor": "Cc", "neighbours": ("MD",)},
-    "Rf1": {"branches": {"pmos": {"count": 8, "units": 8, "replica_tt_a": 0.9e-9}},
+    "Rf1": {"branches": {"pmos": {"count": 11, "units": 8, "replica_tt_a": 0.9e-9}},
             "potential": "vref", "capacitor": "Cf1", "neighbours": ("M1P",)},
-    "Rf2": {"branches": {"pmos": {"count": 20, "units": 8, "replica_tt_a": 0.5e-9}},
+    "Rf2": {"branches": {"pmos": {"count": 43, "units": 8, "replica_tt_a": 0.5e-9}},
             "potential": "vref", "capacitor": "Cf2", "neighbours": ("M2P",)},
     "Rfeed": {"branches": {"pmos": {"count": 4, "units": 8, "replica_tt_a": 1.0e-9}},
               "potential": "vref", "capacitor": "Cfeed", "neighbours": ("M1P", "M2P")},

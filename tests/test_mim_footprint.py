@@ -50,7 +50,7 @@ def test_garbled_size_fails(value):
 
 # Caps of the sizing file
 
-UNITS = {"u40": {"w_um": 5.11, "l_um": 5.11}, "u10": {"w_um": 2.55, "l_um": 2.55}}
+UNITS = {"u40": {"w_um": 5.11, "l_um": 5.11}, "stage2": {"w_um": 2.55, "l_um": 2.55}}
 PLATE = {"w_um": 25.0, "l_um": 25.0, "units": 1, "c_tt_f": 9.415e-13, "plates": ["pos", "vss"]}
 RATIO = {"unit": "u40", "w_um": 5.11, "l_um": 5.11, "units": 40, "c_tt_f": 1.59943e-12, "plates": ["vdet", "inn1"]}
 

@@ -289,3 +289,15 @@ def test_table_names_every_resistor_and_its_run(data):
     assert "build/resistors/<resistor>_<corner>" in text
     for name in resistors.RESISTORS:
         assert f"{name}, value (GOhm)" in text
+
+
+@pytest.mark.parametrize("name", resistors.HIGH_PASS)
+def test_high_pass_string_meets_the_chain_target(name):
+    target = json.loads(resistors.CHAIN_JSON.read_text())["rf_target_tt_ohm"][name]
+    branch = resistors.RESISTORS[name]["branches"]["pmos"]
+    kelvin = corners()["tt"].kelvin
+    hand = resistors.hand_ohm(kelvin, branch["count"], branch["units"], branch["replica_tt_a"])
+    assert hand == pytest.approx(target, rel=0.05)
+    # One element more or less would be further from the target than the string is
+    step = resistors.hand_ohm(kelvin, 1, branch["units"], branch["replica_tt_a"])
+    assert abs(hand - target) <= step / 2
