@@ -1437,10 +1437,18 @@ Settle buffers and switches
 
 Each settle buffer is a five-transistor follower whose tail runs through a switch, so that it draws
 no current once it is disabled and its output then floats. The buffers are disabled at the first
-release, together with the first group of switches. Disabled at the second release, the ``vref``
-buffer's input pair kicked ``vref`` by about 40 mV while ``Rf1`` opened, and in the power-up
-transient of the whole front end the kick reached ``bb1`` through the n-well and gates of the
-``Rf1`` string (section "Power-up of the front end").
+release, after the first group of switches has opened. When the tail opens, the pair's source falls
+and its gate capacitance takes about 56 fC with it. To keep that charge off ``vref`` and ``vbd``,
+each buffer reads its input through a sample switch on ``hold1`` and parks the pair's gate once it
+is disabled (the ``vref`` pair to vdd, the ``vbd`` pair to vss), so the charge lands on the parked
+gate.
+
+The timing matters because ``hold1`` falls over about 1 us (its Schmitt inverter is starved). A plain
+inverter trips near 0.7 V at ff_hot, where the feed and sample switches still conduct, and the
+pair's charge then reached ``vref`` through them. The first inverter of the enable is therefore
+skewed low and trips at 0.36, 0.41 and 0.31 V of ``hold1`` at tt, ss_cold and ff_hot (a DC sweep of
+that inverter alone), below ``vref`` at every corner. Disabled at the second release instead, the
+``vref`` pair kicked ``vref`` by 40 mV while ``Rf1`` opened.
 
 .. list-table:: Settle buffers as sized
    :header-rows: 1
@@ -1460,6 +1468,18 @@ transient of the whole front end the kick reached ``bb1`` through the n-well and
      - PMOS 1/4 um
      - 6 NMOS 4/1 um on ``vn``
      - NMOS 0.3/4 um
+
+.. list-table:: Sample, park and enable devices
+   :header-rows: 1
+
+   * - part
+     - devices
+   * - sample switch
+     - NMOS 0.15/0.13 um on ``hold1``, with a PMOS 0.15/0.13 um on ``release1`` for ``vbd``
+   * - park
+     - PMOS 0.15/0.13 um to vdd on the enable (``vref``), NMOS 0.15/0.13 um to vss on its complement (``vbd``)
+   * - first enable inverter
+     - two PMOS 0.15/1 um in series, NMOS 0.3/0.5 um
 
 The ``vbd`` buffer has an NMOS pair because ``vbd`` (about 0.68 V) leaves a PMOS tail no room at
 ss_cold. The ``vref`` buffer drives the feed node ``pos`` and the ``vbd`` buffer drives the

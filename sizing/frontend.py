@@ -197,6 +197,9 @@ OPTIONS = f"option gmin={resistors.GMIN_S:g} reltol=1e-4"
 # Limits the sequence is held to
 LAST_RELEASE_US = (10.0, 30.0)
 LEAST_SPACING_US = 2.0
+# The settle buffers are disabled at the first release, while both stages still follow pos, so a step
+# there is charge that the buffers leave on vref or pos and that decays only with Rfeed Cfeed.
+FIRST_STEP_MOST_MV = 5.0
 
 
 def powerup_lines(chain):
@@ -208,8 +211,8 @@ def powerup_lines(chain):
              "* power-up timer", *powerup.timer_lines("", units["u40"]),
              "* settle buffers",
              *powerup.enable_lines("late"),
-             *powerup.buffer_lines("bufref", "vref", "vrefbuffered", "bufferenable", "pmos"),
-             *powerup.buffer_lines("bufbd", "vbd", "vbdbuffered", "bufferenable", "nmos"),
+             *powerup.buffer_lines("bufref", "vref", "vrefbuffered", "bufferenable", "latebar", "pmos"),
+             *powerup.buffer_lines("bufbd", "vbd", "vbdbuffered", "bufferenable", "latebar", "nmos"),
              "* bypasses"]
     for bypass in powerup.BYPASSES:
         stage = bypass["stage"]
@@ -318,6 +321,14 @@ def check_releases(name, releases):
         raise FrontEndError(f"{name}: the last release at {releases[-1]:.2f} us lies outside {low:g} to {high:g} us")
 
 
+def check_first_step(name, steps):
+    """steps: {node: mV} at the first release."""
+    for node, millivolts in steps.items():
+        if abs(millivolts) > FIRST_STEP_MOST_MV:
+            raise FrontEndError(f"{name}: the first release steps {node} by {millivolts:.2f} mV, "
+                                f"over {FIRST_STEP_MOST_MV:g} mV")
+
+
 def evaluate(results, misses=None):
     """Per corner: releases, steps, drift, levels and supply, with the release limits checked.
 
@@ -328,12 +339,14 @@ def evaluate(results, misses=None):
     out = {}
     for name, values in results.items():
         releases = [values[f"release{stage}_us"] for stage in range(1, powerup.STAGES + 1)]
-        try:
-            check_releases(name, releases)
-        except FrontEndError as error:
-            if misses is None:
-                raise
-            misses.append(str(error))
+        first = {node: values[f"{node}_step1_mv"] for node in ("bb1", "bb2")}
+        for check, argument in ((check_releases, releases), (check_first_step, first)):
+            try:
+                check(name, argument)
+            except FrontEndError as error:
+                if misses is None:
+                    raise
+                misses.append(str(error))
         out[name] = {
             "release_us": releases,
             "least_spacing_us": min(later - earlier for earlier, later in zip(releases, releases[1:])),
@@ -384,7 +397,8 @@ def study(run_folder, decks=DECKS):
                 "folder named above. Times are from vdd at 90%, steps from 100 ns before to 2 us after each "
                 "release, drift is bb2 less vth over the 230 us after the last release.",
         "sizes": sizes(chain, unit_a),
-        "limits": {"last_release_us": list(LAST_RELEASE_US), "least_spacing_us": LEAST_SPACING_US},
+        "limits": {"last_release_us": list(LAST_RELEASE_US), "least_spacing_us": LEAST_SPACING_US,
+                   "first_step_most_mv": FIRST_STEP_MOST_MV},
         "corners": figures,
         "worst": {"last_release_us": {"late": worst({n: {"v": f["release_us"][-1]} for n, f in figures.items()}, "v"),
                                       "early": worst({n: {"v": f["release_us"][-1]} for n, f in figures.items()}, "v",

@@ -46,6 +46,15 @@ BUFFERS = {
 }
 SWITCH_NMOS = {"w_um": 0.15, "l_um": 0.13}
 SWITCH_PMOS = {"w_um": 0.15, "l_um": 0.13}
+# Each buffer samples its input through a switch of the first group and parks the pair's gate off
+# once disabled, so the charge of the pair lands on that gate and not on vref or vbd.
+SAMPLE_NMOS = {"w_um": 0.15, "l_um": 0.13}
+SAMPLE_PMOS = {"w_um": 0.15, "l_um": 0.13}
+PARK_PMOS = {"w_um": 0.15, "l_um": 0.13}
+PARK_NMOS = {"w_um": 0.15, "l_um": 0.13}
+# First inverter of the enable, skewed low (two PMOS in series against one wide NMOS)
+ENABLE_PMOS = {"w_um": 0.15, "l_um": 1.0}
+ENABLE_NMOS = {"w_um": 0.3, "l_um": 0.5}
 
 # Bypasses: ends, kind and the timer stage that opens them. The buffered vbd and vref nodes are the
 # buffer outputs.
@@ -61,11 +70,10 @@ BYPASSES = (
 LOADS = ("Cc", "Cfeed", "Cin1", "Cf1", "Cin2", "Cf2", "Cth")
 LOAD_NETS = {"gate": "gate", "pos": "pos", "inn1": "inn1", "bb1": "bb1", "inn2": "inn2", "bb2": "bb2",
              "vth": "vth", "vss": "0", "rf": "0", "vdet": "0"}
-# The buffers are disabled just after the first group of switches opens, through two inverters on
-# that hold line. Disabled at the second release, the vref buffer's input pair kicked vref by 40 mV
-# while Rf1 opened, and the kick reached bb1 through the Rf1 string's n-well and gates. Disabled on
-# the same edge as the switches, the buffer output fell before the feed switches were off and pulled
-# the feed nodes down by 20 mV at ff_hot (front-end power-up transient).
+# The hold line falls over about 1 us, because its Schmitt inverter is starved, and a plain inverter
+# trips near 0.7 V while the NMOS switches still conduct. The enable therefore trips low (0.31 to 0.41 V
+# over the corners), below vref, so that the feed and sample switches are off before the tails open.
+# Disabled at the second release, the vref pair kicked vref by 40 mV while Rf1 opened.
 BUFFER_OFF_STAGE = 1
 SETTLED_NODES = {"gate": "vbd", "pos": "vref"}
 
@@ -76,6 +84,7 @@ STOP_S = 45e-6
 AFTER_WINDOW_S = 2e-6
 BEFORE_WINDOW_S = 1e-6
 SETTLE_TOLERANCE_V = 1e-3
+KICK_WINDOW_S = 3e-6
 RAMP_START_V = 0.05
 
 # Limits the sizing holds itself to
@@ -153,10 +162,25 @@ def timer_lines(prefix, unit, supply="vdd"):
     return lines
 
 
-def buffer_lines(prefix, input, output, enable, kind="pmos", supply="vdd"):
-    """Follower of input into output while enable is high; off, with its output floating, once it is low."""
+def buffer_lines(prefix, input, output, enable, disable, kind="pmos", supply="vdd"):
+    """Follower of input into output while enable is high; off, with its output floating, once it is low.
+
+    disable is the enable's complement, which the NMOS buffer parks its pair's gate on.
+    """
     part = BUFFERS[kind]
-    lines = []
+    gate = f"{prefix}in"
+    hold, release = f"hold{BUFFER_OFF_STAGE}", f"release{BUFFER_OFF_STAGE}"
+
+    # input sample and park
+    lines = [nmos(f"{prefix}sample", input, hold, gate, SAMPLE_NMOS)]
+    if kind == "nmos":
+        # vbd sits above vdd/2 at ss_cold, so the NMOS alone does not pass it.
+        lines.append(pmos(f"{prefix}samplep", input, release, gate, SAMPLE_PMOS, supply))
+    if kind == "pmos":
+        lines.append(pmos(f"{prefix}park", gate, enable, supply, PARK_PMOS, supply))
+    else:
+        lines.append(nmos(f"{prefix}park", gate, disable, "0", PARK_NMOS))
+
     if kind == "pmos":
         # The PMOS tail switch needs the low-active enable, so the buffer makes its own.
         lines += inverter_lines(f"{prefix}enable", enable, f"{prefix}off", supply)
@@ -164,7 +188,7 @@ def buffer_lines(prefix, input, output, enable, kind="pmos", supply="vdd"):
             lines.append(pmos(f"{prefix}tail{index}", f"{prefix}feed", "vp", supply, part["tail"], supply))
         lines += [
             pmos(f"{prefix}switch", f"{prefix}common", f"{prefix}off", f"{prefix}feed", part["switch"], supply),
-            pmos(f"{prefix}a", f"{prefix}mirror", input, f"{prefix}common", part["pair"], f"{prefix}common"),
+            pmos(f"{prefix}a", f"{prefix}mirror", gate, f"{prefix}common", part["pair"], f"{prefix}common"),
             pmos(f"{prefix}b", output, output, f"{prefix}common", part["pair"], f"{prefix}common"),
             nmos(f"{prefix}m", f"{prefix}mirror", f"{prefix}mirror", "0", part["load"]),
             nmos(f"{prefix}o", output, f"{prefix}mirror", "0", part["load"]),
@@ -174,7 +198,7 @@ def buffer_lines(prefix, input, output, enable, kind="pmos", supply="vdd"):
         lines.append(nmos(f"{prefix}tail{index}", f"{prefix}feed", "vn", "0", part["tail"]))
     lines += [
         nmos(f"{prefix}switch", f"{prefix}common", enable, f"{prefix}feed", part["switch"]),
-        nmos(f"{prefix}a", f"{prefix}mirror", input, f"{prefix}common", part["pair"]),
+        nmos(f"{prefix}a", f"{prefix}mirror", gate, f"{prefix}common", part["pair"]),
         nmos(f"{prefix}b", output, output, f"{prefix}common", part["pair"]),
         pmos(f"{prefix}m", f"{prefix}mirror", f"{prefix}mirror", supply, part["load"], supply),
         pmos(f"{prefix}o", output, f"{prefix}mirror", supply, part["load"], supply),
@@ -183,8 +207,11 @@ def buffer_lines(prefix, input, output, enable, kind="pmos", supply="vdd"):
 
 
 def enable_lines(prefix, supply="vdd"):
-    """The buffers' enable: the hold line of their stage, two inverters late."""
-    return [*inverter_lines(f"{prefix}a", f"hold{BUFFER_OFF_STAGE}", f"{prefix}bar", supply),
+    """The buffers' enable: the hold line of their stage through a skewed and a plain inverter."""
+    hold = f"hold{BUFFER_OFF_STAGE}"
+    return [pmos(f"{prefix}ap", f"{prefix}amid", hold, supply, ENABLE_PMOS, supply),
+            pmos(f"{prefix}apb", f"{prefix}bar", hold, f"{prefix}amid", ENABLE_PMOS, supply),
+            nmos(f"{prefix}an", f"{prefix}bar", hold, "0", ENABLE_NMOS),
             *inverter_lines(f"{prefix}b", f"{prefix}bar", "bufferenable", supply)]
 
 
@@ -267,6 +294,13 @@ def measure_lines(corner):
             echo(f"error_{node}_at_release_v", f"last_{node}"),
         ]
     lines += [
+        "let kick_from = open1 - 100n",
+        f"let kick_to = open1 + {KICK_WINDOW_S:g}",
+        "meas tran vref_held find v(vref) at=$&kick_from",
+        "meas tran vref_low min v(vref) from=$&open1 to=$&kick_to",
+        "meas tran vref_high max v(vref) from=$&open1 to=$&kick_to",
+        "let kick = max(vref_held - vref_low, vref_high - vref_held)",
+        echo("vref_kick_v", "kick"),
         "let supply = -i(Vdd)",
         "let timer = -i(Vtimer)",
         "let buffers = -i(Vbuffers)",
@@ -290,6 +324,7 @@ def figure_names():
         names += [f"threshold{stage}_v", f"start{stage}_s", f"source{stage}_a"]
     for node in SETTLED_NODES:
         names += [f"settle_{node}_s", f"error_{node}_at_release_v"]
+    names.append("vref_kick_v")
     names += [f"{current}_{window}_a" for window in ("before", "last", "after")
               for current in ("supply", "timer", "buffers")]
     return tuple(names)
@@ -310,8 +345,8 @@ def deck(corner, inputs):
         *timer_lines("", unit, "vddtimer"),
         "* settle buffers, off at the first release",
         *enable_lines("late", "vddbuffers"),
-        *buffer_lines("bufref", "vref", "vrefbuffered", "bufferenable", "pmos", "vddbuffers"),
-        *buffer_lines("bufbd", "vbd", "vbdbuffered", "bufferenable", "nmos", "vddbuffers"),
+        *buffer_lines("bufref", "vref", "vrefbuffered", "bufferenable", "latebar", "pmos", "vddbuffers"),
+        *buffer_lines("bufbd", "vbd", "vbdbuffered", "bufferenable", "latebar", "nmos", "vddbuffers"),
         "* bypasses",
     ]
     for bypass in BYPASSES:
@@ -481,7 +516,9 @@ def sizes(inputs):
                   "feedback_pmos": FEEDBACK_PMOS, "starve_nmos": STARVE_NMOS, "logic_nmos": LOGIC_NMOS,
                   "logic_pmos": LOGIC_PMOS},
         "buffers": {"vref": {"pair": "pmos", **BUFFERS["pmos"]}, "vbd": {"pair": "nmos", **BUFFERS["nmos"]},
-                    "off_at_release": BUFFER_OFF_STAGE},
+                    "off_at_release": BUFFER_OFF_STAGE, "sample_nmos": SAMPLE_NMOS, "sample_pmos": SAMPLE_PMOS,
+                    "park_pmos": PARK_PMOS, "park_nmos": PARK_NMOS,
+                    "enable_first": {"pmos_series": ENABLE_PMOS, "nmos": ENABLE_NMOS}},
         "switches": {"nmos": SWITCH_NMOS, "pmos": SWITCH_PMOS,
                      "bypasses": {bypass["name"]: {"kind": bypass["kind"], "release": bypass["stage"]}
                                   for bypass in BYPASSES}},

@@ -136,6 +136,44 @@ def test_releases_past_a_limit_refused(releases, words):
         frontend.check_releases("case", releases)
 
 
+def test_first_step_inside_passes():
+    frontend.check_first_step("case", {"bb1": 5.0, "bb2": -5.0})
+
+
+@pytest.mark.parametrize("steps", [{"bb1": -5.01, "bb2": 0.0}, {"bb1": 0.0, "bb2": 5.01}])
+def test_first_step_just_past_refused(steps):
+    with pytest.raises(FrontEndError, match="first release steps"):
+        frontend.check_first_step("case", steps)
+
+
+def test_a_first_step_is_a_miss_or_a_refusal(data):
+    figures = run_figures(data)
+    figures["ff_hot"]["bb2_step1_mv"] = -5.01
+    with pytest.raises(FrontEndError, match="ff_hot"):
+        frontend.evaluate(copy.deepcopy(figures))
+    misses = []
+    frontend.evaluate(figures, misses)
+    assert len(misses) == 1 and "-5.01" in misses[0]
+
+
+def test_a_garbled_first_step_fails(data):
+    figures = run_figures(data)
+    del figures["tt"]["bb1_step1_mv"]
+    with pytest.raises(KeyError):
+        frontend.evaluate(figures)
+    figures = run_figures(data)
+    figures["tt"]["bb1_step1_mv"] = "-0.16 mV"
+    with pytest.raises(TypeError):
+        frontend.evaluate(figures)
+
+
+def test_buffers_sample_their_inputs(chain):
+    lines = frontend.powerup_lines(chain)
+    pairs = {line.split()[0]: line.split() for line in lines if line.startswith(("Xbufrefa ", "Xbufbda "))}
+    assert pairs["Xbufrefa"][2] == "bufrefin" and pairs["Xbufbda"][2] == "bufbdin"
+    assert not any(line.split()[2] in ("vref", "vbd") for line in lines if line.startswith("Xbuf"))
+
+
 def run_figures(data):
     """Run figures as the runs print them, rebuilt from the committed JSON."""
     out = {}

@@ -209,6 +209,28 @@ def test_switch_kinds():
         powerup.switch_lines("s", "a", "b", "g", "gb", "pmos")
 
 
+def test_buffers_sample_and_park_their_pair_gates():
+    lines = powerup.buffer_lines("b", "vref", "out", "en", "dis", "pmos")
+    devices = {line.split()[0]: line.split()[1:5] for line in lines}
+    assert devices["Xbsample"] == ["vref", "hold1", "bin", "0"]
+    assert devices["Xbpark"] == ["bin", "en", "vdd", "vdd"]
+    assert devices["Xba"][1] == "bin"
+    lines = powerup.buffer_lines("b", "vbd", "out", "en", "dis", "nmos")
+    devices = {line.split()[0]: line.split()[1:5] for line in lines}
+    assert devices["Xbsamplep"] == ["vbd", "release1", "bin", "vdd"]
+    assert devices["Xbpark"] == ["bin", "dis", "0", "0"]
+    assert devices["Xba"][1] == "bin"
+
+
+def test_enable_trips_low():
+    devices = {line.split()[0]: line.split() for line in powerup.enable_lines("late")}
+    assert devices["Xlatean"][1:4] == ["latebar", "hold1", "0"]
+    assert devices["Xlateap"][3] == "vdd" and devices["Xlateapb"][1] == "latebar"
+    strong = powerup.ENABLE_NMOS["w_um"] / powerup.ENABLE_NMOS["l_um"]
+    weak = powerup.ENABLE_PMOS["w_um"] / powerup.ENABLE_PMOS["l_um"] / 2
+    assert strong / weak > 4
+
+
 def test_deck_holds_kit_devices_only(corner_set, inputs):
     text = powerup.deck(corner_set["tt"], inputs)
     for line in text.splitlines():
