@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``MosString``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing, RS1 in the controlled-resistor sizing, PU1 to PU5 in the power-up transient of the whole front end, and P7 when the kit's own LVS deck was run on the resistor test cells.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``MosString``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing, RS1 in the controlled-resistor sizing, PU1 to PU5 in the power-up transient of the whole front end, P7 when the kit's own LVS deck was run on the resistor test cells, SZ1 to SZ6 in the review of the sizing outcome, and REF1 and FE1 while the chain was swept and the feeds were made one.
 
 Serious cases
 -------------
@@ -113,9 +113,9 @@ Serious cases
      - sized; open until ``bandwidth`` passes on the extracted block
    * - C1
      - Stage 1 needs a gain-bandwidth of about 28 MHz into 144 fF at ss_cold, so its tail takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. The supply current is predicted at 4.36 uA at ff_hot by the sum of the blocks and 4.74 uA by the power-up transient of the whole front end, 0.86 and 1.24 uA above our 3.5 uA margin (inside the 5 uA limit), and 3.26 and 3.38 uA at tt against the 2 uA stretch row.
-     - None found in the chain. A 30 fF Cf1 saves 0.22 uA at tt at the cost of matching and release step, a cascoded mirror saves nothing, and the planned 100 fF Cf1 exceeds the limit. Every block is sized now. The bias block takes 0.28 uA at tt, the replicas 15 nA, the Rth drive 5 nA, and the timer leaks 41 nA at ff_hot.
+     - The chain sweep of case SZ3 replaces the first point: a low stage-1 gain, a small stage-2 unit and a lower stage-1 pole with the other two raised. The predicted supply is now inside our margin at every corner (case SZ3 gives the figures).
      - ``op`` ``idd_ua`` at three corners
-     - open
+     - sized; open until ``op`` passes
    * - C2
      - The estimated worst chip margin at twice the sensitivity is 0.19 to 0.28, below the 0.5 of the project's decode margin row. At that amplitude the half swing at ``bb2`` is 7.96 times the 500 kHz noise by definition, the full band adds about a quarter, so noise at three sigma alone takes half the half swing, and the slicer and Rth offsets at three sigma with the trip shift (from the slicer and Rth sizings) take 0.19 to 0.24 more.
      - None in the chain sizing. Larger input pairs in the slicer and in the Gm-C Rth (1.76 mV sigma) narrow the second part. The first follows from the row's definition and needs a decision on the row or on how its margin counts noise.
@@ -145,6 +145,30 @@ Serious cases
      - One PolyRes box over exactly each body, under the SalBlock, as the kit's rppd PCell draws it, on every ``ResArray`` unit and dummy as well. Magic's extraction is unchanged. One run of the kit's deck after the fix found 9, 17 and 10 rppd with its series and parallel merging off (the four dummies of the array have both heads on ``vss``).
      - the PolyRes tests in ``tests/test_rppd.py`` and ``tests/test_res_array.py``, signoff ``drc``, ``lvs`` and ``pex`` on every test cell, ``rppd_value`` and ``res_array_ratio``
      - fixed
+   * - SZ1
+     - A noiseless decode margin taken without mismatch leaves out the slicer and Gm-C offsets, so a bound of 0.5 on it would pass a design whose noisy decode fails at random (about 14% of noisy runs at a chip error rate of 1.9e-3).
+     - serious
+     - The ``decode`` bench runs the frame with and without trnoise in one run, and our row holds ``margin_sigma`` (noiseless worst chip margin over the run's full-band noise rms) at 4.7 or more at every corner and over 40 samples.
+     - ``decode`` ``margin_sigma`` at three corners and 40 samples
+     - open, bench not built
+   * - SZ2
+     - A MIM plate couples about 0.05 fF per um to a 0.2 um Metal4 wire below it, so a 1.2 V edge under the stage-1 input plate moves ``bb2`` by about 4 mV per um, and an extractor that couples a plate only to the layer below would hide it.
+     - serious
+     - The area plan (``doc/floorplan.rst``, ``python3 -m sizing.floorplan``) names the nets under every plate and refuses a large-swing net under a plate of ``gate``, ``vdet``, a stage input, ``pos`` or ``vth`` without a Metal4 shield on ``vss``, and a ``vss`` plate on top. The own extractor's plate coupling is not built.
+     - ``tests/test_floorplan.py``, the layout of ``wur_fe`` and its benches after extraction
+     - planned; open until the layout is extracted
+   * - SZ3
+     - The gain split alone was estimated by hand to reach only 3.9 to 4.3 uA at ff_hot, over our 3.5 uA margin.
+     - serious
+     - ``sizing.chain`` sweeps the gain split, the stage-2 unit and the split of the poles at constant ss_cold bandwidth and takes the least ff_hot supply within our margins (stage-1 gain 7.5, stage-2 gain 10.93, stage-1 pole 1.00 MHz, the others 1.39 MHz). The sum of the blocks gives 2.15, 1.51 and 2.90 uA at tt, ss_cold and ff_hot. The power-up transient of the whole front end fails at ss_cold at these sizes (case FE2). Its last complete run, at an earlier trial point of the sweep (tails of 0.995 and 0.6 uA), drew 2.28, 1.52 and 3.22 uA, and that run is what ``sizing/wur_fe.json`` still carries as ``idd_ua``. The second lever, a reference that spreads less, was studied on the kit models and not adopted (sizing page, section "Gain split, stage loads and poles").
+     - the sweep in ``tests/test_chain_sweep.py``, ``op`` at ff_hot on the schematic and the extracted block
+     - sized; open until ``op`` passes
+   * - REF1
+     - The bias core's own mismatch is 7.2% sigma of its current at tt (20 samples, ``sizing/probes/reference_spread/``). Every gm of the chain follows it, so at three sigma the -3 dB frequency at ss_cold falls by about 20%, past our 550 kHz margin and near the 500 kHz limit.
+     - serious
+     - None yet. Larger core devices (the 4/4 um units and the 1/4 um PMOS mirror) narrow it at little area. The chain's bandwidth margin is sized for the nominal reference only.
+     - a mismatch run of the bias block, ``bandwidth`` over the mismatch samples
+     - open
 
 Minor cases
 -----------
@@ -275,7 +299,7 @@ Minor cases
      - open, named
    * - C3
      - The front end holds about 9 pF of MIM (6000 um2), not the 1.5 pF of the area budget: the two vref feed filters of 2.1 pF, Cth of 1 pF and a Cc of about 2.1 pF (an estimate for the Rg noise) come on top of the 1.71 pF of the stage capacitors.
-     - None yet. The feed filters are set by the 76 Hz corner with 1 GOhm, and a smaller Cc raises the Rg noise at the gate.
+     - One feed filter for both stages, and Cc and Cfeed sized from the noise of Rg and Rfeed, so the list of ``sizing/wur_fe.json`` (case SZ4) holds much less MIM. The area plan of ``doc/floorplan.rst`` gives the bounding box.
      - ``wur_fe.area_um2``
      - open
    * - MA1
@@ -308,5 +332,30 @@ Minor cases
      - Sink devices stacked two in series, the slicer's ``vbn`` line from PMOS units and its ``vbp`` line from stacked nano units. The whole front end still draws 4.74 uA at ff_hot against 4.36 uA for the sum of its blocks (C1).
      - the power-up transient of the whole front end, ``tests/test_frontend.py`` (supply against an operating point)
      - open with C1
+   * - SZ4
+     - The MIM count left out the slicer bias capacitors and the enclosure, and sharing one filtered ``vref`` node was said to add no offset, release step or drift.
+     - One feed node ``pos`` feeds both stages. Every capacitor is listed in ``sizing/wur_fe.json`` with its plates and footprint, 3.62 pF and 3422 um2 in all. The power-up transient contradicted the claim on the release step: with one feed, disabling the ``vref`` buffer stepped ``bb2`` by -60 mV at ff_hot. The buffers now sample their inputs on ``hold1``, park their pair gates and are disabled by an enable skewed low, and the first-release step is held to 5 mV. The drift after the last release is not yet back to its former 13 mV (case FE1).
+     - ``wur_fe.area_um2``, the power-up transient of the whole front end
+     - open with FE1
+   * - SZ5
+     - The xschem batch line lacked the empty-HOME and parallel-run precautions.
+     - ``$HOME/.xschem`` is made first and ``--tcl 'set undo_type memory'`` is passed.
+     - ``make netlist`` in ``.ci/run`` with an empty HOME
+     - open, schematics not drawn
+   * - SZ6
+     - The kit's rppd symbol puts the body on ``sub!``, so the whole-front-end transient would bias RB's body from a floating net that signoff does not compare.
+     - ``body=vss`` on every rppd instance.
+     - the schematic device test
+     - open, schematics not drawn
+   * - FE1
+     - In the last complete power-up transient (an earlier trial point of the sweep, with one feed), ``bb2`` less ``vth`` after the last release reaches 37.0, 40.6 and 14.7 mV at tt, ss_cold and ff_hot, against 13 mV in the first sizing. Its source is a step at ``bb1`` at the second release (about 10 mV at tt before the chain changed), which the old buffer kick had partly cancelled. Stage 2 now has a gain near 11, so it carries that step further.
+     - None yet. A PMOS beside the Rf1 bypass did not remove it. The charge of the Rf1 bypass onto ``inn1`` is the suspect, which was not simulated on its own.
+     - the power-up transient of the whole front end, ``startup``
+     - open
+   * - FE2
+     - At the sizes that the sweep picks (stage-1 gain 7.5, tails of 0.815 and 0.69 uA, detector 135 nA), the power-up transient of the whole front end stops at ss_cold: the measure of ``bb1`` 2 us after the first release falls outside the run, so the step figures cannot be taken. ``make sizing`` therefore does not reproduce ``sizing/data/frontend.json``, which holds the run of an earlier trial point.
+     - None yet. The deck ``sizing/decks/frontend_powerup_ss_cold.sp`` is the one that fails. Its cause was not found in this round.
+     - ``python3 -m sizing.frontend``
+     - open
 
 The probes behind R1 and R2 are described in the controlled-resistor probes document, with what they did not cover.

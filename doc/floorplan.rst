@@ -114,6 +114,15 @@ because ``rf`` is no shield on ``vss``.
 Results
 -------
 
+The plan below is still the stand-in's. The swept chain (sizing page, section "Gain split, stage
+loads and poles") gives Cin1 and Cin2 an odd number of units next to one Cf unit, and no
+point-symmetric array holds that, so the plan refuses today's list. One trial of the chain with
+even counts (stage-1 gain 10, Cin1 16 and Cin2 14 units) was planned with
+``python3 -m sizing.floorplan --chain`` on that trial's file, outside the committed files. It gave
+7830 um2 of device cells, 10550 um2 of packed rows and 3.95 pF of MIM in 6010 um2 of footprints,
+so the rows, not the MIM, now set the box, and they alone are over 7000 um2. The trial was not kept,
+because the power-up transient of the whole front end failed at ss_cold with its sizes.
+
 .. include:: floorplan_table.rst
 
 The stand-in plan needs about 15200 um2, more than twice the 7000 um2 that we allow the block and

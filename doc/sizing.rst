@@ -424,16 +424,14 @@ The design
 
 The chain is the one of the architecture. The detector ``MD`` is the 10/0.5 um NMOS follower of the
 detector study on a 2.5/5 um sink. Both stages are capacitive-feedback OTAs with a PMOS pair in its
-own n-well (well on the tail), a long NMOS mirror load and a PMOS tail. Stage 1 takes most of the
-gain and stage 2 gives about 4.8.
+own n-well (well on the tail), a long NMOS mirror load and a PMOS tail. The gain split, the size of
+the stage-2 capacitor unit and the split of the poles come from a sweep (section "Gain split, stage
+loads and poles" below). One filtered ``vref`` node ``pos`` (``Rfeed`` with ``Cfeed``) feeds the
+non-inverting inputs of both stages.
 
 .. include:: chain_tables.rst
    :start-after: .. part: devices
    :end-before: .. part: capacitors
-
-.. include:: chain_tables.rst
-   :start-after: .. part: capacitors
-   :end-before: .. part: resistors
 
 The sizes are picked from the device tables and the currents follow from the poles. The stage-1
 pair sits at gm/Id of 93% of its weak-inversion peak at every corner and the detector at 98%. The
@@ -480,8 +478,8 @@ so A0 is about 120 and beta A0 about 4. And the pair's gate-drain overlap (9.5 f
 Cf, so it is part of the feedback capacitance. The hand gain with Cf alone is 20.4, with the overlap
 17.3, and the AC run gives 17.29. The model therefore counts the overlap in Cf.
 
-Each current is sized for 1.22 MHz at ss_cold, and the unit count of each Cin for a gain of at least
-20.5 (stage 1) and 4.0 (stage 2) at every corner.
+Each current is sized for its pole target at ss_cold, and the unit count of each Cin for its gain
+target at every corner. The targets are those of the point that the sweep below picks.
 
 .. include:: chain_tables.rst
    :start-after: .. part: poles
@@ -494,12 +492,58 @@ at or above 1.2 MHz and the chain's -3 dB frequency is at least 624 kHz at every
 550 kHz and the 500 kHz limit. With the sized controlled resistors the high-pass corner of the chain
 lies at 1.9 to 4.5 kHz, inside 1 to 5 kHz.
 
+Gain split, stage loads and poles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first sizing put 2.05 uA into stage 1 and predicted 4.74 uA at ff_hot for the whole front end
+(review case C1). The chain sizing now sweeps the design instead of taking one point. Each point is
+sized by the same code (currents for the poles at ss_cold, unit counts for the gains, Cc and Cfeed
+for their noise) and evaluated at every corner with the Rf targets and the detector study's kdet:
+
+- the stage-1 gain target from 7.5 to 25, stage 2 taking the rest of the chain's gain floor of 82
+  (the 20.5 x 4.0 of the first sizing), and the stage-2 unit of 1.8, 2.55 or 3.6 um, all at three
+  equal poles of 1.22 MHz at ss_cold,
+- then, at the best of those, the stage-1 pole from 0.7 to 1.22 MHz with the detector and stage-2
+  poles raised so that the three poles keep the -3 dB frequency of the equal ones.
+
+The best point is the one of least supply at ff_hot (sum of the blocks) that keeps a sensitivity of
+at most 8 mV and a -3 dB frequency of at least 550 kHz at every corner. It is then sized again with
+the sized resistors and the simulated kdet, and should it miss a margin there, the next point in
+order of supply is taken. We stop the stage-2 unit at 1.8 um, because Rf2 grows as one over Cf2,
+and a 43-element Rf2 string (18 GOhm for a 1.3 kHz corner) found a second operating point at
+ss_cold, 0.3 V off, on the input pair's gate current. Stage 2 therefore takes the higher high-pass
+corner (1.85 kHz against 1.2 kHz at tt), which keeps Rf2 at 30 elements.
+
+.. include:: chain_tables.rst
+   :start-after: .. part: sweep-split
+   :end-before: .. part: sweep-poles
+
+.. include:: chain_tables.rst
+   :start-after: .. part: sweep-poles
+   :end-before: .. part: noise-check
+
+.. image:: img/chain_sweep.png
+
+A low stage-1 gain wins, because Cin1 is then small, and both the detector current (its pole is
+gm over Cin1) and stage 1's gain-bandwidth fall with it. Stage 2 takes the gain at a small unit,
+where its larger current is cheap. Lowering the stage-1 pole and raising the other two saves
+current again, because stage 1 costs the most per megahertz. Below a stage-1 gain of about 7.5 the
+detector and stage 1 become noisy enough that the sensitivity approaches our 8 mV, so the sweep's
+lower edge is also where the sensitivity margin begins to bind.
+
+The second lever, a reference whose current spreads less over the corners, was studied on the kit
+models (``sizing/probes/reference_spread/``). No candidate built from our devices is worth its cost:
+a reference without a resistor spreads 1.04 at ff_hot but has a 32% mismatch sigma, and a PTAT plus
+CTAT sum needs about 16000 um2 of rppd. The study also found that the present core's own mismatch is
+7.2% sigma at tt in 20 samples (review case REF1).
+
 Review case Z1
 ~~~~~~~~~~~~~~
 
 With the plan's Cf1 = 100 fF a gain of 20 needs Cin1 of 3.6 pF, because the low A0 and the overlap
-eat about a third of Cin / Cf. We sized the ways out with the same code (the same pole and gain
-targets, the detector study's kdet).
+eat about a third of Cin / Cf. We sized the ways out with the same code at the targets of the first
+sizing (gains 20.5 and 4.0, equal poles of 1.22 MHz, the detector study's kdet). They are kept as
+the record of that case, and the sweep above supersedes them.
 
 .. include:: chain_tables.rst
    :start-after: .. part: options
@@ -517,10 +561,19 @@ plain mirror's output conductance adds to the closed-loop bandwidth, so the supp
 same (3.29 uA at tt). We keep the plain mirror, which needs no cascode bias and keeps 250 mV of room
 below ``bb1``. The cascode is the route to take if the MIM area becomes the limit.
 
-Note that Cin1 with Cf1 and stage 2 comes to 1.71 pF, above the 1.5 pF of MIM in the area budget.
-The whole front end holds much more MIM than that, because the two vref feed filters (2.1 pF each),
-Cth (1 pF) and Cc (2.1 pF, an estimate) add 7.3 pF, so about 9 pF or 6000 um2 lies over the
-transistor rows.
+Capacitors
+~~~~~~~~~~
+
+``sizing/wur_fe.json`` lists every MIM capacitor of the front end with its plates (top plate first,
+as cap_cmim takes them), its footprint and the step that sized it. Units in parallel share one
+Metal5 plate, and every unit of a ratio has a plate of its own, as ``MimArray`` draws it
+(``sizing/mim.py``). Cc and Cfeed are single plates, each the smallest square, in 0.5 um steps,
+whose resistor (Rg or Rfeed) raises the rms of every other noise term at ``vdet`` by at most 5% at
+any corner. The two are sized in turn until neither moves, because each is part of the other's rest.
+
+.. include:: chain_tables.rst
+   :start-after: .. part: capacitors
+   :end-before: .. part: resistors
 
 Noise and sensitivity
 ~~~~~~~~~~~~~~~~~~~~~
@@ -532,12 +585,14 @@ and referred to ``vdet`` by the mid-band gain. The terms are:
 - the detector and its sink, with the white and flicker drain noise of each from the tables at its
   current density, over the output conductance (the white part agrees with the 4qI of the study),
 - ``Rg`` with ``Cc`` at the gate, through the follower (``Rg`` as sized in section "Controlled
-  resistors", ``Cc`` an estimate of 2.1 pF),
+  resistors", ``Cc`` as sized above),
 - stage 1, its pair and mirror load from the tables, referred to its input, so that it reaches
   ``vdet`` through (Cin1 + Cf1 + Cgg) / Cin1, with its flicker part falling as 1/f from the
   tables' 1 kHz value,
-- Rf1 and Rf2, and both vref feeds with 2.1 pF, each at the value its own sizing simulated at the
-  corner (section "Controlled resistors"). Each is a controlled MOS
+- Rf1 and Rf2, and the vref feed with Cfeed, each at the value its own sizing simulated at the
+  corner (section "Controlled resistors"). The feed node drives both non-inverting inputs, so its
+  two paths to ``bb2`` are added as phasors, and they partly cancel, because stage 2 inverts what
+  stage 1 passes on. Each is a controlled MOS
   resistor at zero bias, so its noise is 4kT/R. In subthreshold that equals 2qI per direction, because
   at zero drain-source voltage the forward and reverse currents are each U_T / R,
 - stage 2 with its Rf2 and feed, referred back through the gain of stage 1.

@@ -45,7 +45,10 @@ MARGIN_FLOOR = 0.5
 # Design targets. Three equal poles at 1.22 MHz set the bandwidth that every split of the poles
 # keeps at ss_cold, and the chain's gain floor is that of the first sizing (20.5 x 4.0).
 POLE_TARGET_HZ = 1.22e6
-FHP_STAGE_TT_HZ = {1: 1.3e3, 2: 1.3e3}
+# Stage 2 takes the higher corner, because with its small Cf an equal corner needs an Rf2 of about
+# 18 GOhm, and a 43-element string found a second operating point at ss_cold, 0.3 V off, on the
+# gate current of the input pair
+FHP_STAGE_TT_HZ = {1: 1.2e3, 2: 1.85e3}
 TAU_TH_TT_S = 20e-6
 SNR = 10 ** (12 / 20)
 BAND_HZ = NOISE_BAND_HZ
@@ -129,6 +132,7 @@ SWEEP_STAGE1_GAINS = (7.5, 10.0, 12.5, 15.0, 17.5, 20.5, 25.0)
 SWEEP_CF2_UNITS_UM = (1.8, 2.55, 3.6)
 SWEEP_STAGE1_POLES_HZ = (0.7e6, 0.8e6, 0.9e6, 1.0e6, 1.1e6, 1.22e6)
 MOST_FINAL_TRIES = 3
+STALE_RF_RATIO = 0.15
 
 # Decode margin terms: a noise peak of three sigma, and the Rth mean error that its sizing must hold
 NOISE_PEAK_SIGMAS = 3.0
@@ -941,10 +945,16 @@ def block_figures(folder=DATA_FOLDER):
             "cth": cth, "timer": timer}
 
 
-def stale_high_pass(design, figures, tt):
-    """The Rf whose resistor sizing was run with another Cf than the design's."""
-    return [f"Rf{stage}" for stage in (1, 2)
-            if abs(figures["capacitors_f"].get(f"Cf{stage}", 0.0) / cap_f(design, f"Cf{stage}", tt) - 1) > 1e-3]
+def stale_high_pass(design, figures, tt, targets=None):
+    """The Rf whose resistor sizing was run with another Cf than the design's, or lies more than
+    STALE_RF_RATIO from its target at tt."""
+    found = []
+    for stage in (1, 2):
+        other_cf = abs(figures["capacitors_f"].get(f"Cf{stage}", 0.0) / cap_f(design, f"Cf{stage}", tt) - 1) > 1e-3
+        off = targets is not None and abs(figures["ohm"]["tt"][f"Rf{stage}"] / targets[stage - 1] - 1) > STALE_RF_RATIO
+        if other_cf or off:
+            found.append(f"Rf{stage}")
+    return found
 
 
 def use_sized_resistors(design, sized, corner_set, tables, figures, targets=("Rf1", "Rf2")):
@@ -1201,9 +1211,10 @@ def design_chain(run_folder=BUILD, tables_folder=DATA, options=True):
     for tried, index in enumerate(sweep["ranked"][:MOST_FINAL_TRIES], start=1):
         design = designs[index]
         sized = size_chain(design, corner_set, tables, rb_ohm, run_folder)
-        stale = stale_high_pass(design, resistor_figures(), corner_set["tt"])
+        stale = stale_high_pass(design, resistor_figures(), corner_set["tt"],
+                                (sized["rf1_target_ohm"], sized["rf2_target_ohm"]))
         if stale:
-            print(f"{COMMAND}: {', '.join(stale)} sized for another Cf, so their targets are used; run the "
+            print(f"{COMMAND}: {', '.join(stale)} sized for another Cf or target, so their targets are used; run the "
                   "resistor sizing and this step again", file=sys.stderr)
         use_sized_resistors(design, sized, corner_set, tables, resistor_figures(), targets=stale)
         size_plates(design, sized, corner_set, tables)

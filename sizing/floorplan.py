@@ -62,7 +62,7 @@ LARGE_SWING = ("dout", "Xslicer.stage1", "Xslicer.stage2", "Xslicer.[pn][12]", "
 RATIO_PAIRS = (("Cin1", "Cf1"), ("Cin2", "Cf2"))
 CAP_KEYS = {"w_um": float, "l_um": float, "units": int, "c_tt_f": float, "plates": list, "footprint_um2": float,
             "sized_by": str}
-UNIT_NAMES = ("u40", "u10")
+UNIT_NAMES = ("u40", "stage2")
 
 
 class FloorplanError(Refusal):

@@ -36,9 +36,9 @@ MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 RESISTORS = {
     "Rg": {"branches": {"pmos": {"count": 4, "units": 4, "replica_tt_a": 0.5e-9}},
            "potential": "vbd", "capacitor": "Cc", "neighbours": ("MD",)},
-    "Rf1": {"branches": {"pmos": {"count": 11, "units": 8, "replica_tt_a": 0.9e-9}},
+    "Rf1": {"branches": {"pmos": {"count": 12, "units": 8, "replica_tt_a": 0.9e-9}},
             "potential": "vref", "capacitor": "Cf1", "neighbours": ("M1P",)},
-    "Rf2": {"branches": {"pmos": {"count": 43, "units": 8, "replica_tt_a": 0.5e-9}},
+    "Rf2": {"branches": {"pmos": {"count": 30, "units": 8, "replica_tt_a": 0.5e-9}},
             "potential": "vref", "capacitor": "Cf2", "neighbours": ("M2P",)},
     "Rfeed": {"branches": {"pmos": {"count": 4, "units": 8, "replica_tt_a": 1.0e-9}},
               "potential": "vref", "capacitor": "Cfeed", "neighbours": ("M1P", "M2P")},

@@ -74,3 +74,22 @@ def polyres_misses(poly, salblock, markers, count):
     if not beyond.is_empty():
         misses.append(f"PolyRes past the bodies in {beyond.bbox()}")
     return misses
+
+
+@pytest.fixture
+def caps_changed(tmp_path):
+    """A copy of a sizing file with some caps replaced, or dropped where the change is None."""
+    import json
+
+    def write(source, changes):
+        chain = json.loads(Path(source).read_text())
+        for name, part in changes.items():
+            if part is None:
+                del chain["caps"][name]
+            else:
+                chain["caps"][name] = part
+        path = tmp_path / "chain.json"
+        path.write_text(json.dumps(chain))
+        return path
+
+    return write

@@ -332,10 +332,12 @@ def test_table_only_refuses_a_sizing_file_that_lacks_a_part(tmp_path, capsys, ed
 def test_table_only_from_a_file_outside_the_checkout(tmp_path, capsys):
     path = tmp_path / "wur_fe.json"
     path.write_text(chain.JSON_PATH.read_text())
-    table = tmp_path / "chain_tables.rst"
-    assert cli.run("sizing.chain", chain.main, ["--table-only", "--json", str(path), "--table", str(table)]) == 0
+    table, plot = tmp_path / "chain_tables.rst", tmp_path / "chain_sweep.png"
+    assert cli.run("sizing.chain", chain.main, ["--table-only", "--json", str(path), "--table", str(table),
+                                                "--plot", str(plot)]) == 0
     assert table.read_text() == chain.TABLE_PATH.read_text()
-    assert capsys.readouterr().out == f"wrote {table}\n"
+    assert plot.stat().st_size > 10000
+    assert capsys.readouterr().out == f"wrote {table} and {plot}\n"
 
 
 def test_truncated_json_refused(tmp_path):

@@ -148,6 +148,9 @@ def test_resistor_sizing_for_another_cf_is_stale():
     assert chain.stale_high_pass(design, {"capacitors_f": own}, tt) == []
     assert chain.stale_high_pass(design, {"capacitors_f": {**own, "Cf2": own["Cf2"] * 1.01}}, tt) == ["Rf2"]
     assert chain.stale_high_pass(design, {"capacitors_f": {"Cf2": own["Cf2"]}}, tt) == ["Rf1"]
+    sized = {"capacitors_f": own, "ohm": {"tt": {"Rf1": 1.16e9, "Rf2": 0.86e9}}}
+    assert chain.stale_high_pass(design, sized, tt, (1e9, 1e9)) == ["Rf1"]
+    assert chain.stale_high_pass(design, sized, tt, (1.02e9, 0.99e9)) == []
 
 
 # The committed sizing
@@ -209,3 +212,11 @@ def test_plot_from_the_committed_sizing(tmp_path, result):
     path = tmp_path / "sweep.png"
     chain.plot_sweep(result, path)
     assert path.stat().st_size > 10000
+
+
+@pytest.mark.xfail(reason="Cin1 and Cin2 take whatever count their gain needs, and an odd count with one Cf unit "
+                          "forms no point-symmetric array; sized with even counts, the power-up transient failed "
+                          "at ss_cold (closing note)", strict=True)
+def test_committed_input_capacitors_hold_an_even_count(result):
+    for name in ("Cin1", "Cin2"):
+        assert result["caps"][name]["units"] % 2 == 0, name

@@ -100,20 +100,14 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
     ("Cc", {"c_tt_f": 2.1e-12, "note": "estimate, not sized here"}, "Cc"),
     ("Cfeed", {"w_um": 25.0, "l_um": 25.0, "units": 1, "c_tt_f": 9.4e-13, "plates": ["pos2", "vss"]}, "pos2"),
     ("Cth", {"w_um": 5.11, "l_um": 5.11, "units": 25, "c_tt_f": 1e-12, "plates": ["vth", "vth"]}, "two different"),
-    ("Cf1", {"unit": "u10", "w_um": 5.11, "l_um": 5.11, "units": 1, "c_tt_f": 4e-14, "plates": ["inn1", "bb1"]},
+    ("Cf1", {"unit": "stage2", "w_um": 5.11, "l_um": 5.11, "units": 1, "c_tt_f": 4e-14, "plates": ["inn1", "bb1"]},
      "not the size of its unit"),
     ("Cin1", {"unit": "u20", "w_um": 5.11, "l_um": 5.11, "units": 40, "c_tt_f": 1.6e-12, "plates": ["vdet", "inn1"]},
      "ratio units"),
     ("Cfeed", {"w_um": 25.0, "l_um": 25.0, "units": 1.5, "c_tt_f": 9.4e-13, "plates": ["pos", "vss"]}, "units"),
 ])
-def test_a_cap_missing_or_in_another_form_fails(tmp_path, name, part, words):
-    chain = json.loads(frontend.CHAIN_JSON.read_text())
-    if part is None:
-        del chain["caps"][name]
-    else:
-        chain["caps"][name] = part
-    path = tmp_path / "chain.json"
-    path.write_text(json.dumps(chain))
+def test_a_cap_missing_or_in_another_form_fails(caps_changed, name, part, words):
+    path = caps_changed(frontend.CHAIN_JSON, {name: part})
     with pytest.raises(FrontEndError, match=words):
         frontend.read_chain(path)
 

@@ -308,14 +308,8 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
     ("Cin2", {"unit": "u40", "w_um": 2.55, "l_um": 2.55, "units": 6, "c_tt_f": 6.1e-14, "plates": ["bb1", "inn2"]},
      "not the size of its unit"),
 ])
-def test_a_load_missing_or_in_another_form_fails(tmp_path, name, part, words):
-    chain = json.loads(powerup.CHAIN_JSON.read_text())
-    if part is None:
-        del chain["caps"][name]
-    else:
-        chain["caps"][name] = part
-    path = tmp_path / "chain.json"
-    path.write_text(json.dumps(chain))
+def test_a_load_missing_or_in_another_form_fails(caps_changed, name, part, words):
+    path = caps_changed(powerup.CHAIN_JSON, {name: part})
     with pytest.raises(PowerupError, match=words):
         powerup.read_caps(path)
 

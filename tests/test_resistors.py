@@ -266,15 +266,8 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
     ({"Cf1": {"unit": "u40", "w_um": 5.0, "l_um": 5.11, "units": 1, "c_tt_f": 4e-14,
               "plates": ["inn1", "bb1"]}}, "u40"),
 ])
-def test_feed_cap_in_the_old_or_a_garbled_form_fails(tmp_path, caps, words):
-    chain = json.loads(resistors.CHAIN_JSON.read_text())
-    for name, part in caps.items():
-        if part is None:
-            del chain["caps"][name]
-        else:
-            chain["caps"][name] = part
-    path = tmp_path / "chain.json"
-    path.write_text(json.dumps(chain))
+def test_feed_cap_in_the_old_or_a_garbled_form_fails(caps_changed, caps, words):
+    path = caps_changed(resistors.CHAIN_JSON, caps)
     with pytest.raises(ResistorError, match=words):
         resistors.read_inputs(chain_path=path)
 

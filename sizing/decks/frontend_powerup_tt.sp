@@ -87,18 +87,6 @@ Xsink2_1 vdet diode sink2_mid 0 sg13_lv_nmos w=2.5u l=5u ng=1
 Xsink2_2 sink2_mid diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
 Xsink3_1 vdet diode sink3_mid 0 sg13_lv_nmos w=2.5u l=5u ng=1
 Xsink3_2 sink3_mid diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xsink4_1 vdet diode sink4_mid 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xsink4_2 sink4_mid diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xsink5_1 vdet diode sink5_mid 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xsink5_2 sink5_mid diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xsink6_1 vdet diode sink6_mid 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xsink6_2 sink6_mid diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xsink7_1 vdet diode sink7_mid 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xsink7_2 sink7_mid diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xsink8_1 vdet diode sink8_mid 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xsink8_2 sink8_mid diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xsink9_1 vdet diode sink9_mid 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xsink9_2 sink9_mid diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
 Xdet vdd gate vdet 0 sg13_lv_nmos w=10u l=0.5u ng=1
 .ends fe_detector
 
@@ -120,37 +108,10 @@ Xtail_14_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xtail_15_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xtail_16_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xtail_17_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_18_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_19_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_20_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_21_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_22_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_23_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_24_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_25_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_26_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_27_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_28_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_29_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_30_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_31_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_32_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_33_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_34_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_35_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_36_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_37_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_38_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_39_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_40_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_41_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_42_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_43_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xtail_44_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xa mir pos tail tail sg13_lv_pmos w=20u l=0.5u ng=4
 Xb out inn tail tail sg13_lv_pmos w=20u l=0.5u ng=4
-Xm mir mir 0 0 sg13_lv_nmos w=4.5u l=10u ng=2
-Xo out mir 0 0 sg13_lv_nmos w=4.5u l=10u ng=2
+Xm mir mir 0 0 sg13_lv_nmos w=1.8u l=10u ng=2
+Xo out mir 0 0 sg13_lv_nmos w=1.8u l=10u ng=2
 .ends fe_ota1
 
 .subckt fe_ota2 pos inn out vp vdd
@@ -160,10 +121,19 @@ Xtail_3_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xtail_4_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xtail_5_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xtail_6_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xtail_7_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xtail_8_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xtail_9_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xtail_10_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xtail_11_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xtail_12_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xtail_13_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xtail_14_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xtail_15_1 tail vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xa mir pos tail tail sg13_lv_pmos w=4u l=0.5u ng=2
 Xb out inn tail tail sg13_lv_pmos w=4u l=0.5u ng=2
-Xm mir mir 0 0 sg13_lv_nmos w=0.3u l=10u ng=2
-Xo out mir 0 0 sg13_lv_nmos w=0.3u l=10u ng=2
+Xm mir mir 0 0 sg13_lv_nmos w=0.5u l=10u ng=2
+Xo out mir 0 0 sg13_lv_nmos w=0.5u l=10u ng=2
 .ends fe_ota2
 
 .subckt fe_rg a b pot vnn vpp vdd
@@ -211,7 +181,11 @@ Xrpmos4 rpmos_3 gpmos rpmos_4 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xrpmos5 rpmos_4 gpmos rpmos_5 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xrpmos6 rpmos_5 gpmos rpmos_6 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xrpmos7 rpmos_6 gpmos rpmos_7 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xrpmos8 rpmos_7 gpmos b pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos8 rpmos_7 gpmos rpmos_8 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos9 rpmos_8 gpmos rpmos_9 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos10 rpmos_9 gpmos rpmos_10 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos11 rpmos_10 gpmos rpmos_11 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos12 rpmos_11 gpmos b pot sg13_lv_pmos w=0.15u l=10u ng=1
 .ends fe_rf1
 
 .subckt fe_rf2 a b pot vnn vpp vdd
@@ -253,10 +227,20 @@ Xrpmos16 rpmos_15 gpmos rpmos_16 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xrpmos17 rpmos_16 gpmos rpmos_17 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xrpmos18 rpmos_17 gpmos rpmos_18 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xrpmos19 rpmos_18 gpmos rpmos_19 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xrpmos20 rpmos_19 gpmos b pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos20 rpmos_19 gpmos rpmos_20 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos21 rpmos_20 gpmos rpmos_21 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos22 rpmos_21 gpmos rpmos_22 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos23 rpmos_22 gpmos rpmos_23 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos24 rpmos_23 gpmos rpmos_24 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos25 rpmos_24 gpmos rpmos_25 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos26 rpmos_25 gpmos rpmos_26 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos27 rpmos_26 gpmos rpmos_27 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos28 rpmos_27 gpmos rpmos_28 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos29 rpmos_28 gpmos rpmos_29 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xrpmos30 rpmos_29 gpmos b pot sg13_lv_pmos w=0.15u l=10u ng=1
 .ends fe_rf2
 
-.subckt fe_rfeed1 a b pot vnn vpp vdd
+.subckt fe_rfeed a b pot vnn vpp vdd
 Xcppmos_1_1 cppmos_1_1 vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
 Xcppmos_1_2 cppmos_1_2 vnn cppmos_1_1 0 sg13_lv_nmos w=0.15u l=3u ng=1
 Xcppmos_1_3 cppmos_1_3 vnn cppmos_1_2 0 sg13_lv_nmos w=0.15u l=3u ng=1
@@ -275,28 +259,7 @@ Xrpmos1 a gpmos rpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xrpmos2 rpmos_1 gpmos rpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xrpmos3 rpmos_2 gpmos rpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xrpmos4 rpmos_3 gpmos b pot sg13_lv_pmos w=0.15u l=10u ng=1
-.ends fe_rfeed1
-
-.subckt fe_rfeed2 a b pot vnn vpp vdd
-Xcppmos_1_1 cppmos_1_1 vnn 0 0 sg13_lv_nmos w=0.15u l=3u ng=1
-Xcppmos_1_2 cppmos_1_2 vnn cppmos_1_1 0 sg13_lv_nmos w=0.15u l=3u ng=1
-Xcppmos_1_3 cppmos_1_3 vnn cppmos_1_2 0 sg13_lv_nmos w=0.15u l=3u ng=1
-Xcppmos_1_4 cppmos_1_4 vnn cppmos_1_3 0 sg13_lv_nmos w=0.15u l=3u ng=1
-Xcppmos_1_5 ipmos vnn cppmos_1_4 0 sg13_lv_nmos w=0.15u l=3u ng=1
-Vreppmos gpmos ipmos 0
-Xreppmos1 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xreppmos2 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xreppmos3 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xreppmos4 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xreppmos5 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xreppmos6 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xreppmos7 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xreppmos8 gpmos gpmos pot pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xrpmos1 a gpmos rpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xrpmos2 rpmos_1 gpmos rpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xrpmos3 rpmos_2 gpmos rpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xrpmos4 rpmos_3 gpmos b pot sg13_lv_pmos w=0.15u l=10u ng=1
-.ends fe_rfeed2
+.ends fe_rfeed
 
 
 .subckt slicer inp inn dout vbp vbn vdd vss
@@ -452,59 +415,10 @@ Xbias vdd vp vn vref vbd vnn vpp fe_bias
 * detector and its gate bias
 Xdet gate vdet vp vdd fe_detector
 Xrg vbd gate vbd vnn vpp vdd fe_rg
-Xcc_1 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_2 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_3 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_4 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_5 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_6 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_7 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_8 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_9 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_10 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_11 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_12 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_13 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_14 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_15 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_16 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_17 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_18 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_19 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_20 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_21 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_22 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_23 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_24 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_25 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_26 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_27 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_28 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_29 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_30 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_31 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_32 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_33 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_34 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_35 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_36 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_37 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_38 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_39 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_40 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_41 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_42 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_43 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_44 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_45 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_46 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_47 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_48 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_49 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_50 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_51 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_52 rf gate cap_cmim w=5.11u l=5.11u
-Xcc_53 rf gate cap_cmim w=5.11u l=5.11u
+Xcc_1 gate rf cap_cmim w=19u l=19u
+* vref feed of both stages
+Xfeed vref pos vref vnn vpp vdd fe_rfeed
+Xcfeed_1 pos 0 cap_cmim w=21.5u l=21.5u
 * stage 1
 Xcin1_1 vdet inn1 cap_cmim w=5.11u l=5.11u
 Xcin1_2 vdet inn1 cap_cmim w=5.11u l=5.11u
@@ -517,156 +431,32 @@ Xcin1_8 vdet inn1 cap_cmim w=5.11u l=5.11u
 Xcin1_9 vdet inn1 cap_cmim w=5.11u l=5.11u
 Xcin1_10 vdet inn1 cap_cmim w=5.11u l=5.11u
 Xcin1_11 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_12 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_13 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_14 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_15 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_16 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_17 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_18 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_19 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_20 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_21 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_22 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_23 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_24 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_25 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_26 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_27 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_28 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_29 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_30 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_31 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_32 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_33 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_34 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_35 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_36 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_37 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_38 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_39 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcin1_40 vdet inn1 cap_cmim w=5.11u l=5.11u
-Xcf1_1 inn1 bb1 cap_cmim w=5.11u l=5.11u
+Xcf1_1 bb1 inn1 cap_cmim w=5.11u l=5.11u
 Xrf1 inn1 bb1 vref vnn vpp vdd fe_rf1
-Xfeed1 vref pos1 vref vnn vpp vdd fe_rfeed1
-Xcfeed1_1 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_2 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_3 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_4 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_5 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_6 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_7 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_8 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_9 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_10 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_11 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_12 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_13 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_14 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_15 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_16 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_17 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_18 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_19 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_20 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_21 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_22 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_23 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_24 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_25 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_26 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_27 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_28 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_29 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_30 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_31 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_32 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_33 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_34 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_35 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_36 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_37 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_38 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_39 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_40 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_41 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_42 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_43 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_44 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_45 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_46 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_47 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_48 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_49 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_50 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_51 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_52 pos1 0 cap_cmim w=5.11u l=5.11u
-Xcfeed1_53 pos1 0 cap_cmim w=5.11u l=5.11u
-Xota1 pos1 inn1 bb1 vp vdd fe_ota1
+Xota1 pos inn1 bb1 vp vdd fe_ota1
 * stage 2
-Xcin2_1 bb1 inn2 cap_cmim w=2.55u l=2.55u
-Xcin2_2 bb1 inn2 cap_cmim w=2.55u l=2.55u
-Xcin2_3 bb1 inn2 cap_cmim w=2.55u l=2.55u
-Xcin2_4 bb1 inn2 cap_cmim w=2.55u l=2.55u
-Xcin2_5 bb1 inn2 cap_cmim w=2.55u l=2.55u
-Xcin2_6 bb1 inn2 cap_cmim w=2.55u l=2.55u
-Xcf2_1 inn2 bb2 cap_cmim w=2.55u l=2.55u
+Xcin2_1 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_2 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_3 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_4 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_5 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_6 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_7 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_8 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_9 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_10 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_11 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_12 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_13 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_14 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_15 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_16 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_17 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_18 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcin2_19 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xcf2_1 bb2 inn2 cap_cmim w=1.8u l=1.8u
 Xrf2 inn2 bb2 vref vnn vpp vdd fe_rf2
-Xfeed2 vref pos2 vref vnn vpp vdd fe_rfeed2
-Xcfeed2_1 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_2 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_3 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_4 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_5 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_6 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_7 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_8 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_9 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_10 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_11 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_12 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_13 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_14 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_15 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_16 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_17 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_18 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_19 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_20 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_21 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_22 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_23 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_24 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_25 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_26 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_27 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_28 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_29 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_30 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_31 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_32 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_33 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_34 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_35 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_36 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_37 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_38 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_39 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_40 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_41 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_42 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_43 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_44 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_45 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_46 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_47 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_48 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_49 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_50 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_51 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_52 pos2 0 cap_cmim w=5.11u l=5.11u
-Xcfeed2_53 pos2 0 cap_cmim w=5.11u l=5.11u
-Xota2 pos2 inn2 bb2 vp vdd fe_ota2
+Xota2 pos inn2 bb2 vp vdd fe_ota2
 * slicer
 Xslicebias vbp vbn vp vnn vdd fe_slicer_bias
 Xslicer bb2 vth dout vbp vbn vdd 0 slicer
@@ -696,31 +486,31 @@ Xthm1_3 thd1 thd1 thm1__2 0 sg13_lv_nmos w=0.6u l=10u ng=1
 Xtho1_1 tho1__1 thd1 0 0 sg13_lv_nmos w=0.6u l=10u ng=1
 Xtho1_2 tho1__2 thd1 tho1__1 0 sg13_lv_nmos w=0.6u l=10u ng=1
 Xtho1_3 tho1 thd1 tho1__2 0 sg13_lv_nmos w=0.6u l=10u ng=1
-Xthcth_1 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_2 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_3 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_4 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_5 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_6 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_7 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_8 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_9 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_10 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_11 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_12 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_13 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_14 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_15 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_16 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_17 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_18 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_19 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_20 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_21 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_22 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_23 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_24 vth 0 cap_cmim w=5.11u l=5.11u
-Xthcth_25 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_1 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_2 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_3 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_4 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_5 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_6 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_7 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_8 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_9 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_10 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_11 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_12 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_13 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_14 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_15 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_16 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_17 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_18 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_19 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_20 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_21 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_22 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_23 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_24 vth 0 cap_cmim w=5.11u l=5.11u
+Xcth_25 vth 0 cap_cmim w=5.11u l=5.11u
 * power-up timer
 * timer stage 1
 Xsource1 ramp1 vp vdd vdd sg13_lv_pmos w=0.3u l=3.6u ng=1
@@ -786,12 +576,14 @@ Xinverter4p release4 hold4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xinverter4n release4 hold4 inverter4mid 0 sg13_lv_nmos w=0.15u l=1u ng=1
 Xinverter4nb inverter4mid hold4 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
 * settle buffers
-Xlateap latebar hold1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-Xlatean latebar hold1 lateamid 0 sg13_lv_nmos w=0.15u l=1u ng=1
-Xlateanb lateamid hold1 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xlateap lateamid hold1 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1
+Xlateapb latebar hold1 lateamid vdd sg13_lv_pmos w=0.15u l=1u ng=1
+Xlatean latebar hold1 0 0 sg13_lv_nmos w=0.3u l=0.5u ng=1
 Xlatebp bufferenable latebar vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xlatebn bufferenable latebar latebmid 0 sg13_lv_nmos w=0.15u l=1u ng=1
 Xlatebnb latebmid latebar 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xbufrefsample vref hold1 bufrefin 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xbufrefpark bufrefin bufferenable vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 Xbufrefenablep bufrefoff bufferenable vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xbufrefenablen bufrefoff bufferenable bufrefenablemid 0 sg13_lv_nmos w=0.15u l=1u ng=1
 Xbufrefenablenb bufrefenablemid bufferenable 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
@@ -802,10 +594,13 @@ Xbufreftail4 bufreffeed vp vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 Xbufreftail5 bufreffeed vp vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 Xbufreftail6 bufreffeed vp vdd vdd sg13_lv_pmos w=2u l=1u ng=1
 Xbufrefswitch bufrefcommon bufrefoff bufreffeed vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xbufrefa bufrefmirror vref bufrefcommon bufrefcommon sg13_lv_pmos w=2u l=4u ng=1
+Xbufrefa bufrefmirror bufrefin bufrefcommon bufrefcommon sg13_lv_pmos w=2u l=4u ng=1
 Xbufrefb vrefbuffered vrefbuffered bufrefcommon bufrefcommon sg13_lv_pmos w=2u l=4u ng=1
 Xbufrefm bufrefmirror bufrefmirror 0 0 sg13_lv_nmos w=1u l=8u ng=1
 Xbufrefo vrefbuffered bufrefmirror 0 0 sg13_lv_nmos w=1u l=8u ng=1
+Xbufbdsample vbd hold1 bufbdin 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xbufbdsamplep vbd release1 bufbdin vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+Xbufbdpark bufbdin latebar 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xbufbdtail1 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 Xbufbdtail2 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 Xbufbdtail3 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
@@ -813,15 +608,14 @@ Xbufbdtail4 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 Xbufbdtail5 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 Xbufbdtail6 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 Xbufbdswitch bufbdcommon bufferenable bufbdfeed 0 sg13_lv_nmos w=0.3u l=4u ng=1
-Xbufbda bufbdmirror vbd bufbdcommon 0 sg13_lv_nmos w=4u l=4u ng=1
+Xbufbda bufbdmirror bufbdin bufbdcommon 0 sg13_lv_nmos w=4u l=4u ng=1
 Xbufbdb vbdbuffered vbdbuffered bufbdcommon 0 sg13_lv_nmos w=4u l=4u ng=1
 Xbufbdm bufbdmirror bufbdmirror vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xbufbdo vbdbuffered bufbdmirror vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 * bypasses
 Xswrgn vbdbuffered hold1 gate 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xswrgp vbdbuffered release1 gate vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-Xswfeed1n vrefbuffered hold1 pos1 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xswfeed2n vrefbuffered hold1 pos2 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xswfeedn vrefbuffered hold1 pos 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xswrf1n inn1 hold2 bb1 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xswrf2n inn2 hold3 bb2 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xswrthn bb2 hold4 vth 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -899,10 +693,8 @@ meas tran end_gate find v(gate) at=$&drift_end
 echo "gate_end_v = $&end_gate"
 meas tran end_vdet find v(vdet) at=$&drift_end
 echo "vdet_end_v = $&end_vdet"
-meas tran end_pos1 find v(pos1) at=$&drift_end
-echo "pos1_end_v = $&end_pos1"
-meas tran end_pos2 find v(pos2) at=$&drift_end
-echo "pos2_end_v = $&end_pos2"
+meas tran end_pos find v(pos) at=$&drift_end
+echo "pos_end_v = $&end_pos"
 meas tran end_inn1 find v(inn1) at=$&drift_end
 echo "inn1_end_v = $&end_inn1"
 meas tran end_bb1 find v(bb1) at=$&drift_end

@@ -124,12 +124,14 @@ Xinverter4p release4 hold4 vddtimer vddtimer sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xinverter4n release4 hold4 inverter4mid 0 sg13_lv_nmos w=0.15u l=1u ng=1
 Xinverter4nb inverter4mid hold4 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
 * settle buffers, off at the first release
-Xlateap latebar hold1 vddbuffers vddbuffers sg13_lv_pmos w=0.3u l=0.5u ng=1
-Xlatean latebar hold1 lateamid 0 sg13_lv_nmos w=0.15u l=1u ng=1
-Xlateanb lateamid hold1 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xlateap lateamid hold1 vddbuffers vddbuffers sg13_lv_pmos w=0.15u l=1u ng=1
+Xlateapb latebar hold1 lateamid vddbuffers sg13_lv_pmos w=0.15u l=1u ng=1
+Xlatean latebar hold1 0 0 sg13_lv_nmos w=0.3u l=0.5u ng=1
 Xlatebp bufferenable latebar vddbuffers vddbuffers sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xlatebn bufferenable latebar latebmid 0 sg13_lv_nmos w=0.15u l=1u ng=1
 Xlatebnb latebmid latebar 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
+Xbufrefsample vref hold1 bufrefin 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xbufrefpark bufrefin bufferenable vddbuffers vddbuffers sg13_lv_pmos w=0.15u l=0.13u ng=1
 Xbufrefenablep bufrefoff bufferenable vddbuffers vddbuffers sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xbufrefenablen bufrefoff bufferenable bufrefenablemid 0 sg13_lv_nmos w=0.15u l=1u ng=1
 Xbufrefenablenb bufrefenablemid bufferenable 0 0 sg13_lv_nmos w=0.15u l=1u ng=1
@@ -140,10 +142,13 @@ Xbufreftail4 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
 Xbufreftail5 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
 Xbufreftail6 bufreffeed vp vddbuffers vddbuffers sg13_lv_pmos w=2u l=1u ng=1
 Xbufrefswitch bufrefcommon bufrefoff bufreffeed vddbuffers sg13_lv_pmos w=1u l=0.13u ng=1
-Xbufrefa bufrefmirror vref bufrefcommon bufrefcommon sg13_lv_pmos w=2u l=4u ng=1
+Xbufrefa bufrefmirror bufrefin bufrefcommon bufrefcommon sg13_lv_pmos w=2u l=4u ng=1
 Xbufrefb vrefbuffered vrefbuffered bufrefcommon bufrefcommon sg13_lv_pmos w=2u l=4u ng=1
 Xbufrefm bufrefmirror bufrefmirror 0 0 sg13_lv_nmos w=1u l=8u ng=1
 Xbufrefo vrefbuffered bufrefmirror 0 0 sg13_lv_nmos w=1u l=8u ng=1
+Xbufbdsample vbd hold1 bufbdin 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xbufbdsamplep vbd release1 bufbdin vddbuffers sg13_lv_pmos w=0.15u l=0.13u ng=1
+Xbufbdpark bufbdin latebar 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xbufbdtail1 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 Xbufbdtail2 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 Xbufbdtail3 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
@@ -151,226 +156,52 @@ Xbufbdtail4 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 Xbufbdtail5 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 Xbufbdtail6 bufbdfeed vn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 Xbufbdswitch bufbdcommon bufferenable bufbdfeed 0 sg13_lv_nmos w=0.3u l=4u ng=1
-Xbufbda bufbdmirror vbd bufbdcommon 0 sg13_lv_nmos w=4u l=4u ng=1
+Xbufbda bufbdmirror bufbdin bufbdcommon 0 sg13_lv_nmos w=4u l=4u ng=1
 Xbufbdb vbdbuffered vbdbuffered bufbdcommon 0 sg13_lv_nmos w=4u l=4u ng=1
 Xbufbdm bufbdmirror bufbdmirror vddbuffers vddbuffers sg13_lv_pmos w=1u l=4u ng=1
 Xbufbdo vbdbuffered bufbdmirror vddbuffers vddbuffers sg13_lv_pmos w=1u l=4u ng=1
 * bypasses
 Xswrgn vbdbuffered hold1 gate 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xswrgp vbdbuffered release1 gate vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-Xswfeed1n vrefbuffered hold1 pos1 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xswfeed2n vrefbuffered hold1 pos2 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xswfeedn vrefbuffered hold1 pos 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xswrf1n inn1 hold2 bb1 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xswrf2n inn2 hold3 bb2 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xswrthn bb2 hold4 vth 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 * loads
-Xccc_1 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_2 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_3 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_4 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_5 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_6 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_7 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_8 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_9 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_10 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_11 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_12 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_13 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_14 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_15 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_16 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_17 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_18 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_19 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_20 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_21 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_22 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_23 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_24 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_25 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_26 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_27 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_28 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_29 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_30 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_31 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_32 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_33 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_34 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_35 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_36 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_37 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_38 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_39 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_40 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_41 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_42 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_43 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_44 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_45 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_46 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_47 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_48 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_49 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_50 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_51 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_52 gate 0 cap_cmim w=5.11u l=5.11u
-Xccc_53 gate 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_1 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_2 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_3 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_4 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_5 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_6 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_7 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_8 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_9 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_10 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_11 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_12 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_13 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_14 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_15 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_16 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_17 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_18 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_19 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_20 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_21 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_22 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_23 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_24 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_25 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_26 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_27 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_28 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_29 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_30 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_31 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_32 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_33 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_34 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_35 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_36 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_37 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_38 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_39 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_40 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_41 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_42 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_43 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_44 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_45 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_46 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_47 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_48 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_49 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_50 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_51 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_52 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed1_53 pos1 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_1 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_2 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_3 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_4 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_5 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_6 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_7 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_8 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_9 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_10 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_11 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_12 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_13 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_14 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_15 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_16 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_17 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_18 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_19 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_20 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_21 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_22 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_23 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_24 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_25 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_26 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_27 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_28 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_29 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_30 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_31 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_32 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_33 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_34 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_35 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_36 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_37 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_38 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_39 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_40 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_41 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_42 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_43 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_44 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_45 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_46 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_47 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_48 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_49 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_50 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_51 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_52 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccfeed2_53 pos2 0 cap_cmim w=5.11u l=5.11u
-Xccin1_1 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_2 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_3 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_4 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_5 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_6 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_7 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_8 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_9 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_10 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_11 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_12 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_13 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_14 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_15 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_16 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_17 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_18 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_19 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_20 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_21 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_22 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_23 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_24 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_25 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_26 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_27 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_28 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_29 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_30 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_31 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_32 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_33 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_34 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_35 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_36 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_37 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_38 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_39 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccin1_40 inn1 0 cap_cmim w=5.11u l=5.11u
-Xccf1_1 inn1 bb1 cap_cmim w=5.11u l=5.11u
-Xccin2_1 inn2 0 cap_cmim w=2.55u l=2.55u
-Xccin2_2 inn2 0 cap_cmim w=2.55u l=2.55u
-Xccin2_3 inn2 0 cap_cmim w=2.55u l=2.55u
-Xccin2_4 inn2 0 cap_cmim w=2.55u l=2.55u
-Xccin2_5 inn2 0 cap_cmim w=2.55u l=2.55u
-Xccin2_6 inn2 0 cap_cmim w=2.55u l=2.55u
-Xccf2_1 inn2 bb2 cap_cmim w=2.55u l=2.55u
+Xccc_1 gate 0 cap_cmim w=19u l=19u
+Xccfeed_1 pos 0 cap_cmim w=21.5u l=21.5u
+Xccin1_1 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_2 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_3 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_4 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_5 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_6 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_7 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_8 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_9 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_10 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_11 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccf1_1 bb1 inn1 cap_cmim w=5.11u l=5.11u
+Xccin2_1 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_2 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_3 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_4 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_5 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_6 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_7 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_8 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_9 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_10 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_11 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_12 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_13 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_14 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_15 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_16 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_17 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_18 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccin2_19 bb1 inn2 cap_cmim w=1.8u l=1.8u
+Xccf2_1 bb2 inn2 cap_cmim w=1.8u l=1.8u
 Xccth_1 vth 0 cap_cmim w=5.11u l=5.11u
 Xccth_2 vth 0 cap_cmim w=5.11u l=5.11u
 Xccth_3 vth 0 cap_cmim w=5.11u l=5.11u
@@ -396,7 +227,6 @@ Xccth_22 vth 0 cap_cmim w=5.11u l=5.11u
 Xccth_23 vth 0 cap_cmim w=5.11u l=5.11u
 Xccth_24 vth 0 cap_cmim w=5.11u l=5.11u
 Xccth_25 vth 0 cap_cmim w=5.11u l=5.11u
-Xccth_26 vth 0 cap_cmim w=5.11u l=5.11u
 .control
 set num_threads=1
 save all @n.xsource2.nsg13_lv_pmos[ids] @n.xsource3.nsg13_lv_pmos[ids] @n.xsource4.nsg13_lv_pmos[ids]
@@ -480,18 +310,19 @@ let settle_gate = vecmax(time * out_gate)
 echo "settle_gate_s = $&settle_gate"
 let last_gate = vecmax(error_gate * (time gt (open1 - 100n)) * (time lt open1))
 echo "error_gate_at_release_v = $&last_gate"
-let error_pos1 = abs(v(pos1) - v(vref))
-let out_pos1 = held * (error_pos1 gt 0.001)
-let settle_pos1 = vecmax(time * out_pos1)
-echo "settle_pos1_s = $&settle_pos1"
-let last_pos1 = vecmax(error_pos1 * (time gt (open1 - 100n)) * (time lt open1))
-echo "error_pos1_at_release_v = $&last_pos1"
-let error_pos2 = abs(v(pos2) - v(vref))
-let out_pos2 = held * (error_pos2 gt 0.001)
-let settle_pos2 = vecmax(time * out_pos2)
-echo "settle_pos2_s = $&settle_pos2"
-let last_pos2 = vecmax(error_pos2 * (time gt (open1 - 100n)) * (time lt open1))
-echo "error_pos2_at_release_v = $&last_pos2"
+let error_pos = abs(v(pos) - v(vref))
+let out_pos = held * (error_pos gt 0.001)
+let settle_pos = vecmax(time * out_pos)
+echo "settle_pos_s = $&settle_pos"
+let last_pos = vecmax(error_pos * (time gt (open1 - 100n)) * (time lt open1))
+echo "error_pos_at_release_v = $&last_pos"
+let kick_from = open1 - 100n
+let kick_to = open1 + 3e-06
+meas tran vref_held find v(vref) at=$&kick_from
+meas tran vref_low min v(vref) from=$&open1 to=$&kick_to
+meas tran vref_high max v(vref) from=$&open1 to=$&kick_to
+let kick = max(vref_held - vref_low, vref_high - vref_held)
+echo "vref_kick_v = $&kick"
 let supply = -i(Vdd)
 let timer = -i(Vtimer)
 let buffers = -i(Vbuffers)

@@ -1,4 +1,4 @@
-Rf1 at ff_hot on vref: pmos 8 elements from 8 units on 1/6 of a nano line
+Rf1 at ff_hot on vref: pmos 12 elements from 8 units on 1/6 of a nano line
 .lib cornerMOSlv.lib mos_ff
 .lib cornerRES.lib res_bcs
 .lib cornerCAP.lib cap_bcs
@@ -98,9 +98,13 @@ Xhpmos4 hpmos_3 gpmos hpmos_4 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos5 hpmos_4 gpmos hpmos_5 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos6 hpmos_5 gpmos hpmos_6 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos7 hpmos_6 gpmos hpmos_7 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xhpmos8 hpmos_7 gpmos hi pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos8 hpmos_7 gpmos hpmos_8 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos9 hpmos_8 gpmos hpmos_9 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos10 hpmos_9 gpmos hpmos_10 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos11 hpmos_10 gpmos hpmos_11 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos12 hpmos_11 gpmos hi pot sg13_lv_pmos w=0.15u l=10u ng=1
 Vtest hi pot dc 0 ac 1
-* the node it biases, and the neighbour's gate current at the potential
+* the node it biases
 Xspmos1 pot gpmos spmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos2 spmos_1 gpmos spmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos3 spmos_2 gpmos spmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
@@ -108,7 +112,22 @@ Xspmos4 spmos_3 gpmos spmos_4 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos5 spmos_4 gpmos spmos_5 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos6 spmos_5 gpmos spmos_6 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos7 spmos_6 gpmos spmos_7 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xspmos8 spmos_7 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos8 spmos_7 gpmos spmos_8 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos9 spmos_8 gpmos spmos_9 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos10 spmos_9 gpmos spmos_10 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos11 spmos_10 gpmos spmos_11 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos12 spmos_11 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xnbm1p_tail_1_1 tailnbm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm1p_tail_2_1 tailnbm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm1p_tail_3_1 tailnbm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm1p_tail_4_1 tailnbm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm1p_tail_5_1 tailnbm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm1p_tail_6_1 tailnbm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm1p_tail_7_1 tailnbm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm1p_tail_8_1 tailnbm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm1p_tail_9_1 tailnbm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm1p nbm1p_drain node tailnbm1p tailnbm1p sg13_lv_pmos w=20u l=0.5u ng=4
+Xnbm1p_load nbm1p_drain nbm1p_drain 0 0 sg13_lv_nmos w=1.8u l=10u ng=2
 * the same strings with nothing on their node, for their own share of the shift
 Xbpmos1 pot gpmos bpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos2 bpmos_1 gpmos bpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
@@ -117,56 +136,24 @@ Xbpmos4 bpmos_3 gpmos bpmos_4 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos5 bpmos_4 gpmos bpmos_5 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos6 bpmos_5 gpmos bpmos_6 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos7 bpmos_6 gpmos bpmos_7 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xbpmos8 bpmos_7 gpmos bare pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xnb_tail_1_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_2_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_3_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_4_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_5_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_6_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_7_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_8_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_9_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_10_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_11_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_12_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_13_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_14_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_15_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_16_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_17_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_18_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_19_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_20_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_21_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_22_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb nb_drain node tailnb tailnb sg13_lv_pmos w=20u l=0.5u ng=4
-Xnb_load nb_drain nb_drain 0 0 sg13_lv_nmos w=4.5u l=10u ng=2
+Xbpmos8 bpmos_7 gpmos bpmos_8 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos9 bpmos_8 gpmos bpmos_9 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos10 bpmos_9 gpmos bpmos_10 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos11 bpmos_10 gpmos bpmos_11 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos12 bpmos_11 gpmos bare pot sg13_lv_pmos w=0.15u l=10u ng=1
+* the same devices at the potential, for their gate current
 Vgate gate pot dc 0
-Xng_tail_1_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_2_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_3_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_4_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_5_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_6_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_7_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_8_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_9_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_10_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_11_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_12_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_13_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_14_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_15_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_16_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_17_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_18_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_19_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_20_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_21_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_22_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng ng_drain gate tailng tailng sg13_lv_pmos w=20u l=0.5u ng=4
-Xng_load ng_drain ng_drain 0 0 sg13_lv_nmos w=4.5u l=10u ng=2
+Xngm1p_tail_1_1 tailngm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm1p_tail_2_1 tailngm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm1p_tail_3_1 tailngm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm1p_tail_4_1 tailngm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm1p_tail_5_1 tailngm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm1p_tail_6_1 tailngm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm1p_tail_7_1 tailngm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm1p_tail_8_1 tailngm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm1p_tail_9_1 tailngm1p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm1p ngm1p_drain gate tailngm1p tailngm1p sg13_lv_pmos w=20u l=0.5u ng=4
+Xngm1p_load ngm1p_drain ngm1p_drain 0 0 sg13_lv_nmos w=1.8u l=10u ng=2
 .control
 set num_threads=1
 option gmin=1e-18

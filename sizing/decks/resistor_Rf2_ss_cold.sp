@@ -1,4 +1,4 @@
-Rf2 at ss_cold on vref: pmos 20 elements from 8 units on 1/10 of a nano line
+Rf2 at ss_cold on vref: pmos 30 elements from 8 units on 1/10 of a nano line
 .lib cornerMOSlv.lib mos_ss
 .lib cornerRES.lib res_wcs
 .lib cornerCAP.lib cap_wcs
@@ -114,9 +114,19 @@ Xhpmos16 hpmos_15 gpmos hpmos_16 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos17 hpmos_16 gpmos hpmos_17 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos18 hpmos_17 gpmos hpmos_18 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos19 hpmos_18 gpmos hpmos_19 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xhpmos20 hpmos_19 gpmos hi pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos20 hpmos_19 gpmos hpmos_20 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos21 hpmos_20 gpmos hpmos_21 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos22 hpmos_21 gpmos hpmos_22 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos23 hpmos_22 gpmos hpmos_23 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos24 hpmos_23 gpmos hpmos_24 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos25 hpmos_24 gpmos hpmos_25 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos26 hpmos_25 gpmos hpmos_26 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos27 hpmos_26 gpmos hpmos_27 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos28 hpmos_27 gpmos hpmos_28 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos29 hpmos_28 gpmos hpmos_29 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xhpmos30 hpmos_29 gpmos hi pot sg13_lv_pmos w=0.15u l=10u ng=1
 Vtest hi pot dc 0 ac 1
-* the node it biases, and the neighbour's gate current at the potential
+* the node it biases
 Xspmos1 pot gpmos spmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos2 spmos_1 gpmos spmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos3 spmos_2 gpmos spmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
@@ -136,7 +146,27 @@ Xspmos16 spmos_15 gpmos spmos_16 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos17 spmos_16 gpmos spmos_17 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos18 spmos_17 gpmos spmos_18 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos19 spmos_18 gpmos spmos_19 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xspmos20 spmos_19 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos20 spmos_19 gpmos spmos_20 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos21 spmos_20 gpmos spmos_21 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos22 spmos_21 gpmos spmos_22 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos23 spmos_22 gpmos spmos_23 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos24 spmos_23 gpmos spmos_24 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos25 spmos_24 gpmos spmos_25 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos26 spmos_25 gpmos spmos_26 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos27 spmos_26 gpmos spmos_27 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos28 spmos_27 gpmos spmos_28 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos29 spmos_28 gpmos spmos_29 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xspmos30 spmos_29 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xnbm2p_tail_1_1 tailnbm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm2p_tail_2_1 tailnbm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm2p_tail_3_1 tailnbm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm2p_tail_4_1 tailnbm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm2p_tail_5_1 tailnbm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm2p_tail_6_1 tailnbm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm2p_tail_7_1 tailnbm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm2p_tail_8_1 tailnbm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbm2p nbm2p_drain node tailnbm2p tailnbm2p sg13_lv_pmos w=4u l=0.5u ng=2
+Xnbm2p_load nbm2p_drain nbm2p_drain 0 0 sg13_lv_nmos w=0.5u l=10u ng=2
 * the same strings with nothing on their node, for their own share of the shift
 Xbpmos1 pot gpmos bpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos2 bpmos_1 gpmos bpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
@@ -157,18 +187,29 @@ Xbpmos16 bpmos_15 gpmos bpmos_16 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos17 bpmos_16 gpmos bpmos_17 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos18 bpmos_17 gpmos bpmos_18 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos19 bpmos_18 gpmos bpmos_19 pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xbpmos20 bpmos_19 gpmos bare pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xnb_tail_1_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_2_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_tail_3_1 tailnb vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb nb_drain node tailnb tailnb sg13_lv_pmos w=4u l=0.5u ng=2
-Xnb_load nb_drain nb_drain 0 0 sg13_lv_nmos w=0.3u l=10u ng=2
+Xbpmos20 bpmos_19 gpmos bpmos_20 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos21 bpmos_20 gpmos bpmos_21 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos22 bpmos_21 gpmos bpmos_22 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos23 bpmos_22 gpmos bpmos_23 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos24 bpmos_23 gpmos bpmos_24 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos25 bpmos_24 gpmos bpmos_25 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos26 bpmos_25 gpmos bpmos_26 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos27 bpmos_26 gpmos bpmos_27 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos28 bpmos_27 gpmos bpmos_28 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos29 bpmos_28 gpmos bpmos_29 pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xbpmos30 bpmos_29 gpmos bare pot sg13_lv_pmos w=0.15u l=10u ng=1
+* the same devices at the potential, for their gate current
 Vgate gate pot dc 0
-Xng_tail_1_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_2_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_tail_3_1 tailng vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng ng_drain gate tailng tailng sg13_lv_pmos w=4u l=0.5u ng=2
-Xng_load ng_drain ng_drain 0 0 sg13_lv_nmos w=0.3u l=10u ng=2
+Xngm2p_tail_1_1 tailngm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm2p_tail_2_1 tailngm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm2p_tail_3_1 tailngm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm2p_tail_4_1 tailngm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm2p_tail_5_1 tailngm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm2p_tail_6_1 tailngm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm2p_tail_7_1 tailngm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm2p_tail_8_1 tailngm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngm2p ngm2p_drain gate tailngm2p tailngm2p sg13_lv_pmos w=4u l=0.5u ng=2
+Xngm2p_load ngm2p_drain ngm2p_drain 0 0 sg13_lv_nmos w=0.5u l=10u ng=2
 .control
 set num_threads=1
 option gmin=1e-18

@@ -96,41 +96,30 @@ Xhpmos2 hpmos_1 gpmos hpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos3 hpmos_2 gpmos hpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xhpmos4 hpmos_3 gpmos hi pot sg13_lv_pmos w=0.15u l=10u ng=1
 Vtest hi pot dc 0 ac 1
-* the node it biases, and the neighbour's gate current at the potential
+* the node it biases
 Xspmos1 pot gpmos spmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos2 spmos_1 gpmos spmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos3 spmos_2 gpmos spmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xspmos4 spmos_3 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
+Xnbmd_feed_1_1 nbmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbmd_feed_2_1 nbmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbmd_feed_3_1 nbmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbmd_diode nbmd_diode nbmd_diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
+Xnbmd_sink srcnbmd nbmd_diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
+Xnbmd vdd node srcnbmd 0 sg13_lv_nmos w=10u l=0.5u ng=1
 * the same strings with nothing on their node, for their own share of the shift
 Xbpmos1 pot gpmos bpmos_1 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos2 bpmos_1 gpmos bpmos_2 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos3 bpmos_2 gpmos bpmos_3 pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xbpmos4 bpmos_3 gpmos bare pot sg13_lv_pmos w=0.15u l=10u ng=1
-Xnb_feed_1_1 nb_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_feed_2_1 nb_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_feed_3_1 nb_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_feed_4_1 nb_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_feed_5_1 nb_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_feed_6_1 nb_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_feed_7_1 nb_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_feed_8_1 nb_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_feed_9_1 nb_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnb_diode nb_diode nb_diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xnb_sink srcnb nb_diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xnb vdd node srcnb 0 sg13_lv_nmos w=10u l=0.5u ng=1
+* the same devices at the potential, for their gate current
 Vgate gate pot dc 0
-Xng_feed_1_1 ng_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_feed_2_1 ng_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_feed_3_1 ng_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_feed_4_1 ng_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_feed_5_1 ng_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_feed_6_1 ng_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_feed_7_1 ng_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_feed_8_1 ng_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_feed_9_1 ng_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xng_diode ng_diode ng_diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xng_sink srcng ng_diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
-Xng vdd gate srcng 0 sg13_lv_nmos w=10u l=0.5u ng=1
+Xngmd_feed_1_1 ngmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngmd_feed_2_1 ngmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngmd_feed_3_1 ngmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngmd_diode ngmd_diode ngmd_diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
+Xngmd_sink srcngmd ngmd_diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
+Xngmd vdd gate srcngmd 0 sg13_lv_nmos w=10u l=0.5u ng=1
 .control
 set num_threads=1
 option gmin=1e-18

@@ -73,7 +73,7 @@ runs `make test` with an empty `HOME` and prints `signoff/pending`.
 
 On an 8-core design machine, `.ci/run` took 175 s from a fresh clone, of which pytest took about
 2 minutes and `signoff run signoff/primitives.toml` about 20 s. `make sizing` took 627 s, summed
-over the steps below, on a clean clone. Its steps run at most two ngspice runs at a time, so more
+over the steps below, on a clean clone, before the chain's sweep was added (the chain then took 64 s). Its steps run at most two ngspice runs at a time, so more
 cores do not shorten it, and each step prints one line to stderr as each of its ngspice runs ends.
 
 | step | run time |
@@ -82,10 +82,10 @@ cores do not shorten it, and each step prints one line to stderr as each of its 
 | `sizing.detector` | 94 s |
 | `sizing.slicer` | 86 s |
 | `sizing.frontend` | 82 s |
-| `sizing.chain` | 64 s |
+| `sizing.chain` (with its sweep of 27 points) | about 190 s |
 | `sizing.tables`, `sizing.plots`, `sizing.thesis`, `sizing.bias`, `sizing.resistors`, `sizing.powerup` | 29 s together |
 
-`make sizing` derives the thesis results again in sympy (`python3 -m sizing.thesis`), characterises both MOS devices at every corner into `sizing/data/` and draws their plots (`make tables`), runs the detector study on the kit models (`python3 -m sizing.detector`), sizes the slicer, the bias block, the controlled resistors, Rth and the power-up sequence (`sizing.slicer`, `sizing.bias`, `sizing.resistors`, `sizing.rth`, `sizing.powerup`), runs the power-up transient of the whole front end (`python3 -m sizing.frontend`), and sizes the signal chain (`python3 -m sizing.chain`), which rewrites `sizing/wur_fe.json` and `doc/chain_tables.rst`. All of it is described in `doc/sizing.rst`, and the generated files are committed. A second run on a clean clone leaves no difference in any of them.
+`make sizing` derives the thesis results again in sympy (`python3 -m sizing.thesis`), characterises both MOS devices at every corner into `sizing/data/` and draws their plots (`make tables`), runs the detector study on the kit models (`python3 -m sizing.detector`), sizes the slicer, the bias block, the controlled resistors, Rth and the power-up sequence (`sizing.slicer`, `sizing.bias`, `sizing.resistors`, `sizing.rth`, `sizing.powerup`), runs the power-up transient of the whole front end (`python3 -m sizing.frontend`), and sizes the signal chain (`python3 -m sizing.chain`), which rewrites `sizing/wur_fe.json`, `doc/chain_tables.rst` and `doc/img/chain_sweep.png`. `python3 -m sizing.floorplan` writes the area plan (`doc/floorplan.rst`). All of it is described in `doc/sizing.rst`, and the generated files are committed. Because the chain reads the later steps' files and they read its sizes, a change of the chain's sizes needs a second pass of the steps from `sizing.bias` on.
 
 ## Sign-off
 
