@@ -194,9 +194,10 @@ def test_garbled_netlist_fails(standin, tmp_path):
 
 
 @pytest.mark.xfail(reason="the odd Cin count of today's sizing stops the plan before this check", strict=True)
-def test_plate_on_an_unknown_net_fails(standin, tmp_path):
-    path = changed_caps(standin, tmp_path, lambda caps: caps["Cth"].update(plates=["vthreshold", "vss"]))
-    with pytest.raises(FloorplanError, match="vthreshold"):
+@pytest.mark.parametrize("plates, words", [(["vthreshold", "vss"], "vthreshold"), (["vss", "vth"], "vss plate on top")])
+def test_cth_plates_refused_in_the_list(standin, tmp_path, plates, words):
+    path = changed_caps(standin, tmp_path, lambda caps: caps["Cth"].update(plates=plates))
+    with pytest.raises(FloorplanError, match=words):
         floorplan.study(path, standin[1])
 
 
@@ -238,13 +239,6 @@ def test_large_swing_under_a_vss_bottom_plate_passes():
 def test_vss_plate_on_top_fails():
     with pytest.raises(FloorplanError, match="vss plate on top"):
         floorplan.check_plan(blocks(["vss", "vdet"]), PARTS, {"Cin1": []}, SENSITIVE, SWINGING)
-
-
-@pytest.mark.xfail(reason="the odd Cin count of today's sizing stops the plan before this check", strict=True)
-def test_vss_plate_on_top_in_the_list_fails(standin, tmp_path):
-    path = changed_caps(standin, tmp_path, lambda caps: caps["Cth"].update(plates=["vss", "vth"]))
-    with pytest.raises(FloorplanError, match="vss plate on top"):
-        floorplan.study(path, standin[1])
 
 
 def test_assignment_shields_only_when_it_must():
