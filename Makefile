@@ -12,8 +12,10 @@ endif
 endif
 # Included parts (limits, generated goals) are no configurations of their own
 CONFIGS := $(filter-out %.limits.toml %.area.toml,$(wildcard signoff/*.toml))
+# Schematic tops that exist so far; each is netlisted with its whole hierarchy
+SCHEMATICS := $(wildcard design/wur_fe/wur_fe.sch bench/*.sch)
 
-.PHONY: all cells area area-build test pytest check-layout signoff doc sizing tables clean
+.PHONY: all cells area area-build test pytest check-layout signoff netlist schematic-svg doc sizing tables clean
 
 all: cells
 
@@ -28,7 +30,7 @@ area-build: cells
 area: cells
 	$(PYTHON) -m bellow.area --out $(BUILD) --update
 
-test: all pytest check-layout signoff
+test: all pytest check-layout netlist signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -43,6 +45,21 @@ signoff: all area-build
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Netlists of the schematic tops into build/xschem, and their views as doc/img/sch_NAME.svg
+netlist:
+ifneq ($(SCHEMATICS),)
+	$(PYTHON) -m bellow.xschem netlist $(SCHEMATICS) --out $(BUILD)/xschem
+else
+	@echo "no schematic top yet"
+endif
+
+schematic-svg:
+ifneq ($(SCHEMATICS),)
+	$(PYTHON) -m bellow.xschem svg $(SCHEMATICS) --out doc/img
+else
+	@echo "no schematic top yet"
+endif
 
 # Sizing: the thesis results, the device tables with their plots, the detector study, the slicer, the bias block,
 # the controlled resistors, the threshold resistor, the power-up sequence, the whole front end from

@@ -17,6 +17,7 @@ ENTRIES = {
     "bellow.views": ["--size", "10", "tc_nmos"],
     "bellow.area": ["--out", "{empty}"],
     "bellow.check": ["{empty}/none.gds"],
+    "bellow.xschem": ["netlist", f"{MISSING}/none.sch", "--out", "{empty}"],
     "sizing.thesis": ["--within", "0"],
     "sizing.tables": ["--jobs", "9"],
     "sizing.plots": ["--data", "{empty}"],

@@ -9,6 +9,7 @@ review is `doc/design_review.rst`. This page gives the working rules of the repo
 |---|---|
 | `bellow/` | the primitives library: `tech.py`, `devices/`, `structures/`, `netlist.py`, `layout.py`, `testcells.py`, `area.py`, `report.py`, `views.py` |
 | `bench/` | ngspice benches that signoff runs on the extracted netlists |
+| `design/` | xschem schematics of the front end (`wur_fe/`) and the project's `xschemrc` |
 | `signoff/` | configurations, the locked limits copied from the specification, `pending` |
 | `sizing/` | sizing as code, and short probe decks under `sizing/probes/` |
 | `tests/` | pytest, `cases/` for inputs we write, `fixtures/` for inputs from elsewhere, `faults/` for planted bugs |
@@ -17,6 +18,54 @@ review is `doc/design_review.rst`. This page gives the working rules of the repo
 `make` builds every layout and netlist into `build/`, which is never committed, and neither are
 GDS files, waveforms, logs or extraction output. Generated files that are committed (views, figure
 tables) say which command wrote them, and that command lives in the repository.
+
+## Schematics
+
+The front end is drawn as xschem schematics under `design/wur_fe/`, written by a drawing script
+through `bellow.xschem` rather than by hand. A sheet places kit devices and our own block symbols,
+and every pin gets a net label, so no wires are drawn. For example:
+
+```python
+from bellow import xschem
+
+xschem.write_symbol("design/wur_fe/fe_ota.sym", [("inp", "in"), ("inn", "in")], [("out", "out")],
+                    [("vdd", "inout")], [("vss", "inout")], "fe_ota")
+sheet = xschem.Sheet()
+for index, (name, kind) in enumerate([("inp", "ipin"), ("inn", "ipin"), ("out", "opin"),
+                                      ("vdd", "iopin"), ("vss", "iopin")]):
+    sheet.port(name, kind, -400, 40 * index)
+sheet.device("sg13g2_pr/sg13_lv_nmos.sym", 0, 0,
+             {"name": "M1[3:0]", "w": "1u", "l": "0.5u", "ng": 1, "m": 1, "model": "sg13_lv_nmos",
+              "spiceprefix": "X"},
+             {"D": "out", "G": "inp", "S": "tail", "B": "vss"})
+...
+sheet.write("design/wur_fe/fe_ota.sch", "generated from sizing/wur_fe.json, do not edit")
+```
+
+Symbols are named as the library names them (`sg13g2_pr/rppd.sym`, `wur_fe/fe_ota.sym`) and are
+found in xschem's own device library, the kit's xschem folder and `design/`. A symbol's pin order is the order of the
+`.subckt` line and of every instance line, so `Sheet.write` puts the ports of `NAME.sch` in the
+order of `NAME.sym` beside it and refuses a sheet whose ports differ from the symbol's pins.
+Write the symbol before its sheet.
+
+`make netlist` netlists every schematic top into `build/xschem/`, with the kit devices as X lines,
+one `.subckt` for each of our schematics and no model files. A sheet with ports is itself a
+`.subckt` (a block), and a sheet without ports is a plain deck (a bench). Every xschem run gets a
+fresh, empty `HOME` of its own, because xschem copies its settings into `~/.xschem` and records
+every file it opens there. Two runs at once then share nothing, and no developer's own settings
+reach a netlist. For an interactive session, start xschem as `xschem --rcfile design/xschemrc`.
+
+A netlist run fails on a missing symbol, a garbled sheet, a short, an overlapped instance, a pin
+that touches no net, a symbol whose pins differ from its schematic, and a machine path left in the
+netlist. xschem's rule check also warns of a named net with one connection or with only gates on
+it. Those findings are printed and the netlist is kept, because a bench can have them on purpose.
+xschem exits with status 10 when its rule check reports an error of either kind, and the netlist
+is written all the same.
+
+Vectored instances and buses are named with brackets. `M1[3:0]` is four devices `XM1[3]` to
+`XM1[0]`, and a device string is drawn as one instance with its drains on `s[2:0]` and its sources
+on `s[3:1]`. ngspice 45 takes these names as they are. In a `.control` block, a bracketed node is
+quoted, as in `print "v(xdut.mid[0])"`, because `v(mid[0])` would read as an index.
 
 ## Sign-off and the pending list
 

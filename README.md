@@ -34,7 +34,7 @@ stop at once with one line that says so. Every command also turns any other refu
 unknown cell, a parameter out of range, a missing input file) into one line on stderr and exit
 status 2. A traceback therefore always means a bug.
 
-ngspice, Magic, netgen, KLayout and `signoff` must be on the `PATH` (versions below). The clone must
+ngspice, xschem, Magic, netgen, KLayout and `signoff` must be on the `PATH` (versions below). The clone must
 sit beside the folder `shared`, which holds the locked specification in `shared/lock/signoff/`:
 
 ```
@@ -60,11 +60,13 @@ pip install -e ".[test]"
 ## Running
 
 ```
-make test           # every layout and netlist, pytest, the layout check, then signoff on every configuration
+make test           # every layout and netlist, pytest, the layout check, the schematic netlists, then signoff
 make                # builds every layout and netlist into build/
 make area           # rewrites the area overhead table doc/area_table.rst and the goals signoff/primitives.area.toml
 make check-layout   # guard rings and dummies of every matched MOS group in build/gds
 make sizing         # the whole sizing, which rewrites the committed files under sizing/ and doc/
+make netlist        # netlists of the schematic tops into build/xschem
+make schematic-svg  # views of the schematic tops as doc/img/sch_NAME.svg
 ```
 
 The layout check is described in `doc/layout_check.rst`. `make` uses `python3` unless `PYTHON`
@@ -102,6 +104,7 @@ The specification's limits are copied unchanged from the locked specification in
 | IHP SG13G2 open PDK (`$PDK_ROOT/ihp-sg13g2`) | the installed release | layer properties, design rules, ngspice models |
 | KLayout, and its Python module `klayout` | 0.30.8, module 0.30.12 | drawing (klayout.db), DRC inside signoff |
 | ngspice | 45 | benches and tests |
+| xschem | 3.4.7 | schematics and their netlists |
 | Magic, netgen | 8.3.629, 1.5.321 | extraction and LVS inside signoff |
 | signoff | 1.6c | the project's sign-off |
 | Python, pytest | 3.11, 9.0.2 | generators and tests |
