@@ -62,8 +62,9 @@ else
 endif
 
 # Sizing: the thesis results, the device tables with their plots, the detector study, the slicer, the bias block,
-# the controlled resistors, the threshold resistor, the power-up sequence, the whole front end from
-# power-up and the signal chain
+# the controlled resistors, the threshold resistor, the power-up sequence, the schematic, the whole front end
+# from power-up on the schematic's netlist and the signal chain. The schematic is drawn again last, so
+# that it holds the chain's sizes; at a fixed point the second drawing changes nothing.
 sizing: tables
 	$(PYTHON) -m sizing.thesis
 	$(PYTHON) -m sizing.detector
@@ -72,8 +73,11 @@ sizing: tables
 	$(PYTHON) -m sizing.resistors
 	$(PYTHON) -m sizing.rth
 	$(PYTHON) -m sizing.powerup
+	$(PYTHON) -m sizing.schematic
+	$(PYTHON) -m bellow.xschem netlist design/wur_fe/wur_fe.sch --out $(BUILD)/xschem
 	$(PYTHON) -m sizing.frontend
 	$(PYTHON) -m sizing.chain
+	$(PYTHON) -m sizing.schematic
 
 # Device tables alone: ngspice at every corner into sizing/data, then their plots and figures
 tables:

@@ -359,6 +359,11 @@ def stage_ops(design, stage, corner_set, tables, scale, rscale, itail_tt, rf_tt,
     return dict(zip(CORNER_NAMES, run_all(jobs)))
 
 
+# Cin takes whole pairs of units: with one Cf unit at the centre of a point-symmetric array, only an
+# even count of Cin units can sit around it (doc/floorplan.rst).
+CIN_UNIT_STEP = 2
+
+
 def size_stage(design, stage, corner_set, tables, scale, rscale, run_folder, label=None):
     """Input capacitor units for the gain target and the tail current for the pole target at ss_cold.
 
@@ -367,7 +372,7 @@ def size_stage(design, stage, corner_set, tables, scale, rscale, run_folder, lab
     """
     label = label or f"stage{stage}"
     unit = design["mim_units"][design["caps"][f"Cin{stage}"]["unit"]]
-    design["caps"][f"Cin{stage}"]["units"] = design["caps"][f"Cin{stage}"]["units"] or 1
+    design["caps"][f"Cin{stage}"]["units"] = design["caps"][f"Cin{stage}"]["units"] or CIN_UNIT_STEP
     itail_tt = 2e-6 if stage == 1 else 0.25e-6
     rf_tt = 1e9
     for _ in range(10):
@@ -382,10 +387,10 @@ def size_stage(design, stage, corner_set, tables, scale, rscale, run_folder, lab
             return stage_model(trial, stage, corner_set[name], tables, current_tt * scale[name], ops[name],
                                rf_tt * rscale[name])
 
-        units = 1
+        units = CIN_UNIT_STEP
         gain_target, pole_target = design["targets"]["gain"][stage], design["targets"]["pole_hz"][stage]
         while min(model(name, itail_tt, units)["gain"] for name in CORNER_NAMES) < gain_target:
-            units += 1
+            units += CIN_UNIT_STEP
             if units > 200:
                 raise ChainError(f"stage {stage} cannot reach a gain of {gain_target} with {unit} units")
         design["caps"][f"Cin{stage}"]["units"] = units

@@ -1,6 +1,7 @@
 """The whole front end as one netlist of kit devices, from the sizing files, and its power-up transient."""
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -8,7 +9,7 @@ from bellow import cli
 from bellow.errors import Refusal
 
 from . import bias, command, distribution, resistors, slicer
-from .bias import MIRROR_PMOS, device
+from .bias import MIRROR_PMOS
 from .chain_runs import ChainError, corners, echo, instance, mim_lines, run_all
 from .mim import capacitor
 
@@ -20,6 +21,9 @@ BIAS_JSON = HERE / "data" / "bias.json"
 JSON_PATH = HERE / "data" / "frontend.json"
 TABLE_PATH = ROOT / "doc" / "frontend_table.rst"
 COMMAND = "python3 -m sizing.frontend"
+NETLIST = ROOT / "build" / "xschem" / "wur_fe.spice"
+DUT = "xdut"
+PORT_NETS = {"vdd": "vdd", "vss": "0", "rf": "rf", "dout": "dout"}
 CORNER_NAMES = ("tt", "ss_cold", "ff_hot")
 
 # The caps of wur_fe.json that the netlist places by name, and the nets their plates may sit on.
@@ -122,16 +126,19 @@ def detector(chain, unit_a):
     return subckt("fe_detector", ("gate", "vdet", "vp", "vdd"), lines)
 
 
+def slicer_feed_lines():
+    """The currents of the slicer's two bias diodes, off the nano lines and vp."""
+    parallel, series = SLICER_SINK
+    return [*distribution.sink_lines("sink", "vbp", parallel, series),
+            *distribution.copy_lines("source", "pmos", "vp", "vdd", "vbn", 1, SLICER_SOURCE_SERIES, MIRROR_PMOS)]
+
+
 def slicer_lines():
     """The slicer's own netlist, and its two bias diodes fed off the nano lines."""
     text = slicer.netlist_text()
     lines = [line for line in text.splitlines() if not line.startswith("*")]
-    parallel, series = SLICER_SINK
-    feed = subckt("fe_slicer_bias", ("vbp", "vbn", "vp", "vnn", "vdd"), [
-        *distribution.sink_lines("sink", "vbp", parallel, series),
-        *distribution.copy_lines("source", "pmos", "vp", "vdd", "vbn", 1, SLICER_SOURCE_SERIES, MIRROR_PMOS),
-        "Xdiodes vbp vbn vdd 0 slicer_bias",
-    ])
+    feed = subckt("fe_slicer_bias", ("vbp", "vbn", "vp", "vnn", "vdd"),
+                  [*slicer_feed_lines(), "Xdiodes vbp vbn vdd 0 slicer_bias"])
     return lines + [""] + feed
 
 
@@ -140,42 +147,6 @@ def capacitor_lines(chain, name):
     cap = chain["caps"][name]
     top, bottom = (CAP_NETS[net] for net in cap["plates"])
     return mim_lines(name.lower(), top, bottom, cap, cap["units"])
-
-
-def core_lines(chain, unit_a):
-    """Instances of every block between the nets of the front end; Rth and the power-up parts go elsewhere."""
-    lines = [
-        "Xbias vdd vp vn vref vbd vnn vpp fe_bias",
-        "* detector and its gate bias",
-        "Xdet gate vdet vp vdd fe_detector",
-        "Xrg vbd gate vbd vnn vpp vdd fe_rg",
-        *capacitor_lines(chain, "Cc"),
-        "* vref feed of both stages",
-        "Xfeed vref pos vref vnn vpp vdd fe_rfeed",
-        *capacitor_lines(chain, "Cfeed"),
-        "* stage 1",
-        *capacitor_lines(chain, "Cin1"),
-        *capacitor_lines(chain, "Cf1"),
-        "Xrf1 inn1 bb1 vref vnn vpp vdd fe_rf1",
-        "Xota1 pos inn1 bb1 vp vdd fe_ota1",
-        "* stage 2",
-        *capacitor_lines(chain, "Cin2"),
-        *capacitor_lines(chain, "Cf2"),
-        "Xrf2 inn2 bb2 vref vnn vpp vdd fe_rf2",
-        "Xota2 pos inn2 bb2 vp vdd fe_ota2",
-        "* slicer",
-        "Xslicebias vbp vbn vp vnn vdd fe_slicer_bias",
-        "Xslicer bb2 vth dout vbp vbn vdd 0 slicer",
-    ]
-    return lines
-
-
-def library(chain, unit_a):
-    """Every subcircuit the core lines place."""
-    lines = [*bias_block(), *detector(chain, unit_a), *ota(1, chain, unit_a), *ota(2, chain, unit_a)]
-    for name in resistors.RESISTORS:
-        lines += resistor(name)
-    return lines + slicer_lines()
 
 
 # The power-up transient
@@ -191,8 +162,10 @@ SUPPLY_WINDOW_S = 20e-6
 SLOPE_WINDOW_S = 20e-6
 WATCHED = ("gate", "vdet", "pos", "inn1", "bb1", "inn2", "bb2", "vth", "vref", "vbd")
 # With the default reltol, ngspice lost the step on vp after the last release (at ff_hot near 91 us
-# with either method, at tt near 141 us with gear), and the release times moved by 0.4 us with it
-OPTIONS = f"option gmin={resistors.GMIN_S:g} reltol=1e-4"
+# with either method, at tt near 141 us with gear), and the release times moved by 0.4 us with it.
+# With the trapezoidal rule the ss_cold run stopped 1.2 us after the first release ("timestep too
+# small", node vp, review case FE2); gear and trap at reltol 1e-3 agreed there within 0.04 us.
+OPTIONS = f"option gmin={resistors.GMIN_S:g} reltol=1e-4 method=gear"
 
 # Limits the sequence is held to
 LAST_RELEASE_US = (10.0, 30.0)
@@ -202,23 +175,9 @@ LEAST_SPACING_US = 2.0
 FIRST_STEP_MOST_MV = 5.0
 
 
-def powerup_lines(chain):
-    """Timer, settle buffers, bypass switches and Rth with Cth, on the nets of the core lines."""
-    from . import powerup, rth
-
-    units = chain["mim_units"]
-    lines = ["* Rth with Cth", *rth.rth_lines("th", "bb2", "vth"), *capacitor_lines(chain, "Cth"),
-             "* power-up timer", *powerup.timer_lines("", units["u40"]),
-             "* settle buffers",
-             *powerup.enable_lines("late"),
-             *powerup.buffer_lines("bufref", "vref", "vrefbuffered", "bufferenable", "latebar", "pmos"),
-             *powerup.buffer_lines("bufbd", "vbd", "vbdbuffered", "bufferenable", "latebar", "nmos"),
-             "* bypasses"]
-    for bypass in powerup.BYPASSES:
-        stage = bypass["stage"]
-        lines += powerup.switch_lines(f"sw{bypass['name']}", bypass["a"], bypass["b"], f"hold{stage}",
-                                      f"release{stage}", bypass["kind"])
-    return lines
+def probe(net):
+    """An inner net of the block under test, as ngspice names it."""
+    return f"v({DUT}.{net})"
 
 
 def measure_lines(corner, stages):
@@ -228,18 +187,18 @@ def measure_lines(corner, stages):
     half = corner.vdd / 2
     lines = [f"meas tran t90 when v(vdd)={0.9 * corner.vdd:g} rise=1", echo("t90_s", "t90")]
     for stage in range(1, stages + 1):
-        lines += [f"meas tran rise{stage} when v(release{stage})={half:g} rise=1 from=$&t90",
+        lines += [f"meas tran rise{stage} when {probe(f'release{stage}')}={half:g} rise=1 from=$&t90",
                   f"let release{stage}_us = (rise{stage} - t90) * 1e6",
                   echo(f"release{stage}_us", f"release{stage}_us"),
                   f"let at_before{stage} = rise{stage} - {STEP_BEFORE_S:g}",
                   f"let at_after{stage} = rise{stage} + {STEP_AFTER_S:g}"]
         for node in ("bb1", "bb2"):
-            lines += [f"meas tran {node}_b{stage} find v({node}) at=$&at_before{stage}",
-                      f"meas tran {node}_a{stage} find v({node}) at=$&at_after{stage}",
+            lines += [f"meas tran {node}_b{stage} find {probe(node)} at=$&at_before{stage}",
+                      f"meas tran {node}_a{stage} find {probe(node)} at=$&at_after{stage}",
                       f"let {node}_step{stage} = 1000 * ({node}_a{stage} - {node}_b{stage})",
                       echo(f"{node}_step{stage}_mv", f"{node}_step{stage}")]
     last = f"rise{stages}"
-    lines += [f"let drift_end = {last} + {DRIFT_S:g}", "let apart = v(bb2) - v(vth)",
+    lines += [f"let drift_end = {last} + {DRIFT_S:g}", f"let apart = {probe('bb2')} - {probe('vth')}",
               f"meas tran drift_high max apart from=$&{last} to=$&drift_end",
               f"meas tran drift_low min apart from=$&{last} to=$&drift_end",
               f"meas tran drift_final find apart at=$&drift_end",
@@ -249,9 +208,9 @@ def measure_lines(corner, stages):
               echo("drift_final_mv", "drift_final_mv"),
               f"let slope_from = drift_end - {SLOPE_WINDOW_S:g}"]
     for node in WATCHED:
-        lines += [f"meas tran end_{node} find v({node}) at=$&drift_end", echo(f"{node}_end_v", f"end_{node}")]
+        lines += [f"meas tran end_{node} find {probe(node)} at=$&drift_end", echo(f"{node}_end_v", f"end_{node}")]
     for node in ("inn1", "vdet"):
-        lines += [f"meas tran early_{node} find v({node}) at=$&slope_from",
+        lines += [f"meas tran early_{node} find {probe(node)} at=$&slope_from",
                   f"let slope_{node} = (end_{node} - early_{node}) / {SLOPE_WINDOW_S:g}",
                   echo(f"{node}_slope_v_per_s", f"slope_{node}")]
     lines += [f"let supply_from = drift_end - {SUPPLY_WINDOW_S:g}",
@@ -277,7 +236,23 @@ def unit_current(path=BIAS_JSON):
         raise FrontEndError(f"{path} gives no core current at tt: {error}") from None
 
 
-def powerup_deck(corner, chain, unit_a):
+def read_netlist(path=NETLIST):
+    """The netlist of wur_fe.sch and the port order of its subcircuit."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FrontEndError(f"{path} cannot be read ({error.strerror}); make netlist writes it") from None
+    match = re.search(r"^\.subckt wur_fe ([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise FrontEndError(f"{path} holds no .subckt wur_fe")
+    ports = match.group(1).split()
+    if sorted(ports) != sorted(PORT_NETS):
+        raise FrontEndError(f"{path}: wur_fe has ports {' '.join(ports)}, not {' '.join(PORT_NETS)}")
+    lines = [line for line in text.splitlines() if line.strip().lower() != ".end"]
+    return {"text": "\n".join(lines), "ports": ports}
+
+
+def powerup_deck(corner, netlist):
     from . import powerup
 
     lines = [
@@ -286,9 +261,8 @@ def powerup_deck(corner, chain, unit_a):
         "* Ideal: the supply ramp and the silent rf input.",
         f"Vdd vdd 0 dc {corner.vdd:g} pwl(0 0 {RAMP_S:g} {corner.vdd:g})",
         "Vrf rf 0 dc 0",
-        *library(chain, unit_a),
-        *core_lines(chain, unit_a),
-        *powerup_lines(chain),
+        f"{DUT} {' '.join(PORT_NETS[port] for port in netlist['ports'])} wur_fe",
+        netlist["text"],
         ".control", "set num_threads=1", OPTIONS,
         f"tran {STEP_S:g} {STOP_S:g} 0 {MOST_STEP_S:g} uic",
         *measure_lines(corner, powerup.STAGES),
@@ -298,11 +272,11 @@ def powerup_deck(corner, chain, unit_a):
 
 # Runs and limits
 
-def simulate(corner_set, run_folder, chain, unit_a, names=CORNER_NAMES, make_deck=None):
+def simulate(corner_set, run_folder, netlist, names=CORNER_NAMES, make_deck=None):
     from . import powerup
 
     make_deck = make_deck or powerup_deck
-    jobs = [(Path(run_folder) / name, make_deck(corner_set[name], chain, unit_a), figure_names(powerup.STAGES))
+    jobs = [(Path(run_folder) / name, make_deck(corner_set[name], netlist), figure_names(powerup.STAGES))
             for name in names]
     try:
         return dict(zip(names, run_all(jobs)))
@@ -386,11 +360,11 @@ def study(run_folder, decks=DECKS):
         corner_set = corners()
     except ChainError as error:
         raise FrontEndError(str(error)) from None
-    chain, unit_a = read_chain(), unit_current()
+    chain, unit_a, netlist = read_chain(), unit_current(), read_netlist()
     for name in CORNER_NAMES:
-        (Path(decks) / f"frontend_powerup_{name}.sp").write_text(powerup_deck(corner_set[name], chain, unit_a))
+        (Path(decks) / f"frontend_powerup_{name}.sp").write_text(powerup_deck(corner_set[name], netlist))
     misses = []
-    figures = evaluate(simulate(corner_set, run_folder, chain, unit_a), misses)
+    figures = evaluate(simulate(corner_set, run_folder, netlist), misses)
     return {
         "command": f"{COMMAND} --run {run_folder}",
         "note": "Generated, do not edit. Decks in sizing/decks/frontend_powerup_<corner>.sp, runs in the run "

@@ -168,8 +168,8 @@ Xswrf1n inn1 hold2 bb1 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xswrf2n inn2 hold3 bb2 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 Xswrthn bb2 hold4 vth 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 * loads
-Xccc_1 gate 0 cap_cmim w=19u l=19u
-Xccfeed_1 pos 0 cap_cmim w=21.5u l=21.5u
+Xccc_1 gate 0 cap_cmim w=20.5u l=20.5u
+Xccfeed_1 pos 0 cap_cmim w=22.5u l=22.5u
 Xccin1_1 0 inn1 cap_cmim w=5.11u l=5.11u
 Xccin1_2 0 inn1 cap_cmim w=5.11u l=5.11u
 Xccin1_3 0 inn1 cap_cmim w=5.11u l=5.11u
@@ -181,6 +181,11 @@ Xccin1_8 0 inn1 cap_cmim w=5.11u l=5.11u
 Xccin1_9 0 inn1 cap_cmim w=5.11u l=5.11u
 Xccin1_10 0 inn1 cap_cmim w=5.11u l=5.11u
 Xccin1_11 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_12 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_13 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_14 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_15 0 inn1 cap_cmim w=5.11u l=5.11u
+Xccin1_16 0 inn1 cap_cmim w=5.11u l=5.11u
 Xccf1_1 bb1 inn1 cap_cmim w=5.11u l=5.11u
 Xccin2_1 bb1 inn2 cap_cmim w=1.8u l=1.8u
 Xccin2_2 bb1 inn2 cap_cmim w=1.8u l=1.8u
@@ -196,11 +201,6 @@ Xccin2_11 bb1 inn2 cap_cmim w=1.8u l=1.8u
 Xccin2_12 bb1 inn2 cap_cmim w=1.8u l=1.8u
 Xccin2_13 bb1 inn2 cap_cmim w=1.8u l=1.8u
 Xccin2_14 bb1 inn2 cap_cmim w=1.8u l=1.8u
-Xccin2_15 bb1 inn2 cap_cmim w=1.8u l=1.8u
-Xccin2_16 bb1 inn2 cap_cmim w=1.8u l=1.8u
-Xccin2_17 bb1 inn2 cap_cmim w=1.8u l=1.8u
-Xccin2_18 bb1 inn2 cap_cmim w=1.8u l=1.8u
-Xccin2_19 bb1 inn2 cap_cmim w=1.8u l=1.8u
 Xccf2_1 bb2 inn2 cap_cmim w=1.8u l=1.8u
 Xccth_1 vth 0 cap_cmim w=5.11u l=5.11u
 Xccth_2 vth 0 cap_cmim w=5.11u l=5.11u

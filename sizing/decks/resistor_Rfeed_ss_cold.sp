@@ -118,7 +118,6 @@ Xnbm2p_tail_4_1 tailnbm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnbm2p_tail_5_1 tailnbm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnbm2p_tail_6_1 tailnbm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnbm2p_tail_7_1 tailnbm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xnbm2p_tail_8_1 tailnbm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnbm2p nbm2p_drain node tailnbm2p tailnbm2p sg13_lv_pmos w=4u l=0.5u ng=2
 Xnbm2p_load nbm2p_drain nbm2p_drain 0 0 sg13_lv_nmos w=0.5u l=10u ng=2
 * the same strings with nothing on their node, for their own share of the shift
@@ -146,7 +145,6 @@ Xngm2p_tail_4_1 tailngm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xngm2p_tail_5_1 tailngm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xngm2p_tail_6_1 tailngm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xngm2p_tail_7_1 tailngm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xngm2p_tail_8_1 tailngm2p vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xngm2p ngm2p_drain gate tailngm2p tailngm2p sg13_lv_pmos w=4u l=0.5u ng=2
 Xngm2p_load ngm2p_drain ngm2p_drain 0 0 sg13_lv_nmos w=0.5u l=10u ng=2
 .control

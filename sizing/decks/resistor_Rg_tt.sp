@@ -104,6 +104,8 @@ Xspmos4 spmos_3 gpmos node pot sg13_lv_pmos w=0.15u l=10u ng=1
 Xnbmd_feed_1_1 nbmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnbmd_feed_2_1 nbmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnbmd_feed_3_1 nbmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbmd_feed_4_1 nbmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xnbmd_feed_5_1 nbmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xnbmd_diode nbmd_diode nbmd_diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
 Xnbmd_sink srcnbmd nbmd_diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
 Xnbmd vdd node srcnbmd 0 sg13_lv_nmos w=10u l=0.5u ng=1
@@ -117,6 +119,8 @@ Vgate gate pot dc 0
 Xngmd_feed_1_1 ngmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xngmd_feed_2_1 ngmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xngmd_feed_3_1 ngmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngmd_feed_4_1 ngmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xngmd_feed_5_1 ngmd_diode vp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xngmd_diode ngmd_diode ngmd_diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
 Xngmd_sink srcngmd ngmd_diode 0 0 sg13_lv_nmos w=2.5u l=5u ng=1
 Xngmd vdd gate srcngmd 0 sg13_lv_nmos w=10u l=0.5u ng=1
