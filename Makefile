@@ -54,12 +54,11 @@ else
 	@echo "no schematic top yet"
 endif
 
+# Views of the top and the signal chain for doc/schematics.rst
+SHOWN := $(addprefix design/wur_fe/,wur_fe.sch fe_detector.sch fe_stage1.sch fe_stage2.sch fe_slicer.sch)
+
 schematic-svg:
-ifneq ($(SCHEMATICS),)
-	$(PYTHON) -m bellow.xschem svg $(SCHEMATICS) --out doc/img
-else
-	@echo "no schematic top yet"
-endif
+	$(PYTHON) -m bellow.xschem svg $(SHOWN) --out doc/img
 
 # Sizing: the thesis results, the device tables with their plots, the detector study, the slicer, the bias block,
 # the controlled resistors, the threshold resistor, the power-up sequence, the schematic, the whole front end

@@ -8,10 +8,12 @@ from . import bias, command, distribution, frontend, powerup, rth, slicer
 from .schematic import (GROUND, KIT_SYMBOLS, NOTE, SHEETS, Block, SchematicError, instance_name, labels,
                         sheet_groups)
 
-# Grid of a sheet: one column per section, one row per symbol
-COLUMN = 320
-ROW = 140
-TITLE_ABOVE = 80
+# Grid of a sheet, in xschem units
+DEVICE_STEP = 280
+ROW = 260
+SECTION_GAP = 120
+TITLE_ABOVE = 120
+PORT_COLUMN = 500
 
 
 def body(lines):
@@ -107,22 +109,29 @@ def blocks(chain=None, unit_a=None):
 
 
 def draw_block(block, folder=SHEETS):
-    """The block's sheet and symbol: sections as columns, PMOS on top, passives, then NMOS."""
+    """The block's sheet and symbol. Each section is a column band of its own, left to right in the
+    order of the sizing's lines, with PMOS in the top row, resistors and capacitors in the middle and
+    NMOS in the bottom row."""
     drawn = sheet_groups(block)
     sheet = xschem.Sheet()
-    order = {"sg13_lv_pmos": 0, "rppd": 1, "cap_cmim": 1, "sg13_lv_nmos": 2}
-    for column, (title, groups) in enumerate(drawn):
-        x = (column + 1) * COLUMN
+    rows = {"sg13_lv_pmos": 0, "rppd": 1, "cap_cmim": 1, "sg13_lv_nmos": 2}
+    left = 0
+    for title, groups in drawn:
+        placed = {row: [item for item in groups if rows[item.kind] == row] for row in (0, 1, 2)}
+        width = max(len(items) for items in placed.values())
         if title:
-            sheet.text(x - 60, -TITLE_ABOVE, title, 0.5)
-        for row, item in enumerate(sorted(groups, key=lambda item: order[item.kind])):
-            params = {"name": instance_name(item), **symbol_params(item)}
-            nets = {pin: net for pin, net in labels(item, item.stem).items() if pin != "body"}
-            sheet.device(KIT_SYMBOLS[item.kind], x, row * ROW, params, nets)
+            sheet.text(left, -TITLE_ABOVE, title, 0.6)
+        for row, items in placed.items():
+            for index, item in enumerate(items):
+                params = {"name": instance_name(item), **symbol_params(item)}
+                nets = {pin: net for pin, net in labels(item, item.stem).items() if pin != "body"}
+                sheet.device(KIT_SYMBOLS[item.kind], left + index * DEVICE_STEP + DEVICE_STEP // 2, row * ROW,
+                             params, nets)
+        left += width * DEVICE_STEP + SECTION_GAP
     for index, port in enumerate(block.left):
-        sheet.port(port, "ipin", -COLUMN // 2, index * 40)
+        sheet.port(port, "ipin", -PORT_COLUMN, index * 40)
     for index, port in enumerate((*block.right, *block.top, *block.bottom)):
-        sheet.port(port, "opin" if port in block.right else "iopin", -COLUMN // 2 + 200, index * 40)
+        sheet.port(port, "opin" if port in block.right else "iopin", -PORT_COLUMN + 140, index * 40)
     write_symbol(folder / f"{block.name}.sym", block)
     sheet.write(folder / f"{block.name}.sch", NOTE)
 

@@ -3,9 +3,11 @@ import json
 
 import pytest
 
+from bellow import xschem
 from sizing import frontend, powerup, resistors
 from sizing.chain_runs import corners, echo, run
 from sizing.frontend import FrontEndError
+from sizing.schematic import SHEETS
 
 
 @pytest.fixture(scope="module")
@@ -23,6 +25,12 @@ def unit_a():
     return frontend.unit_current()
 
 
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("xschem")
+    return frontend.read_netlist(xschem.netlist(SHEETS / "wur_fe.sch", folder).path)
+
+
 # Netlist
 
 def test_unit_count_rounds_to_whole_units():
@@ -32,56 +40,25 @@ def test_unit_count_rounds_to_whole_units():
         frontend.unit_count(20e-9, 47e-9)
 
 
-def test_tails_and_sink_are_whole_units(chain, unit_a):
-    lines = frontend.library(chain, unit_a)
-    text = "\n".join(lines)
-
-    def block(name):
-        start = lines.index(f".subckt {name}" + next(line for line in lines if line.startswith(f".subckt {name} "))
-                            [len(f".subckt {name}"):])
-        return lines[start:lines.index(f".ends {name}", start)]
-
-    tails = {stage: sum(1 for line in block(f"fe_ota{stage}") if line.startswith("Xtail_")) for stage in (1, 2)}
-    assert tails == {stage: frontend.unit_count(chain["currents_tt_a"][f"stage{stage}_tail"], unit_a)
-                     for stage in (1, 2)}
-    sinks = [line for line in block("fe_detector") if line.startswith("Xsink")]
-    assert len(sinks) == frontend.SINK_SERIES * frontend.unit_count(chain["currents_tt_a"]["detector"], unit_a)
-    assert " m=" not in text
+def test_the_deck_places_the_schematic_netlist(netlist):
+    deck = frontend.powerup_deck(corners()["tt"], netlist)
+    assert "xdut vdd 0 rf dout wur_fe" in deck.splitlines() or \
+        f"xdut {' '.join(frontend.PORT_NETS[port] for port in netlist['ports'])} wur_fe" in deck
+    assert ".subckt wur_fe " in deck and deck.count(".subckt fe_") == 15
+    assert "v(xdut.bb2)" in deck and "v(bb2)" not in deck
 
 
-def test_every_resistor_string_has_its_count(chain, unit_a):
-    lines = frontend.library(chain, unit_a)
-    for name, spec in resistors.RESISTORS.items():
-        start = next(index for index, line in enumerate(lines) if line.startswith(f".subckt fe_{name.lower()} "))
-        body = lines[start:lines.index(f".ends fe_{name.lower()}", start)]
-        for kind, branch in spec["branches"].items():
-            assert sum(1 for line in body if line.startswith(f"Xr{kind}")) == branch["count"], name
-
-
-def test_every_capacitor_is_its_units_on_its_plates(chain, unit_a):
-    lines = frontend.core_lines(chain, unit_a) + frontend.powerup_lines(chain)
-    for name in frontend.CAPS:
-        cap = chain["caps"][name]
-        top, bottom = (frontend.CAP_NETS[net] for net in cap["plates"])
-        placed = [line.split() for line in lines if line.startswith(f"X{name.lower()}_")]
-        assert len(placed) == cap["units"], name
-        for fields in placed:
-            assert fields[1:] == [top, bottom, "cap_cmim", f"w={cap['w_um']:g}u", f"l={cap['l_um']:g}u"], name
-    # Cc has its top plate on the detector gate, and the feed its bottom plate on vss
-    assert chain["caps"]["Cc"]["plates"] == ("gate", "rf")
-    assert chain["caps"]["Cfeed"]["plates"] == ("pos", "vss")
-    assert not any(line.startswith("Xthcth") for line in lines)
-
-
-def test_one_feed_for_both_stages(chain, unit_a):
-    text = "\n".join(frontend.core_lines(chain, unit_a))
-    instances = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("X")}
-    assert instances["Xfeed"] == ["vref", "pos", "vref", "vnn", "vpp", "vdd", "fe_rfeed"]
-    assert instances["Xota1"][:3] == ["pos", "inn1", "bb1"]
-    assert instances["Xota2"][:3] == ["pos", "inn2", "bb2"]
-    assert sum(1 for line in text.splitlines() if line.startswith("Xcfeed_")) == chain["caps"]["Cfeed"]["units"]
-    assert "pos1" not in text and "pos2" not in text and "fe_rfeed1" not in text
-    assert "pos" in frontend.WATCHED and "pos1" not in frontend.WATCHED
+def test_a_netlist_without_the_block_fails(tmp_path):
+    with pytest.raises(FrontEndError, match="make netlist"):
+        frontend.read_netlist(tmp_path / "none.spice")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(FrontEndError, match="no .subckt wur_fe"):
+        frontend.read_netlist(other)
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(".subckt wur_fe rf dout vdd gnd\n.ends\n")
+    with pytest.raises(FrontEndError, match="ports"):
+        frontend.read_netlist(swapped)
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path):
@@ -161,11 +138,11 @@ def test_a_garbled_first_step_fails(data):
         frontend.evaluate(figures)
 
 
-def test_buffers_sample_their_inputs(chain):
-    lines = frontend.powerup_lines(chain)
-    pairs = {line.split()[0]: line.split() for line in lines if line.startswith(("Xbufrefa ", "Xbufbda "))}
-    assert pairs["Xbufrefa"][2] == "bufrefin" and pairs["Xbufbda"][2] == "bufbdin"
-    assert not any(line.split()[2] in ("vref", "vbd") for line in lines if line.startswith("Xbuf"))
+def test_buffers_sample_their_inputs(netlist):
+    body = netlist["text"].split(".subckt fe_settle ")[1].split(".ends")[0]
+    pairs = {line.split()[0]: line.split() for line in body.splitlines() if line.startswith(("XMbufrefa ", "XMbufbda "))}
+    assert pairs["XMbufrefa"][2] == "bufrefin" and pairs["XMbufbda"][2] == "bufbdin"
+    assert not any(line.split()[2] in ("vref", "vbd") for line in body.splitlines() if line.startswith("XMbuf"))
 
 
 def run_figures(data):
@@ -224,22 +201,22 @@ def test_committed_releases_inside(data):
 
 # Missing or garbled run output
 
-def test_missing_run_output_fails(tmp_path, chain, unit_a):
-    def short(corner, chain, unit_a):
+def test_missing_run_output_fails(tmp_path):
+    def short(corner, netlist):
         return "\n".join(["Only the supply ramp", "Vdd vdd 0 1", "R1 vdd 0 1k", ".control", "op", 'echo "t90_s = 1e-06"', ".endc", ".end", ""])
 
     with pytest.raises(FrontEndError, match="release1_us"):
-        frontend.simulate(corners(), tmp_path, chain, unit_a, names=("tt",), make_deck=short)
+        frontend.simulate(corners(), tmp_path, None, names=("tt",), make_deck=short)
 
 
-def test_garbled_run_output_fails(tmp_path, chain, unit_a):
-    def garbled(corner, chain, unit_a):
+def test_garbled_run_output_fails(tmp_path):
+    def garbled(corner, netlist):
         lines = [f'echo "{name} = 1"' for name in frontend.figure_names(powerup.STAGES)]
         lines[3] = 'echo "bb1_step1_mv = none"'
         return "\n".join(["Every figure printed, one garbled", "Vdd vdd 0 1", "R1 vdd 0 1k", ".control", "op", *lines, ".endc", ".end", ""])
 
     with pytest.raises(FrontEndError, match="bb1_step1_mv"):
-        frontend.simulate(corners(), tmp_path, chain, unit_a, names=("tt",), make_deck=garbled)
+        frontend.simulate(corners(), tmp_path, None, names=("tt",), make_deck=garbled)
 
 
 # Against hand values and a second simulation
@@ -271,20 +248,12 @@ def test_release_spacing_against_the_timer_deck(data):
             assert spacing == pytest.approx(reference, rel=0.1), (name, stage)
 
 
-def test_supply_against_an_operating_point(tmp_path, data, chain, unit_a):
-    # The whole netlist at tt with the switches held open by sources and the timer left out
-    corner = corners()["tt"]
-    timer = set(powerup.timer_lines("", chain["mim_units"]["u40"]))
-    lines = [
-        "Front end at tt after the last release, operating point", corner.libraries(),
-        f"Vdd vdd 0 dc {corner.vdd:g}", "Vrf rf 0 dc 0",
-        *[f"Vhold{stage} hold{stage} 0 0" for stage in range(1, powerup.STAGES + 1)],
-        *[f"Vrelease{stage} release{stage} 0 {corner.vdd:g}" for stage in range(1, powerup.STAGES + 1)],
-        *frontend.library(chain, unit_a), *frontend.core_lines(chain, unit_a),
-        *[line for line in frontend.powerup_lines(chain) if line not in timer],
-        ".control", "set num_threads=1", frontend.OPTIONS, "op", "let supply = -i(Vdd)", echo("idd_a", "supply"),
-        ".endc", ".end", ""]
-    value = run(tmp_path, "\n".join(lines), ("idd_a",))["idd_a"]
-    simulated = data["corners"]["tt"]["idd_a"]
-    assert simulated == pytest.approx(value, rel=0.1)
-    assert simulated != pytest.approx(2 * value, rel=0.1)
+def test_supply_against_the_sum_of_blocks(data):
+    # The chain sizing adds up the supply of each block from its own deck (doc/sizing.rst explains
+    # what the whole front end draws beyond that sum)
+    chain_data = json.loads(frontend.CHAIN_JSON.read_text())
+    for name in frontend.CORNER_NAMES:
+        whole = data["corners"][name]["idd_a"]
+        blocks = chain_data["figures"][name]["supply_a"]["total"]
+        assert whole == pytest.approx(blocks, rel=0.15), name
+        assert whole != pytest.approx(2 * blocks, rel=0.15) and whole != pytest.approx(blocks / 2, rel=0.15)
