@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``MosString``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing, RS1 in the controlled-resistor sizing, PU1 to PU5 in the power-up transient of the whole front end, P7 when the kit's own LVS deck was run on the resistor test cells, SZ1 to SZ6 in the review of the sizing outcome, and REF1 and FE1 while the chain was swept and the feeds were made one.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``MosString``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing, RS1 in the controlled-resistor sizing, PU1 to PU5 in the power-up transient of the whole front end, P7 when the kit's own LVS deck was run on the resistor test cells, SZ1 to SZ6 in the review of the sizing outcome, REF1, FE1 and FE2 while the chain was swept and the feeds were made one, and SC1 to SC4 in the review of the schematics drawn from the sizing.
 
 Serious cases
 -------------
@@ -113,7 +113,7 @@ Serious cases
      - sized; open until ``bandwidth`` passes on the extracted block
    * - C1
      - Stage 1 needs a gain-bandwidth of about 28 MHz into 144 fF at ss_cold, so its tail takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. The supply current is predicted at 4.36 uA at ff_hot by the sum of the blocks and 4.74 uA by the power-up transient of the whole front end, 0.86 and 1.24 uA above our 3.5 uA margin (inside the 5 uA limit), and 3.26 and 3.38 uA at tt against the 2 uA stretch row.
-     - The chain sweep of case SZ3 replaces the first point: a low stage-1 gain, a small stage-2 unit and a lower stage-1 pole with the other two raised. The predicted supply is now inside our margin at every corner (case SZ3 gives the figures).
+     - The chain sweep of case SZ3 replaces the first point: a low stage-1 gain, a small stage-2 unit and a lower stage-1 pole with the other two raised. With Cin in pairs of units the chosen point has a stage-1 gain of 10, tails of 0.825 and 0.625 uA and a 215 nA detector. The whole front end on the schematic draws 2.338, 1.559 and 3.298 uA at the end of its power-up run (``sizing.frontend``), inside our 3.5 uA margin at every corner.
      - ``op`` ``idd_ua`` at three corners
      - sized; open until ``op`` passes
    * - C2
@@ -340,22 +340,42 @@ Minor cases
    * - SZ5
      - The xschem batch line lacked the empty-HOME and parallel-run precautions.
      - ``$HOME/.xschem`` is made first and ``--tcl 'set undo_type memory'`` is passed.
-     - ``make netlist`` in ``.ci/run`` with an empty HOME
-     - open, schematics not drawn
+     - ``make netlist`` in ``.ci/run`` with an empty HOME; ``tests/test_xschem.py`` netlists two sheets at once with an empty HOME
+     - closed
    * - SZ6
      - The kit's rppd symbol puts the body on ``sub!``, so the whole-front-end transient would bias RB's body from a floating net that signoff does not compare.
-     - ``body=vss`` on every rppd instance.
-     - the schematic device test
-     - open, schematics not drawn
+     - ``body=vss`` on every rppd instance. The drawing refuses an rppd line whose body is not ``vss``.
+     - ``tests/test_schematic.py`` (every rppd of the netlist on ``vss``)
+     - closed
    * - FE1
-     - In the last complete power-up transient (an earlier trial point of the sweep, with one feed), ``bb2`` less ``vth`` after the last release reaches 37.0, 40.6 and 14.7 mV at tt, ss_cold and ff_hot, against 13 mV in the first sizing. Its source is a step at ``bb1`` at the second release (about 10 mV at tt before the chain changed), which the old buffer kick had partly cancelled. Stage 2 now has a gain near 11, so it carries that step further.
+     - In the power-up transient on the schematic (stage-1 gain 10, stage-2 gain 8.2), ``bb2`` less ``vth`` after the last release reaches 34.5, 43.8 and 8.4 mV at tt, ss_cold and ff_hot, against 13 mV in the first sizing. The releases step ``bb1`` by up to 5.5 mV at the second release and ``bb2`` by up to 8.1 mV at the third, which the old buffer kick had partly cancelled.
      - None yet. A PMOS beside the Rf1 bypass did not remove it. The charge of the Rf1 bypass onto ``inn1`` is the suspect, which was not simulated on its own.
      - the power-up transient of the whole front end, ``startup``
      - open
    * - FE2
      - At the sizes that the sweep picks (stage-1 gain 7.5, tails of 0.815 and 0.69 uA, detector 135 nA), the power-up transient of the whole front end stops at ss_cold: the measure of ``bb1`` 2 us after the first release falls outside the run, so the step figures cannot be taken. ``make sizing`` therefore does not reproduce ``sizing/data/frontend.json``, which holds the run of an earlier trial point.
-     - None yet. The deck ``sizing/decks/frontend_powerup_ss_cold.sp`` is the one that fails. Its cause was not found in this round.
-     - ``python3 -m sizing.frontend``
-     - open
+     - The run had stopped 1.2 us after the first release with "timestep too small" on ``vp``, a failure of the trapezoidal rule. The deck now uses the gear method. Gear at ``reltol=1e-4`` and the trapezoidal rule at ``reltol=1e-3`` agree there within 0.04 us on every release and 0.01 nA on the supply.
+     - ``python3 -m sizing.frontend`` at three corners in ``make sizing``
+     - closed
+   * - SC1
+     - The sheets are generated from the sizing's device lines, so a sizing change that is not drawn again would leave the schematic, and every bench on its netlist, at old sizes.
+     - ``make sizing`` draws the sheets before the power-up transient and again after the chain. A test draws them from today's sizing and compares every committed sheet and symbol with it.
+     - ``tests/test_schematic.py``
+     - closed
+   * - SC2
+     - xschem exits 0 on a missing symbol (it writes ``IS MISSING`` into the netlist) and on a garbled sheet (it writes an empty netlist), and 10 when its rule check prints a finding, so its exit status alone says nothing.
+     - ``bellow.xschem`` parses the sheet first, refuses a netlist that holds ``IS MISSING``, a malformed record, an unconnected pin, a short, status 10 without a finding and any other status than 0 or 10.
+     - ``tests/test_xschem.py``
+     - closed
+   * - SC3
+     - The sizing's decks sense currents with zero-volt sources, which would be ideal elements in the block.
+     - The drawing joins the two nets of each such source under the port's name and refuses every other ideal element, a device line of no kit device and an ``m=`` other than 1.
+     - ``tests/test_schematic.py``
+     - closed
+   * - SC4
+     - Vectored instances give net names with brackets (``rb_n[4]``), which ngspice reads as an index inside ``.control`` unless they are quoted.
+     - Every net that a bench or the sizing probes is a plain name on the top sheet. A bracketed net must be quoted in a probe.
+     - ``tests/test_schematic.py`` (probed names), ``tests/test_xschem.py``
+     - closed
 
 The probes behind R1 and R2 are described in the controlled-resistor probes document, with what they did not cover.

@@ -527,9 +527,14 @@ corner (1.85 kHz against 1.2 kHz at tt), which keeps Rf2 at 30 elements.
 A low stage-1 gain wins, because Cin1 is then small, and both the detector current (its pole is
 gm over Cin1) and stage 1's gain-bandwidth fall with it. Stage 2 takes the gain at a small unit,
 where its larger current is cheap. Lowering the stage-1 pole and raising the other two saves
-current again, because stage 1 costs the most per megahertz. Below a stage-1 gain of about 7.5 the
-detector and stage 1 become noisy enough that the sensitivity approaches our 8 mV, so the sweep's
-lower edge is also where the sensitivity margin begins to bind.
+current again, because stage 1 costs the most per megahertz. Cin is sized in pairs of units, so
+that each Cin array holds its one Cf unit at its centre (``doc/floorplan.rst``). With that step the
+gain of 7.5 rounds Cin2 up to 20 units, and the least supply moves to a stage-1 gain of 10 with the
+1.8 um stage-2 unit (3.09 uA at ff_hot at equal poles). Its pole sweep picks a stage-1 pole of
+0.9 MHz with the other two at 1.54 MHz (2.93 uA at ff_hot, sum of the blocks), which the final
+sizing keeps: Cin1 of 16 and Cin2 of 14 units, tails of 0.825 and 0.625 uA and a 215 nA detector.
+Its predicted sensitivity is 6.60, 5.45 and 7.43 mV and its -3 dB frequency 729, 630 and 871 kHz at
+tt, ss_cold and ff_hot.
 
 The second lever, a reference whose current spreads less over the corners, was studied on the kit
 models (``sizing/probes/reference_spread/``). No candidate built from our devices is worth its cost:
@@ -660,20 +665,18 @@ with its vref and vbd replicas is taken from the bias block's sizing in the same
 block"), the controlled-resistor replicas from theirs (section "Controlled resistors"), the Rth
 drive from the Rth sizing and the timer and settle buffers after the last release from the
 power-up sequence. Note that these rows are the currents of ideal copies. The power-up transient
-of the whole front end (section "Power-up of the front end") draws 3.38, 2.31 and 4.74 uA at the
-end of its run, because its copies carry the lv NMOS drain-voltage error and its slicer sits near
-its trip point with silent input. That figure is the ``idd_ua`` of ``sizing/wur_fe.json``.
+of the whole front end on the schematic (section "Supply on the schematic") draws 2.338, 1.559 and
+3.298 uA at the end of its run, and that figure is the ``idd_ua`` of ``sizing/wur_fe.json``.
 
 .. include:: chain_tables.rst
    :start-after: .. part: supply
    :end-before: .. part: margin
 
-The total is 3.26 uA at tt, 2.30 uA at ss_cold and 4.36 uA at ff_hot. That is inside the 5 uA
-limit, but 0.86 uA above our 3.5 uA margin at ff_hot (1.24 uA in the whole front end), and 1.26 uA
-above the 2 uA stretch row at tt.
-Stage 1 takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. Its gain of 20 to 24 at a pole of
-1.22 MHz is a gain-bandwidth of about 28 MHz, which costs gm = 2 pi GBW C_L (C_inn / Cin) whatever A0
-is, and its load is still 144 fF at ss_cold with the small stage-2 capacitors.
+The total is 2.175 uA at tt, 1.525 uA at ss_cold and 2.934 uA at ff_hot, inside our 3.5 uA
+margin at every corner. The 2 uA stretch row is taken at vdd = 1.2 V at each corner's process and
+temperature. The whole front end grows by 1.41 from tt to ff_hot, so that row would need about
+1.4 uA at tt, where it now draws 2.34 uA. Stage 1 (0.825 uA) and stage 2 (0.625 uA) are two thirds of the total, and both are
+set by their poles, so the stretch row would cost bandwidth or sensitivity. It is not pursued here.
 
 Estimates that are not sized here
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -697,9 +700,21 @@ of case Z1.
    * - release step of a minimum switch across Cf (design review S5)
      - 1.0 mV across 100 fF, scaled as 1/Cf
 
-Rf2 is 8.0 GOhm at tt because Cf2 is only 10 fF, so its element is a string of 20 elements. The
-release step across Cf2 scales to about 10 mV at ``bb2``, which is stored while Rth is still
-bypassed.
+Rf2 is 11.7 GOhm at tt because Cf2 is one 1.8 um unit (5.1 fF), so its element is a string of 30
+elements. The release step across Cf2 reaches 8.1 mV at ``bb2`` in the power-up run, which is
+stored while Rth is still bypassed.
+
+Sizing models
+~~~~~~~~~~~~~
+
+The chain's own decks (``build/chain``: each stage alone, the detector, the noise run of the
+detector with stage 1, the kdet runs and the sweep) are models. They hold ideal elements where the
+block has circuits: the supply, ``vref`` and ``vbd`` as sources, a reference current for each tail,
+``Rf`` and the ``vref`` feed as resistors with their thermal noise, a servo that sets the detector
+sink, and fixed wiring capacitors. The decks of the detector study and of the slicer's sizing do
+the same. Their figures (poles, gains, noise and the predicted sensitivity and bandwidth) choose
+the sizes, and no row of the specification relies on them. The rows are measured by signoff's
+benches on the netlist of the schematic, which holds kit devices only.
 
 Checks
 ~~~~~~
@@ -1633,29 +1648,27 @@ does not re-arm the timer, which is a limitation of the block.
 Power-up of the front end
 -------------------------
 
-``sizing/frontend.py`` draws the whole front end as one netlist of kit devices from the sizing
-files: the bias block with its distribution, the detector with its sink and ``Rg``, both stages
-with their capacitors, every controlled resistor with its replica, the one ``vref`` feed, ``Rth``
-with ``Cth``, the slicer with its bias lines, the timer, the settle buffers and the bypass
-switches. The feed string ``Xfeed`` runs from ``vref`` to ``pos``, which holds ``Cfeed`` and the
-non-inverting inputs of both ``Xota1`` and ``Xota2``. Every capacitor that the netlist places by
-name (``Cc``, ``Cin1``, ``Cf1``, ``Cin2``, ``Cf2``, ``Cfeed`` and ``Cth``) is its count of
-``cap_cmim`` instances of the size that ``sizing/wur_fe.json`` gives, with the first of its
-``plates`` on the first pin. The timer ramps and the slicer's bias capacitors come with the lines
-of their own blocks.
-Every tail and sink is a whole number of PMOS units of the bias block (44 for stage 1, 6 for
-stage 2), and the detector sink is nine copies of two 2.5/5 um devices in series, fed through a
-diode of the same kind from one PMOS unit. The slicer's ``vbn`` line is fed from five PMOS units in
-series and its ``vbp`` line from four branches of two nano units.
+The power-up transient runs on the netlist of the schematic ``design/wur_fe/wur_fe.sch``
+(``doc/schematics.rst``), so there is one netlist of the block. ``make sizing`` draws the sheets
+from the sizing files (``python3 -m sizing.schematic``), netlists them into
+``build/xschem/wur_fe.spice`` and then runs ``python3 -m sizing.frontend --run build/frontend``.
+The deck places the block as ``xdut`` between the supply ramp and a silent ``rf`` source, which
+are its only ideal elements, and probes inner nets as ``v(xdut.bb2)``. It runs one transient per
+corner from a 1 us ramp of vdd, 270 us long, writes the decks to
+``sizing/decks/frontend_powerup_<corner>.sp`` and the figures to ``sizing/data/frontend.json`` and
+``doc/frontend_table.rst``. The three runs take about 85 s.
 
-``python3 -m sizing.frontend --run build/frontend`` (part of ``make sizing``, after the power-up
-sequence and before the chain) runs one transient per corner from a 1 us ramp of vdd with ``rf``
-held at 0 V, 270 us long, writes the decks to ``sizing/decks/frontend_powerup_<corner>.sp`` and
-the figures to ``sizing/data/frontend.json`` and ``doc/frontend_table.rst``. The three runs take
-about 75 s. The supply ramp and the silent ``rf`` source are the only ideal elements. The runs use
-``reltol=1e-4``, because with the default ngspice lost its time step on ``vp`` after the last
-release (at ff_hot near 91 us, and at tt near 141 us with the gear method), and the release times
-moved by 0.4 us with the tolerance.
+Every tail and sink is a whole number of PMOS units of the bias block (18 for stage 1 and 13 for
+stage 2 at 47 nA a unit), and the detector sink is five copies of two 2.5/5 um devices in series,
+fed through a diode of the same kind from one PMOS unit. The slicer's ``vbn`` line is fed from five
+PMOS units in series and its ``vbp`` line from four branches of two nano units.
+
+The runs use ``reltol=1e-4`` and the gear method. With the default tolerance ngspice lost its time
+step on ``vp`` after the last release (at ff_hot near 91 us, and at tt near 141 us with gear), and
+the release times moved by 0.4 us with the tolerance. With the trapezoidal rule the ss_cold run
+stopped 1.2 us after the first release with "timestep too small" on ``vp`` (review case FE2). Gear
+at ``reltol=1e-4`` and the trapezoidal rule at ``reltol=1e-3`` gave the same releases there within
+0.04 us and the same supply within 0.01 nA, so we take gear.
 
 .. include:: frontend_table.rst
 
@@ -1663,26 +1676,16 @@ Each step is ``bb1`` or ``bb2`` 2 us after a release less its value 100 ns befor
 ``bb2`` less ``vth`` over the 230 us after the last release, which is what the slicer decides on
 with no signal. The supply is the mean over the last 20 us of the window.
 
-The runs quoted here had ``Cc`` and ``Cfeed`` as one 25 um plate each (0.94 pF). Every release
-lands inside 10 to 30 us, with 0.70 us to spare at ss_cold (29.30 us) and 0.48 us at ff_hot
-(10.48 us). The timer's spread over the corners is 2.8 against the window's 3.
+Every release lands inside 10 to 30 us, with 1.57 us to spare at ss_cold (28.44 us) and 0.57 us at
+ff_hot (10.57 us). The steps of the first release stay under 1.3 mV, because the settle buffers
+sample their inputs and park their pair gates when they are disabled. The largest steps are those
+of the second and third releases (``bb1`` by 5.5 mV and ``bb2`` by 8.1 mV), which the next stage's
+bypass removes, as S5 intends.
 
-The largest steps come at the first release, while both stages are still followers: -60 mV at
-``bb1`` and -61 mV at ``bb2`` at ff_hot, -21 mV at tt and -2.7 mV at ss_cold. When the ``vref``
-buffer is disabled its input pair kicks ``vref`` down for about 1 us (from 0.354 to 0.170 V at
-ff_hot). The feed string conducts hard during the kick and pulls ``pos`` with it. At ff_hot that
-is about 56 fC on the 0.94 pF of ``Cfeed`` (by hand from the step), as much as the two 2.1 pF feeds
-of the earlier netlist took together with 15 mV on each. ``pos`` then relaxes back with
-Rfeed Cfeed (0.79 ms at tt and 0.51 ms at ff_hot by hand), and at the end of the run it is still
-18 mV (tt) and 39 mV (ff_hot) below ``vref``. Stage 1 turns the slope into an output error of
-Rf1 Cin1 times the slope (``bb1`` less ``inn1`` is 40 mV at tt and 89 mV at ff_hot at the end of
-the run), and stage 2 passes the changes of ``bb1`` on with its gain. ``bb2`` less ``vth`` therefore
-reaches -20 mV at tt (10 us after the last release) and -70 mV at ff_hot (17 us after it), where
-the two 2.1 pF feeds stayed within 13 mV at every corner, and it ends at 2.7, -1.2 and 6.9 mV at
-tt, ss_cold and ff_hot. A step stored while the next stage is still a follower is removed by that
-stage's own bypass, as S5 intends, but a drift after the last release is not. This run holds no
-limit on the drift. Whether the first frame still decodes is for the worst chip margin of the
-``startup`` bench (review case S3).
+The drift after the last release is still large. ``bb2`` less ``vth`` swings between 25 and -34 mV
+at tt and between 26 and -44 mV at ss_cold before it settles (4.5 and -0.1 mV at the end), and stays
+within 8.4 mV at ff_hot (review case FE1, open). Whether the first frame still decodes is for the
+worst chip margin of the ``startup`` bench (review case S3).
 
 The first runs of this deck found five faults of the blocks as they were sized alone, each fixed
 in the block's own sizing and named in the design review (PU1 to PU5):
@@ -1721,33 +1724,85 @@ named in each section:
    :start-after: .. part: corners
    :end-before: .. part: margin
 
-The settled mean of ``vth`` is at most 3.0% of the half swing (5% allowed), the worst feed shift
-4.1 mV (25 mV allowed) and the last release inside 10 to 30 us at every corner. The supply current
-misses our 3.5 uA at ff_hot by 1.24 uA (review case C1).
+The settled mean of ``vth`` is at most 3.1% of the half swing (5% allowed), the worst feed shift
+3.5 mV (25 mV allowed) and the last release inside 10 to 30 us at every corner.
 
-The whole front end draws 3.43 uA at tt, 2.31 uA at ss_cold and 4.74 uA at ff_hot at the end of the
-run. The chain's sum of its blocks gives 3.26, 2.30 and 4.36 uA. The difference at ff_hot is the
-detector sink (0.70 against 0.62 uA), the slicer, which sits near its trip point with silent input
-(0.50 against 0.30 uA), and the timer's leakage. Both figures are above our 3.5 uA margin at
-ff_hot and inside the 5 uA limit.
+Supply on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole front end draws 2.338 uA at tt, 1.559 uA at ss_cold and 3.298 uA at ff_hot at the end of
+the run above (``sizing.frontend``, run ``build/frontend``). That meets our 3.5 uA margin at every
+corner and leaves 34% to the 5 uA limit at ff_hot. The chain's sum of its blocks predicts 2.175,
+1.525 and 2.934 uA, so the schematic draws 7.5%, 2.2% and 12.4% more. To see where, the probe
+``sizing/probes/supply_split/`` puts a zero-volt source in the ``vdd`` pin of every sub-block of
+the same netlist and averages each over the same window (tt and ff_hot, decks written by its
+``make_decks.py``).
+
+.. list-table:: Supply by sub-block at the end of the power-up run, probe ``sizing/probes/supply_split``
+   :header-rows: 1
+
+   * - sub-block
+     - tt (nA)
+     - ff_hot (nA)
+     - chain's model, tt and ff_hot (nA)
+   * - bias, replicas and distribution
+     - 291.5
+     - 384.5
+     - 280.7, 367.5 (core with replicas)
+   * - detector
+     - 306.2
+     - 418.2
+     - 215.0, 281.8
+   * - stage 1
+     - 839.9
+     - 1102.8
+     - 825.0, 1081.2
+   * - stage 2
+     - 605.8
+     - 795.8
+     - 625.0, 819.1
+   * - slicer
+     - 287.6
+     - 533.2
+     - 211.1, 299.4
+   * - Rth
+     - 5.2
+     - 6.8
+     - 5.2, 6.8
+   * - timer and settle buffers
+     - 1.8
+     - 57.1
+     - -1.0, 55.3
+   * - whole front end
+     - 2338
+     - 3298
+     - 2175, 2934
+
+The detector and the slicer make the difference. The model counts the detector's sink current,
+while the block also feeds the sink's diode from one PMOS unit and rounds the sink to five whole
+units (235 nA against 215 nA). The slicer's model counts its tail and inverters at their hand
+value, while the block also carries its two bias branches (``vbp`` from four branches of two nano
+units, ``vbn`` from five PMOS units), whose nano copies read up to 1.6 times their hand value at
+ff_hot (section "Bias distribution"). The stage tails agree within 3%. The signoff ``op`` bench
+measures the same supply from its own run (section "Sign-off figures of the schematic" below).
 
 Checks
 ~~~~~~
 
-``tests/test_frontend.py`` checks the netlist (whole units for every tail and sink, every string
-at its count, every capacitor as its count of ``cap_cmim`` instances of its own size on its own
-plates, one feed string and one ``Cfeed`` on ``pos`` with both OTAs, no ``m=``). It refuses a last
-release at 9.9 and 30.1 us, a spacing of 1.9 us and releases out of order, both alone and in an
-evaluation of the committed figures, which collects the miss instead when asked to. It picks the worst corner and the
-larger side of the drift with unequal values in both orders, and fails on a missing or garbled
-figure in a run and on missing or garbled input files. A capacitor that is missing, given by value
-alone, of no whole count, not of its unit's size, or with a plate on a net the front end does not
-have is refused. Three figures are compared with a second source. The stage-1 output error at the
-end of the tt run (``bb1`` less ``inn1``, 39.9 mV) is held within 30% of Rf1 Cin1 times the slope
-of ``inn1`` less ``vdet`` less the Rf1 node shift of the resistor sizing (45.6 mV by hand). The
-spacing of the releases is held within 10% of the timer's own deck at every corner. The supply at
-tt is held within 10% of an operating point of the same netlist with the switches held open by
-sources (3.47 uA). Each comparison also refuses twice or half the value. The file takes about 6 s.
+``tests/test_schematic.py`` holds the netlist of the schematic to ``sizing/wur_fe.json`` and to
+the sizing's own device lines (doc/schematics.rst). ``tests/test_frontend.py`` checks that the deck
+places that netlist with the port order of ``wur_fe`` and probes inner nets through ``xdut``, that
+the settle buffers read their inputs through their sample switches, and that a missing netlist, one
+without ``wur_fe`` and one with other ports are refused. It refuses a last release at 9.9 and 30.1
+us, a spacing of 1.9 us and releases out of order, both alone and in an evaluation of the committed
+figures, which collects the miss instead when asked to. It picks the worst corner and the larger
+side of the drift with unequal values in both orders, and fails on a missing or garbled figure in a
+run and on missing or garbled input files. Three figures are compared with a second source. The
+stage-1 output error at the end of the tt run (``bb1`` less ``inn1``, -2.9 mV) is held within 30%
+of Rf1 Cin1 times the slope of ``inn1`` less ``vdet`` less the Rf1 node shift of the resistor sizing
+(-3.5 mV by hand). The spacing of the releases is held within 10% of the timer's own deck at every
+corner. The supply is held within 15% of the chain's sum of its blocks at every corner (the table
+above explains the difference). Each comparison also refuses twice or half the value.
 
 Not done
 ~~~~~~~~
@@ -1755,5 +1810,6 @@ Not done
 The run has silent input, so it shows the drift and the steps but not the decode of the first
 frame, which is the ``startup`` bench's. It has no layout, extraction, mismatch or corner-crossing
 run. The hand check of the stage-1 error holds at tt only. At ss_cold and ff_hot the simulated
-error is 2.4 and 0.62 times the hand value, which leaves out the leakage of the open switches and
-the diffusions on ``inn1``. At ss_cold both figures are small (2.6 mV simulated, 1.1 mV by hand).
+error is 0.43 and 0.15 times the hand value, which leaves out the leakage of the open switches and
+the diffusions on ``inn1``. Both figures are small there (-2.5 and 1.7 mV simulated, -5.9 and
+11.1 mV by hand).
