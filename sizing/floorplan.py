@@ -18,12 +18,12 @@ from bellow.structures.mim_array import MimArray
 from bellow.structures.mos_string import MosString
 from bellow.structures.res_array import ResArray
 
-from . import command, distribution, mim
+from . import command, mim
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 CHAIN_JSON = HERE / "wur_fe.json"
-NETLIST = HERE / "decks" / "frontend_powerup_tt.sp"
+NETLIST = ROOT / "build" / "xschem" / "wur_fe.spice"
 JSON_PATH = HERE / "data" / "floorplan.json"
 TABLE_PATH = ROOT / "doc" / "floorplan_table.rst"
 COMMAND = "python3 -m sizing.floorplan"
@@ -44,21 +44,19 @@ TERMINALS = {"nmos": "dgsb", "pmos": "dgsb", "rppd": ("a", "b", "bulk"), "cap": 
 SUPPLIES = {"vdd", "vss"}
 BIAS_LINES = ("vp", "vn", "vnn", "vpp")
 
-# Groups in the order of the table. A device takes the group of the subcircuit that its top-level
-# instance places, or, at the top level, of the comment section it stands in.
-GROUPS = ("bias block with RB", "distribution units", "detector and sink", "stage 1", "stage 2", "slicer",
-          "controlled resistors", "Rth Gm-C", "timer", "settle buffers and switches")
-SUBCKT_GROUPS = (("fe_bias", "bias block with RB"), ("fe_detector", "detector and sink"), ("fe_ota1", "stage 1"),
-                 ("fe_ota2", "stage 2"), ("fe_slicer_bias", "slicer"), ("slicer", "slicer"),
-                 ("fe_r*", "controlled resistors"))
-SECTION_GROUPS = (("Rth with Cth", "Rth Gm-C"), ("power-up timer", "timer"), ("timer stage *", "timer"),
-                  ("settle buffers", "settle buffers and switches"), ("bypasses", "settle buffers and switches"))
+# Groups in the order of the table, one per sub-block of wur_fe
+GROUPS = ("fe_bias", "fe_replicas", "fe_distribution", "fe_detector", "fe_rg", "fe_rfeed", "fe_rf1", "fe_rf2",
+          "fe_stage1", "fe_stage2", "fe_rth", "fe_slicer", "fe_timer", "fe_settle", "fe_switches")
+BIAS_GROUP = "fe_bias"
+DISTRIBUTION_GROUP = "fe_distribution"
+TIMER_GROUP = "fe_timer"
+SWITCH_GROUP = "fe_switches"
 
 # Nets, as fnmatch patterns on flattened names (an inner net is instance.net). Every pattern must
 # match a net of the netlist, so that a renamed net cannot drop out of the check.
 SENSITIVE = ("gate", "vdet", "inn1", "inn2", "pos", "vth")
-LARGE_SWING = ("dout", "Xslicer.stage1", "Xslicer.stage2", "Xslicer.[pn][12]", "ramp[0-9]", "hold[0-9]",
-               "release[0-9]", "late*", "bufferenable", "bufrefoff")
+LARGE_SWING = ("dout", "xslicer.stage1", "xslicer.stage2", "xslicer.[pn][12]", "xtimer.ramp[0-9]", "hold[0-9]",
+               "release[0-9]", "xsettle.late*", "xsettle.bufferenable", "xsettle.bufrefoff")
 RATIO_PAIRS = (("Cin1", "Cf1"), ("Cin2", "Cf2"))
 CAP_KEYS = {"w_um": float, "l_um": float, "units": int, "c_tt_f": float, "plates": list, "footprint_um2": float,
             "sized_by": str}
@@ -86,46 +84,83 @@ def instance_line(line):
     return plain[0], plain[1:-1], plain[-1], params
 
 
-def read_netlist(path=NETLIST):
-    """Every kit device of the deck, flattened, with its top-level instance and section."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise FloorplanError(f"{path} cannot be read: {error}") from None
-    subckts, top, section, current = {}, [], "", None
+def logical_lines(text):
+    """(line number, line) after the title, with continuation lines joined to the line they continue."""
+    lines = []
     for number, raw in enumerate(text.splitlines()[1:], start=2):
         line = raw.strip()
-        if line.startswith(".control"):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:].strip()}")
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def read_netlist(path=NETLIST):
+    """Every kit device of the block, flattened, with the sub-block that places it.
+
+    The block is the one subcircuit that no other subcircuit places, so the schematic's netlist and
+    a deck that holds it inline under a testbench instance give the same devices and net names."""
+    path = Path(path)
+    if not path.exists():
+        raise FloorplanError(f"{command.relative(path)} does not exist (make netlist writes it)")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise FloorplanError(f"{path} cannot be read: {error}") from None
+
+    subckts, current = {}, None
+    for number, line in logical_lines(text):
+        lowered = line.lower()
+        if lowered.startswith(".control"):
             break
-        if not line:
+        if not line or line.startswith("*"):
             continue
-        if line.startswith(".subckt"):
+        if lowered.startswith(".subckt"):
             parts = line.split()
-            current = {"ports": parts[2:], "lines": []}
+            if len(parts) < 2:
+                raise FloorplanError(f"{path} line {number}: {line!r} names no subcircuit")
+            current = {"ports": [part for part in parts[2:] if "=" not in part], "lines": []}
             subckts[parts[1]] = current
-        elif line.startswith(".ends"):
+        elif lowered.startswith(".ends"):
             current = None
-        elif line.startswith("*"):
-            if current is None:
-                section = line.lstrip("* ").strip()
-        elif line[0] in "XxVv":
-            entry = (line, number, section)
-            (current["lines"] if current is not None else top).append(entry)
-        elif not line.startswith("."):
-            raise FloorplanError(f"{path} line {number}: {line!r} is no instance this plan can read")
-    if not top:
-        raise FloorplanError(f"{path} holds no top-level instance")
-    devices = []
-    for line, number, section in top:
-        if line[0] in "Vv":
+        elif current is None or line.startswith("."):
             continue
-        flatten(line, number, {}, "", subckts, path, devices, top_name=None, section=section, subckt=None)
+        elif line[0] in "XxVv":
+            current["lines"].append((line, number))
+        else:
+            raise FloorplanError(f"{path} line {number}: {line!r} is no instance this plan can read")
+
+    placed = {[token for token in line.split() if "=" not in token][-1]
+              for body in subckts.values() for line, _ in body["lines"] if line[0] in "Xx"}
+    tops = [name for name in subckts if name not in placed]
+    if len(tops) != 1:
+        found = ", ".join(tops) or "none"
+        raise FloorplanError(f"{path} must hold exactly one subcircuit that no other places, the block to plan "
+                             f"(found: {found})")
+    block = subckts[tops[0]]
+
+    inner = {}
+    join_sense_sources(block["lines"], inner, "")
+    devices = []
+    for line, number in block["lines"]:
+        if line[0] in "Xx":
+            flatten(line, number, inner, "", subckts, path, devices, subckt=None)
     if not any(device["kind"] in ("nmos", "pmos") for device in devices):
-        raise FloorplanError(f"{path} holds no transistor")
+        raise FloorplanError(f"{path}: the block {tops[0]} holds no transistor")
     return devices
 
 
-def flatten(line, number, mapping, prefix, subckts, path, devices, top_name, section, subckt):
+def join_sense_sources(lines, inner, prefix):
+    for text, _ in lines:
+        if text[0] in "Vv":
+            _, plus, minus, *rest = text.split()
+            if rest and rest[-1] == "0":
+                inner.setdefault(minus, inner.get(plus, f"{prefix}{plus}"))
+                inner.setdefault(plus, inner[minus])
+
+
+def flatten(line, number, mapping, prefix, subckts, path, devices, subckt):
     try:
         name, nets, model, params = instance_line(line)
     except (ValueError, IndexError):
@@ -146,72 +181,59 @@ def flatten(line, number, mapping, prefix, subckts, path, devices, top_name, sec
         try:
             device = {"name": full, "kind": kind, "model": model, "nets": dict(zip(terminals, nets)),
                       "w_um": value_um(params["w"]), "l_um": value_um(params["l"]),
-                      "ng": int(params.get("ng", 1)), "top": top_name or full, "subckt": subckt,
-                      "section": section}
+                      "ng": int(params.get("ng", 1)), "subckt": subckt}
+            copies = int(params.get("m", 1))
         except (KeyError, ValueError) as error:
-            raise FloorplanError(f"{path} line {number}: {full} has no readable w, l and ng ({error})") from None
-        devices.append(device)
+            raise FloorplanError(f"{path} line {number}: {full} has no readable w, l, ng and m ({error})") from None
+        if copies < 1 or device["ng"] < 1:
+            raise FloorplanError(f"{path} line {number}: {full} has ng={device['ng']} and m={copies}")
+
+        # Each of m copies is planned as a device of its own, like the members of a vectored instance
+        if copies == 1:
+            devices.append(device)
+        else:
+            devices.extend({**device, "name": f"{full}:{index}"} for index in range(1, copies + 1))
         return
     if model not in subckts:
         raise FloorplanError(f"{path} line {number}: {full} places {model!r}, which is neither a kit device "
-                             f"nor a subcircuit of the deck")
+                             f"nor a subcircuit of the netlist")
     body = subckts[model]
     if len(body["ports"]) != len(nets):
         raise FloorplanError(f"{path} line {number}: {full} gives {len(nets)} nets to {model}'s {len(body['ports'])}")
     inner = dict(zip(body["ports"], nets))
-
-    # A zero-volt sense source inside a block joins its two nets
-    for text, _, _ in body["lines"]:
-        if text[0] in "Vv":
-            _, plus, minus, *rest = text.split()
-            if rest and rest[-1] == "0":
-                inner.setdefault(minus, inner.get(plus, f"{full}.{plus}"))
-                inner.setdefault(plus, inner[minus])
-    for text, inner_number, _ in body["lines"]:
+    join_sense_sources(body["lines"], inner, f"{full}.")
+    for text, inner_number in body["lines"]:
         if text[0] in "Xx":
-            flatten(text, inner_number, inner, f"{full}.", subckts, path, devices, top_name or full, section,
-                    subckt or model)
+            flatten(text, inner_number, inner, f"{full}.", subckts, path, devices, subckt or model)
 
 
 def group_of(device):
-    if device["subckt"] is not None:
-        for pattern, group in SUBCKT_GROUPS:
-            if fnmatch.fnmatchcase(device["subckt"], pattern):
-                return group
+    if device["subckt"] is None:
+        raise FloorplanError(f"{device['name']} stands in the block outside every sub-block, so no group takes it")
+    if device["subckt"] not in GROUPS:
         raise FloorplanError(f"{device['name']} sits in subcircuit {device['subckt']}, which no group takes")
-    for pattern, group in SECTION_GROUPS:
-        if fnmatch.fnmatchcase(device["section"], pattern):
-            return group
-    raise FloorplanError(f"{device['name']} stands in section {device['section']!r}, which no group takes")
+    return device["subckt"]
 
 
 def size_key(device):
     return device["model"], device["w_um"], device["l_um"], device["ng"]
 
 
-def nano_names():
-    return {line.split()[0] for line in distribution.nano_lines() if line.startswith("X")}
-
-
 def grouped(devices):
-    """Transistors and resistors by group. Copies of a bias line at the size of its diode, and the
-    nanoampere lines, go to the distribution units wherever the netlist places them."""
+    """Transistors and resistors by group. Copies of a bias line at the size of its diode in the bias
+    block go to the distribution units wherever the netlist places them."""
     rows = [device for device in devices if device["kind"] != "cap"]
     for device in rows:
         device["group"] = group_of(device)
-    nano = nano_names()
     diodes = {}
     for device in rows:
-        if device["group"] == GROUPS[0] and device["kind"] != "rppd":
-            local = device["name"].rsplit(".", 1)[-1]
-            if local in nano:
-                device["group"] = GROUPS[1]
-            elif device["nets"]["d"] == device["nets"]["g"] in BIAS_LINES:
+        if device["group"] == BIAS_GROUP and device["kind"] != "rppd":
+            if device["nets"]["d"] == device["nets"]["g"] in BIAS_LINES:
                 diodes.setdefault(device["nets"]["g"], set()).add(size_key(device))
     for device in rows:
-        if device["group"] != GROUPS[0] and device["kind"] in ("nmos", "pmos"):
+        if device["group"] != BIAS_GROUP and device["kind"] in ("nmos", "pmos"):
             if size_key(device) in diodes.get(device["nets"]["g"], ()):
-                device["group"] = GROUPS[1]
+                device["group"] = DISTRIBUTION_GROUP
     found = {group: [] for group in GROUPS}
     for device in rows:
         found[device["group"]].append(device)
@@ -434,7 +456,7 @@ def group_parts(group, members, everything, overhead):
                           f"{first['l_um']:g}, {len(chain)})", *measured(string), "measured"))
         take(chain)
 
-    if group == GROUPS[1]:
+    if group == DISTRIBUTION_GROUP:
         alike = defaultdict(list)
         for member in left:
             alike[(size_key(member), member["nets"]["g"], member["nets"]["s"])].append(member)
@@ -608,6 +630,18 @@ def mim_plates(caps, netlist_caps):
     return plates
 
 
+def plate_net(name, net, nets):
+    """The netlist's name of a plate net. The list names a sub-block's inner net (Cbp's vbp) without
+    its instance, so a name that is no net of the block must be the last part of exactly one inner net."""
+    if net in nets:
+        return net
+    inner = sorted(found for found in nets if found.rsplit(".", 1)[-1] == net and "." in found)
+    if len(inner) != 1:
+        where = f" but names {', '.join(inner)}" if inner else ""
+        raise FloorplanError(f"{name} has a plate on {net!r}, which is no net of the netlist{where}")
+    return inner[0]
+
+
 def netlist_units(caps, netlist_caps):
     """Units and plate order that the netlist gives each listed capacitor."""
     found = {}
@@ -643,19 +677,24 @@ def shelf_height(rectangles, width):
 
 
 def outline(rows, plates):
-    """The outline width that gives the smallest box holding both the packed rows and the packed MIM."""
+    """The outline width that gives the smallest box holding both the packed rows and the packed MIM.
+
+    Widths are tried in steps of 0.5 um and at every side of a part, up to the longest side as well,
+    because a part much longer than the square root of the total (a long MosString) stands on end in
+    every narrower outline."""
     both = rows + plates
     least = max(min(item) for item in both)
     total = sum(w_um * h_um for w_um, h_um in both)
+    most = max(least, 2 * math.sqrt(total), max(max(item) for item in both))
+    widths = {least + 0.5 * step for step in range(int((most - least) / 0.5) + 1)}
+    widths |= {side for item in both for side in item if least <= side <= most}
     best = None
-    width = least
-    while width <= max(least, 2 * math.sqrt(total)) + 1e-9:
+    for width in sorted(widths):
         heights = (shelf_height(rows, width), shelf_height(plates, width))
         if None not in heights:
             area = width * max(heights)
             if best is None or area < best[0]:
                 best = (area, width, *heights)
-        width += 0.5
     return {"box_um2": best[0], "w_um": best[1], "rows_h_um": best[2], "mim_h_um": best[3]}
 
 
@@ -754,17 +793,15 @@ def study(chain_path=CHAIN_JSON, netlist_path=NETLIST):
     sensitive = nets_matching(SENSITIVE, all_nets, "sensitive")
     swinging = nets_matching(LARGE_SWING, all_nets, "large-swing")
     for device in everything:
-        if device["group"] == "timer":
+        if device["group"] == TIMER_GROUP:
             swinging |= set(device["nets"].values()) - SUPPLIES - set(BIAS_LINES)
-        elif device["section"] == "bypasses":
+        elif device["group"] == SWITCH_GROUP:
             swinging.add(device["nets"]["g"])
     swinging -= sensitive
 
+    caps = {name: {**cap, "plates": [plate_net(name, net, all_nets) for net in cap["plates"]]}
+            for name, cap in caps.items()}
     plates = mim_plates(caps, netlist_caps)
-    for entry in plates:
-        for net in entry["plates"]:
-            if net not in all_nets:
-                raise FloorplanError(f"{entry['name']} has a plate on {net!r}, which is no net of the netlist")
     blocks = [entry["block"] for entry in plates if "block" in entry]
     for block in blocks:
         block["plates_of"] = {name: next(entry["plates"] for entry in plates if entry["name"] == name)
@@ -801,7 +838,6 @@ def study(chain_path=CHAIN_JSON, netlist_path=NETLIST):
     rows_packed = sum(item["packed_um2"] for item in parts)
     mim_blocks = sum(block["area_um2"] for block in blocks)
     c_total = sum(entry["c_f"] for entry in plates if entry["c_f"] is not None)
-    scale = GOAL_BOX_UM2 / shape["box_um2"]
     return {
         "command": f"{COMMAND} --chain {command.relative(chain_path)} --netlist {command.relative(netlist_path)}",
         "note": "Generated, do not edit. Cell sizes are measured from the library's cells with klayout.db; every "
@@ -827,13 +863,19 @@ def study(chain_path=CHAIN_JSON, netlist_path=NETLIST):
         "totals": {"rows_cells_um2": rows_cells, "rows_packed_um2": rows_packed, "mim_blocks_um2": mim_blocks,
                    "mim_pf": c_total * 1e12, "mim_area_um2": sum(entry["mim_um2"] for entry in plates),
                    **shape, "larger": "rows" if shape["rows_h_um"] >= shape["mim_h_um"] else "MIM"},
-        "goal": {"mim_pf": c_total * 1e12 * min(1.0, GOAL_BOX_UM2 / (shape["w_um"] * shape["mim_h_um"])),
-                 "rows_packed_um2": rows_packed * min(1.0, GOAL_BOX_UM2 / (shape["w_um"] * shape["rows_h_um"])),
-                 "scale": scale},
+        "most": needed(MOST_BOX_UM2, shape, c_total, rows_packed),
+        "goal": needed(GOAL_BOX_UM2, shape, c_total, rows_packed),
         "sensitive_nets": sorted(sensitive),
         "large_swing_nets": sorted(swinging),
         "misses": misses,
     }
+
+
+def needed(box_um2, shape, c_total, rows_packed):
+    """MIM and packed rows that a box of box_um2 holds at the outline width and packing reached."""
+    return {"mim_pf": c_total * 1e12 * min(1.0, box_um2 / (shape["w_um"] * shape["mim_h_um"])),
+            "rows_packed_um2": rows_packed * min(1.0, box_um2 / (shape["w_um"] * shape["rows_h_um"])),
+            "scale": box_um2 / shape["box_um2"]}
 
 
 # Table
@@ -862,6 +904,7 @@ def table(data, source):
         text += (f"   * - {plate['name']}\n     - {plate['w_um']:.2f} x {plate['h_um']:.2f}\n"
                  f"     - {plate['area_um2']:.0f}\n     - {', '.join(f'``{net}``' for net in plate['facing'])}\n"
                  f"     - {groups}\n     - {loud}\n     - {shield}\n")
+    most, goal = data["limits"]["most_box_um2"], data["limits"]["goal_box_um2"]
     text += ("\n.. list-table:: Totals\n   :header-rows: 1\n\n   * - figure\n     - value\n")
     for label, value in (("MIM capacitance (pF)", f"{totals['mim_pf']:.2f}"),
                          ("MIM area, units only (um2)", f"{totals['mim_area_um2']:.0f}"),
@@ -871,8 +914,10 @@ def table(data, source):
                          ("outline width (um)", f"{totals['w_um']:.1f}"),
                          ("rows height, MIM height (um)", f"{totals['rows_h_um']:.1f}, {totals['mim_h_um']:.1f}"),
                          ("bounding box (um2)", f"{totals['box_um2']:.0f}"),
-                         ("MIM for a 5000 um2 box (pF)", f"{data['goal']['mim_pf']:.2f}"),
-                         ("rows for a 5000 um2 box (um2)", f"{data['goal']['rows_packed_um2']:.0f}")):
+                         (f"MIM for a {most:g} um2 box (pF)", f"{data['most']['mim_pf']:.2f}"),
+                         (f"rows for a {most:g} um2 box (um2)", f"{data['most']['rows_packed_um2']:.0f}"),
+                         (f"MIM for a {goal:g} um2 box (pF)", f"{data['goal']['mim_pf']:.2f}"),
+                         (f"rows for a {goal:g} um2 box (um2)", f"{data['goal']['rows_packed_um2']:.0f}")):
         text += f"   * - {label}\n     - {value}\n"
     return text
 
@@ -880,7 +925,7 @@ def table(data, source):
 def read_json(path=JSON_PATH):
     try:
         data = json.loads(Path(path).read_text())
-        data["totals"]["box_um2"], data["groups"], data["plates"]
+        data["totals"]["box_um2"], data["groups"], data["plates"], data["limits"], data["most"], data["goal"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise FloorplanError(f"{path} cannot be read for the plan: {error}") from None
     return data
@@ -889,7 +934,8 @@ def read_json(path=JSON_PATH):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
     parser.add_argument("--chain", default=str(CHAIN_JSON), help="capacitor list (wur_fe.json)")
-    parser.add_argument("--netlist", default=str(NETLIST), help="front-end deck whose devices are planned")
+    parser.add_argument("--netlist", default=str(NETLIST),
+                        help="netlist of wur_fe.sch, or a deck that holds it (make netlist writes the default)")
     parser.add_argument("--json", default=str(JSON_PATH))
     parser.add_argument("--table", default=str(TABLE_PATH))
     arguments = parser.parse_args(argv)

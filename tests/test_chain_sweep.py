@@ -214,9 +214,6 @@ def test_plot_from_the_committed_sizing(tmp_path, result):
     assert path.stat().st_size > 10000
 
 
-@pytest.mark.xfail(reason="Cin1 and Cin2 take whatever count their gain needs, and an odd count with one Cf unit "
-                          "forms no point-symmetric array; sized with even counts, the power-up transient failed "
-                          "at ss_cold (closing note)", strict=True)
 def test_committed_input_capacitors_hold_an_even_count(result):
     for name in ("Cin1", "Cin2"):
         assert result["caps"][name]["units"] % 2 == 0, name

@@ -3,34 +3,35 @@ import json
 
 import pytest
 
-import floorplan_standin
+from bellow import xschem
 from bellow.structures.mos_array import common_centroid
 from sizing import command, floorplan
 from sizing.floorplan import FloorplanError
 
-
-@pytest.fixture(scope="module")
-def standin(tmp_path_factory):
-    return floorplan_standin.write(tmp_path_factory.mktemp("standin"))
+SCHEMATIC = floorplan.ROOT / "design" / "wur_fe" / "wur_fe.sch"
 
 
 @pytest.fixture(scope="module")
-def plan(standin):
-    # Listed miss: the chain now gives Cin1 and Cin2 an odd count next to their one Cf unit, which no
-    # point-symmetric array holds, so the stand-in of today's sizing cannot be planned
-    try:
-        return floorplan.study(*standin)
-    except FloorplanError as error:
-        if "no grid holds" not in str(error):
-            raise
-        pytest.xfail(f"odd Cin count: {error}")
+def netlist(tmp_path_factory):
+    return xschem.netlist(SCHEMATIC, tmp_path_factory.mktemp("xschem")).path
 
 
-def changed_caps(standin, folder, change):
-    chain = json.loads(standin[0].read_text())
+@pytest.fixture(scope="module")
+def plan(netlist):
+    return floorplan.study(floorplan.CHAIN_JSON, netlist)
+
+
+def changed_caps(folder, change):
+    chain = json.loads(floorplan.CHAIN_JSON.read_text())
     change(chain["caps"])
     path = folder / "wur_fe.json"
     path.write_text(json.dumps(chain))
+    return path
+
+
+def changed_netlist(netlist, folder, change):
+    path = folder / "wur_fe.spice"
+    path.write_text(change(netlist.read_text()))
     return path
 
 
@@ -46,7 +47,8 @@ def test_box_at_or_past_the_limit_fails(box):
         floorplan.check_box(box)
 
 
-@pytest.mark.xfail(reason="the stand-in rows and MIM need about 15000 um2, see doc/floorplan.rst", strict=True)
+@pytest.mark.xfail(reason="the rows (10800 um2 packed) and MIM need a box of about 15900 um2, see doc/floorplan.rst",
+                   strict=True)
 def test_plan_is_under_the_limit(plan):
     assert not plan["misses"]
 
@@ -59,6 +61,14 @@ def test_box_is_the_taller_of_rows_and_mim_in_both_orders():
         assert shape["box_um2"] == pytest.approx(300.0)
 
 
+def test_long_part_lies_flat_in_a_wide_outline():
+    # Standing, the 100 x 2 string makes every outline 2000 um2 or more. Lying flat below one shelf
+    # of the ten 10 um squares, it gives 100 x 12.
+    shape = floorplan.outline([(100.0, 2.0)] + [(10.0, 10.0)] * 10, [(10.0, 10.0)])
+    assert shape["w_um"] == pytest.approx(100.0)
+    assert shape["box_um2"] == pytest.approx(1200.0)
+
+
 def test_shelf_packing_by_hand():
     # Two 4 x 2 and one 4 x 3 in a width of 8: one shelf of 3 (4 x 3 and a 4 x 2), then one of 2
     assert floorplan.shelf_height([(4, 2), (4, 3), (4, 2)], 8) == pytest.approx(5.0)
@@ -67,29 +77,61 @@ def test_shelf_packing_by_hand():
 
 # Rows
 
-def test_every_device_is_in_a_group(standin):
-    devices = floorplan.read_netlist(standin[1])
+def test_every_device_is_in_a_group(netlist):
+    devices = floorplan.read_netlist(netlist)
     groups = floorplan.grouped(devices)
     rows = [device for device in devices if device["kind"] != "cap"]
     assert sum(map(len, groups.values())) == len(rows)
-    assert [device["name"] for device in groups["bias block with RB"] if device["kind"] == "rppd"]
+    assert [device["name"] for device in groups["fe_bias"] if device["kind"] == "rppd"]
 
 
-def test_device_in_an_unknown_section_fails(standin, tmp_path):
-    text = standin[1].read_text().replace("* power-up timer", "* something new")
-    text = text.replace("* timer stage 1", "* something new")
-    path = tmp_path / "deck.sp"
-    path.write_text(text)
-    with pytest.raises(FloorplanError, match="something new"):
+def test_copies_of_a_bias_line_go_to_the_distribution_units(netlist):
+    groups = floorplan.grouped(floorplan.read_netlist(netlist))
+    names = {device["name"] for device in groups["fe_distribution"]}
+    assert {"xstage1.XMtail[1]", "xstage2.XMtail[13]", "xdetector.XMfeed"} <= names
+    assert "xbias.XMpa[1]" in {device["name"] for device in groups["fe_bias"]}
+
+
+def test_deck_with_the_block_inline_gives_the_same_devices(netlist, tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("power-up deck\nVdd vdd 0 dc 1.2\nxdut rf dout vdd 0 wur_fe\n" + netlist.read_text()
+                    + ".control\ntran 1e-08 1e-06\n.endc\n.end\n")
+    devices = floorplan.read_netlist(netlist)
+    assert floorplan.read_netlist(deck) == devices
+
+
+def test_copies_of_m_are_devices_of_their_own(netlist, tmp_path):
+    line = "XMdet vdd gate vdet vss sg13_lv_nmos w=10u l=0.5u ng=1 m=1"
+    path = changed_netlist(netlist, tmp_path, lambda text: text.replace(line, line[:-1] + "2"))
+    names = [device["name"] for device in floorplan.read_netlist(path) if "XMdet" in device["name"]]
+    assert names == ["xdetector.XMdet:1", "xdetector.XMdet:2"]
+
+
+def test_device_in_an_unknown_sub_block_fails(netlist, tmp_path):
+    path = changed_netlist(netlist, tmp_path, lambda text: text.replace("fe_timer", "fe_clock"))
+    with pytest.raises(FloorplanError, match=r"xtimer\.XMsource1 sits in subcircuit fe_clock"):
         floorplan.grouped(floorplan.read_netlist(path))
+
+
+def test_device_outside_every_sub_block_fails(netlist, tmp_path):
+    loose = ".subckt wur_fe rf dout vdd vss\nXMloose dout rf vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1"
+    path = changed_netlist(netlist, tmp_path, lambda text: text.replace(".subckt wur_fe rf dout vdd vss", loose))
+    with pytest.raises(FloorplanError, match="XMloose stands in the block outside every sub-block"):
+        floorplan.grouped(floorplan.read_netlist(path))
+
+
+def test_second_unplaced_subcircuit_fails(netlist, tmp_path):
+    path = changed_netlist(netlist, tmp_path, lambda text: text + ".subckt spare a b\n.ends\n")
+    with pytest.raises(FloorplanError, match="exactly one subcircuit.*wur_fe, spare"):
+        floorplan.read_netlist(path)
 
 
 def test_matched_groups_carry_rings(plan):
     kinds = {(item["group"], item["kind"]) for item in plan["parts"]}
-    for group in ("stage 1", "stage 2", "slicer"):
+    for group in ("fe_stage1", "fe_stage2", "fe_slicer"):
         assert (group, "pair") in kinds
         assert (group, "mirror") in kinds
-    assert ("bias block with RB", "resistor") in kinds
+    assert ("fe_bias", "resistor") in kinds
 
 
 def test_cells_are_measured_unless_named_estimates(plan):
@@ -142,8 +184,8 @@ def test_smallest_array_is_taken_in_both_orders(monkeypatch):
     assert "AAB" in first["cell"]
 
 
-def test_mim_total_counts_every_listed_capacitor(plan, standin):
-    caps = json.loads(standin[0].read_text())["caps"]
+def test_mim_total_counts_every_listed_capacitor(plan):
+    caps = json.loads(floorplan.CHAIN_JSON.read_text())["caps"]
     listed = sum(cap["c_tt_f"] for cap in caps.values())
     assert plan["totals"]["mim_pf"] == pytest.approx(listed * 1e12, rel=1e-9)
     assert set(caps) <= set(plan["caps"])
@@ -151,7 +193,20 @@ def test_mim_total_counts_every_listed_capacitor(plan, standin):
 
 def test_netlist_mim_missing_from_the_list_is_counted(plan):
     extra = [name for name, cap in plan["caps"].items() if cap["not_listed"]]
-    assert extra == ["Xbias.Xhold"]
+    assert extra == ["xbias.XChold"]
+
+
+def test_netlist_holds_the_listed_units(plan):
+    caps = json.loads(floorplan.CHAIN_JSON.read_text())["caps"]
+    for name, cap in caps.items():
+        assert plan["netlist_caps"][name]["units"] == cap["units"], name
+
+
+def test_inner_plate_net_is_found_by_its_last_part():
+    nets = {"vdd", "xslicer.vbp", "xstage1.tail", "xstage2.tail"}
+    assert floorplan.plate_net("Cbp", "vbp", nets) == "xslicer.vbp"
+    with pytest.raises(FloorplanError, match="xstage1.tail, xstage2.tail"):
+        floorplan.plate_net("Cx", "tail", nets)
 
 
 # Inputs
@@ -176,29 +231,27 @@ def test_garbled_capacitor_list_fails(tmp_path):
     (lambda caps: caps["Cc"].update(unit="u20"), "u40"),
     (lambda caps: caps.pop("Cf2"), "Cf2"),
 ])
-def test_garbled_capacitor_entry_fails(standin, tmp_path, change, message):
+def test_garbled_capacitor_entry_fails(tmp_path, change, message):
     with pytest.raises(FloorplanError, match=message):
-        floorplan.read_caps(changed_caps(standin, tmp_path, change))
+        floorplan.read_caps(changed_caps(tmp_path, change))
 
 
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(FloorplanError, match="cannot be read"):
-        floorplan.read_netlist(tmp_path / "none.sp")
+def test_missing_netlist_fails_with_the_make_target(tmp_path):
+    with pytest.raises(FloorplanError, match="does not exist \\(make netlist writes it\\)"):
+        floorplan.read_netlist(tmp_path / "none.spice")
 
 
-def test_garbled_netlist_fails(standin, tmp_path):
-    path = tmp_path / "deck.sp"
-    path.write_text(standin[1].read_text().replace("w=10u l=0.5u", "w=ten l=0.5u", 1))
-    with pytest.raises(FloorplanError, match="w, l and ng|in um"):
+def test_garbled_netlist_fails(netlist, tmp_path):
+    path = changed_netlist(netlist, tmp_path, lambda text: text.replace("w=10u l=0.5u", "w=ten l=0.5u", 1))
+    with pytest.raises(FloorplanError, match="w, l, ng and m|in um"):
         floorplan.read_netlist(path)
 
 
-@pytest.mark.xfail(reason="the odd Cin count of today's sizing stops the plan before this check", strict=True)
 @pytest.mark.parametrize("plates, words", [(["vthreshold", "vss"], "vthreshold"), (["vss", "vth"], "vss plate on top")])
-def test_cth_plates_refused_in_the_list(standin, tmp_path, plates, words):
-    path = changed_caps(standin, tmp_path, lambda caps: caps["Cth"].update(plates=plates))
+def test_cth_plates_refused_in_the_list(netlist, tmp_path, plates, words):
+    path = changed_caps(tmp_path, lambda caps: caps["Cth"].update(plates=plates))
     with pytest.raises(FloorplanError, match=words):
-        floorplan.study(path, standin[1])
+        floorplan.study(path, netlist)
 
 
 def test_net_pattern_that_matches_nothing_fails():
@@ -253,7 +306,7 @@ def test_assignment_shields_only_when_it_must():
     floorplan.check_plan(plates, parts, under, SENSITIVE, SWINGING)
 
 
-def test_standin_plan_keeps_both_rules(plan):
+def test_plan_keeps_both_rules(plan):
     for plate in plan["plates"]:
         if plate["sensitive"] and not plate["vss_bottom"]:
             loud = {entry["part"] for entry in plate["over"] if not entry["shield"]}
@@ -262,6 +315,11 @@ def test_standin_plan_keeps_both_rules(plan):
 
 
 # Committed files
+
+def test_committed_plan_is_made_from_the_default_inputs():
+    assert floorplan.read_json()["command"] == (f"{floorplan.COMMAND} --chain sizing/wur_fe.json "
+                                                "--netlist build/xschem/wur_fe.spice")
+
 
 def test_committed_table_is_made_from_the_committed_json():
     data = floorplan.read_json()
