@@ -87,7 +87,7 @@ cores do not shorten it, and each step prints one line to stderr as each of its 
 | `sizing.chain` (with its sweep of 27 points) | about 190 s |
 | `sizing.tables`, `sizing.plots`, `sizing.thesis`, `sizing.bias`, `sizing.resistors`, `sizing.powerup` | 29 s together |
 
-`make sizing` derives the thesis results again in sympy (`python3 -m sizing.thesis`), characterises both MOS devices at every corner into `sizing/data/` and draws their plots (`make tables`), runs the detector study on the kit models (`python3 -m sizing.detector`), sizes the slicer, the bias block, the controlled resistors, Rth and the power-up sequence (`sizing.slicer`, `sizing.bias`, `sizing.resistors`, `sizing.rth`, `sizing.powerup`), draws the xschem schematic of the front end (`python3 -m sizing.schematic`, see `doc/schematics.rst`) and netlists it, runs the power-up transient of the whole front end on that netlist (`python3 -m sizing.frontend`), sizes the signal chain (`python3 -m sizing.chain`), which rewrites `sizing/wur_fe.json`, `doc/chain_tables.rst` and `doc/img/chain_sweep.png`, and draws the schematic again with the chain's sizes. `python3 -m sizing.floorplan` writes the area plan (`doc/floorplan.rst`). All of it is described in `doc/sizing.rst`, and the generated files are committed. Because the chain reads the later steps' files and they read its sizes, a change of the chain's sizes needs a second pass of the steps from `sizing.bias` on.
+`make sizing` derives the thesis results again in sympy (`python3 -m sizing.thesis`), characterises both MOS devices at every corner into `sizing/data/` and draws their plots (`make tables`), runs the detector study on the kit models (`python3 -m sizing.detector`), sizes the slicer, the bias block, the controlled resistors, Rth and the power-up sequence (`sizing.slicer`, `sizing.bias`, `sizing.resistors`, `sizing.rth`, `sizing.powerup`), draws the xschem schematic of the front end (`python3 -m sizing.schematic`, see `doc/schematics.rst`) and netlists it, runs the power-up transient of the whole front end on that netlist (`python3 -m sizing.frontend`), sizes the signal chain (`python3 -m sizing.chain`), which rewrites `sizing/wur_fe.json`, `doc/chain_tables.rst` and `doc/img/chain_sweep.png`, and draws the schematic again with the chain's sizes. `python3 -m sizing.floorplan` writes the area plan (`doc/floorplan.rst`) from the netlist that `make netlist` writes. All of it is described in `doc/sizing.rst`, and the generated files are committed. Because the chain reads the later steps' files and they read its sizes, a change of the chain's sizes needs a second pass of the steps from `sizing.bias` on.
 
 ## Sign-off
 
