@@ -54,11 +54,9 @@ else
 	@echo "no schematic top yet"
 endif
 
-# Views of the top and the signal chain for doc/schematics.rst
-SHOWN := $(addprefix design/wur_fe/,wur_fe.sch fe_detector.sch fe_stage1.sch fe_stage2.sch fe_slicer.sch)
-
+# A view of every sheet; doc/schematics.rst shows the top and the signal chain
 schematic-svg:
-	$(PYTHON) -m bellow.xschem svg $(SHOWN) --out doc/img
+	$(PYTHON) -m bellow.xschem svg $(wildcard design/wur_fe/*.sch) --out doc/img
 
 # Sizing: the thesis results, the device tables with their plots, the detector study, the slicer, the bias block,
 # the controlled resistors, the threshold resistor, the power-up sequence, the schematic, the whole front end

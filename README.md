@@ -66,7 +66,7 @@ make area           # rewrites the area overhead table doc/area_table.rst and th
 make check-layout   # guard rings and dummies of every matched MOS group in build/gds
 make sizing         # the whole sizing, which rewrites the committed files under sizing/ and doc/
 make netlist        # netlists of the schematic tops into build/xschem
-make schematic-svg  # views of the schematic tops as doc/img/sch_NAME.svg
+make schematic-svg  # a view of every schematic sheet as doc/img/sch_NAME.svg
 ```
 
 The layout check is described in `doc/layout_check.rst`. `make` uses `python3` unless `PYTHON`
