@@ -74,9 +74,11 @@ names another interpreter. CI runs `.ci/run`, which installs the packages into a
 runs `make test` with an empty `HOME` and prints `signoff/pending`.
 
 On an 8-core design machine, `.ci/run` took 175 s from a fresh clone, of which pytest took about
-2 minutes and `signoff run signoff/primitives.toml` about 20 s. `make sizing` took 627 s, summed
-over the steps below, on a clean clone, before the chain's sweep was added (the chain then took 64 s). Its steps run at most two ngspice runs at a time, so more
-cores do not shorten it, and each step prints one line to stderr as each of its ngspice runs ends.
+2 minutes and `signoff run signoff/primitives.toml` about 20 s. `make sizing` took 12 min 4 s on a
+clean clone with the schematic steps, while other runs shared the machine, and it left no file
+changed. The step times below are older single runs. Its steps run at most two ngspice runs at a
+time, so more cores do not shorten it, and each step prints one line to stderr as each of its
+ngspice runs ends.
 
 | step | run time |
 |---|---|
