@@ -8,7 +8,7 @@ from pathlib import Path
 from bellow import cli
 from bellow.errors import Refusal
 
-from . import bias, command, distribution, resistors, slicer
+from . import command, distribution, resistors
 from .bias import MIRROR_PMOS
 from .chain_runs import ChainError, corners, echo, instance, mim_lines, run_all
 from .mim import capacitor
@@ -78,11 +78,6 @@ def subckt(name, ports, lines):
     return [f".subckt {name} {' '.join(ports)}", *lines, f".ends {name}", ""]
 
 
-def bias_block():
-    return subckt("fe_bias", ("vdd", "vp", "vn", "vref", "vbd", "vnn", "vpp"),
-                  [*bias.circuit_lines(), *distribution.nano_lines()])
-
-
 def resistor(name):
     """A controlled resistor from a to b with its replica on the potential, fed off the nano lines."""
     spec = resistors.RESISTORS[name]
@@ -131,15 +126,6 @@ def slicer_feed_lines():
     parallel, series = SLICER_SINK
     return [*distribution.sink_lines("sink", "vbp", parallel, series),
             *distribution.copy_lines("source", "pmos", "vp", "vdd", "vbn", 1, SLICER_SOURCE_SERIES, MIRROR_PMOS)]
-
-
-def slicer_lines():
-    """The slicer's own netlist, and its two bias diodes fed off the nano lines."""
-    text = slicer.netlist_text()
-    lines = [line for line in text.splitlines() if not line.startswith("*")]
-    feed = subckt("fe_slicer_bias", ("vbp", "vbn", "vp", "vnn", "vdd"),
-                  [*slicer_feed_lines(), "Xdiodes vbp vbn vdd 0 slicer_bias"])
-    return lines + [""] + feed
 
 
 def capacitor_lines(chain, name):
