@@ -40,7 +40,7 @@ check-layout: cells
 	$(PYTHON) -m bellow.check $(BUILD)/gds/*.gds
 
 # Each configuration whole; OPEN passes here, FAIL and ERROR stop the run
-signoff: all area-build
+signoff: all area-build netlist
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

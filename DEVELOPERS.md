@@ -87,6 +87,13 @@ limit, both orders wherever a worst or greatest value is picked, and a missing o
 which must fail. A check that cannot run fails. A failing case we wrote stays in as a listed miss
 (`xfail` with its reason) and is never swapped for one that passes.
 
+The front end's `op` bench (`bench/op.sch`) powers the block up from 0 V and reads it 1 ms later,
+because ngspice finds no dependable operating point for it (the reasons are in the bench's code
+block). A run costs 140 to 180 s of CPU, and `signoff run signoff/wur_fe.toml` runs it six times:
+each corner at its own supply and at 1.2 V for the supply-current row, tt included twice.
+The vref feeds and Rg still relax with time constants of milliseconds at that point, so their
+shifts are those of the settled chain, not quite the DC values.
+
 A planted bug is a patch in `tests/faults/` that signoff applies to a copy, listed as a
 `[[fault]]` in the configuration with the part it tests. It starts by saying that it is a
 deliberate test bug, and the product itself has no switch for it.
