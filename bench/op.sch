@@ -31,6 +31,15 @@ set num_threads=1
 option gmin=1e-18 reltol=1e-5 method=gear
 tran 10n 1m 0 50n uic
 
+* Timer released
+* With the switches still closed every shift reads near zero, so the run stops there.
+meas tran supply_v find v(vdd) at=1m
+meas tran release4_v find v(xdut.release4) at=1m
+if release4_v < 0.5 * supply_v
+  echo op: the last release has not fired by 1 ms, so the switches still hold the slow nodes
+  quit 1
+end
+
 * Supply over the last 20 us
 meas tran idd_avg avg i(Vdd) from=980u to=1m
 meas tran idd_early avg i(Vdd) from=980u to=982u
@@ -71,13 +80,5 @@ meas tran rb_v find v(xdut.xbias.rbtop) at=1m
 let bias_rb_mv = 1000 * rb_v
 echo bias_rb_mv = $&bias_rb_mv
 
-* Timer released
-* With the switches still closed every shift reads near zero, so the run stops there.
-meas tran supply_v find v(vdd) at=1m
-meas tran release4_v find v(xdut.release4) at=1m
-if release4_v < 0.5 * supply_v
-  echo op: the last release has not fired by 1 ms, so the switches still hold the slow nodes
-  quit 1
-end
 .endc
 "}

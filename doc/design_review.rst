@@ -26,8 +26,8 @@ Serious cases
      - Gate current, not the bias source, sets every pseudo-resistor node (the detector gate floats to 0.39 V at ss_cold, ``bb1`` moves by 0.3 V at tt, up to 210 mV on ``vth``).
      - serious
      - Every high-value resistor is a controlled MOS resistor of bounded value, the device tables hold gate current, and ``op`` prints every such node.
-     - own rows on those DC levels at three corners, ``bandwidth`` at ss_cold
-     - open
+     - own rows on those DC levels at three corners (met on the schematic, ``doc/sizing.rst``), ``bandwidth`` at ss_cold
+     - open until ``bandwidth`` and the layout
    * - D3
      - Stage 2 cannot drive a 100 fF test output at a gain of 10, which pulls the chain's -3 dB point to 420 to 460 kHz.
      - serious
@@ -115,7 +115,7 @@ Serious cases
      - Stage 1 needs a gain-bandwidth of about 28 MHz into 144 fF at ss_cold, so its tail takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. The supply current is predicted at 4.36 uA at ff_hot by the sum of the blocks and 4.74 uA by the power-up transient of the whole front end, 0.86 and 1.24 uA above our 3.5 uA margin (inside the 5 uA limit), and 3.26 and 3.38 uA at tt against the 2 uA stretch row.
      - The chain sweep of case SZ3 replaces the first point: a low stage-1 gain, a small stage-2 unit and a lower stage-1 pole with the other two raised. With Cin in pairs of units the chosen point has a stage-1 gain of 10, tails of 0.825 and 0.625 uA and a 215 nA detector. The whole front end on the schematic draws 2.338, 1.559 and 3.298 uA at the end of its power-up run (``sizing.frontend``), inside our 3.5 uA margin at every corner.
      - ``op`` ``idd_ua`` at three corners
-     - sized; open until ``op`` passes
+     - met on the schematic (3.25 uA worst, ff_hot at 1.2 V); open until the layout is extracted
    * - C2
      - The estimated worst chip margin at twice the sensitivity is 0.19 to 0.28, below the 0.5 of the project's decode margin row. At that amplitude the half swing at ``bb2`` is 7.96 times the 500 kHz noise by definition, the full band adds about a quarter, so noise at three sigma alone takes half the half swing, and the slicer and Rth offsets at three sigma with the trip shift (from the slicer and Rth sizings) take 0.19 to 0.24 more.
      - None in the chain sizing. Larger input pairs in the slicer and in the Gm-C Rth (1.76 mV sigma) narrow the second part. The first follows from the row's definition and needs a decision on the row or on how its margin counts noise.

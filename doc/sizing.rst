@@ -1786,6 +1786,87 @@ units, ``vbn`` from five PMOS units), whose nano copies read up to 1.6 times the
 ff_hot (section "Bias distribution"). The stage tails agree within 3%. The signoff ``op`` bench
 measures the same supply from its own run (section "Sign-off figures of the schematic" below).
 
+Sign-off figures of the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff holds the specification to the netlist of ``wur_fe.sch`` until the block is laid out
+(``signoff/wur_fe.toml``, cell ``wur_fe`` with no layout). Its ``op`` bench (``bench/op.sch``)
+powers the block up from 0 V like the run above and reads it at 1 ms, because ngspice finds no
+dependable operating point for the block. At ss_cold the plain operating point was reached only
+through ngspice's transient fallback, with the timer not released, and at ff_hot it failed. With
+node sets on the timer it converged at tt and ff_hot but found the unreleased state at ss_cold. The
+bench prints the mean supply over the last 20 us (``idd_ua``), how much it moves over that window,
+the drop across RB as a guard against the reference's zero-current state, and the shift across
+every controlled resistor. It stops with an error when the last release has not fired. One run takes
+about 2 to 2.5 minutes of CPU, and signoff runs it six times (the supply row at 1.2 V adds the
+ss_cold and ff_hot runs at 1.2 V).
+
+.. list-table:: op bench on the schematic, ``signoff run signoff/wur_fe.toml`` (shifts in mV)
+   :header-rows: 1
+
+   * - corner
+     - ``idd_ua``
+     - Rg
+     - feed
+     - Rf1
+     - Rf2
+     - Rth
+     - RB drop
+   * - tt, 1.2 V
+     - 2.337
+     - 0.05
+     - 1.04
+     - 8.82
+     - 2.86
+     - 0.18
+     - 32.2
+   * - ss_cold, 1.08 V
+     - 1.572
+     - 0.95
+     - 0.25
+     - 5.27
+     - 4.00
+     - 0.21
+     - 24.6
+   * - ff_hot, 1.32 V
+     - 3.300
+     - 4.99
+     - 3.62
+     - 15.53
+     - 5.43
+     - 0.00
+     - 38.2
+   * - ss_cold, 1.2 V
+     - 1.598
+     - 0.05
+     - 0.30
+     - 0.78
+     - 1.85
+     - 0.12
+     - 24.8
+   * - ff_hot, 1.2 V
+     - 3.252
+     - 7.87
+     - 3.42
+     - 15.99
+     - 6.15
+     - 0.05
+     - 37.8
+
+The supply row (taken at 1.2 V) passes on the schematic at every corner, worst 3.25 uA at ff_hot
+against the 5 uA limit. The sizing's power-up run read 2.338, 1.559 and 3.298 uA at the corners'
+own supplies, and the bench agrees within 0.8%. The 2 uA stretch row is missed at tt and ff_hot.
+Our own rows hold the Rg and feed shifts to 25 mV (the feed limit of the resistor sizing), the
+``Rf1`` and ``Rf2`` shifts to 50 mV (inside the least output headroom of the stages, 87 mV at
+ff_hot in the chain sizing), the Rth shift to 0.8 mV (its systematic-offset limit), the RB drop to
+at least 12 mV (half the least that the bias sizing found) and the supply's movement over the
+window to 2%. Every one passes at every corner. Note that at 1 ms the feed and ``Rg`` nodes still
+relax with millisecond time constants. Where a plain operating point converged, the ff_hot shifts
+across ``Rf1`` and ``Rf2`` read 18.9 and 10.9 mV, against 15.5 and 5.4 mV at 1 ms, both still
+inside their rows. ``tests/test_op_bench.py`` runs the bench's own control code on a stand-in block
+with known levels (``tests/cases/op_standin.spice``) and holds every figure to its hand value, a
+shift of either sign, and the stop when the timer has not released or a probed net is missing.
+
 Checks
 ~~~~~~
 
