@@ -74,7 +74,7 @@ names another interpreter. CI runs `.ci/run`, which installs the packages into a
 runs `make test` with an empty `HOME` and prints `signoff/pending`.
 
 On an 8-core design machine, `.ci/run` took 175 s from a fresh clone, of which pytest took about
-2 minutes and `signoff run signoff/primitives.toml` about 20 s. `make sizing` took 12 min 4 s on a
+2 minutes and `signoff run signoff/primitives.toml` about 20 s. `signoff run signoff/wur_fe.toml`, which holds the front end's schematic to the specification through the `op` bench, took 171 s (15 min of CPU). `make sizing` took 12 min 4 s on a
 clean clone with the schematic steps, while other runs shared the machine, and it left no file
 changed. The step times below are older single runs. Its steps run at most two ngspice runs at a
 time, so more cores do not shorten it, and each step prints one line to stderr as each of its
