@@ -222,8 +222,9 @@ def unit_current(path=BIAS_JSON):
         raise FrontEndError(f"{path} gives no core current at tt: {error}") from None
 
 
-def read_netlist(path=NETLIST):
+def read_netlist(path=None):
     """The netlist of wur_fe.sch and the port order of its subcircuit."""
+    path = path or NETLIST
     try:
         text = Path(path).read_text()
     except OSError as error:

@@ -3,9 +3,10 @@ import shutil
 
 import pytest
 
-from bellow import cli
+from bellow import cli, xschem
 from bellow.errors import Refusal
 from sizing import bias, command, detector, frontend, powerup, resistors, rth, slicer
+from sizing.schematic import SHEETS
 
 STUDIES = {"bias": bias, "resistors": resistors, "rth": rth, "powerup": powerup, "frontend": frontend}
 DECK_NAMES = {"bias": "bias_", "resistors": "resistor_", "rth": "rth_", "powerup": "powerup_",
@@ -57,7 +58,7 @@ def test_pool_passes_a_failure_on():
 
 # Where the studies write their decks
 @pytest.mark.parametrize("name", sorted(STUDIES))
-def test_study_writes_its_decks_where_it_is_told(tmp_path, monkeypatch, name):
+def test_study_writes_its_decks_where_it_is_told(tmp_path, tmp_path_factory, monkeypatch, name):
     module = STUDIES[name]
     committed = snapshot(command.DECKS)
 
@@ -65,6 +66,10 @@ def test_study_writes_its_decks_where_it_is_told(tmp_path, monkeypatch, name):
         raise Stop
 
     monkeypatch.setattr(module, "simulate", stop)
+    if name == "frontend":
+        # pytest runs before make netlist, so the schematic is netlisted here
+        netlist = xschem.netlist(SHEETS / "wur_fe.sch", tmp_path_factory.mktemp("xschem")).path
+        monkeypatch.setattr(frontend, "NETLIST", netlist)
     with pytest.raises(Stop):
         module.study(tmp_path / "run", tmp_path)
     written = [path.name for path in tmp_path.iterdir() if path.suffix == ".sp"]
