@@ -1,12 +1,13 @@
 """Sub-block sheets, symbols and the top sheet of wur_fe, placed from the sizing's device lines."""
 
 import argparse
+from collections import Counter
 
 from bellow import xschem
 
 from . import bias, command, distribution, frontend, powerup, rth, slicer
 from .schematic import (GROUND, KIT_SYMBOLS, NOTE, SHEETS, Block, SchematicError, instance_name, labels,
-                        sheet_groups)
+                        sheet_groups, tally)
 
 # Grid of a sheet, in xschem units
 DEVICE_STEP = 280
@@ -204,8 +205,8 @@ def draw_top(all_blocks, folder=SHEETS):
 # The drawn netlist against the sizing
 
 CAP_BLOCKS = {"Cc": "fe_detector", "Cin1": "fe_stage1", "Cf1": "fe_stage1", "Cin2": "fe_stage2",
-              "Cf2": "fe_stage2", "Cfeed": "fe_rfeed", "Cth": "fe_rth", "Cbp": "fe_slicer", "Cbn": "fe_slicer"}
-TIMER_CAPS = ("Ct1", "Ct2", "Ct3", "Ct4")
+              "Cf2": "fe_stage2", "Cfeed": "fe_rfeed", "Cth": "fe_rth", "Cbp": "fe_slicer", "Cbn": "fe_slicer",
+              "Ct1": "fe_timer", "Ct2": "fe_timer", "Ct3": "fe_timer", "Ct4": "fe_timer"}
 
 
 def part_size(kind, part):
@@ -219,33 +220,24 @@ def chain_misses(netlist, path=frontend.CHAIN_JSON, bias_path=frontend.BIAS_JSON
     The detector, the stage pairs and mirrors are single devices of the file's size, the tails and the
     detector sink whole bias units, and every capacitor its units of the file's plate size.
     """
-    from .schematic import tally
-
     data = command.read_json(path, SchematicError)
     unit_a = frontend.unit_current(bias_path)
     devices, currents = data["devices"], data["currents_tt_a"]
     unit = ("sg13_lv_pmos", round(bias.MIRROR_PMOS["w_um"], 4), round(bias.MIRROR_PMOS["l_um"], 4), 1)
     expected = {
-        "fe_detector": {part_size("sg13_lv_nmos", devices["MD"]): 1,
-                        part_size("sg13_lv_nmos", devices["MS"]):
-                            frontend.SINK_SERIES * (frontend.unit_count(currents["detector"], unit_a) + 1)},
+        "fe_detector": Counter({part_size("sg13_lv_nmos", devices["MD"]): 1,
+                                part_size("sg13_lv_nmos", devices["MS"]):
+                                    frontend.SINK_SERIES * (frontend.unit_count(currents["detector"], unit_a) + 1)}),
     }
     for stage in (1, 2):
-        expected[f"fe_stage{stage}"] = {
+        expected[f"fe_stage{stage}"] = Counter({
             part_size("sg13_lv_pmos", devices[f"M{stage}P"]): 2,
             part_size("sg13_lv_nmos", devices[f"M{stage}N"]): 2,
-            unit: frontend.unit_count(currents[f"stage{stage}_tail"], unit_a)}
+            unit: frontend.unit_count(currents[f"stage{stage}_tail"], unit_a)})
     for name, block in CAP_BLOCKS.items():
         cap = data["caps"][name]
         key = ("cap_cmim", round(cap["w_um"], 4), round(cap["l_um"], 4), 1)
-        expected.setdefault(block, {})
-        expected[block][key] = expected[block].get(key, 0) + cap["units"]
-    timer = {}
-    for name in TIMER_CAPS:
-        cap = data["caps"][name]
-        key = ("cap_cmim", round(cap["w_um"], 4), round(cap["l_um"], 4), 1)
-        timer[key] = timer.get(key, 0) + cap["units"]
-    expected["fe_timer"] = timer
+        expected.setdefault(block, Counter())[key] += cap["units"]
     misses = []
     for block, sizes in expected.items():
         have = tally(netlist.get(block, []))

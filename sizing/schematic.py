@@ -2,6 +2,7 @@
 
 import re
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -43,6 +44,7 @@ class Group:
     names: list
     nets: list = field(default_factory=list)   # per instance, in pin order
     joints: list = field(default_factory=list)   # nets between neighbours of a string
+    stem: str = ""   # name on the sheet, unique there
 
     @property
     def count(self):
@@ -78,7 +80,7 @@ def parse(lines, ports):
             continue
         if fields[0][0] not in "Xx":
             raise SchematicError(f"{fields[0]}: only kit devices are drawn, and this is no subcircuit instance")
-        kind_at = next((index for index, word in enumerate(fields) if word in KIT_SYMBOLS), None)
+        kind_at = kit_device_at(fields)
         if kind_at is None:
             raise SchematicError(f"{fields[0]} is no kit device of {', '.join(KIT_SYMBOLS)}")
         kind = fields[kind_at]
@@ -101,6 +103,11 @@ def parse(lines, ports):
             if device.kind == "rppd" and device.nets[2] != GROUND:
                 raise SchematicError(f"{device.name}: rppd body on {device.nets[2]}, not {GROUND}")
     return [(title, devices) for title, devices in sections if devices]
+
+
+def kit_device_at(fields):
+    """Index of the kit model in the fields of an instance line, or None."""
+    return next((index for index, word in enumerate(fields) if word in KIT_SYMBOLS), None)
 
 
 def net_name(net):
@@ -304,7 +311,7 @@ def read_netlist(text):
     Every line that is no comment, subcircuit boundary, kit device or instance of another subcircuit
     is refused, and so is a kit device without its sizes.
     """
-    blocks, current, names = {"": []}, "", set()
+    blocks, current = {"": []}, ""
     for number_, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields or fields[0].startswith("*") or fields[0].lower() in (".end", ".include", ".lib"):
@@ -319,7 +326,7 @@ def read_netlist(text):
             continue
         if not word.startswith("x"):
             raise SchematicError(f"netlist line {number_}: {line.strip()!r} is no device of the block")
-        kind_at = next((index for index, item in enumerate(fields) if item in KIT_SYMBOLS), None)
+        kind_at = kit_device_at(fields)
         try:
             if kind_at is None:
                 params_at = next((index for index, item in enumerate(fields) if "=" in item), len(fields))
@@ -336,10 +343,7 @@ def read_netlist(text):
 
 
 def tally(devices):
-    counts = {}
-    for _, key, _ in devices:
-        counts[key] = counts.get(key, 0) + 1
-    return counts
+    return Counter(key for _, key, _ in devices)
 
 
 def compare(netlist, expected):
