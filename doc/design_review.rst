@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``MosString``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing, RS1 in the controlled-resistor sizing, PU1 to PU5 in the power-up transient of the whole front end, P7 when the kit's own LVS deck was run on the resistor test cells, SZ1 to SZ6 in the review of the sizing outcome, REF1, FE1 and FE2 while the chain was swept and the feeds were made one, and SC1 to SC4 in the review of the schematics drawn from the sizing.
+This table holds every case found in the design review of the architecture (D1 to D15), in the second review of the plan (R1 and R2), in the review of the start-up and controlled-resistor change that followed it (S1 to S6), and while probing the controlled resistors (P1). Each front-end item stays open until the bench or test that covers it passes. So far the device primitives (``Mos``, ``Tap``, ``Rppd`` and ``Cmim``), the structures ``GuardRing``, ``MosArray``, ``DiffPair``, ``Mirror``, ``MosString``, ``ResArray`` and ``MimArray`` with their test cells, the layout check and the area report are built, and they close none of the front-end items. Cases P2 to P5 were found while building the passive devices, P6 while building the guard ring, M1 to M5 while building the matched structures and their benches, L1, L2, A1, RA1 and MA1 while building the layout check, the area report and the arrays, Z1 in the detector study, C1 to C3, SL1 and SL2 in the signal-chain and slicer sizing, RS1 in the controlled-resistor sizing, PU1 to PU5 in the power-up transient of the whole front end, P7 when the kit's own LVS deck was run on the resistor test cells, SZ1 to SZ6 in the review of the sizing outcome, REF1, FE1 and FE2 while the chain was swept and the feeds were made one, SC1 to SC4 in the review of the schematics drawn from the sizing, and SN1 in runs of the whole schematic with the carrier and ``.noise``.
 
 Serious cases
 -------------
@@ -68,8 +68,8 @@ Serious cases
      - Rth rectifies the ``bb2`` swing, so ``vth`` settles near the off level. Held for the plan, with ``vth`` 37.8 mV (gate on a fixed reference) and 43.0 mV (gate on ``vth``) below the midpoint at +/-64 mV against 46.3 mV by hand (``rth_rectify_tt.sp``, tt).
      - serious
      - Rth is a PMOS element whose gate and n-well follow half the ``bb2`` swing, biased from a PMOS replica. With ideal followers its offset stays below 0.2 mV at +/-16 to +/-128 mV (``rth_rectify_tt.sp`` at tt, ``rth_fix_ff_hot.sp`` and ``rth_fix_ss_cold.sp``). Real drive is one follower on the source and n-well of a diode-connected PMOS replica whose gate is the element's gate (S4), or a Gm-C filter with an odd transconductor. Sizing must hold the settled mean of ``vth`` within 5% of the half swing of the midpoint at +/-16, +/-64 and +/-128 mV at every corner.
-     - a sizing test of the large-signal mean and time constant at three amplitudes and three corners (``tests/test_rth.py``: Rth is sized as a Gm-C filter, worst settled mean 1.33, 3.03 and 1.61% of the half swing at tt, ss_cold and ff_hot), ``decode`` worst chip margin
-     - sized; open until ``decode`` passes
+     - a sizing test of the large-signal mean and time constant at three amplitudes and three corners (``tests/test_rth.py``: Rth is sized as a Gm-C filter, worst settled mean 1.35, 3.12 and 1.61% of the half swing at tt, ss_cold and ff_hot), ``decode`` worst chip margin
+     - sized; the decode fails on the schematic at ss_cold (sizing page, section "Threshold and decode margin"); open until ``decode`` passes
    * - R2
      - A 3 Hz ``vref`` feed cannot start in 50 us or carry the OTA gate current. Held for the plan, with the node 209 mV short of ``vref`` at 50 us (``vref_feed_tt.sp``, tt) and 519 mV above it in DC at ff_hot (``vref_feed_ff_hot.sp``).
      - serious
@@ -88,6 +88,7 @@ Serious cases
      - Settle buffers (small OTA followers of ``vref`` and ``vbd``) drive the bypasses while they are closed and are switched off after release.
      - the sizing transient of the release sequence at three corners (``sizing/powerup.py``), ``startup``. The ``vbd`` buffer misses its own 1 mV at ss_cold and ff_hot (4.0 and 3.3 mV systematic offset), and the ``vref`` buffer at ff_hot (1.5 mV).
      - built with misses; open until ``startup`` passes
+   * - S3
      - A row holding every bypassed node within 1 mV of its DC level at 50 us cannot pass, because the DC level includes the gate-current shift (3 to 23 mV) and the node relaxes to it over about 2 ms.
      - serious
      - The row is replaced by the worst chip margin of the first frame after power-up (above 0.5), since ``vth`` follows the slow drift and only the decision matters.
@@ -113,13 +114,21 @@ Serious cases
      - sized; open until ``bandwidth`` passes on the extracted block
    * - C1
      - Stage 1 needs a gain-bandwidth of about 28 MHz into 144 fF at ss_cold, so its tail takes 2.05 uA at tt where the plan budgeted 0.8 to 1.2 uA. The supply current is predicted at 4.36 uA at ff_hot by the sum of the blocks and 4.74 uA by the power-up transient of the whole front end, 0.86 and 1.24 uA above our 3.5 uA margin (inside the 5 uA limit), and 3.26 and 3.38 uA at tt against the 2 uA stretch row.
+     - serious
      - The chain sweep of case SZ3 replaces the first point: a low stage-1 gain, a small stage-2 unit and a lower stage-1 pole with the other two raised. With Cin in pairs of units the chosen point has a stage-1 gain of 10, tails of 0.825 and 0.625 uA and a 215 nA detector. The whole front end on the schematic draws 2.338, 1.559 and 3.298 uA at the end of its power-up run (``sizing.frontend``), inside our 3.5 uA margin at every corner.
      - ``op`` ``idd_ua`` at three corners
      - met on the schematic (3.25 uA worst, ff_hot at 1.2 V); open until the layout is extracted
    * - C2
-     - The estimated worst chip margin at twice the sensitivity is 0.19 to 0.28, below the 0.5 of the project's decode margin row. At that amplitude the half swing at ``bb2`` is 7.96 times the 500 kHz noise by definition, the full band adds about a quarter, so noise at three sigma alone takes half the half swing, and the slicer and Rth offsets at three sigma with the trip shift (from the slicer and Rth sizings) take 0.19 to 0.24 more.
+     - The estimated worst chip margin at twice the sensitivity is 0.26 to 0.34, below the 0.5 of the project's decode margin row. At that amplitude the half swing at ``bb2`` is 7.96 times the 500 kHz noise by definition, the full band adds about a quarter, so noise at three sigma alone takes half the half swing, and the slicer and Rth offsets at three sigma with the trip shift (from the slicer and Rth sizings) take 0.16 to 0.19 more.
+     - serious
      - None in the chain sizing. Larger input pairs in the slicer and in the Gm-C Rth (1.76 mV sigma) narrow the second part. The first follows from the row's definition and needs a decision on the row or on how its margin counts noise.
      - ``decode`` worst chip margin at three corners
+     - open
+   * - SN1
+     - On the schematic ``vdet`` carries part of the carrier, and the sink's diode feed adds noise that the chain model omits, so the sensitivity row fails at tt and ff_hot.
+     - serious
+     - None yet. The ``sens`` bench comes first.
+     - ``sens`` at three corners
      - open
    * - PU1
      - The NMOS half of each complementary ``vref`` feed (64 elements) injects 37 pA of gate current into the feed node at tt. After release the node ramps towards its DC level, and stage 1 turns the ramp of its non-inverting input into an output error of Rf1 Cin1 times the slope (3.2 ms), about 60 mV at ``bb1``. In the first power-up transient ``bb2`` sat at 0.05 V from 40 to 80 us at tt. Its gate line also needed about 40 us to come up.
@@ -160,9 +169,9 @@ Serious cases
    * - SZ3
      - The gain split alone was estimated by hand to reach only 3.9 to 4.3 uA at ff_hot, over our 3.5 uA margin.
      - serious
-     - ``sizing.chain`` sweeps the gain split, the stage-2 unit and the split of the poles at constant ss_cold bandwidth and takes the least ff_hot supply within our margins (stage-1 gain 7.5, stage-2 gain 10.93, stage-1 pole 1.00 MHz, the others 1.39 MHz). The sum of the blocks gives 2.15, 1.51 and 2.90 uA at tt, ss_cold and ff_hot. The power-up transient of the whole front end fails at ss_cold at these sizes (case FE2). Its last complete run, at an earlier trial point of the sweep (tails of 0.995 and 0.6 uA), drew 2.28, 1.52 and 3.22 uA, and that run is what ``sizing/wur_fe.json`` still carries as ``idd_ua``. The second lever, a reference that spreads less, was studied on the kit models and not adopted (sizing page, section "Gain split, stage loads and poles").
+     - ``sizing.chain`` sweeps the gain split, the stage-2 unit and the split of the poles at constant ss_cold bandwidth and takes the least ff_hot supply within our margins (stage-1 gain 10, stage-2 gain 8.2, stage-1 pole 0.9 MHz, the others 1.54 MHz). The sum of the blocks gives 2.18, 1.53 and 2.93 uA at tt, ss_cold and ff_hot, and signoff's ``op`` on the schematic reads 2.34, 1.57 and 3.30 uA at each corner's own supply. The second lever, a reference that spreads less, was studied on the kit models and not adopted (sizing page, section "Gain split, stage loads and poles").
      - the sweep in ``tests/test_chain_sweep.py``, ``op`` at ff_hot on the schematic and the extracted block
-     - sized; open until ``op`` passes
+     - met on the schematic; open until ``op`` passes on the extracted block
    * - REF1
      - The bias core's own mismatch is 7.2% sigma of its current at tt (20 samples, ``sizing/probes/reference_spread/``). Every gm of the chain follows it, so at three sigma the -3 dB frequency at ss_cold falls by about 20%, past our 550 kHz margin and near the 500 kHz limit.
      - serious

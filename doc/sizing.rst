@@ -533,8 +533,9 @@ gain of 7.5 rounds Cin2 up to 20 units, and the least supply moves to a stage-1 
 1.8 um stage-2 unit (3.09 uA at ff_hot at equal poles). Its pole sweep picks a stage-1 pole of
 0.9 MHz with the other two at 1.54 MHz (2.93 uA at ff_hot, sum of the blocks), which the final
 sizing keeps: Cin1 of 16 and Cin2 of 14 units, tails of 0.825 and 0.625 uA and a 215 nA detector.
-Its predicted sensitivity is 6.60, 5.45 and 7.43 mV and its -3 dB frequency 729, 630 and 871 kHz at
-tt, ss_cold and ff_hot.
+The chain model predicts a sensitivity of 6.60, 5.45 and 7.43 mV and a -3 dB frequency of 729, 630
+and 871 kHz at tt, ss_cold and ff_hot. These sensitivities are the model's, and the block on the
+schematic fails the sensitivity row at tt and ff_hot (section "Noise and sensitivity").
 
 The second lever, a reference whose current spreads less over the corners, was studied on the kit
 models (``sizing/probes/reference_spread/``). No candidate built from our devices is worth its cost:
@@ -610,10 +611,19 @@ The tail devices are left out, because their noise is common mode.
 
 The gate amplitude for 12 dB SNR is A = (3.98 v_n / kdet)^1/2 with kdet simulated at the chosen
 current, size and load (the detector study's deck, runs ``build/chain/kdet_<corner>``). kdet is
-6.70, 8.70 and 5.61 per volt, within 2% of the study at 300 nA into 1 pF, because n hardly moves
-with the current in weak inversion. The sensitivity is 5.35, 4.44 and 6.05 mV, inside our 8 mV and
-the 10 mV limit at every corner. Stage 1 is the largest part of the noise. The architecture's 6.3 mV
-at tt is met with room.
+6.74, 8.74 and 5.66 per volt, within 2% of the study at 300 nA into 1 pF, because n hardly moves
+with the current in weak inversion. The sensitivity is 6.60, 5.45 and 7.43 mV, inside our 8 mV and
+the 10 mV limit at every corner. Stage 1 is the largest part of the noise. The architecture's
+estimate of 6.3 mV at tt is missed by 0.3 mV.
+
+These are the model's figures, and the block does not reach them. The model's kdet comes from a
+detector whose output is loaded by 1 pF to vss. In the block the only load on ``vdet`` is Cin1,
+whose other plate ``inn1`` is no AC ground at 2.45 GHz, so ``vdet`` carries part of the carrier and
+the block converts less. The model also holds the sink's bias noiseless, while in the block the
+PMOS unit that feeds the sink's diode adds its noise, which the diode mirrors into the sink. Runs of
+the whole schematic netlist with the carrier at 2.45 GHz and ``.noise`` at ``bb2`` fail the
+sensitivity row at tt and ff_hot and pass it at ss_cold. They are not a bench of the project yet,
+and the ``sens`` bench will measure the row.
 
 The model is compared once with ngspice. The detector and stage 1 alone (real transistors, the sink
 on the study's noiseless servo, ideal supply, ``vbd``, ``vref`` and tail reference, and ideal
@@ -638,7 +648,7 @@ through the chain's poles and high-pass corners (``scipy.signal.lsim``). From it
 of ``bb2`` less ``vth`` over the full band at three sigma, the slicer offset at three sigma (the
 larger of its hand value and its 40-sample mismatch run, 1.80 mV sigma) with its trip point shift at
 the corner (up to 1.5 mV at ff_hot), both from the slicer sizing, and the settled mean of ``vth``
-that the Rth sizing leaves at its worst amplitude (1.3 to 3.0% of the half swing). The Gm-C Rth
+that the Rth sizing leaves at its worst amplitude (1.4 to 3.1% of the half swing). The Gm-C Rth
 offsets ``vth`` by its own mismatch, 1.76 mV sigma over 20 samples at tt, which adds to the slicer
 offset in quadrature. The stage offsets do not enter, because they move ``bb2`` and ``vth``
 together. They are listed with the DC levels and the room at each output.
@@ -647,13 +657,19 @@ together. They are listed with the DC levels and the room at each output.
    :start-after: .. part: margin
    :end-before: .. part: noise-check
 
-The estimate is 0.19 to 0.28, short of the 0.5 that the project's own decode margin row asks for by 0.22 to 0.31. At
+The estimate is 0.26 to 0.34, short of the 0.5 that the project's own decode margin row asks for by 0.16 to 0.24. At
 twice the sensitivity the SNR is fixed by the definition, so the half swing is always 7.96 times the
 500 kHz noise, and the chain's band above 500 kHz adds about a quarter to the noise
 that the decision sees. Noise at three sigma alone then
-takes half the half swing, and the slicer and Rth offsets with the trip shift take another 0.19 to
-0.24. No sizing of the chain changes the first part. The second shrinks with larger input pairs in
+takes half the half swing, and the slicer and Rth offsets with the trip shift take another 0.16 to
+0.19. No sizing of the chain changes the first part. The second shrinks with larger input pairs in
 the slicer and in Rth.
+
+The estimate takes ``vth`` at the midpoint of ``bb2``, which the block does not reach in time. On
+the schematic a frame from silence at twice the sensitivity, with no noise, loses the sync word and
+ID bits at ss_cold and the sync word at tt, because ``vth`` is still far from the midpoint at the
+end of the 64 us preamble (review case R1). The schematic therefore fails the decode row at
+ss_cold, and a receiver that frames on the sync word loses the frame at tt as well.
 
 Supply current
 ~~~~~~~~~~~~~~
@@ -1599,8 +1615,11 @@ These figures miss:
 Limits
 ~~~~~~
 
-The sizing records a miss of any of these in ``misses`` of the JSON file and in the list above, at
-every corner unless named:
+The limits hold for a 1 us ramp of vdd, the only ramp that the sizing runs. With a 1 ms ramp at
+ff_hot the timer releases every node before vdd is up, and the nodes are still far from their
+levels well after vdd reaches 90%. At tt and ss_cold that run did not reach its end. The sizing
+records a miss of any of these in ``misses`` of the JSON file and in the list above, at every
+corner unless named:
 
 .. list-table::
    :header-rows: 1
